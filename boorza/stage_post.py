@@ -1,0 +1,132 @@
+"""Figures of the whole-stage run in $SIGNOFF_DIR (or the folder given), printed as `name = value`."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import BoorzaError
+from .conversions import (STAGE_VECTORS, STARTUP, MeasurementError, find_conversions,
+                          mean_power, sampling_instants, supply_levels)
+from .raw import read_raw, require
+from .residue import analyse, largest, largest_magnitude, smallest
+
+MIN_CONVERSIONS = 150
+FIGURES = ("faulty_conversions", "inl_mv", "gain", "power_mw", "mean_error_mv",
+           "residue_peak_mv", "fine_min_ns", "e2_latest_ns", "conversions")
+CSV_COLUMNS = ("sample_ns", "vin", "code", "vres", "error_mv", "crossing", "fine_ns", "e2_ns",
+               "faulty", "reason")
+
+
+def load(path):
+    path = Path(path)
+    return require(read_raw(path, "transient"), STAGE_VECTORS, path)
+
+
+def timing_figures(conversions):
+    """Shortest fine phase and latest E2 fall over the conversions that found their crossing."""
+    notes = []
+    found = conversions.crossing
+    if not np.any(found):
+        return None, None, ["fine_min_ns, e2_latest_ns: no conversion found its crossing"]
+    e2_latest = largest(conversions.e2_ns[found])
+    no_coarse = found & np.isnan(conversions.fine_ns)
+    if np.any(no_coarse):
+        notes.append(f"fine_min_ns: {np.count_nonzero(no_coarse)} conversions with a crossing "
+                     "have no coarse crossing (EC fall)")
+        return None, e2_latest, notes
+    return smallest(conversions.fine_ns[found]), e2_latest, notes
+
+
+def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
+    """Figures by name (None where one cannot be measured), notes on those, and the table."""
+    min_conversions = MIN_CONVERSIONS if min_conversions is None else min_conversions
+    conversions = find_conversions(vectors, vdd, startup)
+    if len(conversions) < min_conversions:
+        raise MeasurementError(f"only {len(conversions)} conversions after start-up, "
+                               f"at least {min_conversions} needed")
+    report = analyse(conversions, vref)
+
+    samples = sampling_instants(vectors, vdd)
+    samples = samples[samples >= startup]
+    if len(samples) < 2:
+        raise MeasurementError("no whole conversion period after start-up")
+    power_mw = mean_power(vectors["time"], vectors["psup"], samples[0], samples[-1]) * 1e3
+    if not power_mw > 0:
+        raise MeasurementError(f"mean psup is {power_mw:.4g} mW, not positive (sign of psup?)")
+
+    fine_min, e2_latest, notes = timing_figures(conversions)
+    figures = {
+        "faulty_conversions": int(np.count_nonzero(report.faulty)),
+        "inl_mv": report.inl_mv,
+        "gain": report.gain,
+        "power_mw": power_mw,
+        "mean_error_mv": float(np.mean(report.error[report.fitted])) * 1e3,
+        "residue_peak_mv": largest_magnitude(conversions.vres) * 1e3,
+        "fine_min_ns": fine_min,
+        "e2_latest_ns": e2_latest,
+        "conversions": len(conversions),
+    }
+    return figures, notes, conversions, report
+
+
+def write_table(path, conversions, report):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CSV_COLUMNS)
+        for i in range(len(conversions)):
+            writer.writerow([
+                f"{conversions.sample_time[i] * 1e9:.4f}",
+                f"{conversions.vin[i]:.7g}",
+                int(conversions.code[i]),
+                f"{conversions.vres[i]:.7g}",
+                f"{report.error[i] * 1e3:.5g}",
+                int(conversions.crossing[i]),
+                f"{conversions.fine_ns[i]:.5g}",
+                f"{conversions.e2_ns[i]:.5g}",
+                int(report.faulty[i]),
+                report.reasons[i],
+            ])
+
+
+def format_figure(value):
+    return str(value) if isinstance(value, int) else f"{value:.6g}"
+
+
+def _fail(message):
+    # Nothing but figures may read as 'name = number'.
+    print(f"stage_post: error: {message}".replace(" = ", " is "), file=sys.stderr)
+    return 1
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
+    if not folder:
+        return _fail("no run folder, set SIGNOFF_DIR or give the folder as the argument")
+    raw_path = Path(folder) / "stage.raw"
+    try:
+        vdd, vref = supply_levels()
+        vectors = load(raw_path)
+        try:
+            figures, notes, conversions, report = measure(vectors, vdd, vref)
+        except MeasurementError as error:
+            raise MeasurementError(f"{raw_path}: {error}") from None
+        write_table(raw_path.with_name("conversions.csv"), conversions, report)
+    except BoorzaError as error:
+        return _fail(str(error))
+    except OSError as error:
+        return _fail(f"{error.filename}: {error.strerror}")
+
+    for name in FIGURES:
+        if figures[name] is not None:
+            print(f"{name} = {format_figure(figures[name])}")
+    for note in notes:
+        _fail(note)
+    return 1 if notes else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+* Charge-transfer core: capacitors, ramps, detectors, phase latches, preset
+.subckt core XP XN BSP BSN BAP BAN OUTP OUTN PHI2 PRESET E2 VBN VBNC VBP VBPC VDD VSS
+
+* capacitors
+XCAPS XP XN BSP BSN BAP BAN VSS caps
+
+* ramps
+XRC OUTP OUTN EC ECB VBP VBPC VBN VBNC VDD VSS ramp_coarse
+XRF OUTP OUTN EF EFB VBP VBPC VBN VBNC VDD VSS ramp_fine
+
+* detectors
+XZC XP XN ENC TRIPC VBN VDD VSS zcd_coarse
+XZF XP XN ENF TRIPF VBN VDD VSS zcd_fine
+
+* phase latches
+* the fine phase starts when the coarse one is done, and both are forced off when PHI2 falls
+XLC STARTC TRIPC PHI2B EC ECB DONEC VDD VSS phase_latch
+XLF DONEC TRIPF PHI2B EF EFB DONEF VDD VSS phase_latch
+
+* phase control
+XI1 PHI2B PHI2 VDD VSS sg13g2_inv_2
+XI2 PRESETB PRESET VDD VSS sg13g2_inv_4
+XA1 STARTC PHI2 PRESETB VDD VSS sg13g2_and2_1
+XN1 ENC PHI2B DONEC VDD VSS sg13g2_nor2_1
+XB1 ENF PHI2 VDD VSS sg13g2_buf_1
+* E2 falls one gate after the fine latch sets, and never on the stale trip
+XN2 E2I PHI2B DONEF VDD VSS sg13g2_nor2_1
+XB2 E2 E2I VDD VSS sg13g2_buf_4
+
+* preset switches
+* about 40 ohm each, so OUT and the C_A bottom plates reach the rails within the 0.3 ns preset
+XMPN OUTP PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=10
+XMPP OUTN PRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=20
+
+* wire loads
+CWXP XP VSS 8f
+CWXN XN VSS 8f
+CWOP OUTP VSS 25f
+CWON OUTN VSS 25f
+CWEC EC VSS 5f
+CWEF EF VSS 5f
+.ends core

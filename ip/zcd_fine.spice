@@ -1,0 +1,26 @@
+* Fine zero-crossing detector, R-loaded preamp into a skewed inverter
+.subckt zcd_fine XP XN ENF TRIPF VBN VDD VSS
+
+* preamp
+* 400 uA and 1.2 kohm loads keep the preamp pole near 3 GHz with a gain of about 3
+XM1 OP XP T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+XM2 ON XN T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+* the larger load on ON is the built-in offset, which trips the detector early by the nominal fine overshoot
+XR3 VDD OP VSS rppd w=1u l=4u b=0
+XR4 VDD ON VSS rppd w=1u l=11u b=0
+XM5 T1 ENF S1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=2
+XM6 S1 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=80
+
+* second stage
+XM7 S2 OP T2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=6
+XM8 G ON T2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=6
+XM9 G G VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=6
+XM10 S2 G VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=6
+XM11 T2 ENF S3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=2
+XM12 S3 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=30
+
+* skewed inverter
+* the wide PMOS raises the trip point, so the falling S2 that means crossed gets through first
+XM13 TRIPF S2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XM14 TRIPF S2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends zcd_fine

@@ -1,0 +1,256 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import boorza.conversions as conversions_module
+from boorza import stage_post
+from boorza.conversions import (Conversions, MeasurementError, edges, find_conversions,
+                                mean_power, supply_levels)
+from conftest import CASES, ROOT
+
+
+@pytest.fixture
+def vectors():
+    return stage_post.load(CASES / "stage_small.raw")
+
+
+# Edge finding
+
+def test_edges_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    signal = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+    rises, falls = edges(time, signal, 0.6, 0.12)
+    np.testing.assert_allclose(rises, [1.5])
+    np.testing.assert_allclose(falls, [3.5])
+
+
+def test_edges_uneven_slopes():
+    time = np.array([0.0, 1.0, 1.2, 5.0, 9.0])
+    signal = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
+    rises, falls = edges(time, signal, 0.6, 0.12)
+    np.testing.assert_allclose(rises, [1.1])
+    np.testing.assert_allclose(falls, [7.0])
+
+
+def test_glitch_inside_hysteresis_is_ignored():
+    time = np.arange(7.0)
+    signal = np.array([1.2, 1.2, 0.55, 1.2, 1.2, 0.0, 0.0])
+    _, falls = edges(time, signal, 0.6, 0.12)
+    assert falls == pytest.approx([4.5])
+    _, falls = edges(time, signal, 0.6, 0.0)
+    assert len(falls) == 2
+
+
+# Known-answer stage run
+
+def test_conversions_known_answer(vectors, stage_expected):
+    found = find_conversions(vectors, 1.2)
+    np.testing.assert_allclose(found.sample_time * 1e9, stage_expected["sample_ns"], atol=1e-9)
+    np.testing.assert_allclose(found.vin, stage_expected["vin"], atol=1e-12)
+    np.testing.assert_array_equal(found.code, stage_expected["code"])
+    np.testing.assert_allclose(found.vres, stage_expected["vres"], atol=1e-12)
+    np.testing.assert_array_equal(np.flatnonzero(~found.crossing), [2])
+    assert found.fine_ns[5] == pytest.approx(1.40, abs=1e-9)
+    assert found.e2_ns[9] == pytest.approx(4.00, abs=1e-9)
+    assert found.e2_ns[0] == pytest.approx(6.60 + 1.90 - 5.0, abs=1e-9)
+
+
+def test_startup_conversions_skipped(vectors):
+    assert len(find_conversions(vectors, 1.2)) == 13
+    everything = find_conversions(vectors, 1.2, startup=0.0)
+    assert len(everything) == 15
+    np.testing.assert_allclose(everything.sample_time[:2] * 1e9, [14.625, 24.625], atol=1e-9)
+
+
+def test_swapped_edge_changes_the_answer(vectors, stage_expected, monkeypatch):
+    real_edges = conversions_module.edges
+    monkeypatch.setattr(conversions_module, "edges",
+                        lambda *args: tuple(reversed(real_edges(*args))))
+    swapped = find_conversions(vectors, 1.2)
+    assert len(swapped) != stage_expected["conversions"] or not np.allclose(
+        swapped.sample_time * 1e9, stage_expected["sample_ns"], atol=1e-6)
+
+
+def test_e2_timed_from_its_fall(vectors):
+    # E2 rises with PHI2, so timing its rise would read 0 ns instead of 3.5 ns.
+    rises, falls = edges(vectors["time"], vectors["e2"], 0.6, 0.12)
+    phi2_rise = 35.025e-9
+    assert rises[2] == pytest.approx(phi2_rise, abs=1e-15)
+    found = find_conversions(vectors, 1.2)
+    assert found.e2_ns[0] == pytest.approx((falls[2] - phi2_rise) * 1e9, abs=1e-9)
+    assert found.e2_ns[0] == pytest.approx(3.5, abs=1e-9)
+
+
+def test_figures_known_answer(vectors, stage_expected):
+    figures, notes, _, report = stage_post.measure(vectors, 1.2, 0.4, min_conversions=10)
+    assert notes == []
+    assert figures["conversions"] == stage_expected["conversions"]
+    assert figures["faulty_conversions"] == stage_expected["faulty_conversions"]
+    np.testing.assert_array_equal(np.flatnonzero(report.faulty), stage_expected["faulty_index"])
+    assert "missed crossing" in report.reasons[2]
+    assert "code out of order" in report.reasons[10]
+    assert figures["gain"] == pytest.approx(stage_expected["gain"], abs=1e-9)
+    assert figures["inl_mv"] == pytest.approx(stage_expected["inl_mv"], rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(stage_expected["power_mw"], rel=1e-9)
+    assert figures["mean_error_mv"] == pytest.approx(stage_expected["mean_error_mv"], rel=1e-6)
+    assert figures["residue_peak_mv"] == pytest.approx(stage_expected["residue_peak_mv"], rel=1e-9)
+    assert figures["fine_min_ns"] == pytest.approx(stage_expected["fine_min_ns"], abs=1e-9)
+    assert figures["e2_latest_ns"] == pytest.approx(stage_expected["e2_latest_ns"], abs=1e-9)
+
+
+def periods(coarse_ns, fine_end_ns):
+    """Logic waveforms of a few 10 ns periods with the given EC and E2 falls."""
+    points = {name: [] for name in ("phi1e", "phi2", "e2", "ec")}
+    for k, (coarse, fine_end) in enumerate(zip(coarse_ns, fine_end_ns)):
+        for name, edges_ns in (("phi1e", [(0.0, 0), (0.05, 1.2), (4.6, 1.2), (4.65, 0)]),
+                               ("phi2", [(5.0, 0), (5.05, 1.2), (9.7, 1.2), (9.75, 0)]),
+                               ("e2", [(5.0, 0), (5.05, 1.2), (fine_end, 1.2), (fine_end + 0.05, 0)]),
+                               ("ec", [(5.3, 0), (5.35, 1.2), (coarse, 1.2), (coarse + 0.05, 0)])):
+            points[name].extend(((10 * k + t) * 1e-9, v) for t, v in edges_ns)
+    time = np.unique(np.concatenate([[t for t, _ in p] for p in points.values()]))
+    vectors = {name: np.interp(time, *zip(*p)) for name, p in points.items()}
+    zeros = np.zeros_like(time)
+    return dict(vectors, time=time, vin=zeros, dh=zeros, dl=zeros, vres=zeros, psup=zeros)
+
+
+def test_e2_before_coarse_crossing_reads_negative():
+    found = find_conversions(periods([6.6, 6.6], [8.4, 6.2]), 1.2, startup=0.0)
+    np.testing.assert_allclose(found.fine_ns, [1.8, -0.4], atol=1e-9)
+    assert found.crossing.all()
+
+
+def test_no_coarse_crossing_in_pulse():
+    found = find_conversions(periods([6.6, 9.9], [8.4, 8.4]), 1.2, startup=0.0)
+    assert found.fine_ns[0] == pytest.approx(1.8, abs=1e-9)
+    assert np.isnan(found.fine_ns[1]) and found.crossing[1]
+
+
+def test_e2_still_high_at_phi2_fall_is_missed():
+    found = find_conversions(periods([6.6, 6.6], [9.66, 9.71]), 1.2, startup=0.0)
+    assert found.crossing.tolist() == [True, False]
+    assert found.e2_ns[0] == pytest.approx(4.66, abs=1e-9)
+
+
+def test_too_few_conversions(vectors):
+    with pytest.raises(MeasurementError, match="only 13 conversions after start-up, at least 150"):
+        stage_post.measure(vectors, 1.2, 0.4)
+
+
+def test_psup_sign_checked(vectors):
+    flipped = dict(vectors, psup=-vectors["psup"])
+    with pytest.raises(MeasurementError, match="not positive"):
+        stage_post.measure(flipped, 1.2, 0.4, min_conversions=10)
+
+
+def test_mean_power_partial_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    power = np.array([0.0, 2.0, 2.0, 0.0])
+    assert mean_power(time, power, 0.5, 2.5) == pytest.approx((0.75 + 2.0 + 0.75) / 2)
+
+
+# Worst-of timing figures
+
+def _timing(fine, e2, crossing):
+    count = len(fine)
+    return Conversions(np.arange(count) * 1e-8, np.zeros(count), np.zeros(count, dtype=int),
+                       np.zeros(count, dtype=bool), np.zeros(count), np.array(crossing),
+                       np.array(fine, dtype=float), np.array(e2, dtype=float))
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_timing_worst_in_both_orders(order):
+    fine = np.array([1.9, 1.3, 1.7, np.nan])[order]
+    e2 = np.array([3.5, 4.1, 3.2, np.nan])[order]
+    crossing = np.array([True, True, True, False])[order]
+    fine_min, e2_latest, notes = stage_post.timing_figures(_timing(fine, e2, crossing))
+    assert (fine_min, e2_latest, notes) == (1.3, 4.1, [])
+
+
+def test_missing_coarse_crossing_withholds_fine_min():
+    fine_min, e2_latest, notes = stage_post.timing_figures(
+        _timing([1.5, np.nan], [3.0, 3.3], [True, True]))
+    assert fine_min is None and e2_latest == 3.3
+    assert "no coarse crossing" in notes[0]
+
+
+# Post script and plot
+
+def _run_post(folder, env_folder=True, args=(), extra_env=None):
+    env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)}
+    if env_folder:
+        env["SIGNOFF_DIR"] = str(folder)
+    env.update(extra_env or {})
+    code = ("import sys, boorza.stage_post as post; post.MIN_CONVERSIONS = 10; "
+            "sys.exit(post.main(sys.argv[1:]))")
+    return subprocess.run([sys.executable, "-c", code, *args], env=env, cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_post_prints_figures_and_table(tmp_path, stage_expected):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = _run_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == list(stage_post.FIGURES)
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert printed["faulty_conversions"] == 2
+    assert printed["gain"] == pytest.approx(1.995, abs=1e-6)
+    table = (tmp_path / "conversions.csv").read_text().splitlines()
+    assert len(table) == 1 + stage_expected["conversions"]
+
+    from boorza.plot import main as plot_main
+    assert plot_main([str(tmp_path), str(tmp_path / "residue.png")]) == 0
+    assert 0 < (tmp_path / "residue.png").stat().st_size < 100_000
+
+
+def test_post_folder_from_argument(tmp_path):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = _run_post(tmp_path, env_folder=False, args=[str(tmp_path)])
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.startswith("faulty_conversions = 2\n")
+
+
+@pytest.mark.parametrize("raw, message", [
+    (None, "stage.raw: file not found"),
+    ("missing_vector.raw", "vector missing: ec"),
+    ("garbled_header.raw", "garbled"),
+])
+def test_post_fails_without_figures(tmp_path, raw, message):
+    if raw:
+        (tmp_path / "stage.raw").write_bytes((CASES / raw).read_bytes())
+    run = _run_post(tmp_path)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert message in run.stderr
+    assert " = " not in run.stderr
+
+
+def test_post_too_few_conversions(tmp_path):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = subprocess.run([sys.executable, "-m", "boorza.stage_post"], cwd=ROOT,
+                         env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)},
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and run.stdout == ""
+    assert "at least 150 needed" in run.stderr
+
+
+def test_post_bad_supply_variable(tmp_path):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = _run_post(tmp_path, extra_env={"SIGNOFF_VDD": "1.2V"})
+    assert run.returncode != 0 and run.stdout == ""
+    assert "SIGNOFF_VDD" in run.stderr
+
+
+def test_supply_levels():
+    assert supply_levels({}) == (1.2, 0.4)
+    assert supply_levels({"SIGNOFF_VDD": "1.08", "SIGNOFF_VREF": "0.4"}) == (1.08, 0.4)
+    with pytest.raises(MeasurementError):
+        supply_levels({"SIGNOFF_VREF": "-0.4"})
+
+
+def test_lower_supply_moves_the_threshold(vectors):
+    # Same waveforms read at VDD = 2.6 V: every logic level is then below half
+    # supply, so no edge is found and no conversion is framed.
+    assert len(find_conversions(vectors, 2.6)) == 0
