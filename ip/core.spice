@@ -18,9 +18,12 @@ XLC STARTC TRIPC PHI2B EC ECB DONEC VDD VSS phase_latch
 XLF DONEC TRIPF PHI2B EF EFB DONEF VDD VSS phase_latch
 
 * phase control
+* STARTC rises when PRESET falls. SEEN waits for PRESET, so the gap between the PHI2 and PRESET edges cannot start a coarse phase
 XI1 PHI2B PHI2 VDD VSS sg13g2_inv_2
-XI2 PRESETB PRESET VDD VSS sg13g2_inv_4
-XA1 STARTC PHI2 PRESETB VDD VSS sg13g2_and2_1
+XI2 PRESETB PRESET VDD VSS sg13g2_inv_2
+XN3 SEEN PRESETB SEENB VDD VSS sg13g2_nand2_1
+XN4 SEENB PHI2 SEEN VDD VSS sg13g2_nand2_1
+XA1 STARTC PHI2 PRESETB SEEN VDD VSS sg13g2_and3_2
 XN1 ENC PHI2B DONEC VDD VSS sg13g2_nor2_1
 XB1 ENF PHI2 VDD VSS sg13g2_buf_1
 * E2 falls one gate after the fine latch sets, and never on the stale trip
@@ -29,8 +32,10 @@ XB2 E2 E2I VDD VSS sg13g2_buf_4
 
 * preset switches
 * about 40 ohm each, so OUT and the C_A bottom plates reach the rails within the 0.3 ns preset
-XMPN OUTP PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=10
-XMPP OUTN PRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=20
+XI3 PRESETD PRESETB VDD VSS sg13g2_inv_4
+XI4 PRESETDB PRESETD VDD VSS sg13g2_inv_8
+XMPN OUTP PRESETD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=10
+XMPP OUTN PRESETDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=20
 
 * wire loads
 CWXP XP VSS 8f

@@ -19,9 +19,9 @@ XC3 TAP3 VSS cap_cmim w=11.55u l=11.55u
 XC5 TAP5 VSS cap_cmim w=11.55u l=11.55u
 XC6 TAP6 VSS cap_cmim w=11.55u l=11.55u
 
-* VCMX
-* 50 ohm isolates the 2 pF reservoir, so the top-plate current of PHI1 does not ring on TAP4
-XRV TAP4 VCMX VSS rppd w=4u l=0.6u b=0
+* VCMX at 0.7 V
+* TAP6 rather than mid-scale gives the NMOS detector pairs 0.1 V more tail headroom, and 50 ohm keeps the PHI1 charge off the tap
+XRV TAP6 VCMX VSS rppd w=4u l=0.6u b=0
 XCV1 VCMX VSS cap_cmim w=25.8u l=25.8u
 XCV2 VCMX VSS cap_cmim w=25.8u l=25.8u
 .ends ladder

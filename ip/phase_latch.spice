@@ -14,9 +14,12 @@ XN5 DONE SETDONEB DONEB VDD VSS sg13g2_nand2_1
 XN6 DONEB START DONE VDD VSS sg13g2_nand2_1
 
 * enable
-* SETDONEB ends the phase two gates after the trip, and DONE holds it off once the detector recovers
-XI2 STARTB START VDD VSS sg13g2_inv_1
-XN7 ENHOLD STARTB DONE STOP VDD VSS sg13g2_nor3_1
-XN8 ENB SETDONEB ENHOLD VDD VSS sg13g2_nand2_2
-XI3 EN ENB VDD VSS sg13g2_inv_4
+* SETDONEB ends the phase two gates after the trip, and DONEB holds it off once the detector recovers
+XI2 STOPB STOP VDD VSS sg13g2_inv_1
+XN7 ENB0 START STOPB DONEB SETDONEB VDD VSS sg13g2_nand4_1
+
+* switch drive
+* EN and ENB come from one chain, so the P and N switches of a ramp turn within one gate of each other
+XI3 EN ENB0 VDD VSS sg13g2_inv_4
+XI4 ENB EN VDD VSS sg13g2_inv_4
 .ends phase_latch

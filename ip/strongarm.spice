@@ -46,9 +46,11 @@ XBDP DP VDD DP VDD sg13_lv_pmos w=0.15u l=0.235u
 XBDN DN VSS DN VDD sg13_lv_pmos w=0.15u l=0.235u
 
 * output latch
-* NOR latch, so an undecided core (both outputs low) leaves Q and QB low
+* Q is cleared while CLK is low and set only by a fresh decision, so an undecided
+* comparator reads Q = 0. Q and QB hold while CLK stays high.
+XIC CLKN CLK VDD VSS sg13g2_inv_1
 XIL SL OL VDD VSS sg13g2_inv_1
 XIR SR OR VDD VSS sg13g2_inv_1
-XNQ Q SR QB VDD VSS sg13g2_nor2_1
+XNQ Q SR QB CLKN VDD VSS sg13g2_nor3_1
 XNQB QB SL Q VDD VSS sg13g2_nor2_1
 .ends strongarm

@@ -1,0 +1,31 @@
+* BOORZA stage, top level
+.subckt stage INP INN REFP REFN IBIAS CLK TRIMH3 TRIMH2 TRIMH1 TRIMH0 TRIML3 TRIML2 TRIML1 TRIML0
++ OUTP OUTN E2 PHI2 DH DL RH RL FH FL VDD VSS
+
+* clocks, references, bias
+XCLK CLK PHI1 PHI1E PHI2 PRESET STROBE1 STROBE2 VDD VSS clock_gen
+XLAD REFP REFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VCMX VSS ladder
+XBIAS IBIAS VBN VBNC VBP VBPC VDD VSS bias
+
+* sampling and sub-ADC
+XSAMP INP INN REFP REFN VCMX XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS sampler
+XSUB INP INN TAP3 TAP5 STROBE1 PHI2 TRIMH3 TRIMH2 TRIMH1 TRIMH0 TRIML3 TRIML2 TRIML1 TRIML0 DH DL VDD VSS sub_adc
+
+* charge transfer
+XCORE XP XN BSP BSN BAP BAN OUTP OUTN PHI2 PRESET E2 VBN VBNC VBP VBPC VDD VSS core
+
+* range detector
+XRANGE OUTP OUTN TAP2 TAP3 TAP4 TAP5 TAP6 STROBE2 RH RL FH FL VDD VSS range_detector
+
+* wire loads
+CWBSP BSP VSS 10f
+CWBSN BSN VSS 10f
+CWBAP BAP VSS 10f
+CWBAN BAN VSS 10f
+CWOP OUTP VSS 20f
+CWON OUTN VSS 20f
+CWPHI1 PHI1 VSS 30f
+CWPHI2 PHI2 VSS 40f
+CWPRE PRESET VSS 20f
+CWVB VBN VSS 10f
+.ends stage
