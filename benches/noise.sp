@@ -16,7 +16,7 @@
 * C_X is the estimate of everything else on a top plate: detector gates, switch junctions and wiring
 .param vosf=0.07
 .csparam cs=400f ca=400f cx=50f cout=800f tfine=1.6n
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=20
 
 VVDD vdd 0 {vdd}
 VREFP refp 0 {vcm + vref/2}

@@ -22,7 +22,7 @@
 
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
 .param nconv=160 tstart=30n tend={tstart + nconv/fclk} span={0.995*vref}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=20
 .tran 100p {tend}
 
 * supplies and reference

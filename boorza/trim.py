@@ -132,12 +132,13 @@ vsp sp 0 {{vcm + vin/2}}
 vsn sn 0 {{vcm - vin/2}}
 rsp sp inp {{rsource}}
 rsn sn inn {{rsource}}
+vphi1 phi1 0 pulse({{vdd}} 0 0.25n 50p 50p 5n 10n)
 vstrobe strobe1 0 pulse(0 {{vdd}} 0.4n 50p 50p 5n 10n)
-vphi2 phi2 0 pulse(0 {{vdd}} 0.7n 50p 50p 5n 10n)
+vpreset preset 0 pulse(0 {{vdd}} 0.7n 50p 50p 0.35n 10n)
 """
     for name in BITS_HIGH + BITS_LOW:
         body += f"v{name} {name} 0 {{{name}*vdd}}\n"
-    body += ("xsub inp inn t3 t5 strobe1 phi2 th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl vdd 0 sub_adc\n"
+    body += ("xsub inp inn t3 t5 strobe1 phi1 preset th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl vdd 0 sub_adc\n"
              ".control\nsave v(dh) v(dl)\n")
     body += "\n".join(searches) + "\nquit 0\n.endc\n.end\n"
     return body
@@ -158,7 +159,7 @@ ron sn outn {{rsource}}
 cop outp 0 0.75p
 con outn 0 0.75p
 vstrobe strobe2 0 pulse(0 {{vdd}} 0.2n 50p 50p 5n 10n)
-xrange outp outn t2 t3 t4 t5 t6 strobe2 rh rl fh fl vdd 0 range_detector
+xrange outp outn t2 t3 t5 t6 strobe2 rh rl fh fl vdd 0 range_detector
 .control
 save v(rh) v(rl) v(fh) v(fl)
 """
@@ -183,7 +184,7 @@ def measure_sub_adc(work, header, netlist, wanted, name, span_mv, steps):
         settings = list(zip(names, bits(code)))
         flag, above = ("dh", True) if side == "high" else ("dl", False)
         searches.append(search(key, "vin", flag, above, centre / 1e3, span_mv / 1e3,
-                               steps, settings, 1.0e-9))
+                               steps, settings, 1.3e-9))
         keys.append(key)
     output = run(work, name, sub_adc_deck(header, netlist, searches))
     values = results(output, keys, name)

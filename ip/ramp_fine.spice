@@ -1,17 +1,17 @@
-* Fine ramp, 130 uA out of OUTP and into OUTN while EF is high
+* Fine ramp, 65 uA out of OUTP and into OUTN while EF is high
 .subckt ramp_fine OUTP OUTN EF EFB VBP VBPC VBN VBNC VDD VSS
 
 * NMOS sink out of OUTP
-* 30 units against the coarse sink's 118 give I_C/I_F near 4, so the fine phase fits the coarse loop delay of this cut
-XMNS SN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=30
-XMNC DN VBNC SN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=6
+* 15 units against the coarse sink's 118 keep I_C/I_F near 8
+XMNS SN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=15
+XMNC DN VBNC SN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=3
 XMNW OUTP EF DN VSS sg13_lv_nmos w=4u l=0.13u
 XMND VDD EFB DN VSS sg13_lv_nmos w=4u l=0.13u
 
 * PMOS source into OUTN
 * the current stays on through PHI2 and is steered, so it is settled when the fine phase opens
-XMPS SP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=26
-XMPC DP VBPC SP VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=14
+XMPS SP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=13
+XMPC DP VBPC SP VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=7
 XMPW OUTN EFB DP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XMPD VSS EF DP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 .ends ramp_fine

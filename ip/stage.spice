@@ -9,13 +9,13 @@ XBIAS IBIAS VBN VBNC VBP VBPC VDD VSS bias
 
 * sampling and sub-ADC
 XSAMP INP INN REFP REFN VCMX XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS sampler
-XSUB INP INN TAP3 TAP5 STROBE1 PHI2 TRIMH3 TRIMH2 TRIMH1 TRIMH0 TRIML3 TRIML2 TRIML1 TRIML0 DH DL VDD VSS sub_adc
+XSUB INP INN TAP3 TAP5 STROBE1 PHI1 PRESET TRIMH3 TRIMH2 TRIMH1 TRIMH0 TRIML3 TRIML2 TRIML1 TRIML0 DH DL VDD VSS sub_adc
 
 * charge transfer
 XCORE XP XN BSP BSN BAP BAN OUTP OUTN PHI2 PRESET E2 VBN VBNC VBP VBPC VDD VSS core
 
 * range detector
-XRANGE OUTP OUTN TAP2 TAP3 TAP4 TAP5 TAP6 STROBE2 RH RL FH FL VDD VSS range_detector
+XRANGE OUTP OUTN TAP2 TAP3 TAP5 TAP6 STROBE2 RH RL FH FL VDD VSS range_detector
 
 * wire loads
 CWBSP BSP VSS 10f

@@ -2,55 +2,40 @@
 .subckt strongarm INP INN RP RN CLK T3 T2 T1 T0 Q QB VDD VSS
 
 * tail
-* 4 um keeps the tail triode drop small, so the pairs get most of the headroom
-XMT S CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMT S CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ twice the width of one pair, so the tail drop stays small
 
 * input pairs
-* DP collects INP and RN, DN collects INN and RP, so Q = 1 when INP - INN > RP - RN
-* 3 um x 0.2 um each, short for speed, and 0.6 um2 to hold the mismatch offset
-XM1 DP INP S VSS sg13_lv_nmos w=3u l=0.2u ng=2
-XM2 DN INN S VSS sg13_lv_nmos w=3u l=0.2u ng=2
-XM3 DP RN S VSS sg13_lv_nmos w=3u l=0.2u ng=2
-XM4 DN RP S VSS sg13_lv_nmos w=3u l=0.2u ng=2
+* DP collects INP and RN, DN collects INN and RP, so Q is high when INP - INN > RP - RN
+XM1 DP INP S VSS sg13_lv_nmos w=4u l=0.4u ng=4 $ 1.6 um2 each for a 3-sigma offset near 25 mV
+XM2 DN INN S VSS sg13_lv_nmos w=4u l=0.4u ng=4 $ as XM1
+XM3 DP RN S VSS sg13_lv_nmos w=4u l=0.4u ng=4 $ as XM1
+XM4 DN RP S VSS sg13_lv_nmos w=4u l=0.4u ng=4 $ as XM1
 
-* regenerative core
-XM5 OL OR DP VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XM6 OR OL DN VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XM7 OL OR VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XM8 OR OL VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+* latch
+XM5 OL OR DP VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 $ regeneration in about 20 ps per e-fold at tt
+XM6 OR OL DN VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 $ as XM5
+XM7 OL OR VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ holds the decided state while CLK is high
+XM8 OR OL VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ as XM7
 
 * reset
-* minimum width, because reset has the whole low half of the clock
-XM9 OL CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XM10 OR CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XM11 DP CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XM12 DN CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XR1 OL CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ reset has the whole low half of the clock
+XR2 OR CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XR1
+XR3 DP CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ charges the trim capacitors to VDD every cycle
+XR4 DN CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as XR3
 
 * trim
-* Each bit moves its PMOS gate capacitor between DP and DN, so the load on each
-* side stays constant and the steps stay even. Capacitance on DP raises the
-* threshold. XBDN is always on and XBDP always off, which centres code 0.
-XTI3 T3B T3 VDD VSS sg13g2_inv_1
-XTI2 T2B T2 VDD VSS sg13g2_inv_1
-XTI1 T1B T1 VDD VSS sg13g2_inv_1
-XTI0 T0B T0 VDD VSS sg13g2_inv_1
-XCP3 DP T3 DP VDD sg13_lv_pmos w=1.2u l=0.235u ng=4
-XCN3 DN T3B DN VDD sg13_lv_pmos w=1.2u l=0.235u ng=4
-XCP2 DP T2B DP VDD sg13_lv_pmos w=0.6u l=0.235u ng=2
-XCN2 DN T2 DN VDD sg13_lv_pmos w=0.6u l=0.235u ng=2
-XCP1 DP T1B DP VDD sg13_lv_pmos w=0.3u l=0.235u
-XCN1 DN T1 DN VDD sg13_lv_pmos w=0.3u l=0.235u
-XCP0 DP T0B DP VDD sg13_lv_pmos w=0.15u l=0.235u
-XCN0 DN T0 DN VDD sg13_lv_pmos w=0.15u l=0.235u
-XBDP DP VDD DP VDD sg13_lv_pmos w=0.15u l=0.235u
-XBDN DN VSS DN VDD sg13_lv_pmos w=0.15u l=0.235u
+* Each capacitor is an NMOS gate that is inverted only while its bit is low. T3 loads DP and
+* the other bits load DN, so the code moves the DP - DN load difference in unit steps and both
+* sides carry the same eight units at code 0. More load on DP raises the threshold.
+XC3 T3 DP T3 VSS sg13_lv_nmos w=2.4u l=0.206u ng=8 $ eight units, l trimmed by 3% to centre code 0
+XC2 T2 DN T2 VSS sg13_lv_nmos w=1.2u l=0.2u ng=4 $ four units of 0.3 um x 0.2 um, about 8 mV a unit
+XC1 T1 DN T1 VSS sg13_lv_nmos w=0.6u l=0.2u ng=2 $ two units
+XC0 T0 DN T0 VSS sg13_lv_nmos w=0.3u l=0.2u $ one unit
+XCF VSS DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ always on, about half a unit, sets the code -1 step
 
-* output latch
-* Q is cleared while CLK is low and set only by a fresh decision, so an undecided
-* comparator reads Q = 0. Q and QB hold while CLK stays high.
-XIC CLKN CLK VDD VSS sg13g2_inv_1
-XIL SL OL VDD VSS sg13g2_inv_1
-XIR SR OR VDD VSS sg13g2_inv_1
-XNQ Q SR QB CLKN VDD VSS sg13g2_nor3_1
-XNQB QB SL Q VDD VSS sg13g2_nor2_1
+* outputs
+* Q and QB are plain inverters of the latch nodes, so both read 0 until a decision and both
+* hold until CLK falls.
+XQ Q OL VDD VSS sg13g2_inv_1 $ light load on OL
+XQB QB OR VDD VSS sg13g2_inv_1 $ matches the load of XQ
 .ends strongarm

@@ -128,3 +128,14 @@ def test_search_direction_follows_flag_polarity():
     below = trim.search("low_0", "vin", "dl", False, -0.1, 0.08, 9, [], 1e-9)
     assert "if flag > vdd / 2" in above and "if flag < vdd / 2" in below
     assert "let lo = 0.02" in above and "let hi = 0.18" in above
+
+
+# sub-ADC deck
+
+def test_sub_adc_deck_drives_strobe_phi1_and_preset():
+    text = trim.sub_adc_deck(Path("header.spice"), Path("netlist.spice"), [])
+    assert "xsub inp inn t3 t5 strobe1 phi1 preset " in text
+    assert "phi2" not in text
+    # PHI1 falls before STROBE1 rises, and PRESET falls before the flag is read at 0.95 of 1.3 ns
+    assert "pulse({vdd} 0 0.25n" in text
+    assert "vpreset preset 0 pulse(0 {vdd} 0.7n 50p 50p 0.35n" in text

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, with only the specification and the plan in hand. A second reading of the plan later added the cases S1 to S3. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and "pending" means the row is listed in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A 0.5 ns fine detector leaves the fine overshoot (about -67 mV at tt) on the held residue, so every conversion misses the 25 mV reconstruction limit and residues near -Vref clip in the next stage.
+     - serious
+     - The fine detector has a built-in offset (unequal rppd loads on its preamp) sized to the fine overshoot of the whole fine loop, detector, latch and E2 driver.
+     - ``stage`` bench at tt: ``mean_error_mv``, ``residue_peak_mv``, row ``function_typical``; row ``function`` at every corner (pending).
+   * - R2
+     - The fine detector still reads crossed from the preset when the fine phase starts, so a latch reset by its level ends the fine phase at once, at the top of the coarse overshoot.
+     - serious
+     - ``phase_latch`` arms only after its detector has read not crossed inside the phase, and E2 is taken from the latch's DONE, which cannot set before it is armed.
+     - ``stage`` bench: ``fine_min_ns`` (0.8 ns or more at tt), ``faulty_conversions``.
+   * - R3
+     - The noise budget left out the noise gain of X, the capacitor corner and two terms, so a bench measuring only the sampling network and the detector would read 156 to 175 uV while the total is near 210 uV.
+     - serious
+     - The ``noise`` bench prints every term (sampling, next-stage sampling, transfer switches, fine detector with the noise gain of X, fine ramp current over the fine phase) and the total, labelled an estimate from .noise.
+     - ``noise`` bench at 85 C, row ``noise`` (pending with its figure).
+   * - R4
+     - Each picosecond of coarse loop delay costs several in the fine phase, so a slow coarse loop pushes E2 past the fall of PHI2 at ss.
+     - serious
+     - The coarse loop of this cut is 0.3 to 0.35 ns at tt, twice the plan's 0.15 ns, so I_F is doubled to 130 uA to keep the fine phase short. The faster coarse detector is still open.
+     - ``stage`` bench: ``e2_latest_ns``; the recorded runs at ss are not built yet (pending).
+   * - R5
+     - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
+     - serious
+     - SNDR budget line in the plan (56.7 dB). The model that checks it is not built yet.
+     - row ``sndr`` (pending, model not built).
+   * - R6
+     - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.
+     - minor
+     - The range detector samples the residue on capacitors and compares the sampled difference with the tap difference, so the input pairs see one common mode.
+     - trim bench (range thresholds per sample); range thresholds at every corner not recorded yet (pending).
+   * - R7
+     - With the residue offset uncancelled the calibration needs more trim than the 4 bits give, and a wrap from +7 to -8 would jump 120 mV.
+     - minor once R1 is fixed
+     - R1, and the calibration rule saturates at -8 and +7.
+     - ``tests/test_calibration.py`` (saturation at both ends, no wrap); the engine is not built yet (pending).
+   * - R8
+     - The stage bench also running the model's block benches exceeds its CPU budget.
+     - minor
+     - The model runs as its own bench. The stage bench itself is the longest run of CI.
+     - CI time recorded in the README.
+   * - R9
+     - At ss_cold OUTP peaks near 0.87 V against the 0.84 V of the compliance budget.
+     - minor
+     - None yet in this cut. The coarse source loses a few per cent of its current above 0.8 V, which moves only the coarse end.
+     - row ``function`` at ss_cold (pending).
+   * - S1
+     - A coarse end only 20 mV past zero does not let the fine latch arm when the fine detector's built-in offset is +32 mV at X, and X falls further while TRIPF recovers.
+     - serious
+     - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. In this cut the coarse end is 0.18 to 0.23 V past zero at X against a fine trip point near +0.05 V.
+     - ``stage`` bench: ``fine_min_ns`` and ``faulty_conversions`` at tt; corners and mismatch pending.
+   * - S2
+     - A residue offset that depends on D passes every row but costs about 3 dB of SNDR, because the model has one coarse/fine offset.
+     - serious
+     - The case holds. The D = 0 conversions take a different top-plate common mode from D = +1 and -1 and show a different residue offset. The model must take one offset per code from each corner.
+     - ``stage`` bench error per code; model not built yet (pending).
+   * - S3
+     - No bench measures the sampling distortion of a 40 MHz input, and the model's SNDR holds none.
+     - serious
+     - A sampler bench with its 50 ohm source and a full-scale tone near 40 MHz at every corner, whose tracking error goes into the model, is not built yet.
+     - pending.

@@ -9,7 +9,10 @@ The first coarse ramp switched its cascode gates between VBPC and VDD through 1 
 With the top plates at 0.6 V the NMOS input pair left only 50 mV across its tail, so the tail source sat in triode and the detector needed 0.32 ns past its trip point (a ramp of 0.62 V/ns at X). VCMX now comes from TAP6 at 0.7 V. The preset still keeps X inside the rails (0.33 to 1.02 V at 1.08 V) and the tail has about 0.15 V.
 
 ## Coarse loop delay above its budget
-The coarse loop (detector, latch, switch) measures about 0.35 ns at tt against the 0.15 ns of the plan. The coarse phase therefore ends 0.2 to 0.26 V past zero at X instead of about 0.11 V, and with I_F of 65 uA the fine phase would run past the fall of PHI2. For this cut I_F is 130 uA (I_C/I_F near 4), which returns the overshoot within 1.1 to 1.8 ns. The cost is a fine overshoot twice as large, so its variation over corners counts twice in the residue offset. A faster coarse detector that allows the plan's I_F is still open.
+The coarse loop (detector, latch, switch) measures about 0.3 ns at tt against the 0.15 ns of the plan, so the coarse phase ends 0.19 to 0.24 V past zero at X instead of about 0.11 V. We first doubled I_F to 130 uA to shorten the fine phase. That doubled the fine overshoot and with it the part that varies with the residue: the held residue error spread over 70 mV within a sub-range (a stage gain near 1.77). Back at the plan's 65 uA the spread halved and the fine phase still ends about 1.6 ns before PHI2 falls at tt, so I_F stays at 65 uA. A faster coarse detector is still open.
+
+## Residue error that grows with the residue
+Within a sub-range the held residue error falls by 40 to 50 mV from one end to the other (stage gain near 1.85 at tt). Two terms add up. The fine detector trips later after a short fine phase, because it has had less time to recover from the coarse overshoot (9 mV at X over the sub-range). The next stage's sampling switches lag the fine ramp by 34 to 46 mV, and the lag depends on the output levels because their resistance does. Both scale with I_F. The gain and nonlinearity rows stay pending until the detector recovers faster and the lag is made smaller or linear.
 
 ## Phase latch too slow
 The first latch ended the coarse phase through two SR gates and a three-input NOR, 0.22 ns after TRIPC. The switch drive ENB now comes from a NAND of the latch's set term, one gate after the trip, and the held state only keeps it off afterwards (0.12 ns). The start path (START to EN) went through an inverter and a weak NOR and took 0.3 ns, so ENB is now one NAND4.
