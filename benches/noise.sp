@@ -92,13 +92,13 @@ noise v(xp3,xn3) vop3 dec 10 1k 2g
 let transfer_uvrms = onoise_total * 1e6 * (cs + ca + cx)/ca / 2
 set transfer = "$&transfer_uvrms"
 
-* fine detector: preamp output noise over its own band, over the DC gain squared
+* fine detector: preamp output noise up to 2 GHz, the band of the second stage that reads it, over the DC gain
 op
 ac dec 10 1k 10g
 let gain_preamp = abs(v(xzf.op) - v(xzf.on))
 let a0 = gain_preamp[0]
 set gain = "$&a0"
-noise v(xzf.op,xzf.on) vxp4 dec 10 1k 1t
+noise v(xzf.op,xzf.on) vxp4 dec 10 1k 2g
 let detector_x_uvrms = onoise_total * 1e6 / $gain
 let detector_uvrms = detector_x_uvrms * (cs + ca + cx)/ca / 2
 set detector_x = "$&detector_x_uvrms"

@@ -20,27 +20,11 @@
 .options method=gear reltol=1e-4 trtol=20
 .tran 100p {2/fclk + 1n}
 
+* the trim bench runs at tt only, where the operating point of the clocked stage converges
 VVDD vdd 0 {vdd}
-VREFP refp_s 0 {vcm + vref/2}
-VREFN refn_s 0 {vcm - vref/2}
-RREFP refp_s refp 10
-RREFN refn_s refn 10
-CREFP refp 0 100p
-CREFN refn 0 100p
-IBIAS vdd ibias {ibias}
-RIBIAS vdd ibias 10meg
-VCLK clk_s 0 pulse({vdd} 0 {0.5/fclk} 50p 50p {0.5/fclk - 50p} {1/fclk})
-RCLK clk_s clk 50
 VINP inp_s 0 {vcm}
 VINN inn_s 0 {vcm}
-RINP inp_s inp {rsource}
-RINN inn_s inn {rsource}
-VTRIM trim 0 0
-
-XDUT inp inn refp refn ibias clk trim trim trim trim trim trim trim trim
-+ outp outn e2 phi2 dh dl rh rl fh fl vdd 0 stage
-XNEXT outp outn phi2 e2 vcmn nbp nbn ntp ntn vdd 0 next_stage
-VCMN vcmn 0 {vcm}
+.include stage_fixture.spice
 
 * the second conversion, whose ideal residue is zero, is read as PHI2 falls
 .control

@@ -167,3 +167,18 @@ def analyse(conversions, vref):
             reasons[i].append(label)
     return ResidueReport(gain, offsets, lines, inl_mv, error, fitted, faulty,
                          ["; ".join(r) for r in reasons], flipped)
+
+
+def code_offsets(conversions, report, vref):
+    """Mean residue error of each code's fitted conversions, vres - (2 vin - D vref), in volts.
+
+    A code with no fitted conversion has no entry.
+    """
+    offsets = {}
+    for d in CODES:
+        chosen = report.fitted & (conversions.code == d)
+        if np.any(chosen):
+            ideal = 2 * conversions.vin[chosen] - d * vref
+            offsets[d] = float(np.mean(conversions.vres[chosen] - ideal))
+    return offsets
+

@@ -11,11 +11,12 @@ from . import BoorzaError
 from .conversions import (STAGE_VECTORS, STARTUP, MeasurementError, find_conversions,
                           mean_power, sampling_instants, supply_levels)
 from .raw import read_raw, require
-from .residue import analyse, largest, largest_magnitude, smallest
+from .residue import analyse, code_offsets, largest, largest_magnitude, smallest
 
 MIN_CONVERSIONS = 150
+OFFSET_FIGURES = {-1: "offset_dm1_mv", 0: "offset_d0_mv", 1: "offset_dp1_mv"}
 FIGURES = ("faulty_conversions", "inl_mv", "gain", "power_mw", "mean_error_mv",
-           "residue_peak_mv", "fine_min_ns", "e2_latest_ns", "conversions")
+           "residue_peak_mv", "fine_min_ns", "e2_latest_ns", *OFFSET_FIGURES.values(), "conversions")
 CSV_COLUMNS = ("sample_ns", "vin", "code", "vres", "error_mv", "crossing", "fine_ns", "e2_ns",
                "faulty", "reason")
 
@@ -69,6 +70,11 @@ def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
         "e2_latest_ns": e2_latest,
         "conversions": len(conversions),
     }
+    offsets = code_offsets(conversions, report, vref)
+    for d, name in OFFSET_FIGURES.items():
+        figures[name] = offsets[d] * 1e3 if d in offsets else None
+        if d not in offsets:
+            notes.append(f"{name}: no fitted conversion with code {d:+d}")
     return figures, notes, conversions, report
 
 
@@ -102,7 +108,15 @@ def _fail(message):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    startup = STARTUP
+    if "--startup-ns" in argv:
+        at = argv.index("--startup-ns")
+        try:
+            startup = float(argv[at + 1]) * 1e-9
+        except (IndexError, ValueError):
+            return _fail("--startup-ns takes a number of nanoseconds")
+        del argv[at:at + 2]
     folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
     if not folder:
         return _fail("no run folder, set SIGNOFF_DIR or give the folder as the argument")
@@ -111,7 +125,7 @@ def main(argv=None):
         vdd, vref = supply_levels()
         vectors = load(raw_path)
         try:
-            figures, notes, conversions, report = measure(vectors, vdd, vref)
+            figures, notes, conversions, report = measure(vectors, vdd, vref, startup)
         except MeasurementError as error:
             raise MeasurementError(f"{raw_path}: {error}") from None
         write_table(raw_path.with_name("conversions.csv"), conversions, report)

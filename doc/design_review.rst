@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - R4
      - Each picosecond of coarse loop delay costs several in the fine phase, so a slow coarse loop pushes E2 past the fall of PHI2 at ss.
      - serious
-     - The coarse loop of this cut is 0.3 to 0.35 ns at tt, twice the plan's 0.15 ns, so I_F is doubled to 130 uA to keep the fine phase short. The faster coarse detector is still open.
+     - I_C of 0.5 mA, I_F of 65 uA. The coarse loop of this cut is about 0.3 ns at tt, twice the plan's 0.15 ns, and E2 still falls about 0.9 ns before PHI2 at tt. A faster coarse detector is still open.
      - ``stage`` bench: ``e2_latest_ns``; the recorded runs at ss are not built yet (pending).
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.

@@ -7,7 +7,7 @@ XM1 OP XP T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=16
 XM2 ON XN T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=16
 * the larger load on ON is the built-in offset. It trips the detector early by the fine overshoot less the lag of the next stage's sampling switches
 XR3 VDD OP VSS rppd w=1u l=4u b=0
-XR4 VDD ON VSS rppd w=1u l=6.7u b=0
+XR4 VDD ON VSS rppd w=1u l=5.6u b=0
 XM5 T1 ENF S1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=2
 XM6 S1 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=80
 

@@ -212,6 +212,25 @@ def test_post_folder_from_argument(tmp_path):
     assert run.stdout.startswith("faulty_conversions = 2\n")
 
 
+def test_post_startup_skips_more_conversions(tmp_path):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = _run_post(tmp_path, args=["--startup-ns", "40"])
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert printed["conversions"] == "12"
+    table = (tmp_path / "conversions.csv").read_text().splitlines()
+    assert float(table[1].split(",")[0]) == pytest.approx(44.625, abs=1e-3)
+
+
+@pytest.mark.parametrize("args", [["--startup-ns"], ["--startup-ns", "soon"]])
+def test_post_startup_garbled(tmp_path, args):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = _run_post(tmp_path, args=args)
+    assert run.returncode != 0
+    assert "--startup-ns takes a number" in run.stderr
+    assert run.stdout == ""
+
+
 @pytest.mark.parametrize("raw, message", [
     (None, "stage.raw: file not found"),
     ("missing_vector.raw", "vector missing: ec"),

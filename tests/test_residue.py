@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from boorza.conversions import Conversions, MeasurementError
-from boorza.residue import (analyse, fit_gain, largest, largest_magnitude, out_of_order,
+from boorza.residue import (analyse, code_offsets, fit_gain, largest, largest_magnitude, out_of_order,
                             reconstruction_error, smallest, subrange_lines)
 from conftest import CASES
 
@@ -55,6 +55,27 @@ def test_gain_ignores_offsets_per_code():
     assert gain == pytest.approx(2.003, abs=1e-12)
     assert offsets[-1] == pytest.approx(VREF + 0.012, abs=1e-12)
     assert offsets[0] == pytest.approx(-0.007, abs=1e-12)
+
+
+def test_offsets_per_code_known_answer():
+    vin, code, _ = sweep("residue_bow.csv")
+    vres = 2 * vin - code * VREF + np.select([code == -1, code == 0], [0.012, -0.007], 0.003)
+    conversions = as_conversions(vin, code, vres)
+    offsets = code_offsets(conversions, analyse(conversions, VREF), VREF)
+    assert offsets[-1] == pytest.approx(0.012, abs=1e-12)
+    assert offsets[0] == pytest.approx(-0.007, abs=1e-12)
+    assert offsets[1] == pytest.approx(0.003, abs=1e-12)
+
+
+def test_offsets_per_code_skip_unfitted_conversions():
+    vin, code, _ = sweep("residue_bow.csv")
+    vres = 2 * vin - code * VREF
+    missed = code == 1
+    vres = np.where(missed & (vin > 0.3), vres + 0.2, vres)
+    crossing = ~(missed & (vin > 0.3))
+    conversions = as_conversions(vin, code, vres, crossing=crossing)
+    offsets = code_offsets(conversions, analyse(conversions, VREF), VREF)
+    assert offsets[1] == pytest.approx(0.0, abs=1e-12)
 
 
 # Flipped residue

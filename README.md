@@ -48,7 +48,7 @@ Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the 
 | core | ip/core.spice | capacitors, both ramps, both detectors, both phase latches, preset switches |
 | caps | ip/caps.spice | C_S and C_A, four 100 fF cap_cmim units each, 4x4 common centroid |
 | sampler | ip/sampler.spice | input TGs, top-plate switches, reference switches, C_A output switches |
-| ramp_coarse, ramp_fine | ip/ramp_*.spice | cascoded sources, I_C = 0.5 mA and I_F = 130 uA a side |
+| ramp_coarse, ramp_fine | ip/ramp_*.spice | cascoded sources, I_C = 0.5 mA and I_F = 65 uA a side |
 | zcd_coarse, zcd_fine | ip/zcd_*.spice | zero-crossing detectors with built-in offsets |
 | phase_latch | ip/phase_latch.spice | phase latch armed once its detector has read not crossed |
 | strongarm, sub_adc, range_detector | ip/ | comparators with 4-bit capacitive trim |
