@@ -20,7 +20,22 @@ without an opamp. A fast coarse ramp charges the output until a coarse zero-cros
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), from `signoff sim signoff/boorza.toml BENCH --corner CORNER` runs of the benches in benches/. The stage figures are from one run of the `stage` bench at tt (159 conversions of a slow ramp over the full scale). Rows that are not met stand in signoff/pending with their reasons.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| faulty conversions | 0 | 0 of 159 | stage, tt | met |
+| residue nonlinearity, input-referred | 0.6 mV (extracted core) | 3.11 mV | stage, tt | not met |
+| stage gain | 2 within 0.3 % | 1.917 | stage, tt | not met |
+| sub-ADC threshold error after trim, coarse/fine offset included | 40 mV | 10.8 mV worst | trim, tt, 30 mismatch samples | met |
+| sub-ADC threshold error before trim | printed | 38.1 mV worst | trim, tt, 30 mismatch samples | printed |
+| input-referred noise at 85 C (estimate from .noise) | 200 uVrms | 334 uVrms (tt), 345 (ss_cold), 332 (ff_hot) | noise, 85 C | not met |
+| power | 1.8 mW | 1.09 mW | stage, tt | met |
+| SNDR of the 10-bit pipeline model | 55 dB | not built | | open |
+
+Other figures of the same stage run at tt: mean reconstruction error 5.4 mV, largest held residue 376 mV, shortest fine phase 1.30 ns, latest E2 fall 3.74 ns after PHI2 rises (PHI2 is 4.67 ns long), residue offset 10.8, 11.6 and 10.2 mV for D = -1, 0 and +1. At ss_cold every conversion misses its crossing, and the run at ff_hot stopped on a time step, so the stage works at tt only so far. The residue plot of the tt run:
+
+![held residue and reconstruction error at tt](doc/residue_tt.png)
 
 ## Running it
 

@@ -28,3 +28,18 @@ The bench's next-stage top-plate switches were 2 um NMOS with 0.6 V of gate driv
 
 ## Operating point of the whole stage failed
 With CLK starting low the operating point is taken in PHI2, where the top plates and several capacitor nodes have no DC path, and ngspice gave up in gmin and source stepping. The stage bench now starts CLK high, so the operating point is taken in PHI1 with the top plates tied to VCMX.
+
+## Sub-ADC decisions missed PHI2
+The first StrongARM took about 0.35 ns from STROBE1 to Q even with 50 mV of overdrive, against the 0.3 ns between STROBE1 and the rise of PHI2, so every conversion ran with D = 0. The comparator is now a lean StrongARM (22 devices with its trim) that decides in about 0.2 ns at tt and 0.5 ns at ss_cold, and the sub-ADC takes the decisions until PRESET falls. The code therefore reaches the C_S bottom plates up to 0.4 ns into the transfer phase. Until then the plates sit shorted as for D = 0, which keeps the top-plate difference negative at the start of the coarse phase for every code.
+
+## Range detector load bent the residue
+The first range detector sampled the residue on 15 fF capacitors during PHI2 and held 314 devices. With it in place the residue error changed by 70 mV across a sub-range, and it doubled the simulation time of the stage. The range comparators are now four plain StrongARMs with the residue on the signal pair and the taps on the reference pair. Their thresholds now follow the residue common mode away from tt, which stays open.
+
+## Stage transient too slow for CI
+The first whole-stage run took 2.8 s of CPU per simulated ns, about 75 minutes for 160 conversions. KLU fails on the PSP noise nodes. Three changes brought it to about 0.9 s per ns (25 minutes): fewer devices in the comparators, a maximum time step of 100 ps instead of 10 ps, and trtol = 20. The last two moved the held residues by less than 0.7 mV against the default settings on a 12-conversion run.
+
+## Operating point at ss_cold
+At ss_cold ngspice found no operating point for the stage, with or without rshunt. The stage bench now ramps the supply up from zero and starts from rest, as the silicon would. The bias lines need 50 to 70 ns to settle, so the input ramp starts at 100 ns and the post script skips the conversions before it.
+
+## Stage better at 1.32 V than at 1.2 V
+At ff_hot the stage reaches a gain of 1.989 and 0.45 mV of nonlinearity, and at tt with 1.32 V instead of 1.2 V a 12-conversion run gives 1.982 and 0.42 mV, against 1.92 and 3 mV at tt. The residue error at 1.2 V is set by headroom, not by the process. Doubling the next stage's sampling switches took the 12-conversion run at tt to 1.974 and 0.5 mV, but the larger load made the fine phase 2.5 to 2.9 ns long and two conversions missed their crossing. The gain and nonlinearity rows stay open until the ramps, the detectors and the switches are resized for 1.2 V.
