@@ -43,3 +43,6 @@ At ss_cold ngspice found no operating point for the stage, with or without rshun
 
 ## Stage better at 1.32 V than at 1.2 V
 At ff_hot the stage reaches a gain of 1.989 and 0.45 mV of nonlinearity, and at tt with 1.32 V instead of 1.2 V a 12-conversion run gives 1.982 and 0.42 mV, against 1.92 and 3 mV at tt. The residue error at 1.2 V is set by headroom, not by the process. Doubling the next stage's sampling switches took the 12-conversion run at tt to 1.974 and 0.5 mV, but the larger load made the fine phase 2.5 to 2.9 ns long and two conversions missed their crossing. The gain and nonlinearity rows stay open until the ramps, the detectors and the switches are resized for 1.2 V.
+
+## No crossing at ss_cold
+At ss_cold (1.08 V, -20 C) every conversion of the stage bench misses its crossing. The coarse loop is so slow there that the coarse phase ends about 0.47 V past zero at X, and the 65 uA fine ramp cannot bring it back before PHI2 falls. The sampler's gates, sized at tt, also reach several kohm at mid-supply at that corner. Both stay open with the row function.
