@@ -5,12 +5,15 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: stage noise trim test signoff plot clean
+.PHONY: stage noise trim test signoff clean
 
-# whole-stage slow ramp, its figures and the residue plot
+RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
+
+# whole-stage slow ramp, its figures, the residue plot and the waveforms of one conversion a sub-range
 stage:
 	$(SIM) stage --corner $(CORNER)
-	$(PYTHON) -m boorza.plot build/signoff/boorza.sim.stage/spec/stage/$(CORNER) doc/residue_$(CORNER).png
+	$(PYTHON) -m boorza.plot $(RUN) doc/residue_$(CORNER).png
+	$(PYTHON) -m boorza.waveforms $(RUN)/stage.raw doc/waveforms_$(CORNER).png 100
 
 noise:
 	$(SIM) noise --corner $(CORNER) --at temp=85

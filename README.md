@@ -37,6 +37,10 @@ Other figures of the same stage run at tt: mean reconstruction error 5.4 mV, lar
 
 ![held residue and reconstruction error at tt](doc/residue_tt.png)
 
+One conversion in each sub-range of the same run shows the sequence. PHI2 rises about 0.5 ns after the sampling instant and the preset drives OUTP to VSS and OUTN to VDD, which takes the top-plate difference well below zero. The coarse ramp (EC high) then carries it through zero, and the coarse detector with its loop delay ends the phase about 0.2 V past zero at X. The fine ramp brings it back, and E2 falls as the top plates cross zero, about 0.9 ns before PHI2 falls.
+
+![top plates, output and phases of one conversion a sub-range at tt](doc/waveforms_tt.png)
+
 ## Running it
 
 The main job runs the whole stage on a slow differential ramp at the typical corner, prints its figures and writes the residue plot to doc/residue_tt.png:

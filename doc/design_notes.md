@@ -46,3 +46,6 @@ At ff_hot the stage reaches a gain of 1.989 and 0.45 mV of nonlinearity, and at 
 
 ## No crossing at ss_cold
 At ss_cold (1.08 V, -20 C) every conversion of the stage bench misses its crossing. The coarse loop is so slow there that the coarse phase ends about 0.47 V past zero at X, and the 65 uA fine ramp cannot bring it back before PHI2 falls. The sampler's gates, sized at tt, also reach several kohm at mid-supply at that corner. Both stay open with the row function.
+
+## Fine phase starts with a relaxation
+The top-plate difference does not fall linearly in the fine phase. Right after the coarse phase it falls at about 250 mV/ns, three times the fine ramp's own 81 mV/ns, and it slows to about 90 mV/ns near the crossing. The next stage's sampling capacitors lag OUT by about 40 mV behind their switches during the fast coarse ramp, and when the coarse current stops that charge redistributes with a time constant of about 0.25 ns. The fine detector therefore sees a slope near the crossing that depends on the size of the coarse overshoot, which depends on the residue. This is the main reason for the gain and nonlinearity misses at tt, and it points to lower and more linear resistance between OUT and the next stage.
