@@ -43,7 +43,7 @@ One conversion in each sub-range of the same run shows the sequence. PHI2 rises 
 
 ## Running it
 
-The main job runs the whole stage on a slow differential ramp at the typical corner, prints its figures and writes the residue plot to doc/residue_tt.png:
+The main job runs the whole stage on a slow differential ramp at the typical corner (about 20 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:
 
     make stage
 
@@ -75,4 +75,4 @@ Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the 
 
 ## Python
 
-boorza/ reads ngspice raw files, finds the conversions of a stage run, fits the residue (a best-fit line in each sub-range for the nonlinearity, one common slope for the gain) and counts faulty conversions. It also holds the reference model of the calibration rule and the trim bench. It needs numpy and scipy (matplotlib for the plot), listed in requirements.txt.
+boorza/ reads ngspice raw files, finds the conversions of a stage run, fits the residue (a best-fit line in each sub-range for the nonlinearity, one common slope for the gain) and counts faulty conversions. It also holds the reference model of the calibration rule and the trim bench. It needs numpy, with matplotlib for the plots and pytest for the tests, listed in requirements.txt. The residue fit is a plain least-squares fit in numpy, so scipy is not used.
