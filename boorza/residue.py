@@ -104,6 +104,8 @@ def out_of_order(vin, code):
 
 @dataclass
 class ResidueReport:
+    """gain and inl_mv are None, with the reason in problems, where no line could be fitted."""
+
     gain: float
     offsets: dict
     lines: dict
@@ -113,41 +115,46 @@ class ResidueReport:
     faulty: np.ndarray
     reasons: list
     flipped: bool
+    problems: list
 
 
 def analyse(conversions, vref):
     """Fit the residue and mark the faulty conversions.
 
     The fit takes every conversion that found its crossing with a valid code in
-    order, so a swapped code is counted faulty without bending the lines.
+    order, so a swapped code is counted faulty without bending the lines. The
+    faulty conversions are marked even when nothing can be fitted, because a
+    stage that never crosses must still read as faulty, not as unmeasured.
     """
     count = len(conversions)
     usable = ~conversions.both_high
-    for d in CODES:
-        if not np.any(conversions.code[usable] == d):
-            raise MeasurementError(f"no conversion in the sub-range of code {d:+d}")
+    problems = [f"no conversion in the sub-range of code {d:+d}" for d in CODES
+                if not np.any(conversions.code[usable] == d)]
     broken = np.zeros(count, dtype=bool)
     broken[usable] = out_of_order(conversions.vin[usable], conversions.code[usable])
     fitted = conversions.crossing & usable & ~broken
-    if not np.any(fitted):
-        raise MeasurementError("no conversion with a crossing and a valid code to fit")
 
-    vin = conversions.vin[fitted]
-    vres = conversions.vres[fitted]
-    code = conversions.code[fitted]
-    gain, offsets = fit_gain(vin, vres, code)
-    lines = subrange_lines(vin, vres, code)
-    if not lines:
-        raise MeasurementError(f"no sub-range holds {MIN_LINE_POINTS} conversions to fit")
-    inl_mv = largest([line.deviation for line in lines.values()]) / 2 * 1e3
+    gain, offsets, lines, inl_mv = None, {}, {}, None
+    if not np.any(fitted):
+        problems.append("no conversion with a crossing and a valid code to fit")
+    elif not problems:
+        vin = conversions.vin[fitted]
+        vres = conversions.vres[fitted]
+        code = conversions.code[fitted]
+        gain, offsets = fit_gain(vin, vres, code)
+        lines = subrange_lines(vin, vres, code)
+        if lines:
+            inl_mv = largest([line.deviation for line in lines.values()]) / 2 * 1e3
+        else:
+            problems.append(f"no sub-range holds {MIN_LINE_POINTS} conversions to fit")
 
     # A flipped sub-range keeps small reconstruction errors near its middle,
     # so the slope sign is checked on its own.
     flipped_codes = [d for d, line in lines.items() if line.slope < 0]
-    if gain < 0:
+    if gain is not None and gain < 0:
         flipped_codes = list(CODES)
     flipped = bool(flipped_codes)
-    if flipped:
+    if flipped and gain is not None:
         gain = -abs(gain)
 
     error = reconstruction_error(conversions.vin, conversions.vres, conversions.code, vref)
@@ -166,7 +173,7 @@ def analyse(conversions, vref):
         for i in np.flatnonzero(mask):
             reasons[i].append(label)
     return ResidueReport(gain, offsets, lines, inl_mv, error, fitted, faulty,
-                         ["; ".join(r) for r in reasons], flipped)
+                         ["; ".join(r) for r in reasons], flipped, problems)
 
 
 def code_offsets(conversions, report, vref):

@@ -59,12 +59,14 @@ def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
         raise MeasurementError(f"mean psup is {power_mw:.4g} mW, not positive (sign of psup?)")
 
     fine_min, e2_latest, notes = timing_figures(conversions)
+    notes = [f"gain, inl_mv, mean_error_mv: {problem}" for problem in report.problems] + notes
+    fitted = np.any(report.fitted) and not report.problems
     figures = {
         "faulty_conversions": int(np.count_nonzero(report.faulty)),
         "inl_mv": report.inl_mv,
         "gain": report.gain,
         "power_mw": power_mw,
-        "mean_error_mv": float(np.mean(report.error[report.fitted])) * 1e3,
+        "mean_error_mv": float(np.mean(report.error[report.fitted])) * 1e3 if fitted else None,
         "residue_peak_mv": largest_magnitude(conversions.vres) * 1e3,
         "fine_min_ns": fine_min,
         "e2_latest_ns": e2_latest,
@@ -134,12 +136,15 @@ def main(argv=None):
     except OSError as error:
         return _fail(f"{error.filename}: {error.strerror}")
 
+    # A figure that cannot be measured is left out, so the sign-off fails its row as not
+    # measured. The run itself still counts, so faulty_conversions of a stage that never
+    # crosses is judged rather than lost with the others.
     for name in FIGURES:
         if figures[name] is not None:
             print(f"{name} = {format_figure(figures[name])}")
     for note in notes:
-        _fail(note)
-    return 1 if notes else 0
+        print(f"stage_post: not measured, {note}".replace(" = ", " is "), file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":

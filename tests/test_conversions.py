@@ -231,6 +231,15 @@ def test_post_startup_garbled(tmp_path, args):
     assert run.stdout == ""
 
 
+def test_post_counts_a_stage_that_never_crosses(vectors):
+    stuck = dict(vectors)
+    stuck["e2"] = np.full_like(vectors["e2"], 1.2)
+    figures, notes, conversions, _ = stage_post.measure(stuck, 1.2, 0.4, min_conversions=10)
+    assert figures["faulty_conversions"] == len(conversions) == 13
+    assert figures["gain"] is None and figures["inl_mv"] is None and figures["mean_error_mv"] is None
+    assert any("no conversion with a crossing" in note for note in notes)
+
+
 @pytest.mark.parametrize("raw, message", [
     (None, "stage.raw: file not found"),
     ("missing_vector.raw", "vector missing: ec"),

@@ -164,11 +164,20 @@ def test_equal_inputs_in_either_code_order():
     assert not np.any(out_of_order(vin, np.array([1, 0, 1])))
 
 
-def test_empty_subrange_fails():
+def test_empty_subrange_leaves_gain_unmeasured():
     vin, code, vres = clean_ramp()
     keep = code != 0
-    with pytest.raises(MeasurementError, match="no conversion in the sub-range of code"):
-        analyse(as_conversions(vin[keep], code[keep], vres[keep]), VREF)
+    report = analyse(as_conversions(vin[keep], code[keep], vres[keep]), VREF)
+    assert report.gain is None and report.inl_mv is None
+    assert any("no conversion in the sub-range of code +0" in problem for problem in report.problems)
+
+
+def test_no_crossing_is_all_faulty_and_unfitted():
+    vin, code, vres = clean_ramp()
+    report = analyse(as_conversions(vin, code, vres, crossing=np.zeros(len(vin), dtype=bool)), VREF)
+    assert report.gain is None and report.inl_mv is None
+    assert np.all(report.faulty)
+    assert all("missed crossing" in reason for reason in report.reasons)
 
 
 def test_reconstruction_sign():
