@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The fine detector still reads crossed from the preset when the fine phase starts, so a latch reset by its level ends the fine phase at once, at the top of the coarse overshoot.
      - serious
      - ``phase_latch`` arms only after its detector has read not crossed inside the phase, and E2 is taken from the latch's DONE, which cannot set before it is armed.
-     - ``stage`` bench: ``fine_min_ns`` (0.8 ns or more at tt), ``faulty_conversions``.
+     - ``stage`` bench: ``fine_min_ns`` (1.30 ns at tt), ``faulty_conversions`` (0 of 159 at tt).
    * - R3
      - The noise budget left out the noise gain of X, the capacitor corner and two terms, so a bench measuring only the sampling network and the detector would read 156 to 175 uV while the total is near 210 uV.
      - serious
@@ -60,13 +60,13 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - S1
      - A coarse end only 20 mV past zero does not let the fine latch arm when the fine detector's built-in offset is +32 mV at X, and X falls further while TRIPF recovers.
      - serious
-     - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. In this cut the coarse end is 0.18 to 0.23 V past zero at X against a fine trip point near +0.05 V.
+     - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. In this cut the coarse loop is slow, and the coarse end is about 0.2 V past zero at X at tt, far above the fine trip point. At ss_cold the same slow loop leaves the fine phase too short instead.
      - ``stage`` bench: ``fine_min_ns`` and ``faulty_conversions`` at tt; corners and mismatch pending.
    * - S2
      - A residue offset that depends on D passes every row but costs about 3 dB of SNDR, because the model has one coarse/fine offset.
      - serious
-     - The case holds. The D = 0 conversions take a different top-plate common mode from D = +1 and -1 and show a different residue offset. The model must take one offset per code from each corner.
-     - ``stage`` bench error per code; model not built yet (pending).
+     - The case holds in kind. The stage bench now prints the residue offset of each code (10.8, 11.6 and 10.2 mV at tt), and the model must take one offset per code from each corner.
+     - ``stage`` bench: ``offset_dm1_mv``, ``offset_d0_mv``, ``offset_dp1_mv``; model not built yet (pending).
    * - S3
      - No bench measures the sampling distortion of a 40 MHz input, and the model's SNDR holds none.
      - serious
