@@ -192,7 +192,7 @@ def measure_sub_adc(work, header, netlist, wanted, name, span_mv, steps):
 
 
 def offset_deck_text(deck, header, netlist):
-    """The lead's offset deck with the sign-off header and netlist in place of direct includes."""
+    """The residue offset deck with the sign-off header and netlist in place of direct includes."""
     netlist_cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text()))
     lines = deck.read_text().splitlines()
     if not lines:
