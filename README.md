@@ -51,6 +51,8 @@ The tests of the measurement code:
 
     make test
 
+CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. On a clean clone with 8 cores it took 33 minutes, most of it the stage bench at the three corners and the run with the planted fault, each about 15 to 22 minutes on one core.
+
 The project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 
 Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the models and corner parameters. To run a deck by hand, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
