@@ -1,5 +1,9 @@
+import atexit
+import importlib.util
 import json
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -8,7 +12,21 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-CASES = ROOT / "tests" / "cases"
+SOURCES = ROOT / "tests" / "cases"
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_cases", SOURCES / "make_cases.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator
+
+
+# The raw files are waveforms, so they are made afresh for each test session
+# instead of being kept in the repository.
+CASES = Path(tempfile.mkdtemp(prefix="boorza-cases-"))
+atexit.register(shutil.rmtree, CASES, True)
+load_generator().main(CASES)
 
 
 @pytest.fixture

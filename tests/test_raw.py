@@ -1,5 +1,4 @@
 import filecmp
-import importlib.util
 import shutil
 import subprocess
 
@@ -8,7 +7,7 @@ import pytest
 
 from boorza.raw import RawFileError, read_plots, read_raw, require
 from boorza.stage_post import load
-from conftest import CASES
+from conftest import CASES, SOURCES, load_generator
 
 
 def test_binary_and_ascii_plots_agree():
@@ -99,11 +98,8 @@ def test_non_finite_data(tmp_path):
         read_plots(path)
 
 
-def test_cases_match_their_generator(tmp_path):
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    generator.main(tmp_path)
+def test_generator_is_repeatable(tmp_path):
+    load_generator().main(tmp_path)
     produced = sorted(p.name for p in tmp_path.iterdir())
     assert produced
     _, mismatch, errors = filecmp.cmpfiles(CASES, tmp_path, produced, shallow=False)
@@ -113,7 +109,7 @@ def test_cases_match_their_generator(tmp_path):
 def test_reader_against_ngspice(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH, so the reader cannot be checked against it"
-    shutil.copy(CASES / "rc_raw.sp", tmp_path)
+    shutil.copy(SOURCES / "rc_raw.sp", tmp_path)
     run = subprocess.run([ngspice, "-b", "rc_raw.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
 

@@ -1,4 +1,4 @@
-"""Generates the test inputs in this folder (run: python3 tests/cases/make_cases.py [OUTDIR])."""
+"""Generates the test inputs into a folder (run: python3 tests/cases/make_cases.py OUTDIR); the tests call it for each session."""
 
 import json
 import sys
@@ -230,4 +230,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 tests/cases/make_cases.py OUTDIR")
+    main(sys.argv[1])
