@@ -12,10 +12,10 @@ With the top plates at 0.6 V the NMOS input pair left only 50 mV across its tail
 The coarse loop (detector, latch, switch) measures about 0.3 ns at tt against the 0.15 ns of the plan, so the coarse phase ends 0.19 to 0.24 V past zero at X instead of about 0.11 V. We first doubled I_F to 130 uA to shorten the fine phase. That doubled the fine overshoot and with it the part that varies with the residue: the held residue error spread over 70 mV within a sub-range (a stage gain near 1.77). Back at the plan's 65 uA the spread halved and the fine phase still ends about 1.6 ns before PHI2 falls at tt, so I_F stays at 65 uA. A faster coarse detector is still open.
 
 ## Residue error that grows with the residue
-Within a sub-range the held residue error falls by 40 to 50 mV from one end to the other (stage gain near 1.85 at tt). Two terms add up. The fine detector trips later after a short fine phase, because it has had less time to recover from the coarse overshoot (9 mV at X over the sub-range). The next stage's sampling switches lag the fine ramp by 34 to 46 mV, and the lag depends on the output levels because their resistance does. Both scale with I_F. The gain and nonlinearity rows stay pending until the detector recovers faster and the lag is made smaller or linear.
+On 12-conversion runs at tt with the first range detector, the held residue error fell by 40 to 50 mV from one end of a sub-range to the other (stage gain near 1.85). Two terms add up. The fine detector trips later after a short fine phase, because it has had less time to recover from the coarse overshoot (9 mV at X over the sub-range). The next stage's sampling switches lag the fine ramp by 34 to 46 mV, and the lag depends on the output levels because their resistance does. Both scale with I_F. The gain and nonlinearity rows stay pending until the detector recovers faster and the lag is made smaller or linear.
 
 ## Phase latch too slow
-The first latch ended the coarse phase through two SR gates and a three-input NOR, 0.22 ns after TRIPC. The switch drive ENB now comes from a NAND of the latch's set term, one gate after the trip, and the held state only keeps it off afterwards (0.12 ns). The start path (START to EN) went through an inverter and a weak NOR and took 0.3 ns, so ENB is now one NAND4.
+The first latch ended the coarse phase through two SR gates and a three-input NOR, 0.22 ns after TRIPC. The enable is now one NAND4 of START, not STOP, not DONE and the latch's own set term, so a trip reaches it one gate after the detector and the held state only keeps it off afterwards. The start path had gone through an inverter and a weak NOR and took 0.3 ns, and the same NAND4 shortened it too. A single weak NAND4 driving the 20 um PMOS switch turned that switch on slowly, which pulled the output common mode down, so EN and ENB now come from two inverters in a chain after it.
 
 ## E2 glitch at the coarse crossing
 Taking E2 from the fine latch's ENB made E2 fall for a few gate delays when the coarse phase ended, before the fine enable rose. The next stage would have sampled at the top of the coarse overshoot. E2 is now PHI2 and not DONE of the fine latch, which can only set after the latch is armed.
@@ -27,7 +27,7 @@ STARTC was PHI2 and not PRESET. PRESET rises about 0.09 ns after PHI2, so STARTC
 The bench's next-stage top-plate switches were 2 um NMOS with 0.6 V of gate drive, about 4 kohm against 400 fF. The top plates could not follow and the held residue read a fraction of OUT. They are now 16 um, about 300 ohm.
 
 ## Operating point of the whole stage failed
-With CLK starting low the operating point is taken in PHI2, where the top plates and several capacitor nodes have no DC path, and ngspice gave up in gmin and source stepping. The stage bench now starts CLK high, so the operating point is taken in PHI1 with the top plates tied to VCMX.
+With CLK starting low the operating point is taken in PHI2, where the top plates and several capacitor nodes have no DC path, and ngspice gave up in gmin and source stepping. Starting CLK high, so that the operating point is taken in PHI1 with the top plates tied to VCMX, was enough at tt but not at ss_cold (see below).
 
 ## Sub-ADC decisions missed PHI2
 The first StrongARM took about 0.35 ns from STROBE1 to Q even with 50 mV of overdrive, against the 0.3 ns between STROBE1 and the rise of PHI2, so every conversion ran with D = 0. The comparator is now a lean StrongARM (22 devices with its trim) that decides in about 0.2 ns at tt and 0.5 ns at ss_cold, and the sub-ADC takes the decisions until PRESET falls. The code therefore reaches the C_S bottom plates up to 0.4 ns into the transfer phase. Until then the plates sit shorted as for D = 0, which keeps the top-plate difference negative at the start of the coarse phase for every code.
@@ -36,7 +36,7 @@ The first StrongARM took about 0.35 ns from STROBE1 to Q even with 50 mV of over
 The first range detector sampled the residue on 15 fF capacitors during PHI2 and held 314 devices. With it in place the residue error changed by 70 mV across a sub-range, and it doubled the simulation time of the stage. The range comparators are now four plain StrongARMs with the residue on the signal pair and the taps on the reference pair. Their thresholds now follow the residue common mode away from tt, which stays open.
 
 ## Stage transient too slow for CI
-The first whole-stage run took 2.8 s of CPU per simulated ns, about 75 minutes for 160 conversions. KLU fails on the PSP noise nodes. Three changes brought it to about 0.9 s per ns (25 minutes): fewer devices in the comparators, a maximum time step of 100 ps instead of 10 ps, and trtol = 20. The last two moved the held residues by less than 0.7 mV against the default settings on a 12-conversion run.
+The first whole-stage run took 2.8 s of CPU per simulated ns, about 75 minutes for 160 conversions. KLU fails on the PSP noise nodes. Three changes brought it to about 0.8 s per ns (21 minutes at tt): fewer devices in the comparators, a maximum time step of 100 ps instead of 10 ps, and trtol = 20. The last two moved the held residues by less than 0.7 mV against the default settings on a 12-conversion run.
 
 ## Operating point at ss_cold
 At ss_cold ngspice found no operating point for the stage, with or without rshunt. The stage bench now ramps the supply up from zero and starts from rest, as the silicon would. The bias lines need 50 to 70 ns to settle, so the input ramp starts at 100 ns and the post script skips the conversions before it.
