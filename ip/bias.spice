@@ -3,26 +3,26 @@
 
 * NMOS reference
 * 8 um at L = 0.5 um runs 2.5 uA/um, so the ramp sinks need only about 0.1 V
-XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=4
-XRN0 IBIAS VBN VSS rppd w=1u l=1.8u b=0
-XCN0 VBN VSS cap_cmim w=18.3u l=18.3u
+XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=4 $ 4 units of 2 um x 0.5 um, 5 uA each
+XRN0 IBIAS VBN VSS rppd w=1u l=1.8u b=0 $ with XCN0 filters the bench noise on VBN
+XCN0 VBN VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * PMOS reference
-XMN1 VBP VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=4
-XMP1 VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=4
-XCP1 VBP VDD cap_cmim w=18.3u l=18.3u
+XMN1 VBP VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=4 $ 20 uA into the PMOS reference
+XMP1 VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=4 $ 4 units, 5 uA each
+XCP1 VBP VDD cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * NMOS cascode gate
 * the cascodes run at this diode's 10 uA/um, and 7.5 kohm puts their sources 0.15 V above VSS
-XMP2 VBNC VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=4
-XMN2 VBNC VBNC NR2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XRN2 NR2 VSS VSS rppd w=1u l=28.6u b=0
-XCN2 VBNC VSS cap_cmim w=18.3u l=18.3u
+XMP2 VBNC VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=4 $ 20 uA into the cascode diode
+XMN2 VBNC VBNC NR2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ one L = 0.13 um unit, the cascodes run at its density
+XRN2 NR2 VSS VSS rppd w=1u l=28.6u b=0 $ about 7.5 kohm, 0.15 V at 20 uA
+XCN2 VBNC VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * PMOS cascode gate
 * 5 uA/um for the PMOS cascodes, again 0.15 V below VDD at their sources
-XMN3 VBPC VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=4
-XMP3 VBPC VBPC PR3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=2
-XRP3 VDD PR3 VSS rppd w=1u l=28.6u b=0
-XCP3 VBPC VDD cap_cmim w=18.3u l=18.3u
+XMN3 VBPC VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=4 $ 20 uA into the PMOS cascode diode
+XMP3 VBPC VBPC PR3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=2 $ 4 um, 5 uA/um
+XRP3 VDD PR3 VSS rppd w=1u l=28.6u b=0 $ about 7.5 kohm, 0.15 V at 20 uA
+XCP3 VBPC VDD cap_cmim w=18.3u l=18.3u $ 0.5 pF
 .ends bias

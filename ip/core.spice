@@ -19,23 +19,23 @@ XLF DONEC TRIPF PHI2B EF EFB DONEF VDD VSS phase_latch
 
 * phase control
 * STARTC rises when PRESET falls. SEEN waits for PRESET, so the gap between the PHI2 and PRESET edges cannot start a coarse phase
-XI1 PHI2B PHI2 VDD VSS sg13g2_inv_2
-XI2 PRESETB PRESET VDD VSS sg13g2_inv_2
-XN3 SEEN PRESETB SEENB VDD VSS sg13g2_nand2_1
-XN4 SEENB PHI2 SEEN VDD VSS sg13g2_nand2_1
-XA1 STARTC PHI2 PRESETB SEEN VDD VSS sg13g2_and3_2
-XN1 ENC PHI2B DONEC VDD VSS sg13g2_nor2_1
-XB1 ENF PHI2 VDD VSS sg13g2_buf_1
+XI1 PHI2B PHI2 VDD VSS sg13g2_inv_2 $ PHI2B to both latches and the E2 gate
+XI2 PRESETB PRESET VDD VSS sg13g2_inv_2 $ PRESETB to the start logic and the preset drivers
+XN3 SEEN PRESETB SEENB VDD VSS sg13g2_nand2_1 $ minimum
+XN4 SEENB PHI2 SEEN VDD VSS sg13g2_nand2_1 $ minimum
+XA1 STARTC PHI2 PRESETB SEEN VDD VSS sg13g2_and3_2 $ double drive for both latches
+XN1 ENC PHI2B DONEC VDD VSS sg13g2_nor2_1 $ minimum, ENC drives one 16 um gate
+XB1 ENF PHI2 VDD VSS sg13g2_buf_1 $ ENF drives two enable gates
 * E2 falls one gate after the fine latch sets, and never on the stale trip
-XN2 E2I PHI2B DONEF VDD VSS sg13g2_nor2_1
-XB2 E2 E2I VDD VSS sg13g2_buf_4
+XN2 E2I PHI2B DONEF VDD VSS sg13g2_nor2_1 $ minimum, feeds the E2 buffer
+XB2 E2 E2I VDD VSS sg13g2_buf_4 $ E2 drives the next stage top-plate switches
 
 * preset switches
 * about 40 ohm each, so OUT and the C_A bottom plates reach the rails within the 0.3 ns preset
-XI3 PRESETD PRESETB VDD VSS sg13g2_inv_4
-XI4 PRESETDB PRESETD VDD VSS sg13g2_inv_8
-XMPN OUTP PRESETD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=10
-XMPP OUTN PRESETDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=20
+XI3 PRESETD PRESETB VDD VSS sg13g2_inv_4 $ drives the 20 um NMOS preset switch
+XI4 PRESETDB PRESETD VDD VSS sg13g2_inv_8 $ drives the 40 um PMOS preset switch
+XMPN OUTP PRESETD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=10 $ 20 um, about 40 ohm
+XMPP OUTN PRESETDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=20 $ 40 um, about 40 ohm
 
 * wire loads
 CWXP XP VSS 8f
