@@ -51,7 +51,7 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. On a clean clone with 8 cores it took 33 minutes, most of it the stage bench at the three corners and the run with the planted fault, each about 15 to 22 minutes on one core.
+CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. On a clean clone with 8 cores it took 33 and 36 minutes in two runs, most of it the stage bench at the three corners and the run with the planted fault, each about 15 to 22 minutes on one core.
 
 The project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 
