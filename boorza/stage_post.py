@@ -109,16 +109,31 @@ def _fail(message):
     return 1
 
 
+def _arguments(argv):
+    """--startup-ns and --conversions (the least count), then the run folder if given."""
+    options = {"--startup-ns": STARTUP * 1e9, "--conversions": MIN_CONVERSIONS}
+    rest = []
+    while argv:
+        word = argv.pop(0)
+        if word not in options:
+            rest.append(word)
+            continue
+        try:
+            options[word] = float(argv.pop(0))
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{word} takes a number") from None
+    count = options["--conversions"]
+    if count != int(count) or count < 1:
+        raise MeasurementError("--conversions takes a whole number of at least 1")
+    return options["--startup-ns"] * 1e-9, int(count), rest
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    startup = STARTUP
-    if "--startup-ns" in argv:
-        at = argv.index("--startup-ns")
-        try:
-            startup = float(argv[at + 1]) * 1e-9
-        except (IndexError, ValueError):
-            return _fail("--startup-ns takes a number of nanoseconds")
-        del argv[at:at + 2]
+    try:
+        startup, min_conversions, argv = _arguments(argv)
+    except MeasurementError as error:
+        return _fail(str(error))
     folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
     if not folder:
         return _fail("no run folder, set SIGNOFF_DIR or give the folder as the argument")
@@ -127,7 +142,8 @@ def main(argv=None):
         vdd, vref = supply_levels()
         vectors = load(raw_path)
         try:
-            figures, notes, conversions, report = measure(vectors, vdd, vref, startup)
+            figures, notes, conversions, report = measure(vectors, vdd, vref, startup,
+                                                         min_conversions)
         except MeasurementError as error:
             raise MeasurementError(f"{raw_path}: {error}") from None
         write_table(raw_path.with_name("conversions.csv"), conversions, report)
