@@ -42,8 +42,12 @@ XRZN BSP zero BSN VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ D = 0 short, bottom plate
 XRZP BSP zero_b BSN VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ with XRZN
 
 * C_A to the output
-XONP BAP PHI2 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ 0.5 mA coarse current with little drop
-XOPP BAP phi2_b OUTP VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ carries the upper half of 0.3 to 0.9 V
-XONN BAN PHI2 OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ mirror of side P
-XOPN BAN phi2_b OUTN VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ mirror of side P
+* X crosses when the C_A bottom plate, not OUT, reaches its value, while the next stage holds what its
+* own TG passes. C_A in series with C_S is half of the next stage's 400 fF, so a TG of half its width
+* gives both branches one time constant, and their lags and relaxations after the coarse ramp cancel
+* over the whole output range.
+XONP BAP PHI2 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ half the next stage's 24 um NMOS
+XOPP BAP phi2_b OUTP VDD sg13_lv_pmos w=24u l=0.13u ng=8 $ half the next stage's 48 um PMOS
+XONN BAN PHI2 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ mirror of side P
+XOPN BAN phi2_b OUTN VDD sg13_lv_pmos w=24u l=0.13u ng=8 $ mirror of side P
 .ends sampler
