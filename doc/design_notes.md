@@ -49,3 +49,36 @@ At ss_cold (1.08 V, -20 C) every conversion of the stage bench misses its crossi
 
 ## Fine phase starts with a relaxation
 The top-plate difference does not fall linearly in the fine phase. Right after the coarse phase it falls at about 250 mV/ns, three times the fine ramp's own 81 mV/ns, and it slows to about 90 mV/ns near the crossing. The next stage's sampling capacitors lag OUT by about 40 mV behind their switches during the fast coarse ramp, and when the coarse current stops that charge redistributes with a time constant of about 0.25 ns. The fine detector therefore sees a slope near the crossing that depends on the size of the coarse overshoot, which depends on the residue. This is the main reason for the gain and nonlinearity misses at tt, and it points to lower and more linear resistance between OUT and the next stage.
+
+## Coarse loop bench
+The coarse loop now has its own bench, benches/coarse_loop.sp. It drives the top plates with a bench ramp of 0.6 V/ns differential around VCMX = 0.72 V (through 50 ohm into 0.8 pF a side), loads OUTP and OUTN with 1 pF each from 0.6 V, and starts the phase 0.4 ns before X passes zero. A DC sweep of X in the same run gives the detector's static trip point (TRIPC at VDD/2 with the latch cleared). The loop delay runs from X passing that point to the mean coarse current of the two sides falling to half of its value at that instant. The coarse end is X at the same instant. Every measure is checked, and the run stops with an error if one of them found nothing.
+
+On this bench the first cut took 0.35 ns at tt and 0.29 ns at ff_hot. At ss_cold its coarse current was still coming up when X crossed, so that figure says little.
+
+## Phase latch had four gates on the trip path
+TRIP reached the PMOS switch through a NAND2, the NAND4 and two inverters, about 0.2 ns at tt. The enable is now one AOI gate built from devices, EN = not (ARM and TRIP, or OFF), with OFF = not (START and not STOP and not DONE). A trip reaches the NMOS switches one gate after the detector and the PMOS switches one inverter later. The DONE latch and the arming are unchanged and sit off the trip path. The pull-up of the AOI goes through OFF in series with ARM or TRIP, and both of those are 4 um. With a minimum TRIP device the start was slow, because ARM sets two gates after START and leaves TRIP alone to finish the pull-up. The same cell still runs the fine phase. A stale TRIP at START does not end the phase, STOP ends it, and DONE holds EN low after TRIP falls again (checked with a driven TRIP at tt).
+
+## Coarse detector pair starved by its threshold
+The short NMOS of the kit has a much higher threshold than the long one. At 0.5 V of gate drive a 1 um device at L = 0.13 um carries 4.3 uA at tt and 0.6 uA at ss_cold, against 14 uA and 5.4 uA at L = 0.3 um. With the first pair at L = 0.13 um the tail node sat at 0.1 V at tt and the tail source was in triode, so doubling its units changed nothing. The pair is now 17 against 14 fingers of 1 um at L = 0.3 um with a 480 uA tail. The detector now works from 0.55 to 0.8 V of X common mode at ss_cold (nominal run, no mismatch), with a loop of 0.30 ns at 0.55 V (the tail is in triode there) and 0.23 ns at 0.8 V.
+
+## Coarse loop still above its budget
+The loop now takes 0.20 ns at tt and 0.24 ns at ss_cold against 0.12 and 0.2 ns. About 0.1 ns of it is the mirror output node of the detector. It rests near VDD and has to fall about 0.5 V to the output inverter, and with about 3 mS into 30 fF that takes 0.1 ns whatever the tail current. We tried three other first stages on the bench at tt, none of them kept:
+
+| first stage | loop at tt | why not kept |
+|---|---|---|
+| wider pair, larger mirror, 480 to 640 uA tail, L = 0.13 um pair | 0.20 to 0.22 ns | no faster, pair starved as above |
+| diode and cross-coupled PMOS loads, with or without hysteresis | 0.50 ns | in our sizing the load nodes carried four gates each and moved more slowly than the mirror node |
+| rppd between the mirror nodes (gain near 2) into a PMOS common-source stage and two inverters | 0.19 ns | gains 10 ps, and its trip point moves with the sizes of the output stage instead of the finger ratio |
+
+A faster loop needs a first stage whose output does not start from a rail, for example a low-gain differential preamp in front of the mirror stage, and it will cost the power that is left (the detector draws 0.51 mA while enabled at tt, about 0.11 mW averaged over a period if it is enabled for 1.8 ns).
+
+## Coarse offset set at ff_hot
+The built-in offset comes from the 17:14 finger ratio of the pair and makes the detector trip before zero, which anticipates the loop delay. It was set so that the worst of 30 mismatch samples at ff_hot still ends the coarse phase 60 mV past zero at X. A ratio of 15:12 left 58 mV there, and 2:1 put the nominal trip point at -97 mV, so the offset is set in steps of a few mV by one finger on either side. Figures of the coarse_loop bench, schematic, 30 mismatch samples at each corner:
+
+| corner | static trip, mean (sigma) | coarse end, worst and mean | loop delay | coarse start | output common-mode step | detector current while enabled |
+|---|---|---|---|---|---|---|
+| tt | -38.2 mV (4.6) | 71.5, 82.6 mV | 0.20 ns | 0.15 ns | 16 mV (22 worst) | 0.51 mA |
+| ss_cold | -42.7 mV (3.3) | 92.7, 100.8 mV | 0.24 ns | 0.27 ns | 12 mV | 0.37 mA |
+| ff_hot | -35.3 mV (6.5) | 63.9, 80.2 mV | 0.19 ns | 0.10 ns | 11 mV | 0.61 mA |
+
+The coarse start is taken from START to half of the coarse current. It is not yet the few tens of picoseconds the core needs. The series switches close two to three gates after START, and the cascode nodes of the ramp, which charge to the rail while the switch is open, give a current surge of about 40 % that decays over 0.3 ns. The step in the output common mode comes from the NMOS side, which starts one inverter before the PMOS side.
