@@ -84,4 +84,4 @@ The built-in offset comes from the 17:14 finger ratio of the pair and makes the 
 The coarse start is taken from START to half of the coarse current. It is not yet the few tens of picoseconds the core needs. The series switches close two to three gates after START, and the cascode nodes of the ramp, which charge to the rail while the switch is open, give a current surge of about 40 % that decays over 0.3 ns. The step in the output common mode comes from the NMOS side, which starts one inverter before the PMOS side.
 
 ## Short stage run fails with the smaller coarse overshoot
-With the new coarse loop the stage_short bench at tt (schematic) counts 11 faulty conversions of 11, with residue offsets of -129 to -153 mV. The coarse phase now ends about 90 mV past zero at X instead of about 0.2 V. The present fine detector recovers from the preset so slowly that TRIPF only comes down to about 0.5 V before the fine ramp turns X around. The fine latch arms on that half level, and TRIPF rises again only when X is 35 to 50 mV below zero, because its built-in offset was tuned on the old overshoot. This needs the faster fine detector of the plan (time constant at most 0.17 ns). Until it is in, the coarse offset can be moved back with the finger ratio of the coarse pair (14:14 puts the static trip near zero and the coarse end near 0.12 V at tt).
+With the new coarse loop the stage_short bench at tt (schematic) counts 11 faulty conversions of 11, with residue offsets of -129 to -153 mV. The coarse phase now ends about 90 mV past zero at X instead of about 0.2 V. The present fine detector recovers from the preset so slowly that TRIPF only comes down to about 0.5 V before the fine ramp turns X around. The fine latch arms on that half level, and TRIPF rises again only when X is 35 to 50 mV below zero, because its built-in offset was tuned on the old overshoot. This needs the faster fine detector of the plan (time constant at most 0.17 ns). Until it is in, the coarse offset can be moved back with the finger ratio of the coarse pair (16:20 of 2 um fingers gave a static trip of +0.7 mV and a coarse end of 0.12 V at tt on the coarse_loop bench).
