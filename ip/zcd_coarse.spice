@@ -2,19 +2,21 @@
 .subckt zcd_coarse XP XN ENC TRIPC VBN VDD VSS
 
 * input pair
-* The 17:14 finger ratio is the built-in offset and puts the static trip near -40 mV. L = 0.3 um because
-* the short NMOS has a much higher threshold, and the tail needs the headroom at ss_cold.
-XM1 A XP T VSS sg13_lv_nmos w=17u l=0.3u ng=17 $ 17 fingers of 1 um on the XP side, sets the offset against XM2
-XM2 B XN T VSS sg13_lv_nmos w=14u l=0.3u ng=14 $ 14 fingers of 1 um, moderate inversion at 240 uA
+* The small mirror makes the detector trip early (about -50 mV at tt with equal pairs), and the 14:15 finger
+* ratio pulls it back to about -20 mV. L = 0.3 um because the short NMOS has a much higher threshold,
+* and the tail needs the headroom at ss_cold.
+XM1 A XP T VSS sg13_lv_nmos w=14u l=0.3u ng=14 $ 14 fingers of 1 um, moderate inversion at 275 uA
+XM2 B XN T VSS sg13_lv_nmos w=15u l=0.3u ng=15 $ 15 fingers of 1 um on the XN side, one finger moves the trip by about 7 mV
 
 * mirror load
-XM3 B B VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 $ mirror diode, 10 um keeps B near VDD - 0.6 V at 240 uA
-XM4 A B VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 $ matches XM3
+* The mirror is kept small because its drain and the inverter gates are all that A has to slew
+XM3 B B VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ mirror diode, 6 um keeps the pair out of triode at 0.8 V common mode and 1.08 V
+XM4 A B VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ matches XM3
 
 * tail
-* 480 uA, switched by ENC, because the detector is needed only until the coarse crossing
-XM5 T ENC S VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=2 $ 16 um switch, a small drop at 480 uA
-XM6 S VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=96 $ 96 units of 5 uA
+* 550 uA, switched by ENC, because the detector is needed only until the coarse crossing
+XM5 T ENC S VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=2 $ 16 um switch, a small drop at 550 uA
+XM6 S VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=110 $ 110 units of 5 uA
 
 * output
 * A rests high while ENC is low, so TRIPC rests low

@@ -85,3 +85,27 @@ The coarse start is taken from START to half of the coarse current. It is not ye
 
 ## Short stage run fails with the smaller coarse overshoot
 With the new coarse loop the stage_short bench at tt (schematic) counts 11 faulty conversions of 11, with residue offsets of -129 to -153 mV. The coarse phase now ends about 90 mV past zero at X instead of about 0.2 V. The present fine detector recovers from the preset so slowly that TRIPF only comes down to about 0.5 V before the fine ramp turns X around. The fine latch arms on that half level, and TRIPF rises again only when X is 35 to 50 mV below zero, because its built-in offset was tuned on the old overshoot. This needs the faster fine detector of the plan (time constant at most 0.17 ns). Until it is in, the coarse offset can be moved back with the finger ratio of the coarse pair (16:20 of 2 um fingers gave a static trip of +0.7 mV and a coarse end of 0.12 V at tt on the coarse_loop bench).
+
+## Two-stage coarse detectors no faster than the mirror stage
+We tried three ways to keep the detector's high-impedance node from slewing, all on the coarse_loop bench at tt (schematic, no mismatch). None of them was kept:
+
+| first stage | second stage | loop at tt | why it was slow |
+|---|---|---|---|
+| rppd-loaded NMOS pair, gain 2 to 3, 250 to 400 uA | NMOS pair with PMOS mirror, L = 0.13 or 0.2 um | 0.25 to 0.28 ns | the preamp lagged X by 35 to 60 ps (about 30 fF on each output, most of it the Miller capacitance of the second pair), and the short second pair had little gm at a 0.9 V input common mode |
+| the same preamp, 500 uA, outputs near 0.65 V | PMOS pair without tail into an NMOS mirror | 0.33 ns | the NMOS mirror diode starts near 0 V and has to rise to its threshold before the output moves |
+| pair into two PMOS diodes | one mirrored side against a fixed NMOS sink | 0.52 ns | the pair sat in triode under the diodes and the output rested half way |
+
+The numbers show why. With the pair's 3 mS and 0.6 V/ns at X, the mirror node gets about 2 fC in the first 50 ps, so it can only move 0.4 V in that time if it carries under 6 fF. A preamp only helps if it adds little lag of its own, and at these currents every preamp we drew had a time constant of 30 to 60 ps.
+
+## Coarse detector with a smaller mirror
+What did help was taking capacitance off the mirror output node. The mirror is now 6 um instead of 10 um and the tail carries 550 uA instead of 480 uA. A 4 um mirror was faster still (0.17 ns at tt), but at ss_cold with 0.8 V of X common mode it pulled node B down to 0.38 V, the pair went into triode and the static trip moved to -122 mV, which left a coarse end near 0 mV. The 6 um mirror keeps the coarse end at 80 mV in the same case.
+
+The smaller mirror also makes the detector trip early by itself, because node A reaches the skewed inverter's threshold before the mirror balances. With equal pairs the trip is about -50 mV at tt, so the finger ratio is now on the XN side (14:15) and pulls the trip back toward zero. One finger moves the coarse end by about 10 mV (with the 4 um mirror, 14:17 and 14:16 gave a worst coarse end of 79.4 and 69.6 mV at ff_hot over 30 samples). The 6 um mirror at 14:15 puts the worst sample at ff_hot at the top of the 60 to 80 mV the fine detector needs, so one finger less on the XN side (14:14) is the next step if the fine latch arms with less. Figures of the coarse_loop bench, schematic, 30 mismatch samples at each corner:
+
+| corner | static trip, mean (sigma) | coarse end, worst and mean | loop delay | coarse start | output common-mode step | detector current while enabled |
+|---|---|---|---|---|---|---|
+| tt | -21.3 mV (5.1) | 80.5, 93.6 mV | 0.19 ns | 0.15 ns | 17 mV (23 worst) | 0.56 mA |
+| ss_cold | -30.0 mV (4.0) | 94.8, 106.2 mV | 0.23 ns | 0.27 ns | 13 mV | 0.38 mA |
+| ff_hot | -15.2 mV (6.9) | 79.6, 95.2 mV | 0.19 ns | 0.10 ns | 11 mV | 0.68 mA |
+
+The loop still misses its budget (0.12 ns at tt, 0.2 ns at ss_cold), and the coarse end at ss_cold is about 25 mV larger than the fine latch needs there. The detector averages about 0.12 mW at tt if it is enabled for 1.8 ns of each period. The coarse start and the common-mode step are unchanged from the first round, because the phase latch and the coarse ramp were not changed.
