@@ -98,7 +98,7 @@ We tried three ways to keep the detector's high-impedance node from slewing, all
 The numbers show why. With the pair's 3 mS and 0.6 V/ns at X, the mirror node gets about 2 fC in the first 50 ps, so it can only move 0.4 V in that time if it carries under 6 fF. A preamp only helps if it adds little lag of its own, and at these currents every preamp we drew had a time constant of 30 to 60 ps.
 
 ## Coarse detector with a smaller mirror
-What did help was taking capacitance off the mirror output node. The mirror is now 6 um instead of 10 um and the tail carries 550 uA instead of 480 uA. A 4 um mirror was faster still (0.17 ns at tt), but at ss_cold with 0.8 V of X common mode it pulled node B down to 0.38 V, the pair went into triode and the static trip moved to -122 mV, which left a coarse end near 0 mV. The 6 um mirror keeps the coarse end at 80 mV in the same case.
+What did help was taking capacitance off the mirror output node. The mirror is now 6 um instead of 10 um and the tail carries 550 uA instead of 480 uA. A 4 um mirror was faster still (0.17 ns at tt), but at ss_cold with 0.8 V of X common mode it pulled node B down to 0.38 V, the pair went into triode and the static trip moved to -122 mV, which left a coarse end near 0 mV. The 6 um mirror kept the coarse end at 80 mV in the same case (nominal run with a 14:16 pair).
 
 The smaller mirror also makes the detector trip early by itself, because node A reaches the skewed inverter's threshold before the mirror balances. With equal pairs the trip is about -50 mV at tt, so the finger ratio is now on the XN side (14:15) and pulls the trip back toward zero. One finger moves the coarse end by about 10 mV (with the 4 um mirror, 14:17 and 14:16 gave a worst coarse end of 79.4 and 69.6 mV at ff_hot over 30 samples). The 6 um mirror at 14:15 puts the worst sample at ff_hot at the top of the 60 to 80 mV the fine detector needs, so one finger less on the XN side (14:14) is the next step if the fine latch arms with less. Figures of the coarse_loop bench, schematic, 30 mismatch samples at each corner:
 
