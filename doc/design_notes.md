@@ -49,3 +49,63 @@ At ss_cold (1.08 V, -20 C) every conversion of the stage bench misses its crossi
 
 ## Fine phase starts with a relaxation
 The top-plate difference does not fall linearly in the fine phase. Right after the coarse phase it falls at about 250 mV/ns, three times the fine ramp's own 81 mV/ns, and it slows to about 90 mV/ns near the crossing. The next stage's sampling capacitors lag OUT by about 40 mV behind their switches during the fast coarse ramp, and when the coarse current stops that charge redistributes with a time constant of about 0.25 ns. The fine detector therefore sees a slope near the crossing that depends on the size of the coarse overshoot, which depends on the residue. This is the main reason for the gain and nonlinearity misses at tt, and it points to lower and more linear resistance between OUT and the next stage.
+
+## Coarse loop bench
+The coarse loop now has its own bench, benches/coarse_loop.sp. It drives the top plates with a bench ramp of 0.6 V/ns differential around VCMX = 0.72 V (through 50 ohm into 0.8 pF a side), loads OUTP and OUTN with 1 pF each from 0.6 V, and starts the phase 0.4 ns before X passes zero. A DC sweep of X in the same run gives the detector's static trip point (TRIPC at VDD/2 with the latch cleared). The loop delay runs from X passing that point to the mean coarse current of the two sides falling to half of its value at that instant. The coarse end is X at the same instant. Every measure is checked, and the run stops with an error if one of them found nothing.
+
+On this bench the first cut took 0.35 ns at tt and 0.29 ns at ff_hot. At ss_cold its coarse current was still coming up when X crossed, so that figure says little.
+
+## Phase latch had four gates on the trip path
+TRIP reached the PMOS switch through a NAND2, the NAND4 and two inverters, about 0.2 ns at tt. The enable is now one AOI gate built from devices, EN = not (ARM and TRIP, or OFF), with OFF = not (START and not STOP and not DONE). A trip reaches the NMOS switches one gate after the detector and the PMOS switches one inverter later. The DONE latch and the arming are unchanged and sit off the trip path. The pull-up of the AOI goes through OFF in series with ARM or TRIP, and both of those are 4 um. With a minimum TRIP device the start was slow, because ARM sets two gates after START and leaves TRIP alone to finish the pull-up. The same cell still runs the fine phase. A stale TRIP at START does not end the phase, STOP ends it, and DONE holds EN low after TRIP falls again (checked with a driven TRIP at tt).
+
+## Coarse detector pair starved by its threshold
+The short NMOS of the kit has a much higher threshold than the long one. At 0.5 V of gate drive a 1 um device at L = 0.13 um carries 4.3 uA at tt and 0.6 uA at ss_cold, against 14 uA and 5.4 uA at L = 0.3 um. With the first pair at L = 0.13 um the tail node sat at 0.1 V at tt and the tail source was in triode, so doubling its units changed nothing. The pair is now 17 against 14 fingers of 1 um at L = 0.3 um with a 480 uA tail. The detector now works from 0.55 to 0.8 V of X common mode at ss_cold (nominal run, no mismatch), with a loop of 0.30 ns at 0.55 V (the tail is in triode there) and 0.23 ns at 0.8 V.
+
+## Coarse loop still above its budget
+The loop now takes 0.20 ns at tt and 0.24 ns at ss_cold against 0.12 and 0.2 ns. About 0.1 ns of it is the mirror output node of the detector. It rests near VDD and has to fall about 0.5 V to the output inverter, and with about 3 mS into 30 fF that takes 0.1 ns whatever the tail current. We tried three other first stages on the bench at tt, none of them kept:
+
+| first stage | loop at tt | why not kept |
+|---|---|---|
+| wider pair, larger mirror, 480 to 640 uA tail, L = 0.13 um pair | 0.20 to 0.22 ns | no faster, pair starved as above |
+| diode and cross-coupled PMOS loads, with or without hysteresis | 0.50 ns | in our sizing the load nodes carried four gates each and moved more slowly than the mirror node |
+| rppd between the mirror nodes (gain near 2) into a PMOS common-source stage and two inverters | 0.19 ns | gains 10 ps, and its trip point moves with the sizes of the output stage instead of the finger ratio |
+
+A faster loop needs a first stage whose output does not start from a rail, for example a low-gain differential preamp in front of the mirror stage, and it will cost the power that is left (the detector draws 0.51 mA while enabled at tt, about 0.11 mW averaged over a period if it is enabled for 1.8 ns).
+
+## Coarse offset set at ff_hot
+The built-in offset comes from the 17:14 finger ratio of the pair and makes the detector trip before zero, which anticipates the loop delay. It was set so that the worst of 30 mismatch samples at ff_hot still ends the coarse phase 60 mV past zero at X. A ratio of 15:12 left 58 mV there, and 2:1 put the nominal trip point at -97 mV, so the offset is set in steps of a few mV by one finger on either side. Figures of the coarse_loop bench, schematic, 30 mismatch samples at each corner:
+
+| corner | static trip, mean (sigma) | coarse end, worst and mean | loop delay | coarse start | output common-mode step | detector current while enabled |
+|---|---|---|---|---|---|---|
+| tt | -38.2 mV (4.6) | 71.5, 82.6 mV | 0.20 ns | 0.15 ns | 16 mV (22 worst) | 0.51 mA |
+| ss_cold | -42.7 mV (3.3) | 92.7, 100.8 mV | 0.24 ns | 0.27 ns | 12 mV | 0.37 mA |
+| ff_hot | -35.3 mV (6.5) | 63.9, 80.2 mV | 0.19 ns | 0.10 ns | 11 mV | 0.61 mA |
+
+The coarse start is taken from START to half of the coarse current. It is not yet the few tens of picoseconds the core needs. The series switches close two to three gates after START, and the cascode nodes of the ramp, which charge to the rail while the switch is open, give a current surge of about 40 % that decays over 0.3 ns. The step in the output common mode comes from the NMOS side, which starts one inverter before the PMOS side.
+
+## Short stage run fails with the smaller coarse overshoot
+With the new coarse loop the stage_short bench at tt (schematic) counts 11 faulty conversions of 11, with residue offsets of -129 to -153 mV. The coarse phase now ends about 90 mV past zero at X instead of about 0.2 V. The present fine detector recovers from the preset so slowly that TRIPF only comes down to about 0.5 V before the fine ramp turns X around. The fine latch arms on that half level, and TRIPF rises again only when X is 35 to 50 mV below zero, because its built-in offset was tuned on the old overshoot. This needs the faster fine detector of the plan (time constant at most 0.17 ns). Until it is in, the coarse offset can be moved back with the finger ratio of the coarse pair (16:20 of 2 um fingers gave a static trip of +0.7 mV and a coarse end of 0.12 V at tt on the coarse_loop bench).
+
+## Two-stage coarse detectors no faster than the mirror stage
+We tried three ways to keep the detector's high-impedance node from slewing, all on the coarse_loop bench at tt (schematic, no mismatch). None of them was kept:
+
+| first stage | second stage | loop at tt | why it was slow |
+|---|---|---|---|
+| rppd-loaded NMOS pair, gain 2 to 3, 250 to 400 uA | NMOS pair with PMOS mirror, L = 0.13 or 0.2 um | 0.25 to 0.28 ns | the preamp lagged X by 35 to 60 ps (about 30 fF on each output, most of it the Miller capacitance of the second pair), and the short second pair had little gm at a 0.9 V input common mode |
+| the same preamp, 500 uA, outputs near 0.65 V | PMOS pair without tail into an NMOS mirror | 0.33 ns | the NMOS mirror diode starts near 0 V and has to rise to its threshold before the output moves |
+| pair into two PMOS diodes | one mirrored side against a fixed NMOS sink | 0.52 ns | the pair sat in triode under the diodes and the output rested half way |
+
+The numbers show why. With the pair's 3 mS and 0.6 V/ns at X, the mirror node gets about 2 fC in the first 50 ps, so it can only move 0.4 V in that time if it carries under 6 fF. A preamp only helps if it adds little lag of its own, and at these currents every preamp we drew had a time constant of 30 to 60 ps.
+
+## Coarse detector with a smaller mirror
+What did help was taking capacitance off the mirror output node. The mirror is now 6 um instead of 10 um and the tail carries 550 uA instead of 480 uA. A 4 um mirror was faster still (0.17 ns at tt), but at ss_cold with 0.8 V of X common mode it pulled node B down to 0.38 V, the pair went into triode and the static trip moved to -122 mV, which left a coarse end near 0 mV. The 6 um mirror kept the coarse end at 80 mV in the same case (nominal run with a 14:16 pair).
+
+The smaller mirror also makes the detector trip early by itself, because node A reaches the skewed inverter's threshold before the mirror balances. With equal pairs the trip is about -50 mV at tt, so the finger ratio is now on the XN side (14:15) and pulls the trip back toward zero. One finger moves the coarse end by about 10 mV (with the 4 um mirror, 14:17 and 14:16 gave a worst coarse end of 79.4 and 69.6 mV at ff_hot over 30 samples). The 6 um mirror at 14:15 puts the worst sample at ff_hot at the top of the 60 to 80 mV the fine detector needs, so one finger less on the XN side (14:14) is the next step if the fine latch arms with less. Figures of the coarse_loop bench, schematic, 30 mismatch samples at each corner:
+
+| corner | static trip, mean (sigma) | coarse end, worst and mean | loop delay | coarse start | output common-mode step | detector current while enabled |
+|---|---|---|---|---|---|---|
+| tt | -21.3 mV (5.1) | 80.5, 93.6 mV | 0.19 ns | 0.15 ns | 17 mV (23 worst) | 0.56 mA |
+| ss_cold | -30.0 mV (4.0) | 94.8, 106.2 mV | 0.23 ns | 0.27 ns | 13 mV | 0.38 mA |
+| ff_hot | -15.2 mV (6.9) | 79.6, 95.2 mV | 0.19 ns | 0.10 ns | 11 mV | 0.68 mA |
+
+The loop still misses its budget (0.12 ns at tt, 0.2 ns at ss_cold), and the coarse end at ss_cold is about 25 mV larger than the fine latch needs there. The detector averages about 0.12 mW at tt if it is enabled for 1.8 ns of each period. The coarse start and the common-mode step are unchanged from the first round, because the phase latch and the coarse ramp were not changed.
