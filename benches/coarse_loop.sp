@@ -17,7 +17,7 @@ VVDD vdd 0 {vdd}
 VVDDZ vddz 0 {vdd}
 VHALF half 0 {vdd/2}
 IBIAS vdd ibias {ibias}
-XBIAS ibias vbn vbnc vbp vbpc vdd 0 bias
+XBIAS ibias vbn vbnc vbp vbpc vbnf vbpf vbnd vdd 0 bias
 
 * top plates
 * X = XP - XN holds at xstart and then rises through zero at tcross. The bench source sits behind

@@ -22,7 +22,7 @@ VVDD vdd 0 {vdd}
 VREFP refp 0 {vcm + vref/2}
 VREFN refn 0 {vcm - vref/2}
 IBIAS vdd ibias {ibias}
-XBIAS ibias vbn vbnc vbp vbpc vdd 0 bias
+XBIAS ibias vbn vbnc vbp vbpc vbnf vbpf vbnd vdd 0 bias
 VHI hi 0 {vdd}
 VLO lo 0 0
 
@@ -66,12 +66,12 @@ CX3N xn3 0 50f
 * fine detector at its trip point
 VXP4 xp4 0 {0.7 + vosf/2} ac 1
 VXN4 xn4 0 {0.7 - vosf/2}
-XZF xp4 xn4 hi tripf vbn vdd 0 zcd_fine
+XZF xp4 xn4 tripf vbnd vbnc vdd 0 zcd_fine
 
 * fine ramp sources into held outputs, their currents read by noiseless transresistances of 1 kohm
 VOP5 op5 0 {vcm} ac 1
 VON5 on5 0 {vcm}
-XRF op5 on5 hi lo vbp vbpc vbn vbnc vdd 0 ramp_fine
+XRF op5 on5 hi lo vbpf vbpc vbnf vbnc vdd 0 ramp_fine
 H5P m5p 0 VOP5 1k
 H5N m5n 0 VON5 1k
 

@@ -1,16 +1,16 @@
 * Charge-transfer core: capacitors, ramps, detectors, phase latches, preset
-.subckt core XP XN BSP BSN BAP BAN OUTP OUTN PHI2 PRESET E2 VBN VBNC VBP VBPC VDD VSS
+.subckt core XP XN BSP BSN BAP BAN OUTP OUTN PHI2 PRESET E2 VBN VBNC VBP VBPC VBNF VBPF VBND VDD VSS
 
 * capacitors
 XCAPS XP XN BSP BSN BAP BAN VSS caps
 
 * ramps
 XRC OUTP OUTN EC ECB VBP VBPC VBN VBNC VDD VSS ramp_coarse
-XRF OUTP OUTN EF EFB VBP VBPC VBN VBNC VDD VSS ramp_fine
+XRF OUTP OUTN EF EFB VBPF VBPC VBNF VBNC VDD VSS ramp_fine
 
 * detectors
 XZC XP XN ENC TRIPC VBN VDD VSS zcd_coarse
-XZF XP XN ENF TRIPF VBN VDD VSS zcd_fine
+XZF XP XN TRIPF VBND VBNC VDD VSS zcd_fine
 
 * phase latches
 * the fine phase starts when the coarse one is done, and both are forced off when PHI2 falls
@@ -25,7 +25,6 @@ XN3 SEEN PRESETB SEENB VDD VSS sg13g2_nand2_1 $ minimum
 XN4 SEENB PHI2 SEEN VDD VSS sg13g2_nand2_1 $ minimum
 XA1 STARTC PHI2 PRESETB SEEN VDD VSS sg13g2_and3_2 $ double drive for both latches
 XN1 ENC PHI2B DONEC VDD VSS sg13g2_nor2_1 $ minimum, ENC drives one 16 um gate
-XB1 ENF PHI2 VDD VSS sg13g2_buf_1 $ ENF drives two enable gates
 * E2 falls one gate after the fine latch sets, and never on the stale trip
 XN2 E2I PHI2B DONEF VDD VSS sg13g2_nor2_1 $ minimum, feeds the E2 buffer
 XB2 E2 E2I VDD VSS sg13g2_buf_4 $ E2 drives the next stage top-plate switches
