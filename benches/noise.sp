@@ -14,7 +14,7 @@
 .param vdd=1.2 vcm=0.6 vref=0.4 rsource=50 ibias=20e-6
 * design values used to refer each term to the input
 * C_X is the estimate of everything else on a top plate: detector gates, switch junctions and wiring
-.param vosf=0.07
+.param vosf=0.0248
 .csparam cs=400f ca=400f cx=50f cout=800f tfine=1.6n
 .options method=gear reltol=1e-4 trtol=20
 
@@ -92,13 +92,14 @@ noise v(xp3,xn3) vop3 dec 10 1k 2g
 let transfer_uvrms = onoise_total * 1e6 * (cs + ca + cx)/ca / 2
 set transfer = "$&transfer_uvrms"
 
-* fine detector: preamp output noise up to 2 GHz, the band of the second stage that reads it, over the DC gain
+* fine detector: noise at the output of the two resistor-loaded stages up to 2 GHz, the band of the
+* mirror stage that reads them, over their DC gain
 op
 ac dec 10 1k 10g
-let gain_preamp = abs(v(xzf.op) - v(xzf.on))
+let gain_preamp = abs(v(xzf.op2) - v(xzf.on2))
 let a0 = gain_preamp[0]
 set gain = "$&a0"
-noise v(xzf.op,xzf.on) vxp4 dec 10 1k 2g
+noise v(xzf.op2,xzf.on2) vxp4 dec 10 1k 2g
 let detector_x_uvrms = onoise_total * 1e6 / $gain
 let detector_uvrms = detector_x_uvrms * (cs + ca + cx)/ca / 2
 set detector_x = "$&detector_x_uvrms"

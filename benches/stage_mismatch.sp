@@ -28,12 +28,12 @@
 VVDD vdd 0 pwl(0 0 1n {vdd})
 
 * input steps
-* -405, -150, +150 and +405 mV from the conversion sampled at about 105 ns. The ends of the range
+* -402, -150, +150 and +402 mV from the conversion sampled at about 105 ns. The ends of the range
 * give the fastest and the slowest coarse ramps, so the shortest and longest coarse ends at X.
-VINP inp_s 0 pwl(0 {vcm - 0.2025} 106n {vcm - 0.2025} 106.1n {vcm - 0.075} 116n {vcm - 0.075}
-+ 116.1n {vcm + 0.075} 126n {vcm + 0.075} 126.1n {vcm + 0.2025})
-VINN inn_s 0 pwl(0 {vcm + 0.2025} 106n {vcm + 0.2025} 106.1n {vcm + 0.075} 116n {vcm + 0.075}
-+ 116.1n {vcm - 0.075} 126n {vcm - 0.075} 126.1n {vcm - 0.2025})
+VINP inp_s 0 pwl(0 {vcm - 0.201} 106n {vcm - 0.201} 106.1n {vcm - 0.075} 116n {vcm - 0.075}
++ 116.1n {vcm + 0.075} 126n {vcm + 0.075} 126.1n {vcm + 0.201})
+VINN inn_s 0 pwl(0 {vcm + 0.201} 106n {vcm + 0.201} 106.1n {vcm + 0.075} 116n {vcm + 0.075}
++ 116.1n {vcm - 0.075} 126n {vcm - 0.075} 126.1n {vcm - 0.201})
 .include stage_fixture.spice
 
 .save v(inp) v(inn) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)

@@ -28,18 +28,18 @@
 VVDD vdd 0 pwl(0 0 1n {vdd})
 
 * input steps
-* Eleven differential levels, -405 to +405 mV, one a conversion from the one sampled at about 105 ns.
+* Eleven differential levels, -402 to +402 mV, one a conversion from the one sampled at about 105 ns.
 * Each level is set 6 ns into the conversion before, so it has the whole of PHI1 to settle.
-VINP inp_s 0 pwl(0 {vcm - 0.2025} 106n {vcm - 0.2025} 106.1n {vcm - 0.175} 116n {vcm - 0.175}
+VINP inp_s 0 pwl(0 {vcm - 0.201} 106n {vcm - 0.201} 106.1n {vcm - 0.175} 116n {vcm - 0.175}
 + 116.1n {vcm - 0.125} 126n {vcm - 0.125} 126.1n {vcm - 0.075} 136n {vcm - 0.075} 136.1n {vcm - 0.03}
 + 146n {vcm - 0.03} 146.1n {vcm} 156n {vcm} 156.1n {vcm + 0.03} 166n {vcm + 0.03} 166.1n {vcm + 0.075}
 + 176n {vcm + 0.075} 176.1n {vcm + 0.125} 186n {vcm + 0.125} 186.1n {vcm + 0.175} 196n {vcm + 0.175}
-+ 196.1n {vcm + 0.2025})
-VINN inn_s 0 pwl(0 {vcm + 0.2025} 106n {vcm + 0.2025} 106.1n {vcm + 0.175} 116n {vcm + 0.175}
++ 196.1n {vcm + 0.201})
+VINN inn_s 0 pwl(0 {vcm + 0.201} 106n {vcm + 0.201} 106.1n {vcm + 0.175} 116n {vcm + 0.175}
 + 116.1n {vcm + 0.125} 126n {vcm + 0.125} 126.1n {vcm + 0.075} 136n {vcm + 0.075} 136.1n {vcm + 0.03}
 + 146n {vcm + 0.03} 146.1n {vcm} 156n {vcm} 156.1n {vcm - 0.03} 166n {vcm - 0.03} 166.1n {vcm - 0.075}
 + 176n {vcm - 0.075} 176.1n {vcm - 0.125} 186n {vcm - 0.125} 186.1n {vcm - 0.175} 196n {vcm - 0.175}
-+ 196.1n {vcm - 0.2025})
++ 196.1n {vcm - 0.201})
 .include stage_fixture.spice
 
 .save v(inp) v(inn) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)
