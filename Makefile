@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: stage noise trim test signoff clean
+.PHONY: stage short noise trim test signoff clean settings-check crossed stage-ss-hv stage-ss-hot recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -14,6 +14,10 @@ stage:
 	$(SIM) stage --corner $(CORNER)
 	$(PYTHON) -m boorza.plot $(RUN) doc/residue_$(CORNER).png
 	$(PYTHON) -m boorza.waveforms $(RUN)/stage.raw doc/waveforms_$(CORNER).png 100
+
+# eleven conversions across the full scale, a few minutes a corner
+short:
+	$(SIM) stage_short --corner $(CORNER)
 
 noise:
 	$(SIM) noise --corner $(CORNER) --at temp=85
@@ -26,6 +30,35 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Recorded runs, outside CI. Their results are written into doc/recorded_runs.md.
+
+# The short stage bench again with trtol = 1 and a 10 ps maximum step, against the project's settings
+TIGHT = build/settings
+settings-check:
+	mkdir -p $(TIGHT)
+	sed -e 's/trtol=20/trtol=1/' -e 's/^\.tran 100p /.tran 10p /' \
+	    -e 's#^\.include \(stage_fixture\|next_stage\)\.spice#.include $(CURDIR)/benches/\1.spice#' benches/stage_short.sp > $(TIGHT)/stage_short_tight.sp
+	sed -e 's/trtol=20/trtol=1/' $(CONFIG) > $(TIGHT)/tight.toml
+	printf '\n[[bench]]\nname = "stage_short_tight"\ndeck = "$(TIGHT)/stage_short_tight.sp"\npost = "python3 -m boorza.stage_post --startup-ns 100 --conversions 11"\nminutes = 120\n' >> $(TIGHT)/tight.toml
+	$(SIM) stage_short --corner tt --out $(TIGHT)/project
+	signoff sim $(TIGHT)/tight.toml stage_short_tight --corner tt --out $(TIGHT)/tight
+	$(PYTHON) -m boorza.settings_check $(TIGHT)/project/spec/stage_short/tt/conversions.csv \
+	    $(TIGHT)/tight/spec/stage_short_tight/tt/conversions.csv
+
+# each block's shortest bench at the crossed corners
+CROSSED = ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
+crossed:
+	signoff sim corners/crossed.toml stage_short coarse_loop --corner $(CROSSED) --out build/crossed
+
+# the stage at ss with 1.32 V and at ss with 85 C
+stage-ss-hv:
+	$(SIM) stage --corner ss_cold --at vdd=1.32 --out build/stage_ss_hv
+
+stage-ss-hot:
+	$(SIM) stage --corner ss_cold --at temp=85 --out build/stage_ss_hot
+
+recorded: settings-check crossed stage-ss-hv stage-ss-hot
 
 clean:
 	rm -rf build

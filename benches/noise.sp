@@ -48,7 +48,7 @@ ES4 s1d s1c ban1 xn1 0.5
 VOP2 op2 0 {vcm} ac 1
 VON2 on2 0 {vcm}
 XNEXT op2 on2 hi hi vcmn nbp nbn ntp ntn vdd 0 next_stage
-VCMN vcmn 0 {vcm}
+VCMN vcmn 0 {vcm + 0.1}
 EN1 n2a 0 nbp ntp 1
 EN2 n2b n2a ntn nbn 1
 

@@ -24,4 +24,5 @@ XDUT inp inn refp refn ibias clk trim trim trim trim trim trim trim trim
 
 * next stage at half scale, top plates opened by E2
 XNEXT outp outn phi2 e2 vcmn nbp nbn ntp ntn vdd 0 next_stage
-VCMN vcmn 0 {vcm}
+* the next stage's top plates sit at its own 0.7 V ladder tap, as the stage's do
+VCMN vcmn 0 {vcm + 0.1}
