@@ -39,7 +39,7 @@ XP2D PHI2 drive2_b VDD VSS sg13g2_inv_8 $ with XP2C
 XS2 STROBE2 PHI2 VDD VSS sg13g2_inv_8 $ 60 fF, fires after PHI2 has fallen
 
 * preset pulse
-XPD hold_b drive2_b VDD VSS sg13g2_dlygate4sd1_1 $ sets the pulse width, long enough for OUT to reach the rails
+XPD hold_b drive2_b VDD VSS sg13g2_dlygate4sd2_1 $ sets the pulse width, long enough for OUT to reach the rails from either rail at ff_hot
 XPG preset_b act2 hold_b VDD VSS sg13g2_nand2_2 $ drives the 12x output stage
 XPB PRESET preset_b VDD VSS sg13g2_inv_8 $ with XPC, 150 fF
 XPC PRESET preset_b VDD VSS sg13g2_inv_4 $ with XPB

@@ -25,9 +25,9 @@ XN3 SEEN PRESETB SEENB VDD VSS sg13g2_nand2_1 $ minimum
 XN4 SEENB PHI2 SEEN VDD VSS sg13g2_nand2_1 $ minimum
 XA1 STARTC PHI2 PRESETB SEEN VDD VSS sg13g2_and3_2 $ double drive for both latches
 XN1 ENC PHI2B DONEC VDD VSS sg13g2_nor2_1 $ minimum, ENC drives one 16 um gate
-* E2 falls one gate after the fine latch sets, and never on the stale trip
-XN2 E2I PHI2B DONEF VDD VSS sg13g2_nor2_1 $ minimum, feeds the E2 buffer
-XB2 E2 E2I VDD VSS sg13g2_buf_4 $ E2 drives the next stage top-plate switches
+* E2 falls one gate after the fine latch sets, and never on the stale trip. Every gate between the
+* trip and E2 adds its delay times the fine slope to the held residue, so E2 comes straight from the NOR.
+XN2 E2 PHI2B DONEF VDD VSS sg13g2_nor2_2 $ double drive for the next stage's top-plate switches
 
 * preset switches
 * about 40 ohm each, so OUT and the C_A bottom plates reach the rails within the 0.3 ns preset

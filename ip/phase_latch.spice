@@ -9,8 +9,8 @@ XN2 ARM SETARMB ARMB VDD VSS sg13g2_nand2_1 $ minimum
 XN3 ARMB START ARM VDD VSS sg13g2_nand2_1 $ minimum
 
 * done, cleared while START is low
-XN4 SETDONEB ARM TRIP VDD VSS sg13g2_nand2_1 $ minimum, off the trip path
-XN5 DONE SETDONEB DONEB VDD VSS sg13g2_nand2_1 $ minimum
+XN4 SETDONEB ARM TRIP VDD VSS sg13g2_nand2_2 $ double drive, on the path from the trip to E2
+XN5 DONE SETDONEB DONEB VDD VSS sg13g2_nand2_2 $ double drive, DONE of the fine latch makes E2
 XN6 DONEB START DONE VDD VSS sg13g2_nand2_1 $ minimum
 
 * off while not started, stopped or done

@@ -109,3 +109,27 @@ The smaller mirror also makes the detector trip early by itself, because node A 
 | ff_hot | -15.2 mV (6.9) | 79.6, 95.2 mV | 0.19 ns | 0.10 ns | 11 mV | 0.68 mA |
 
 The loop still misses its budget (0.12 ns at tt, 0.2 ns at ss_cold), and the coarse end at ss_cold is about 25 mV larger than the fine latch needs there. The detector averages about 0.12 mW at tt if it is enabled for 1.8 ns of each period. The coarse start and the common-mode step are unchanged from the first round, because the phase latch and the coarse ramp were not changed.
+
+## Lag of the load network depended on the output level
+The stage_short bench at tt (schematic, 11 conversions) first gave a gain of 1.907 and 2.24 mV of nonlinearity. During the fine phase the next stage's capacitors lagged OUT by about 50 mV through a network of about 0.26 ns, and the lag moved by 17 mV across the residue range. The C_A bottom plate, whose level the detector sees through X, lagged OUT through a much faster TG. We gave both branches one time constant: the C_A output switch is now the next stage's input switch at half the width, because C_A in series with C_S is half of the next stage's 400 fF, and the next stage's switches were made large enough for a second stage that tracks a ramp. With equal time constants the two branches also relax alike after the coarse ramp. The same run then gave a gain of 1.992 and 0.16 mV.
+
+## Preset took 0.87 ns of PHI2
+The coarse phase started 0.87 ns after PHI2 rose, most of it the 0.38 ns preset pulse of a dlygate4sd3 and the start logic behind it. The preset switches bring OUT to the rails in about 0.1 ns, so the pulse now comes from a dlygate4sd1. The coarse phase starts 0.5 to 0.6 ns after PHI2 at tt.
+
+## Bias lines carried the coarse ramp's kicks into the fine ramp
+VBN swung by 30 mV inside each PHI2, because the coarse sink and the coarse detector's tail switch every conversion, and the fine ramp and the fine detector took their current from the same line. How far the line had recovered at the fine crossing depended on the residue, through the length of the coarse phase. Every NMOS line is now a diode of its own fed from a copy of IBIAS (VBN for the switched coarse ramp and coarse detector, VBNF for the fine ramp, VBND for the fine detector), and the fine ramp's PMOS line VBPF has its own branch. Only mirror gates hang on the master line.
+
+## Gated fine detector moved its trip with the time of the crossing
+A detector tail switched on at the start of PHI2 kicked its bias line, which then recovered over about 10 ns. On a block bench the trip at X moved by 1.2 mV between coarse ends of 60 and 250 mV, because a larger coarse end crosses later. The fine detector is now always on, with a cascoded tail on a line of its own, and the trip moves by 0.25 mV over the same range. The cost is power: the stage_short bench reads 1.54 to 1.58 mW at tt, against 1.03 mW with the gated detector.
+
+## Fine detector could not arm after a smaller coarse overshoot
+With the faster coarse loop the coarse end fell from about 0.2 V to about 90 mV at X, and the first fine detector, a preamp into a mirror stage and one skewed inverter, never pulled TRIPF fully low in that window, so the latch armed on a half level and tripped 35 to 50 mV past zero. The detector is now two resistor-loaded stages, a mirror stage and two inverters, with rail-to-rail output, and the fine ramp runs at 42 uA instead of 65 uA, so the fine phase lasts 1.7 to 2.5 ns at tt.
+
+## Transmission gates stopped tracking at ss_cold
+At ss_cold the residue common mode is 0.54 V, where neither device of a TG has much gate drive. The next stage's capacitors lagged OUT by 66 to 312 mV and the held residue had little to do with OUT (gain 1.12 on the stage_short bench). The C_A output switches and the next stage's input switches are now bootstrapped NMOS, the same circuit as the stage's own input switches with the phases swapped and the boost capacitor's bottom on OUT.
+
+## X snapped back after the coarse phase
+At ss_cold X overshot to about 90 mV when the coarse current stopped and then fell by about 70 mV within 0.3 ns, so it spent only about 0.25 ns above the fine detector's trip point and the fine latch did not arm in 10 of 11 conversions. Two drops rode on X while the coarse current flowed: the C_S current through the reference switches, and the lag of a next-stage top-plate switch scaled down from the stage's own. The reference switches are now three times as wide (about 100 ohm at tt) and the next stage's top-plate switch is a 12 um and 60 um TG. At ss_cold the same bench then found every crossing.
+
+## Residue offset moves with the corner
+The fine detector's built-in offset is a fixed voltage, while the overshoot it cancels is the fine slope times the delay from the detector's trip to E2, about 0.8 ns at tt. On the stage_short bench the residue offset is about -10 mV at tt, -40 mV at ss_cold and +45 mV at ff_hot (schematic), so the ends of the range at +-402 mV leave +-425 mV at ss_cold. E2 now comes straight from the fine latch's NOR, two gates earlier, and a faster detector is being worked on.
