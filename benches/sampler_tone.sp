@@ -1,0 +1,88 @@
+* BOORZA sampler, full-scale tone near 40 MHz from a 50 ohm source
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../ip/ladder.spice
+.include ../ip/bias.spice
+.include ../ip/clock_gen.spice
+.include ../ip/caps.spice
+.include ../ip/sampler.spice
+
+.param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
+* 25 cycles in 64 samples, after 8 conversions to settle the clock and the previous levels
+.param cycles=25 samples=64 warmup=8
+.param ftone={cycles/samples*fclk} amplitude={vref/2} tperiod={1/fclk}
+.param tend={(warmup + samples + 0.6)*tperiod}
+.options method=gear reltol=1e-4
+.tran 10p {tend} 0 10p
+
+* supply, reference and bias as in the stage fixture
+VVDD vdd 0 {vdd}
+VREFP refp_s 0 {vcm + vref/2}
+VREFN refn_s 0 {vcm - vref/2}
+RREFP refp_s refp 10
+RREFN refn_s refn 10
+CREFP refp 0 100p
+CREFN refn 0 100p
+IBIAS vdd ibias {ibias}
+RIBIAS vdd ibias 10meg
+XBIAS ibias vbn vbnc vbp vbpc vdd 0 bias
+
+* clock through 50 ohm with 50 ps edges, high at first
+VCLK clk_s 0 pulse({vdd} 0 {0.5*tperiod} 50p 50p {0.5*tperiod - 50p} {tperiod})
+RCLK clk_s clk 50
+
+* tone from a 50 ohm source on each side
+VINP inp_s 0 sin({vcm} {amplitude/2} {ftone})
+VINN inn_s 0 sin({vcm} {-amplitude/2} {ftone})
+RINP inp_s inp {rsource}
+RINN inn_s inn {rsource}
+
+* blocks under test
+XCLK clk phi1 phi1e phi2 preset strobe1 strobe2 vdd 0 clock_gen
+XLAD refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vcmx 0 ladder
+XSAMP inp inn refp refn vcmx xp xn bsp bsn bap ban outp outn phi1 phi1e phi2 dh dl vdd 0 sampler
+XCAPS xp xn bsp bsn bap ban 0 caps
+
+* wire and detector loads as in the stage
+CXP xp 0 50f
+CXN xn 0 50f
+CWBSP bsp 0 10f
+CWBSN bsn 0 10f
+CWBAP bap 0 10f
+CWBAN ban 0 10f
+CWPHI1 phi1 0 30f
+CWPHI2 phi2 0 40f
+
+* stage emulation in PHI2
+* Conversion k is sampled about 5.1 ns into period k. Its code and residue 2 Vin - D Vref take over
+* 6 ns into the period with 50 ps edges, after PHI2 has risen, and hold until the next conversion's
+* do, so each PHI1 starts from the levels the stage would have left. A code edge before PHI2 kicks
+* the C_S bottom plates through the decode gates and would move the voltages the post script reads.
+* The emulated sampling time need not be exact, because the post script reads the levels the
+* bottom plates really held.
+.param tsample=5.1n tswitch=6n tedge=50p vout={vdd/2} rout=200
+.func tone(k) {amplitude*sin(2*pi*ftone*(k*tperiod + tsample))}
+.func code(k) {(tone(k) > vref/4 ? 1 : 0) - (tone(k) < -vref/4 ? 1 : 0)}
+.func residue(k) {2*tone(k) - code(k)*vref}
+.func index(t) {floor((t - tswitch)/tperiod)}
+.func blend(t) {min(max((t - tswitch - index(t)*tperiod)/tedge, 0), 1)}
+BDH dh 0 v = {vdd*((code(index(time) - 1) > 0.5 ? 1 : 0)*(1 - blend(time))
++ + (code(index(time)) > 0.5 ? 1 : 0)*blend(time))}
+BDL dl 0 v = {vdd*((code(index(time) - 1) < -0.5 ? 1 : 0)*(1 - blend(time))
++ + (code(index(time)) < -0.5 ? 1 : 0)*blend(time))}
+BRES res_s 0 v = {residue(index(time) - 1)*(1 - blend(time)) + residue(index(time))*blend(time)}
+BOUTP outp_s 0 v = {vout + v(res_s)/2}
+BOUTN outn_s 0 v = {vout - v(res_s)/2}
+ROUTP outp_s outp {rout}
+ROUTN outn_s outn {rout}
+
+.save v(inp_s) v(inn_s) v(phi1) v(phi1e) v(phi2) v(xp) v(xn) v(bsp) v(bsn) v(bap) v(ban) v(vcmx) v(dh) v(dl)
+
+.control
+run
+let vsource = v(inp_s) - v(inn_s)
+write sampler_tone.raw vsource phi1 phi1e phi2 xp xn bsp bsn bap ban vcmx dh dl
+.endc
+.end

@@ -49,3 +49,33 @@ At ss_cold (1.08 V, -20 C) every conversion of the stage bench misses its crossi
 
 ## Fine phase starts with a relaxation
 The top-plate difference does not fall linearly in the fine phase. Right after the coarse phase it falls at about 250 mV/ns, three times the fine ramp's own 81 mV/ns, and it slows to about 90 mV/ns near the crossing. The next stage's sampling capacitors lag OUT by about 40 mV behind their switches during the fast coarse ramp, and when the coarse current stops that charge redistributes with a time constant of about 0.25 ns. The fine detector therefore sees a slope near the crossing that depends on the size of the coarse overshoot, which depends on the residue. This is the main reason for the gain and nonlinearity misses at tt, and it points to lower and more linear resistance between OUT and the next stage.
+
+## Input TGs did not track at ss_cold
+The first sampler passed the input through TGs of 12 um NMOS and 24 um PMOS. At ss_cold neither device has much gate drive at mid-supply, and the TG reached about 4.8 kohm at 0.55 V, so on the tone bench the sampled charge followed the source with a gain of only 0.81. At tt the TG resistance ran from 150 ohm at the ends of the swing to 370 ohm at mid-scale. That peak is even in the input, so the differential sampler does not cancel it, and the tone bench at tt left 0.35 mV rms (0.52 mV worst) of tracking error after the fixed delay was removed, over twice the 0.15 mV budget.
+
+The input switches are now plain NMOS with a bootstrapped gate, one boost circuit a side shared by the C_S and C_A switches. The 250 fF boost capacitor holds the gate about 0.8 VDD above the input, so a 10 um switch is 110 ohm at tt and 176 ohm at ss_cold, and it moves by under 10 % over the swing, almost linearly. The top-plate switch carried most of the time constant, 540 ohm against 0.85 pF at ss_cold, which left the window short of 9.2 time constants. At VCMX = 0.7 V its NMOS has only 0.38 V of gate drive there, so we widened the PMOS to 40 um and cut the NMOS to 8 um. The switch is now 330 ohm at ss_cold and 200 ohm at tt. When off it loads each top plate with 28 fF at tt, 7 fF more than the first cut, and that counts against the C_X budget. A 48 um PMOS with a 16 um NMOS would have gained only another 55 ohm at ss_cold for 9 fF more.
+
+## Code edge kicked the sampled voltages
+The first tone bench changed DH and DL 0.1 ns after the sampling instant, while the bottom plates were still floating before PHI2. The edge couples through the decode gates into the C_S bottom plates. The charge on X does not change, but the voltages the post script reads do, by about 180 uV a code step at ff_hot. Because the kick depends on the previous code as well as the new one, the memory fit read it as 0.16 mV of memory. The bench now changes the code and residue 6 ns into the period, after PHI2 has risen at every corner, as the stage's own code may arrive up to 0.4 ns into PHI2. The memory figure fell to a few microvolts.
+
+## Memory fit picked up the tracking error
+The first memory figure fitted the voltage across each capacitor to the tone and to that capacitor's own previous bottom-plate level. With one coherent tone the previous level is a function of the present phase, so only the code's steps tell it apart, and the higher harmonics of the tracking error leaked into it (0.095 mV at ss_cold, where the window is 14 time constants and the true memory is far smaller). The fit now uses the difference of the voltages across C_S and C_A, whose tracking errors are equal because their switches are, against the difference of their previous levels.
+
+## Input switches lowered X for D = 0
+With the bootstrapped switches the stage_short bench at tt still had no faulty conversion, and the conversions with D = +1 or -1 moved by under 0.06 ns, but the fine phase of every D = 0 conversion grew by 0.11 to 0.23 ns (the latest E2 went from 3.57 to 3.82 ns after PHI2 rose). The switches put their channel charge onto the bottom plates as PHI1 falls, while X floats, so X stood 90 mV below VCMX when PHI2 began. The first cut's TGs, with twice as much PMOS as NMOS, had lifted it by 100 mV instead. The reference and output switches drive the bottom plates for D = +1 and -1 and wipe this out, but for D = 0 the C_S plates are only shorted together and keep the charge. X then crossed zero about 25 mV lower in common mode, where the NMOS detector pairs are slower. Adding 12 fF of wiring to the C_S bottom plates did not change it, which ruled out the smaller junction load of the new switches. Balance capacitors of 15 fF from phi1_b to every bottom plate now put most of that charge back on the same edge, and X stands about 20 mV below VCMX before PHI2 at tt. On stage_short at tt the gain is now 1.910 and the nonlinearity 2.20 mV (1.907 and 2.24 mV with the first-cut sampler), and the D = 0 fine phases are still 0.11 to 0.16 ns longer than the first cut's, whose TGs lifted X. Putting 30 fF on the C_S plates alone brought the latest E2 back to 3.51 ns but the gain down to 1.894, and it made the two branches unlike, so we kept the same capacitor on all four plates. A defined common mode for the shorted C_S plates would remove this dependence altogether.
+
+## Sampler on the tone bench
+The sampler_tone bench drives the sampler, C_S and C_A from a 50 ohm source with a full-scale tone of 39.06 MHz (25 cycles in 64 conversions) and emulates the stage's code and residue in PHI2. The figures below come from the schematic.
+
+| figure | tt | ss_cold | ff_hot | target |
+|---|---|---|---|---|
+| tracking error, input-dependent, rms (mV) | 0.0046 | 0.025 | 0.0063 | 0.15 |
+| tracking error, worst (mV) | 0.012 | 0.060 | 0.014 | printed |
+| memory (mV) | 0.015 | 0.011 | 0.011 | 0.1 |
+| delay of the input network (ps) | 218 | 358 | 139 | |
+| tracking window (ns) | 4.60 | 4.41 | 4.70 | |
+| window over the delay | 21.1 | 12.3 | 33.7 | 9.2 at ss_cold |
+
+The delay that the fit removes is close to the Elmore time constant of the input network, so the window holds 12 time constants at ss_cold. Most of the 358 ps is the top-plate switch against 0.85 pF. At the sampling instant X sits between 12 mV below and 2 mV above VCMX at ss_cold, and the spread follows the input's slope, so the top-plate charge injection changes only with the slope, which the fit takes as delay. Over the three corners the bottom plates stay between 0.24 and 0.95 V and X between 0.49 and 0.97 V, and X stands about 17 mV below VCMX just before PHI2. With a window of over 12 time constants the settling memory is far below a microvolt, so memory figures of 0.01 to 0.02 mV show the resolution of the fit rather than the circuit.
+
+The bootstrapped gate rises to the input plus about 0.8 VDD, near 1.9 V at ff_hot with the input at its top. The two PMOS on the boost capacitor therefore sit in their own n-well, and a cascode NMOS keeps the discharge device within VDD. At the start of PHI1 each side also charges the bottom of its boost capacitor from the source, which adds 0.25 pF to the 0.8 pF the source already drives.
