@@ -61,7 +61,8 @@ CWPHI2 phi2 0 40f
 * do, so each PHI1 starts from the levels the stage would have left. A code edge before PHI2 kicks
 * the C_S bottom plates through the decode gates and would move the voltages the post script reads.
 * The emulated sampling time need not be exact, because the post script reads the levels the
-* bottom plates really held.
+* bottom plates really held. OUT comes through 200 ohm, so the C_A plates reach the residue early
+* in PHI2, as they do in the stage.
 .param tsample=5.1n tswitch=6n tedge=50p vout={vdd/2} rout=200
 .func tone(k) {amplitude*sin(2*pi*ftone*(k*tperiod + tsample))}
 .func code(k) {(tone(k) > vref/4 ? 1 : 0) - (tone(k) < -vref/4 ? 1 : 0)}
@@ -78,11 +79,11 @@ BOUTN outn_s 0 v = {vout - v(res_s)/2}
 ROUTP outp_s outp {rout}
 ROUTN outn_s outn {rout}
 
-.save v(inp_s) v(inn_s) v(phi1) v(phi1e) v(phi2) v(xp) v(xn) v(bsp) v(bsn) v(bap) v(ban) v(vcmx) v(dh) v(dl)
+.save v(inp_s) v(inn_s) v(phi1) v(phi1e) v(phi2) v(xp) v(xn) v(bsp) v(bsn) v(bap) v(ban) v(vcmx)
 
 .control
 run
 let vsource = v(inp_s) - v(inn_s)
-write sampler_tone.raw vsource phi1 phi1e phi2 xp xn bsp bsn bap ban vcmx dh dl
+write sampler_tone.raw vsource phi1 phi1e phi2 xp xn bsp bsn bap ban vcmx
 .endc
 .end

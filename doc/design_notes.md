@@ -79,3 +79,5 @@ The sampler_tone bench drives the sampler, C_S and C_A from a 50 ohm source with
 The delay that the fit removes is close to the Elmore time constant of the input network, so the window holds 12 time constants at ss_cold. Most of the 358 ps is the top-plate switch against 0.85 pF. At the sampling instant X sits between 12 mV below and 2 mV above VCMX at ss_cold, and the spread follows the input's slope, so the top-plate charge injection changes only with the slope, which the fit takes as delay. Over the three corners the bottom plates stay between 0.24 and 0.95 V and X between 0.49 and 0.97 V, and X stands about 17 mV below VCMX just before PHI2. With a window of over 12 time constants the settling memory is far below a microvolt, so memory figures of 0.01 to 0.02 mV show the resolution of the fit rather than the circuit.
 
 The bootstrapped gate rises to the input plus about 0.8 VDD, near 1.9 V at ff_hot with the input at its top. The two PMOS on the boost capacitor therefore sit in their own n-well, and a cascode NMOS keeps the discharge device within VDD. At the start of PHI1 each side also charges the bottom of its boost capacitor from the source, which adds 0.25 pF to the 0.8 pF the source already drives.
+
+The noise bench takes its operating point with PHI1 held high, where the boost capacitor is never charged, so the switches sit at about 0.55 V of gate drive at tt. The sampled kT/C does not depend on their resistance, and at tt and 85 C that bench now reads 120.5 uV for sampling, 107.3 uV for the transfer switches and 330.2 uV in all (137, 99 and 334 uV with the first-cut sampler).
