@@ -2,7 +2,7 @@
 .subckt sampler INP INN REFP REFN VCMX XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS
 
 * complementary phases
-XI1 phi1_b PHI1 VDD VSS sg13g2_inv_2 $ drives only the bootstrap discharge gates
+XI1 phi1_b PHI1 VDD VSS sg13g2_inv_4 $ drives the discharge gates and 60 fF of balance capacitors
 XI2 phi1e_b PHI1E VDD VSS sg13g2_inv_8 $ drives 80 um of top-plate PMOS gates
 XI3 phi2_b PHI2 VDD VSS sg13g2_inv_2 $ drives only the boost discharge gates of the C_A switches
 
@@ -15,7 +15,7 @@ XBP1 cbb_p phi1_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ empties the boost cap
 XBP2 VDD boot_p cbt_p cbt_p sg13_lv_pmos w=2u l=0.13u ng=1 $ refills 250 fF to VDD within PHI2
 XBP3 cbt_p gate_p boot_p cbt_p sg13_lv_pmos w=4u l=0.13u ng=1 $ lifts about 60 fF of switch gates in tens of ps
 XBP4 cbb_p boot_p INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ puts the capacitor bottom on the input
-XBP5 boot_p VDD disc_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ cascode, its drain reaches VIN + VDD
+XBP5 boot_p VDD disc_p VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ cascode, its drain reaches VIN + 0.8 VDD
 XBP6 disc_p phi1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ opens the switches well before PHI2
 XBP7 gate_p PHI1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ holds XBP3 off outside PHI1
 XBP8 gate_p PHI1 cbb_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ turns XBP3 on at the PHI1 edge
@@ -34,10 +34,20 @@ XNAP INP boot_p BAP VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ same as the C_S switch
 XNSN INN boot_n BSN VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror of side P
 XNAN INN boot_n BAN VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror of side P
 
+* turn-off charge balance
+* The switches dump their channel charge onto the bottom plates as PHI1 falls, while X floats. For
+* D = 0 the shorted C_S plates keep that charge through the transfer, which lowered the common mode
+* of X at the crossing, where the NMOS detector pairs are slower. These capacitors put most of it
+* back on the edge of phi1_b. The C_A plates get the same so that both branches stay alike.
+XKSP phi1_b BSP cap_cmim w=3.16u l=3.16u $ 15 fF, lifts X about 75 mV at tt
+XKAP phi1_b BAP cap_cmim w=3.16u l=3.16u $ same as XKSP
+XKSN phi1_b BSN cap_cmim w=3.16u l=3.16u $ mirror of side P
+XKAN phi1_b BAN cap_cmim w=3.16u l=3.16u $ mirror of side P
+
 * top plates to VCMX
 * X sits at VCMX whenever these conduct, so their charge does not depend on the input.
 XNXP VCMX PHI1E XP VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ has only 0.38 V at ss_cold, kept small to spare C_X
-XPXP VCMX phi1e_b XP VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ 330 ohm with XNXP at ss_cold, 11 time constants in PHI1
+XPXP VCMX phi1e_b XP VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ 330 ohm with XNXP at ss_cold, 12 time constants in PHI1
 XNXN VCMX PHI1E XN VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ mirror of side P
 XPXN VCMX phi1e_b XN VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ mirror of side P
 
