@@ -21,13 +21,13 @@
 .include next_stage.spice
 
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
-.param nconv=120 tstart=100n tend={tstart + nconv/fclk} span={0.995*vref}
+.param nconv=120 tstart=60n tend={tstart + nconv/fclk} span={0.995*vref}
 .options method=gear reltol=1e-4 trtol=20
 .tran 100p {tend} uic
 
 * supply
 * The supply ramps up from zero and the run starts from rest (uic), because the operating point of the
-* clocked stage fails at ss_cold. The bias lines need 50 to 70 ns to settle, so the ramp starts at 100 ns
+* clocked stage fails at ss_cold. The bias lines settle within about 40 ns, so the ramp starts at 60 ns
 * and the post script skips the conversions before it.
 VVDD vdd 0 pwl(0 0 1n {vdd})
 

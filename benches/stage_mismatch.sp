@@ -22,18 +22,18 @@
 
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
 .options method=gear reltol=1e-4 trtol=20
-.tran 100p 141n uic
+.tran 100p 101n uic
 
 * supply from zero, as in the slow-ramp bench
 VVDD vdd 0 pwl(0 0 1n {vdd})
 
 * input steps
-* -402, -150, +150 and +402 mV from the conversion sampled at about 105 ns. The ends of the range
+* -402, -150, +150 and +402 mV from the conversion sampled at about 65 ns. The ends of the range
 * give the fastest and the slowest coarse ramps, so the shortest and longest coarse ends at X.
-VINP inp_s 0 pwl(0 {vcm - 0.201} 106n {vcm - 0.201} 106.1n {vcm - 0.075} 116n {vcm - 0.075}
-+ 116.1n {vcm + 0.075} 126n {vcm + 0.075} 126.1n {vcm + 0.201})
-VINN inn_s 0 pwl(0 {vcm + 0.201} 106n {vcm + 0.201} 106.1n {vcm + 0.075} 116n {vcm + 0.075}
-+ 116.1n {vcm - 0.075} 126n {vcm - 0.075} 126.1n {vcm - 0.201})
+VINP inp_s 0 pwl(0 {vcm - 0.201} 66n {vcm - 0.201} 66.1n {vcm - 0.075} 76n {vcm - 0.075}
++ 76.1n {vcm + 0.075} 86n {vcm + 0.075} 86.1n {vcm + 0.201})
+VINN inn_s 0 pwl(0 {vcm + 0.201} 66n {vcm + 0.201} 66.1n {vcm + 0.075} 76n {vcm + 0.075}
++ 76.1n {vcm - 0.075} 86n {vcm - 0.075} 86.1n {vcm - 0.201})
 .include stage_fixture.spice
 
 .save v(inp) v(inn) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)

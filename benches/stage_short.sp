@@ -22,24 +22,24 @@
 
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
 .options method=gear reltol=1e-4 trtol=20
-.tran 100p 211n uic
+.tran 100p 171n uic
 
 * supply from zero, as in the slow-ramp bench
 VVDD vdd 0 pwl(0 0 1n {vdd})
 
 * input steps
-* Eleven differential levels, -402 to +402 mV, one a conversion from the one sampled at about 105 ns.
+* Eleven differential levels, -402 to +402 mV, one a conversion from the one sampled at about 65 ns.
 * Each level is set 6 ns into the conversion before, so it has the whole of PHI1 to settle.
-VINP inp_s 0 pwl(0 {vcm - 0.201} 106n {vcm - 0.201} 106.1n {vcm - 0.175} 116n {vcm - 0.175}
-+ 116.1n {vcm - 0.125} 126n {vcm - 0.125} 126.1n {vcm - 0.075} 136n {vcm - 0.075} 136.1n {vcm - 0.03}
-+ 146n {vcm - 0.03} 146.1n {vcm} 156n {vcm} 156.1n {vcm + 0.03} 166n {vcm + 0.03} 166.1n {vcm + 0.075}
-+ 176n {vcm + 0.075} 176.1n {vcm + 0.125} 186n {vcm + 0.125} 186.1n {vcm + 0.175} 196n {vcm + 0.175}
-+ 196.1n {vcm + 0.201})
-VINN inn_s 0 pwl(0 {vcm + 0.201} 106n {vcm + 0.201} 106.1n {vcm + 0.175} 116n {vcm + 0.175}
-+ 116.1n {vcm + 0.125} 126n {vcm + 0.125} 126.1n {vcm + 0.075} 136n {vcm + 0.075} 136.1n {vcm + 0.03}
-+ 146n {vcm + 0.03} 146.1n {vcm} 156n {vcm} 156.1n {vcm - 0.03} 166n {vcm - 0.03} 166.1n {vcm - 0.075}
-+ 176n {vcm - 0.075} 176.1n {vcm - 0.125} 186n {vcm - 0.125} 186.1n {vcm - 0.175} 196n {vcm - 0.175}
-+ 196.1n {vcm - 0.201})
+VINP inp_s 0 pwl(0 {vcm - 0.201} 66n {vcm - 0.201} 66.1n {vcm - 0.175} 76n {vcm - 0.175}
++ 76.1n {vcm - 0.125} 86n {vcm - 0.125} 86.1n {vcm - 0.075} 96n {vcm - 0.075} 96.1n {vcm - 0.03}
++ 106n {vcm - 0.03} 106.1n {vcm} 116n {vcm} 116.1n {vcm + 0.03} 126n {vcm + 0.03} 126.1n {vcm + 0.075}
++ 136n {vcm + 0.075} 136.1n {vcm + 0.125} 146n {vcm + 0.125} 146.1n {vcm + 0.175} 156n {vcm + 0.175}
++ 156.1n {vcm + 0.201})
+VINN inn_s 0 pwl(0 {vcm + 0.201} 66n {vcm + 0.201} 66.1n {vcm + 0.175} 76n {vcm + 0.175}
++ 76.1n {vcm + 0.125} 86n {vcm + 0.125} 86.1n {vcm + 0.075} 96n {vcm + 0.075} 96.1n {vcm + 0.03}
++ 106n {vcm + 0.03} 106.1n {vcm} 116n {vcm} 116.1n {vcm - 0.03} 126n {vcm - 0.03} 126.1n {vcm - 0.075}
++ 136n {vcm - 0.075} 136.1n {vcm - 0.125} 146n {vcm - 0.125} 146.1n {vcm - 0.175} 156n {vcm - 0.175}
++ 156.1n {vcm - 0.201})
 .include stage_fixture.spice
 
 .save v(inp) v(inn) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)
