@@ -35,12 +35,13 @@ signoff:
 
 # The short stage bench again with trtol = 1 and a 10 ps maximum step, against the project's settings
 TIGHT = build/settings
+SHORT_POST = $(shell sed -n '/^name = "stage_short"/,/^post/s/^post = "\(.*\)"/\1/p' $(CONFIG))
 settings-check:
 	mkdir -p $(TIGHT)
 	sed -e 's/trtol=20/trtol=1/' -e 's/^\.tran 100p /.tran 10p /' \
 	    -e 's#^\.include \(stage_fixture\|next_stage\)\.spice#.include $(CURDIR)/benches/\1.spice#' benches/stage_short.sp > $(TIGHT)/stage_short_tight.sp
 	sed -e 's/trtol=20/trtol=1/' $(CONFIG) > $(TIGHT)/tight.toml
-	printf '\n[[bench]]\nname = "stage_short_tight"\ndeck = "$(TIGHT)/stage_short_tight.sp"\npost = "python3 -m boorza.stage_post --startup-ns 100 --conversions 11"\nminutes = 120\n' >> $(TIGHT)/tight.toml
+	printf '\n[[bench]]\nname = "stage_short_tight"\ndeck = "$(TIGHT)/stage_short_tight.sp"\npost = "$(SHORT_POST)"\nminutes = 120\n' >> $(TIGHT)/tight.toml
 	$(SIM) stage_short --corner tt --out $(TIGHT)/project
 	signoff sim $(TIGHT)/tight.toml stage_short_tight --corner tt --out $(TIGHT)/tight
 	$(PYTHON) -m boorza.settings_check $(TIGHT)/project/spec/stage_short/tt/conversions.csv \

@@ -231,6 +231,25 @@ def test_post_startup_garbled(tmp_path, args):
     assert run.stdout == ""
 
 
+def test_post_least_count_from_argument(tmp_path):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = _run_post(tmp_path, args=["--conversions", "13"])
+    assert run.returncode == 0, run.stderr
+    run = _run_post(tmp_path, args=["--conversions", "14"])
+    assert run.returncode != 0
+    assert "only 13 conversions" in run.stderr and "at least 14" in run.stderr
+
+
+@pytest.mark.parametrize("args", [["--conversions"], ["--conversions", "many"],
+                                  ["--conversions", "2.5"], ["--conversions", "0"]])
+def test_post_least_count_garbled(tmp_path, args):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = _run_post(tmp_path, args=args)
+    assert run.returncode != 0
+    assert "--conversions" in run.stderr
+    assert run.stdout == ""
+
+
 def test_post_counts_a_stage_that_never_crosses(vectors):
     stuck = dict(vectors)
     stuck["e2"] = np.full_like(vectors["e2"], 1.2)
