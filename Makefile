@@ -33,7 +33,8 @@ signoff:
 
 # Recorded runs, outside CI. Their results are written into doc/recorded_runs.md.
 
-# The short stage bench again with trtol = 1 and a 10 ps maximum step, against the project's settings
+# The short stage bench again with trtol = 1 and a 10 ps maximum step, against the project's settings.
+# A row the runs miss does not stop the comparison, which fails by itself if either table is missing.
 TIGHT = build/settings
 SHORT_POST = $(shell sed -n '/^name = "stage_short"/,/^post/s/^post = "\(.*\)"/\1/p' $(CONFIG))
 settings-check:
@@ -42,8 +43,8 @@ settings-check:
 	    -e 's#^\.include \(stage_fixture\|next_stage\)\.spice#.include $(CURDIR)/benches/\1.spice#' benches/stage_short.sp > $(TIGHT)/stage_short_tight.sp
 	sed -e 's/trtol=20/trtol=1/' $(CONFIG) > $(TIGHT)/tight.toml
 	printf '\n[[bench]]\nname = "stage_short_tight"\ndeck = "$(TIGHT)/stage_short_tight.sp"\npost = "$(SHORT_POST)"\nminutes = 120\n' >> $(TIGHT)/tight.toml
-	$(SIM) stage_short --corner tt --out $(TIGHT)/project
-	signoff sim $(TIGHT)/tight.toml stage_short_tight --corner tt --out $(TIGHT)/tight
+	-$(SIM) stage_short --corner tt --out $(TIGHT)/project
+	-signoff sim $(TIGHT)/tight.toml stage_short_tight --corner tt --out $(TIGHT)/tight
 	$(PYTHON) -m boorza.settings_check $(TIGHT)/project/spec/stage_short/tt/conversions.csv \
 	    $(TIGHT)/tight/spec/stage_short_tight/tt/conversions.csv
 
