@@ -40,7 +40,7 @@ SHORT_POST = $(shell sed -n '/^name = "stage_short"/,/^post/s/^post = "\(.*\)"/\
 settings-check:
 	mkdir -p $(TIGHT)
 	sed -e 's/trtol=20/trtol=1/' -e 's/^\.tran 100p /.tran 10p /' \
-	    -e 's#^\.include \(stage_fixture\|next_stage\)\.spice#.include $(CURDIR)/benches/\1.spice#' benches/stage_short.sp > $(TIGHT)/stage_short_tight.sp
+	    -e 's#^\.include \.\./#.include $(CURDIR)/#' -e 's#^\.include \(stage_fixture\|next_stage\)\.spice#.include $(CURDIR)/benches/\1.spice#' benches/stage_short.sp > $(TIGHT)/stage_short_tight.sp
 	sed -e 's/trtol=20/trtol=1/' $(CONFIG) > $(TIGHT)/tight.toml
 	printf '\n[[bench]]\nname = "stage_short_tight"\ndeck = "$(TIGHT)/stage_short_tight.sp"\npost = "$(SHORT_POST)"\nminutes = 120\n' >> $(TIGHT)/tight.toml
 	-$(SIM) stage_short --corner tt --out $(TIGHT)/project
