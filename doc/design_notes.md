@@ -109,3 +109,34 @@ The smaller mirror also makes the detector trip early by itself, because node A 
 | ff_hot | -15.2 mV (6.9) | 79.6, 95.2 mV | 0.19 ns | 0.10 ns | 11 mV | 0.68 mA |
 
 The loop still misses its budget (0.12 ns at tt, 0.2 ns at ss_cold), and the coarse end at ss_cold is about 25 mV larger than the fine latch needs there. The detector averages about 0.12 mW at tt if it is enabled for 1.8 ns of each period. The coarse start and the common-mode step are unchanged from the first round, because the phase latch and the coarse ramp were not changed.
+
+## Fine detector bench
+The fine detector has its own bench, benches/zcd_fine.sp. The top plates are driven as in the transfer phase through 50 ohm into 0.8 pF a side, around an X common mode of 0.7 V. X sits at -0.4 V for 3 ns, rises at 0.6 V/ns to a coarse end of 60, 90, 140 or 250 mV and then falls at 45 mV/ns. TRIPF carries 20 fF for the latch input. A falling DC sweep gives the static trip point (TRIPF at VDD/2). The delay runs from X falling through that point to TRIPF at VDD/2, and the dynamic trip is X at that instant. Memory is the spread of the dynamic trip over the four coarse ends, and the arming time runs from X passing 40 mV on the way up to TRIPF falling, with a coarse end of 60 mV. Every measure is checked, and the run stops with an error if one of them found nothing.
+
+## Fine detector trip moved with the corner
+On that bench the previous cell took 0.56 ns at tt and 0.81 ns at ss_cold, and its static trip was +24.7 mV at tt, +16.5 mV at ss_cold and +44 mV at ff_hot (schematic). The trip on the fine slope therefore fell from -0.6 mV at tt to -19.9 mV at ss_cold, and at ff_hot TRIPF never read not crossed with a 60 mV coarse end, so the fine latch would not arm. Two things caused it. The mirror output rested near 0.58 V while the first inverter switched near 0.75 V, so the static trip held an inverter threshold term that followed the supply and the process. And the mirror node had to climb those 0.17 V with a gain of about 3, which was most of the delay and grew at ss_cold.
+
+The output inverter now sits behind a replica slicer. A PMOS of the same size as the mirror diode, driven by M, works against a cascoded sink that carries the current of one mirror branch, so the slicer switches where M equals G at every corner. The second stage and the mirror stage use 4 um devices at L = 0.13 um to keep M and the first-stage outputs light, and the first-stage loads went up to 8.5 um for noise. The built-in offset now only has to cover about 0.45 ns of fine ramp, so the static trip is about +11 mV. Figures of the zcd_fine bench, schematic:
+
+| corner | static trip | delay | trip on the fine slope | memory, 60 to 250 mV | arming | detector current |
+|---|---|---|---|---|---|---|
+| tt | +10.9 mV | 0.456 ns | -9.6 mV | 0.09 mV | 0.30 ns | 0.65 mA |
+| ss_cold | +9.5 mV | 0.535 ns | -14.6 mV | 0.09 mV | 0.39 ns | 0.48 mA |
+| ff_hot | +12.5 mV | 0.415 ns | -6.2 mV | 0.11 mV | 0.25 ns | 0.82 mA |
+
+The trip the stage sees spreads over 8.4 mV across the corners instead of about 40 mV. At ss_cold the figures stay within 0.2 mV for an X common mode of 0.67 and 0.73 V. The input capacitance is about 128 fF a side at the trip point (the previous cell had 133 fF). The noise bench, with the detector biased at its new trip point (vosf = 10.9 mV), gives 179 uVrms at X at tt and 85 C, 193 at ss_cold and 167 at ff_hot (the previous cell had 174 at tt). The current rises at ff_hot because the uncascoded tail units of the second and mirror stages see more drain voltage at 1.32 V than their reference diode.
+
+The delay is still far from the 0.25 ns we wanted. Every stage behind the first one has a gain-bandwidth of only a few GHz at these currents, and a ramp of 45 mV/ns needs a gain of a few hundred before the output swings, so the chain lags by about the sum of its stage time constants. Most of what is left is the slicer node N, which rests near a rail and slews to the inverter threshold with the 60 uA of its sink. A faster chain needs more current in the later stages, and a wider band raises the noise that the noise bench integrates to 2 GHz at the second stage, so the first stage would need more current as well. Attempts on the same bench at tt that were not kept:
+
+| change | delay at tt | why not kept |
+|---|---|---|
+| second stage and mirror inputs at 8 um, 7 um first-stage loads | 0.469 ns | 180 uVrms, but arming took 0.42 ns at ss_cold |
+| slicer at twice the mirror branch current | 0.438 ns | 0.04 mA more and 0.47 mV of memory |
+| two more R-loaded stages before the mirror | 0.463 ns | each stage gained only 1.7 at 60 uA |
+| cascodes on the first-stage pair | 0.472 ns | no faster, less headroom at ss_cold |
+| 10 kohm between M and G | 0.486 ns | M faster, N slower because of the lower gain |
+| three tapered inverters after N | 0.498 ns | each inverter near its threshold is a slow linear stage |
+| rppd feedback across the first output inverter | 0.427 ns | its output saturates, and the extra inverters cost power and arming |
+| regenerative NMOS from TRIPF onto N | 0.474 ns | 5.8 mV of hysteresis and no faster approach |
+| NMOS diode stack clamping N | 0.446 ns | 11 ps gained for slower arming, and its leakage moves the trip |
+| output NMOS of 1 um instead of 2 um | 0.434 ns | arming at ss_cold 0.41 ns |
