@@ -126,6 +126,8 @@ The output inverter now sits behind a replica slicer. A PMOS of the same size as
 
 The trip the stage sees spreads over 8.4 mV across the corners instead of about 40 mV. At ss_cold the figures stay within 0.2 mV for an X common mode of 0.67 and 0.73 V. The input capacitance is about 128 fF a side at the trip point (the previous cell had 133 fF). The noise bench, with the detector biased at its new trip point (vosf = 10.9 mV), gives 179 uVrms at X at tt and 85 C, 193 at ss_cold and 167 at ff_hot (the previous cell had 174 at tt). The current rises at ff_hot because the uncascoded tail units of the second and mirror stages see more drain voltage at 1.32 V than their reference diode.
 
+On the stage_short bench at tt (schematic) every conversion now finds its crossing, where the previous cell left all eleven faulty. The held residue carries an offset of -31 to -34 mV, though, so the conversion at -402 mV ends 12 mV beyond the range and is still counted faulty. The stage sees a steeper slope near the crossing than the 45 mV/ns of the block bench, and the next stage's switches add their own lag, so the built-in offset will have to follow the fine ramp once it is settled. Lengthening XR4 by 1 um moves the static trip by about 5 mV, but a larger offset also lengthens the arming at ss_cold (0.47 ns with a static trip of +18 mV there).
+
 The delay is still far from the 0.25 ns we wanted. Every stage behind the first one has a gain-bandwidth of only a few GHz at these currents, and a ramp of 45 mV/ns needs a gain of a few hundred before the output swings, so the chain lags by about the sum of its stage time constants. Most of what is left is the slicer node N, which rests near a rail and slews to the inverter threshold with the 60 uA of its sink. A faster chain needs more current in the later stages, and a wider band raises the noise that the noise bench integrates to 2 GHz at the second stage, so the first stage would need more current as well. Attempts on the same bench at tt that were not kept:
 
 | change | delay at tt | why not kept |
@@ -140,3 +142,6 @@ The delay is still far from the 0.25 ns we wanted. Every stage behind the first 
 | regenerative NMOS from TRIPF onto N | 0.474 ns | 5.8 mV of hysteresis and no faster approach |
 | NMOS diode stack clamping N | 0.446 ns | 11 ps gained for slower arming, and its leakage moves the trip |
 | output NMOS of 1 um instead of 2 um | 0.434 ns | arming at ss_cold 0.41 ns |
+
+## No coarse crossing at ff_hot in the short stage run
+On the stage_short bench at ff_hot (schematic) all eleven conversions miss their crossing, with the new and with the previous fine detector alike. X is already about +0.35 V when PHI2 rises, and it stays positive through the preset, so the coarse detector never sees zero and the coarse phase runs until PHI2 falls with the outputs at the rails. The fine phase never starts. This has not been traced further.
