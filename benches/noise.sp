@@ -14,7 +14,7 @@
 .param vdd=1.2 vcm=0.6 vref=0.4 rsource=50 ibias=20e-6
 * design values used to refer each term to the input
 * C_X is the estimate of everything else on a top plate: detector gates, switch junctions and wiring
-.param vosf=0.0248
+.param vosf=0.0109
 .csparam cs=400f ca=400f cx=50f cout=800f tfine=1.6n
 .options method=gear reltol=1e-4 trtol=20
 

@@ -165,3 +165,39 @@ The delay that the fit removes is close to the Elmore time constant of the input
 The bootstrapped gate rises to the input plus about 0.8 VDD, near 1.9 V at ff_hot with the input at its top. The two PMOS on the boost capacitor therefore sit in their own n-well, and a cascode NMOS keeps the discharge device within VDD. At the start of PHI1 each side also charges the bottom of its boost capacitor from the source, which adds 0.25 pF to the 0.8 pF the source already drives.
 
 The noise bench takes its operating point with PHI1 held high, where the boost capacitor is never charged, so the switches sit at about 0.55 V of gate drive at tt. The sampled kT/C does not depend on their resistance, and at tt and 85 C that bench now reads 120.5 uV for sampling, 107.3 uV for the transfer switches and 330.2 uV in all (137, 99 and 334 uV with the first-cut sampler).
+
+## Fine detector bench
+The fine detector has its own bench, benches/zcd_fine.sp. The top plates are driven as in the transfer phase through 50 ohm into 0.8 pF a side, around an X common mode of 0.7 V. X sits at -0.4 V for 3 ns, rises at 0.6 V/ns to a coarse end of 60, 90, 140 or 250 mV and then falls at 45 mV/ns. TRIPF carries 20 fF for the latch input. A falling DC sweep gives the static trip point (TRIPF at VDD/2). The delay runs from X falling through that point to TRIPF at VDD/2, and the dynamic trip is X at that instant. Memory is the spread of the dynamic trip over the four coarse ends, and the arming time runs from X passing 40 mV on the way up to TRIPF falling, with a coarse end of 60 mV. Every measure is checked, and the run stops with an error if one of them found nothing.
+
+## Fine detector trip moved with the corner
+On that bench the previous cell took 0.56 ns at tt and 0.81 ns at ss_cold, and its static trip was +24.7 mV at tt, +16.5 mV at ss_cold and +44 mV at ff_hot (schematic). The trip on the fine slope therefore fell from -0.6 mV at tt to -19.9 mV at ss_cold, and at ff_hot TRIPF never read not crossed with a 60 mV coarse end, so the fine latch would not arm. Two things caused it. The mirror output rested near 0.58 V while the first inverter switched near 0.75 V, so the static trip held an inverter threshold term that followed the supply and the process. And the mirror node had to climb those 0.17 V with a gain of about 3, which was most of the delay and grew at ss_cold.
+
+The output inverter now sits behind a replica slicer. A PMOS of the same size as the mirror diode, driven by M, works against a cascoded sink that carries the current of one mirror branch, so the slicer switches where M equals G at every corner. The second stage and the mirror stage use 4 um devices at L = 0.13 um to keep M and the first-stage outputs light, and the first-stage loads went up to 8.5 um for noise. The built-in offset now only has to cover about 0.45 ns of fine ramp, so the static trip is about +11 mV. Figures of the zcd_fine bench, schematic:
+
+| corner | static trip | delay | trip on the fine slope | memory, 60 to 250 mV | arming | detector current |
+|---|---|---|---|---|---|---|
+| tt | +10.9 mV | 0.456 ns | -9.6 mV | 0.09 mV | 0.30 ns | 0.65 mA |
+| ss_cold | +9.5 mV | 0.535 ns | -14.6 mV | 0.09 mV | 0.39 ns | 0.48 mA |
+| ff_hot | +12.5 mV | 0.415 ns | -6.2 mV | 0.11 mV | 0.25 ns | 0.82 mA |
+
+The trip the stage sees spreads over 8.4 mV across the corners instead of about 40 mV. At ss_cold the figures stay within 0.2 mV for an X common mode of 0.67 and 0.73 V. The input capacitance is about 128 fF a side at the trip point (the previous cell had 133 fF). The noise bench, with the detector biased at its new trip point (vosf = 10.9 mV), gives 179 uVrms at X at tt and 85 C, 193 at ss_cold and 167 at ff_hot (the previous cell had 174 at tt). The current rises at ff_hot because the uncascoded tail units of the second and mirror stages see more drain voltage at 1.32 V than their reference diode.
+
+On the stage_short bench at tt (schematic) every conversion now finds its crossing, where the previous cell left all eleven faulty. The held residue carries an offset of -31 to -34 mV, though, so the conversion at -402 mV ends 12 mV beyond the range and is still counted faulty. The stage sees a steeper slope near the crossing than the 45 mV/ns of the block bench, and the next stage's switches add their own lag, so the built-in offset will have to follow the fine ramp once it is settled. Lengthening XR4 by 1 um moves the static trip by about 5 mV, but a larger offset also lengthens the arming at ss_cold (0.47 ns with a static trip of +18 mV there).
+
+The delay is still far from the 0.25 ns we wanted. Every stage behind the first one has a gain-bandwidth of only a few GHz at these currents, and a ramp of 45 mV/ns needs a gain of a few hundred before the output swings, so the chain lags by about the sum of its stage time constants. Most of what is left is the slicer node N, which rests near a rail and slews to the inverter threshold with the 60 uA of its sink. A faster chain needs more current in the later stages, and a wider band raises the noise that the noise bench integrates to 2 GHz at the second stage, so the first stage would need more current as well. Attempts on the same bench at tt that were not kept:
+
+| change | delay at tt | why not kept |
+|---|---|---|
+| second stage and mirror inputs at 8 um, 7 um first-stage loads | 0.469 ns | 180 uVrms, but arming took 0.42 ns at ss_cold |
+| slicer at twice the mirror branch current | 0.438 ns | 0.04 mA more and 0.47 mV of memory |
+| two more R-loaded stages before the mirror | 0.463 ns | each stage gained only 1.7 at 60 uA |
+| cascodes on the first-stage pair | 0.472 ns | no faster, less headroom at ss_cold |
+| 10 kohm between M and G | 0.486 ns | M faster, N slower because of the lower gain |
+| three tapered inverters after N | 0.498 ns | each inverter near its threshold is a slow linear stage |
+| rppd feedback across the first output inverter | 0.427 ns | its output saturates, and the extra inverters cost power and arming |
+| regenerative NMOS from TRIPF onto N | 0.474 ns | 5.8 mV of hysteresis and no faster approach |
+| NMOS diode stack clamping N | 0.446 ns | 11 ps gained for slower arming, and its leakage moves the trip |
+| output NMOS of 1 um instead of 2 um | 0.434 ns | arming at ss_cold 0.41 ns |
+
+## No coarse crossing at ff_hot in the short stage run
+On the stage_short bench at ff_hot (schematic) all eleven conversions miss their crossing, with the new and with the previous fine detector alike. X is already about +0.35 V when PHI2 rises, and it stays positive through the preset, so the coarse detector never sees zero and the coarse phase runs until PHI2 falls with the outputs at the rails. The fine phase never starts. This has not been traced further.
