@@ -29,3 +29,18 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Recorded runs, written up in doc/recorded_runs.md. Two corners run side by side.
+.PHONY: range_corners trim_steps_corners trim_ss_cold trim_ff_hot
+
+range_corners:
+	$(SIM) -j 2 range --corner tt,ss_cold,ff_hot
+
+trim_steps_corners:
+	$(SIM) -j 2 trim_steps --corner tt,ss_cold,ff_hot
+
+trim_ss_cold:
+	$(SIM) -j 2 trim --corner ss_cold
+
+trim_ff_hot:
+	$(SIM) -j 2 trim --corner ff_hot

@@ -1,5 +1,6 @@
-"""Trim bench: sub-ADC and range thresholds of one mismatch sample, then the calibration rule."""
+"""Trim bench (sub-ADC and range thresholds of one mismatch sample, then the calibration rule), and the trim-step and range-threshold benches."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -25,7 +26,7 @@ def bits(code):
     return [(word >> k) & 1 for k in (3, 2, 1, 0)]
 
 
-def environment(offset_deck=None):
+def environment(offset_deck=None, with_offset=True):
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -38,6 +39,8 @@ def environment(offset_deck=None):
             raise BenchError(f"cannot read {path}")
     netlist.read_text()
     work.mkdir(parents=True, exist_ok=True)
+    if not with_offset:
+        return work, header, netlist, None
     if offset_deck is None:
         offset_deck = ROOT / "benches" / "offset.sp"
     offset_deck = Path(offset_deck)
@@ -85,7 +88,7 @@ def head(title, header, netlist):
 # Each search is a bisection on the differential input in one ngspice session.
 # The flag is read after a single strobe, and a measure that fails leaves flag
 # at -1, which stops the search.
-def search(key, source, flag, above, centre, span, steps, settings, stop):
+def search(key, source, flag, above, centre, span, steps, settings, stop, step="20p", probe=None):
     lines = [f"* {key}"]
     lines += [f"alterparam {name} = {value}" for name, value in settings]
     lines += [
@@ -96,13 +99,28 @@ def search(key, source, flag, above, centre, span, steps, settings, stop):
         "  let mid = (lo + hi) / 2",
         f"  alterparam {source} = $&mid",
         "  reset",
-        f"  tran 20p {stop}",
+        f"  tran {step} {stop}",
         "  let flag = -1",
         f"  meas tran flag find v({flag}) at={stop * 0.95:.4g}",
         "  if flag < -0.5",
         "    echo measure_failed",
         "    quit 1",
         "  end",
+    ]
+    if probe:
+        (positive, negative), at = probe
+        lines += [
+            "  let upper = -1",
+            "  let lower = -1",
+            f"  meas tran upper find v({positive}) at={at:.4g}",
+            f"  meas tran lower find v({negative}) at={at:.4g}",
+            "  if upper < -0.5 or lower < -0.5",
+            "    echo measure_failed",
+            "    quit 1",
+            "  end",
+            "  let moved = upper - lower - mid",
+        ]
+    lines += [
         "  if flag > vdd / 2" if above else "  if flag < vdd / 2",
         "    let hi = mid",
         "  else",
@@ -117,6 +135,8 @@ def search(key, source, flag, above, centre, span, steps, settings, stop):
         "end",
         f"echo result {key} $&mid",
     ]
+    if probe:
+        lines.append(f"echo result {key}_moved $&moved")
     return "\n".join(lines)
 
 
@@ -147,32 +167,79 @@ vpreset preset 0 pulse(0 {{vdd}} 0.7n 50p 50p 0.35n 10n)
 def range_deck(header, netlist, searches):
     body = head("range thresholds", header, netlist) + f"""\
 .include {ROOT / 'ip' / 'range_detector.spice'}
-.param res=0
+.param res=0 shift=0
+.options rshunt=1e9
 vdd vdd 0 {{vdd}}
 vrefp refp 0 {{vcm + vref/2}}
 vrefn refn 0 {{vcm - vref/2}}
 xladder refp refn t1 t2 t3 t4 t5 t6 t7 vcmx 0 ladder
-vop sp 0 {{vdd/2 + res/2}}
-von sn 0 {{vdd/2 - res/2}}
-rop sp outp {{rsource}}
-ron sn outn {{rsource}}
-cop outp 0 0.75p
-con outn 0 0.75p
-vstrobe strobe2 0 pulse(0 {{vdd}} 0.2n 50p 50p 5n 10n)
+vop sp 0 {{vdd/2 + shift + res/2}}
+von sn 0 {{vdd/2 + shift - res/2}}
+rop sp dp {{rsource}}
+ron sn dn {{rsource}}
+vphi2 phi2 0 pulse({{vdd}} 0 0.15n 1n 50p 5.4n 8.3n)
+vphi2b phi2b 0 pulse(0 {{vdd}} 0.15n 1n 50p 5.4n 8.3n)
+xnp dp phi2 outp 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xpp dp phi2b outp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xnn dn phi2 outn 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xpn dn phi2b outn vdd sg13_lv_pmos w=40u l=0.13u ng=8
+cop outp 0 100f
+con outn 0 100f
+vstrobe strobe2 0 pulse(0 {{vdd}} 1.2n 50p 50p 5.25n 8.3n)
 xrange outp outn t2 t3 t5 t6 strobe2 rh rl fh fl vdd 0 range_detector
+.ic v(xrange.grhp)={{vdd}} v(xrange.grhn)={{vdd}} v(xrange.grlp)={{vdd}} v(xrange.grln)={{vdd}}
+.ic v(xrange.gfhp)={{vdd}} v(xrange.gfhn)={{vdd}} v(xrange.gflp)={{vdd}} v(xrange.gfln)={{vdd}}
 .control
-save v(rh) v(rl) v(fh) v(fl)
+save v(rh) v(rl) v(fh) v(fl) v(outp) v(outn)
 """
     body += "\n".join(searches) + "\nquit 0\n.endc\n.end\n"
     return body
 
 
-def measure_range(work, header, netlist):
-    nominal = {"rh": (0.1, True), "rl": (-0.1, False), "fh": (0.2, True), "fl": (-0.2, False)}
-    searches = [search(key, "res", key, above, centre, 0.048, 7, [], 3.6e-9)
-                for key, (centre, above) in nominal.items()]
-    output = run(work, "range.sp", range_deck(header, netlist, searches))
-    return {key: value * 1e3 for key, value in results(output, list(nominal), "range.sp").items()}
+RANGE_NOMINAL = {"rh": (0.1, True), "rl": (-0.1, False), "fh": (0.2, True), "fl": (-0.2, False)}
+RANGE_SHIFTS_MV = (-30, 0, 30)
+
+
+# The residue is driven onto OUT through a switch like the C_A output switch while PHI2 is
+# high and left on 100 fF while STROBE2 is high, as in the stage. PHI2 falls over 1 ns, so
+# most of the switch's channel charge drains to the source. The rest still moves OUT by a few
+# percent, so each search also reads OUT just before the comparators fire, and the threshold
+# is given as that OUT difference. The flag is read 2.5 ns after the second STROBE2 edge,
+# after one full reset of the detector. PHI2 is cut to 3 ns, which still lets the detector's
+# delay line fall before STROBE2 rises again at ss_cold.
+#
+# The gate and step nodes of the detector have no DC path, so a 1 Gohm shunt on every node
+# lets the operating point converge. With 30 fF it has a time constant of 30 us, which moves
+# a gate by well under a millivolt within the run. The gates start at VDD, their reset level,
+# as they would after many conversions.
+def measure_range(work, header, netlist, shift_mv=0.0, name="range.sp", keys=tuple(RANGE_NOMINAL),
+                  span=0.048, steps=7):
+    """Thresholds in mV of OUTP - OUTN as the detector sees it, 0.5 ns after STROBE2 rises."""
+    probe = (("outp", "outn"), 10.0e-9)
+    searches = [search(key, "res", key, RANGE_NOMINAL[key][1], RANGE_NOMINAL[key][0], span, steps,
+                       [("shift", shift_mv / 1e3)], 12.65e-9, step="50p", probe=probe)
+                for key in keys]
+    output = run(work, name, range_deck(header, netlist, searches))
+    values = results(output, list(keys) + [key + "_moved" for key in keys], name)
+    return {key: (values[key] + values[key + "_moved"]) * 1e3 for key in keys}
+
+
+def shift_name(shift_mv):
+    return f"m{-shift_mv:g}" if shift_mv < 0 else f"p{shift_mv:g}"
+
+
+def range_sweep(work, header, netlist):
+    """The four range thresholds and their errors at three residue common modes around VDD/2."""
+    figures, worst = [], 0.0
+    for shift in RANGE_SHIFTS_MV:
+        found = measure_range(work, header, netlist, shift, f"range_{shift_name(shift)}.sp")
+        for key, (centre, _) in RANGE_NOMINAL.items():
+            error = found[key] - centre * 1e3
+            worst = max(worst, abs(error))
+            figures.append((f"{key}_cm_{shift_name(shift)}_mv", found[key]))
+            figures.append((f"{key}_cm_{shift_name(shift)}_error_mv", error))
+    figures.append(("range_error_mv", worst))
+    return figures
 
 
 def measure_sub_adc(work, header, netlist, wanted, name, span_mv, steps):
@@ -226,13 +293,35 @@ def nominal_step(side):
     return STEP_MV if side == "high" else -STEP_MV
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    offset_deck = argv[0] if argv else os.environ.get("BOORZA_TRIM_OFFSET_DECK_FOR_TESTS")
-    work, header, netlist, deck = environment(offset_deck)
+STEP_CODES = (-8, -1, 0, 1, 7)
 
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else str(code)
+
+
+def trim_steps(work, header, netlist):
+    """Both comparators' thresholds at a few codes, with the step and the centring error."""
+    wanted = [(side, code, calibration.ideal_threshold(side) + nominal_step(side) * code)
+              for side in ("high", "low") for code in STEP_CODES]
+    thresholds = measure_sub_adc(work, header, netlist, wanted, "sub_adc_steps.sp", 40.0, 8)
+    figures = []
+    for side in ("high", "low"):
+        for code in STEP_CODES:
+            figures.append((f"threshold_{side}_code_{code_name(code)}_mv", thresholds[(side, code)]))
+    for side in ("high", "low"):
+        span = thresholds[(side, 7)] - thresholds[(side, -8)]
+        figures.append((f"step_{side}_mv", abs(span) / 15.0))
+        centre = thresholds[(side, 0)] - calibration.ideal_threshold(side)
+        figures.append((f"centre_error_{side}_mv", centre))
+    return figures
+
+
+def calibrated(work, header, netlist, deck):
+
+    # only FH and FL steer the calibration, and 3 mV steps are plenty for it
     offset = measure_offset(work, deck, header, netlist)
-    ranges = measure_range(work, header, netlist)
+    ranges = measure_range(work, header, netlist, keys=("fh", "fl"), span=0.096, steps=6)
 
     untrimmed = measure_sub_adc(work, header, netlist,
                                 [("high", 0, 100.0), ("low", 0, -100.0)],
@@ -278,12 +367,28 @@ def main(argv=None):
         ("threshold_low_trimmed_mv", low),
         ("code_high", code_high),
         ("code_low", code_low),
-        ("rh_mv", ranges["rh"]),
-        ("rl_mv", ranges["rl"]),
         ("fh_mv", ranges["fh"]),
         ("fl_mv", ranges["fl"]),
         ("residue_offset_mv", offset),
     ]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m boorza.trim")
+    parser.add_argument("offset_deck", nargs="?")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--steps", action="store_true", help="thresholds at codes -8, -1, 0, +1 and +7")
+    mode.add_argument("--range", action="store_true", help="range thresholds at three residue common modes")
+    options = parser.parse_args(sys.argv[1:] if argv is None else argv)
+
+    if options.steps or options.range:
+        work, header, netlist, _ = environment(with_offset=False)
+        figures = trim_steps(work, header, netlist) if options.steps else range_sweep(work, header, netlist)
+    else:
+        offset_deck = options.offset_deck or os.environ.get("BOORZA_TRIM_OFFSET_DECK_FOR_TESTS")
+        figures = calibrated(*environment(offset_deck))
+
     for name, value in figures:
         print(f"{name} = {value:.4g}")
     return 0

@@ -24,14 +24,18 @@ XR3 DP CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ charges the trim capacitors to 
 XR4 DN CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as XR3
 
 * trim
-* Each capacitor is an NMOS gate that is inverted only while its bit is low. T3 loads DP and
-* the other bits load DN, so the code moves the DP - DN load difference in unit steps and both
-* sides carry the same eight units at code 0. More load on DP raises the threshold.
-XC3 T3 DP T3 VSS sg13_lv_nmos w=2.4u l=0.206u ng=8 $ eight units, l trimmed by 3% to centre code 0
-XC2 T2 DN T2 VSS sg13_lv_nmos w=1.2u l=0.2u ng=4 $ four units of 0.3 um x 0.2 um, about 8 mV a unit
-XC1 T1 DN T1 VSS sg13_lv_nmos w=0.6u l=0.2u ng=2 $ two units
-XC0 T0 DN T0 VSS sg13_lv_nmos w=0.3u l=0.2u $ one unit
-XCF VSS DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ always on, about half a unit, sets the code -1 step
+* Each capacitor is an NMOS gate that is inverted only while its bit is low. Every unit is the
+* same 0.3 um x 0.185 um finger, and DP carries the same 4 + 2 + 1 + 1 split on T3 that DN carries
+* on T2, T1, T0 and an always-on unit. At code 0 both nodes see identical devices at identical
+* bias, so the threshold is centred at every corner, and DP - DN is the code in units.
+XC3A T3 DP T3 VSS sg13_lv_nmos w=1.2u l=0.185u ng=4 $ with XC3B to XC3D, eight units for the sign bit
+XC3B T3 DP T3 VSS sg13_lv_nmos w=0.6u l=0.185u ng=2 $ mirrors XC1
+XC3C T3 DP T3 VSS sg13_lv_nmos w=0.3u l=0.185u $ mirrors XC0
+XC3D T3 DP T3 VSS sg13_lv_nmos w=0.3u l=0.185u $ mirrors XCF
+XC2 T2 DN T2 VSS sg13_lv_nmos w=1.2u l=0.185u ng=4 $ four units, about 8 mV a unit
+XC1 T1 DN T1 VSS sg13_lv_nmos w=0.6u l=0.185u ng=2 $ two units
+XC0 T0 DN T0 VSS sg13_lv_nmos w=0.3u l=0.185u $ one unit
+XCF VSS DN VSS VSS sg13_lv_nmos w=0.3u l=0.185u $ always on, so code -1 (all bits high) leaves DN one unit heavier
 
 * outputs
 * Q and QB are plain inverters of the latch nodes, so both read 0 until a decision and both

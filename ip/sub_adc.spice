@@ -7,6 +7,14 @@
 XCH INP INN TAP5 TAP3 STROBE1 TRIMH3 TRIMH2 TRIMH1 TRIMH0 QH QBH VDD VSS strongarm
 XCL INN INP TAP5 TAP3 STROBE1 TRIML3 TRIML2 TRIML1 TRIML0 QL QBL VDD VSS strongarm
 
+* reference decoupling
+* The four reference gates kick both taps down by about 30 mV as STROBE1 rises, while the
+* signal gates sit behind the 50 ohm source. The reference pair then runs at a lower common mode
+* than the signal pair and the threshold fell by 12 mV at tt. With 1 pF on each tap the two
+* kicks about balance, so code 0 sits at 100 mV without a tuned device.
+XCT3 TAP3 VSS cap_cmim w=25.8u l=25.8u $ 1 pF, holds the tap kick near the kick on the inputs
+XCT5 TAP5 VSS cap_cmim w=25.8u l=25.8u $ as XCT3
+
 * window
 * OPEN is precharged while PHI1 is high, discharged by PRESET and left low until the next PHI1.
 * The code nodes can only discharge while OPEN or PRESET is high, so a decision counts until

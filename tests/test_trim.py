@@ -139,3 +139,137 @@ def test_sub_adc_deck_drives_strobe_phi1_and_preset():
     # PHI1 falls before STROBE1 rises, and PRESET falls before the flag is read at 0.95 of 1.3 ns
     assert "pulse({vdd} 0 0.25n" in text
     assert "vpreset preset 0 pulse(0 {vdd} 0.7n 50p 50p 0.35n" in text
+
+
+# code steps
+
+def linear_thresholds(step_mv, centre_error_mv):
+    def fake(work, header, netlist, wanted, name, span_mv, steps):
+        table = {}
+        for side, code, _ in wanted:
+            sign = 1.0 if side == "high" else -1.0
+            table[(side, code)] = sign * (100.0 + centre_error_mv + step_mv * code)
+        return table
+    return fake
+
+
+def test_code_names():
+    assert [trim.code_name(code) for code in trim.STEP_CODES] == ["m8", "m1", "0", "1", "7"]
+
+
+def test_steps_known_answer(monkeypatch):
+    monkeypatch.setattr(trim, "measure_sub_adc", linear_thresholds(8.0, 3.0))
+    figures = dict(trim.trim_steps(None, None, None))
+    assert figures["threshold_high_code_m8_mv"] == pytest.approx(39.0)
+    assert figures["threshold_low_code_7_mv"] == pytest.approx(-159.0)
+    assert figures["step_high_mv"] == pytest.approx(8.0)
+    assert figures["step_low_mv"] == pytest.approx(8.0)
+    assert figures["centre_error_high_mv"] == pytest.approx(3.0)
+    assert figures["centre_error_low_mv"] == pytest.approx(-3.0)
+
+
+def test_steps_catch_a_halved_step(monkeypatch):
+    monkeypatch.setattr(trim, "measure_sub_adc", linear_thresholds(4.0, 0.0))
+    figures = dict(trim.trim_steps(None, None, None))
+    assert figures["step_high_mv"] == pytest.approx(4.0)
+
+
+def test_steps_ask_for_each_code_on_both_sides(monkeypatch):
+    asked = []
+
+    def record(work, header, netlist, wanted, name, span_mv, steps):
+        asked.extend(wanted)
+        return linear_thresholds(8.0, 0.0)(work, header, netlist, wanted, name, span_mv, steps)
+
+    monkeypatch.setattr(trim, "measure_sub_adc", record)
+    trim.trim_steps(None, None, None)
+    assert ("high", -8, 36.0) in asked and ("low", -8, -36.0) in asked
+    assert ("high", 7, 156.0) in asked and ("low", 7, -156.0) in asked
+
+
+# range thresholds
+
+def test_shift_names():
+    assert [trim.shift_name(shift) for shift in trim.RANGE_SHIFTS_MV] == ["m30", "p0", "p30"]
+
+
+def fake_ranges(offsets):
+    def fake(work, header, netlist, shift_mv=0.0, name="range.sp"):
+        return {key: centre * 1e3 + offsets.get((key, shift_mv), 0.0)
+                for key, (centre, _) in trim.RANGE_NOMINAL.items()}
+    return fake
+
+
+@pytest.mark.parametrize("first,second", [(4.0, -7.5), (-7.5, 4.0)])
+def test_range_sweep_takes_the_worst_error(monkeypatch, first, second):
+    monkeypatch.setattr(trim, "measure_range", fake_ranges({("fh", -30): first, ("rl", 30): second}))
+    figures = dict(trim.range_sweep(None, None, None))
+    assert figures["range_error_mv"] == pytest.approx(7.5)
+    assert figures["fh_cm_m30_mv"] == pytest.approx(200.0 + first)
+    assert figures["rl_cm_p30_error_mv"] == pytest.approx(second)
+    assert figures["rh_cm_p0_error_mv"] == pytest.approx(0.0)
+
+
+def test_range_deck_releases_out_before_the_strobe():
+    text = trim.range_deck(Path("header.spice"), Path("netlist.spice"), [])
+    assert "xrange outp outn t2 t3 t5 t6 strobe2 rh rl fh fl vdd 0 range_detector" in text
+    # PHI2 has fallen 50 ps before STROBE2 rises, and both repeat every 8.3 ns
+    assert "vphi2 phi2 0 pulse({vdd} 0 0.15n 1n 50p 5.4n 8.3n)" in text
+    assert "vstrobe strobe2 0 pulse(0 {vdd} 1.2n 50p 50p 5.25n 8.3n)" in text
+    assert "{vdd/2 + shift + res/2}" in text and "{vdd/2 + shift - res/2}" in text
+
+
+def test_range_search_sets_the_common_mode():
+    text = trim.search("fh", "res", "fh", True, 0.2, 0.048, 7, [("shift", -0.03)], 12.65e-9, step="50p")
+    assert "alterparam shift = -0.03" in text
+    assert "tran 50p 1.265e-08" in text
+
+
+# modes
+
+def test_steps_mode_needs_no_offset_deck(bench):
+    work, header, netlist, _ = bench
+    assert trim.environment(with_offset=False) == (work.resolve(), header.resolve(), netlist.resolve(), None)
+
+
+def test_unknown_option_fails():
+    with pytest.raises(SystemExit):
+        trim.main(["--sweep"])
+
+
+def test_modes_exclude_each_other():
+    with pytest.raises(SystemExit):
+        trim.main(["--steps", "--range"])
+
+
+def test_probe_reads_out_before_the_comparators_fire():
+    text = trim.search("rh", "res", "rh", True, 0.1, 0.048, 7, [], 12.65e-9, step="50p",
+                       probe=(("outp", "outn"), 10e-9))
+    assert "meas tran upper find v(outp) at=1e-08" in text
+    assert "meas tran lower find v(outn) at=1e-08" in text
+    assert "let moved = upper - lower - mid" in text
+    assert text.rstrip().endswith("echo result rh_moved $&moved")
+
+
+def test_range_threshold_adds_the_release_step(monkeypatch, tmp_path):
+    lines = []
+    for key, (centre, _) in trim.RANGE_NOMINAL.items():
+        lines += [f"result {key} {centre}", f"result {key}_moved 0.004"]
+    monkeypatch.setattr(trim, "run", lambda work, name, text: "\n".join(lines) + "\n")
+    found = trim.measure_range(tmp_path, Path("h"), Path("n"))
+    assert found["fh"] == pytest.approx(204.0)
+    assert found["rl"] == pytest.approx(-96.0)
+
+
+def test_range_threshold_asks_only_for_its_keys(monkeypatch, tmp_path):
+    monkeypatch.setattr(trim, "run", lambda work, name, text: "result fh 0.2\nresult fh_moved -0.001\n"
+                        "result fl -0.2\nresult fl_moved 0.001\n")
+    found = trim.measure_range(tmp_path, Path("h"), Path("n"), keys=("fh", "fl"))
+    assert found == pytest.approx({"fh": 199.0, "fl": -199.0})
+
+
+def test_range_threshold_without_release_step_fails(monkeypatch, tmp_path):
+    lines = [f"result {key} {centre}" for key, (centre, _) in trim.RANGE_NOMINAL.items()]
+    monkeypatch.setattr(trim, "run", lambda work, name, text: "\n".join(lines) + "\n")
+    with pytest.raises(trim.BenchError):
+        trim.measure_range(tmp_path, Path("h"), Path("n"))

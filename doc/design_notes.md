@@ -49,3 +49,21 @@ At ss_cold (1.08 V, -20 C) every conversion of the stage bench misses its crossi
 
 ## Fine phase starts with a relaxation
 The top-plate difference does not fall linearly in the fine phase. Right after the coarse phase it falls at about 250 mV/ns, three times the fine ramp's own 81 mV/ns, and it slows to about 90 mV/ns near the crossing. The next stage's sampling capacitors lag OUT by about 40 mV behind their switches during the fast coarse ramp, and when the coarse current stops that charge redistributes with a time constant of about 0.25 ns. The fine detector therefore sees a slope near the crossing that depends on the size of the coarse overshoot, which depends on the residue. This is the main reason for the gain and nonlinearity misses at tt, and it points to lower and more linear resistance between OUT and the next stage.
+
+## Sub-ADC threshold pulled toward zero by the tap kick
+With the trim made symmetric (equal units on both latch nodes at code 0), both sub-ADC thresholds still sat 12 mV inside +-100 mV at tt. The bare comparator on ideal sources was centred to 0.1 mV, so the cause was outside it. As STROBE1 rises, the four reference gates kick TAP3 and TAP5 down by about 30 mV through the 200 fF of the ladder, while the signal gates sit behind the 50 ohm source. The reference pair then runs at a lower common mode than the signal pair and the reference difference counts for less. The old XC3, 3% longer than its mirror, had hidden this at tt only. The sub-ADC now puts 1 pF on each of TAP3 and TAP5, which brings the two kicks into balance, and code 0 sits within 1 mV of +-100 mV at tt, ss_cold and ff_hot (trim_steps bench, schematic).
+
+## Trim step changes with the corner
+The MOS-gate trim units give 7.8 mV a step at tt, but 4.8 mV at ss_cold and 11.2 mV at ff_hot (trim_steps bench, schematic). A unit counts only while its channel is inverted, and it stops counting as DP falls toward threshold, so the step follows the threshold voltage and the supply. Code 0 is centred at every corner because both nodes carry the same units, and the engine still finds its code, but at ss_cold the trim reaches only -38 to +34 mV. A linear trim (cap_cmim units behind switches) would hold the step and is left open.
+
+## Range thresholds followed the residue common mode
+The four range comparators took the residue on their signal pair and the ladder taps (0.6 V common mode) on their reference pair. At ss_cold the residue common mode is 0.54 V, so the two pairs ran at different overdrives and FH and FL moved by 90 to 130 mV. The detector now couples each comparator gate to OUT through 20 fF and to a step node through 6.7 fF or 13.3 fF, and has a single input pair. The gates are reset to VDD while OUT is clamped to VDD during PHI1, and at STROBE2 the step nodes swing 0.3 V between TAP5 and TAP2. The threshold is then 0.3 V times a capacitor ratio, whatever the common mode of OUT or of the gates.
+
+## OUT equaliser too weak at ss_cold
+The first reset shorted OUTP to OUTN through a 3 um transmission gate. At ss_cold both of its devices see about 0.54 V of gate drive, close to threshold, and the gate left 50 mV between OUTP and OUTN at the end of the reset, which appeared in full as a threshold error. OUT is now clamped to VDD by two PMOS switches with the full supply as gate drive, and the gate nodes are reset to VDD as well, so no gate rises above VDD when the preset drives OUTN to the rail.
+
+## Release step on OUT
+When PHI2 falls, the channel charge of the switches on OUT lands on a node of only a few hundred femtofarads, and it grows with the level. In the range bench a switch like the C_A output switch moved the residue on OUT by +12% with a fast edge and by about +5% with a 1 ns edge. The range bench therefore gives each threshold as OUTP - OUTN 0.5 ns after STROBE2 rises. In the stage the effect is larger. On the stage_short run at tt (schematic, first version of the new detector), OUT 0.5 ns after PHI2 falls read about 1.17 times the held residue minus 46 mV. The fine ramp runs on past E2 for the loop delay, and the switches then release onto OUT. Any detector that reads OUT after PHI2 falls sees this, so in terms of the held residue FH trips near +210 mV and FL near -131 mV. That belongs to the transfer and stays open with it.
+
+## Range comparator offset
+The first capacitive detector used 0.3 um2 input devices to keep the series load on OUT small. Coupled through the 20 fF capacitors, with about half the signal reaching the gates, one of two mismatch samples at tt put FL more than 50 mV off and outside the trim bench's search. The input devices are now 0.8 um2 and the search spans +-96 mV. Three samples of the trim bench at tt still show up to 65 mV of range offset against the plan's 26 mV, and in one of them the calibration made the threshold error worse. A larger input pair costs load on OUT, so the offset stays open.
