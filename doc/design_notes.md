@@ -67,3 +67,6 @@ When PHI2 falls, the channel charge of the switches on OUT lands on a node of on
 
 ## Range comparator offset
 The first capacitive detector used 0.3 um2 input devices to keep the series load on OUT small. Coupled through the 20 fF capacitors, with about half the signal reaching the gates, one of two mismatch samples at tt put FL more than 50 mV off and outside the trim bench's search. The input devices are now 0.8 um2 and the search spans +-96 mV. Three samples of the trim bench at tt still show up to 65 mV of range offset against the plan's 26 mV, and in one of them the calibration made the threshold error worse. A larger input pair costs load on OUT, so the offset stays open.
+
+## Range detector load above 20 fF
+With 0.8 um2 input devices the detector loads each OUT node with 28 fF while PHI2 is high, flat within 1.5% from 0.12 V to 1.02 V (a slow ramp on OUTP after one reset, tt, schematic). Each comparator gate adds about 6 fF in series with its 20 fF coupling capacitor, and the clamp drain about 4 fF. The load is linear but above the 20 fF asked of the detector. The old detector, four StrongARM gates straight on OUT, measured 19.2 to 20.6 fF on the same bench. Smaller input devices bring it under 20 fF and raise the range offset, so the two are traded against each other and stay open.
