@@ -57,7 +57,7 @@ With the trim made symmetric (equal units on both latch nodes at code 0), both s
 The MOS-gate trim units give 7.8 mV a step at tt, but 4.8 mV at ss_cold and 11.2 mV at ff_hot (trim_steps bench, schematic). A unit counts only while its channel is inverted, and it stops counting as DP falls toward threshold, so the step follows the threshold voltage and the supply. Code 0 is centred at every corner because both nodes carry the same units, and the engine still finds its code, but at ss_cold the trim reaches only -38 to +34 mV. A linear trim (cap_cmim units behind switches) would hold the step and is left open.
 
 ## Range thresholds followed the residue common mode
-The four range comparators took the residue on their signal pair and the ladder taps (0.6 V common mode) on their reference pair. At ss_cold the residue common mode is 0.54 V, so the two pairs ran at different overdrives and FH and FL moved by 90 to 130 mV. The detector now couples each comparator gate to OUT through 20 fF and to a step node through 6.7 fF or 13.3 fF, and has a single input pair. The gates are reset to VDD while OUT is clamped to VDD during PHI1, and at STROBE2 the step nodes swing 0.3 V between TAP5 and TAP2. The threshold is then 0.3 V times a capacitor ratio, whatever the common mode of OUT or of the gates.
+The four range comparators took the residue on their signal pair and the ladder taps (0.6 V common mode) on their reference pair. At ss_cold the residue common mode is 0.54 V, so the two pairs ran at different overdrives, and a hand estimate put FH and FL 90 to 130 mV away from +-200 mV. The detector now couples each comparator gate to OUT through 20 fF and to a step node through 6.7 fF or 13.3 fF, and has a single input pair. The gates are reset to VDD while OUT is clamped to VDD during PHI1, and at STROBE2 the step nodes swing 0.3 V between TAP5 and TAP2. The threshold is then 0.3 V times a capacitor ratio, whatever the common mode of OUT or of the gates.
 
 ## OUT equaliser too weak at ss_cold
 The first reset shorted OUTP to OUTN through a 3 um transmission gate. At ss_cold both of its devices see about 0.54 V of gate drive, close to threshold, and the gate left 50 mV between OUTP and OUTN at the end of the reset, which appeared in full as a threshold error. OUT is now clamped to VDD by two PMOS switches with the full supply as gate drive, and the gate nodes are reset to VDD as well, so no gate rises above VDD when the preset drives OUTN to the rail.

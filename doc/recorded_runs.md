@@ -38,7 +38,7 @@ The lower comparator gives the same figures with the sign changed to within 1.3 
 
 Worst error: 1.5 mV at tt, 6.0 mV at ss_cold, 3.4 mV at ff_hot.
 
-Every threshold meets the limit at every corner and common mode. Over the 60 mV of common mode a threshold moves by 4 mV at most (FH and FL at ss_cold), where the old detector moved by 90 to 130 mV.
+Every threshold meets the limit at every corner and common mode. Over the 60 mV of common mode a threshold moves by 4 mV at most (FH and FL at ss_cold), where a hand estimate for the old detector gave 90 to 130 mV at ss_cold.
 
 ## Trim bench at tt
 
