@@ -201,3 +201,24 @@ The delay is still far from the 0.25 ns we wanted. Every stage behind the first 
 
 ## No coarse crossing at ff_hot in the short stage run
 On the stage_short bench at ff_hot (schematic) all eleven conversions miss their crossing, with the new and with the previous fine detector alike. X is already about +0.35 V when PHI2 rises, and it stays positive through the preset, so the coarse detector never sees zero and the coarse phase runs until PHI2 falls with the outputs at the rails. The fine phase never starts. This has not been traced further.
+
+## Sub-ADC threshold pulled toward zero by the tap kick
+With the trim made symmetric (equal units on both latch nodes at code 0), both sub-ADC thresholds still sat 12 mV inside +-100 mV at tt. The bare comparator on ideal sources was centred to 0.1 mV, so the cause was outside it. As STROBE1 rises, the four reference gates kick TAP3 and TAP5 down by about 30 mV through the 200 fF of the ladder, while the signal gates sit behind the 50 ohm source. The reference pair then runs at a lower common mode than the signal pair and the reference difference counts for less. The old XC3, 3% longer than its mirror, had hidden this at tt only. The sub-ADC now puts 1 pF on each of TAP3 and TAP5, which brings the two kicks into balance, and code 0 sits within 1 mV of +-100 mV at tt, ss_cold and ff_hot (trim_steps bench, schematic).
+
+## Trim step changes with the corner
+The MOS-gate trim units give 7.8 mV a step at tt, but 4.8 mV at ss_cold and 11.2 mV at ff_hot (trim_steps bench, schematic). A unit counts only while its channel is inverted, and it stops counting as DP falls toward threshold, so the step follows the threshold voltage and the supply. Code 0 is centred at every corner because both nodes carry the same units, and the engine still finds its code, but at ss_cold the trim reaches only -38 to +34 mV. A linear trim (cap_cmim units behind switches) would hold the step and is left open.
+
+## Range thresholds followed the residue common mode
+The four range comparators took the residue on their signal pair and the ladder taps (0.6 V common mode) on their reference pair. At ss_cold the residue common mode is 0.54 V, so the two pairs ran at different overdrives, and a hand estimate put FH and FL 90 to 130 mV away from +-200 mV. The detector now couples each comparator gate to OUT through 20 fF and to a step node through 6.7 fF or 13.3 fF, and has a single input pair. The gates are reset to VDD while OUT is clamped to VDD during PHI1, and at STROBE2 the step nodes swing 0.3 V between TAP5 and TAP2. The threshold is then 0.3 V times a capacitor ratio, whatever the common mode of OUT or of the gates.
+
+## OUT equaliser too weak at ss_cold
+The first reset shorted OUTP to OUTN through a 3 um transmission gate. At ss_cold both of its devices see about 0.54 V of gate drive, close to threshold, and the gate left 50 mV between OUTP and OUTN at the end of the reset, which appeared in full as a threshold error. OUT is now clamped to VDD by two PMOS switches with the full supply as gate drive, and the gate nodes are reset to VDD as well, so no gate rises above VDD when the preset drives OUTN to the rail.
+
+## Release step on OUT
+When PHI2 falls, the channel charge of the switches on OUT lands on a node of only a few hundred femtofarads, and it grows with the level. In the range bench a switch like the C_A output switch moved the residue on OUT by +12% with a fast edge and by about +5% with a 1 ns edge. The range bench therefore gives each threshold as OUTP - OUTN 0.5 ns after STROBE2 rises. In the stage the effect is larger. On the stage_short run at tt (schematic, first version of the new detector), OUT 0.5 ns after PHI2 falls read about 1.17 times the held residue minus 46 mV. The fine ramp runs on past E2 for the loop delay, and the switches then release onto OUT. Any detector that reads OUT after PHI2 falls sees this, so in terms of the held residue FH trips near +210 mV and FL near -131 mV. That belongs to the transfer and stays open with it.
+
+## Range comparator offset
+The first capacitive detector used 0.3 um2 input devices to keep the series load on OUT small. Coupled through the 20 fF capacitors, with about half the signal reaching the gates, one of two mismatch samples at tt put FL more than 50 mV off and outside the trim bench's search. The input devices are now 0.8 um2 and the search spans +-96 mV. Three samples of the trim bench at tt still show up to 65 mV of range offset against the plan's 26 mV, and in one of them the calibration made the threshold error worse. A larger input pair costs load on OUT, so the offset stays open.
+
+## Range detector load above 20 fF
+With 0.8 um2 input devices the detector loads each OUT node with 28 fF while PHI2 is high, flat within 1.5% from 0.12 V to 1.02 V (a slow ramp on OUTP after one reset, tt, schematic). Each comparator gate adds about 6 fF in series with its 20 fF coupling capacitor, and the clamp drain about 4 fF. The load is linear but above the 20 fF asked of the detector. The old detector, four StrongARM gates straight on OUT, measured 19.2 to 20.6 fF on the same bench. Smaller input devices bring it under 20 fF and raise the range offset, so the two are traded against each other and stay open.
