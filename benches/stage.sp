@@ -21,7 +21,7 @@
 .include next_stage.spice
 
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
-.param nconv=60 tstart=60n tend={tstart + nconv/fclk} span={0.995*vref}
+.param nconv=60 tstart=60n tend={tstart + nconv/fclk + 2n} span={0.995*vref}
 .options method=gear reltol=1e-4 trtol=20
 .tran 100p {tend} uic
 
