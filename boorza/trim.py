@@ -187,8 +187,6 @@ cop outp 0 100f
 con outn 0 100f
 vstrobe strobe2 0 pulse(0 {{vdd}} 1.2n 50p 50p 5.25n 8.3n)
 xrange outp outn t2 t3 t5 t6 strobe2 rh rl fh fl vdd 0 range_detector
-.ic v(xrange.grhp)={{vdd}} v(xrange.grhn)={{vdd}} v(xrange.grlp)={{vdd}} v(xrange.grln)={{vdd}}
-.ic v(xrange.gfhp)={{vdd}} v(xrange.gfhn)={{vdd}} v(xrange.gflp)={{vdd}} v(xrange.gfln)={{vdd}}
 .control
 save v(rh) v(rl) v(fh) v(fl) v(outp) v(outn)
 """
@@ -205,13 +203,9 @@ RANGE_SHIFTS_MV = (-30, 0, 30)
 # most of the switch's channel charge drains to the source. The rest still moves OUT by a few
 # percent, so each search also reads OUT just before the comparators fire, and the threshold
 # is given as that OUT difference. The flag is read 2.5 ns after the second STROBE2 edge,
-# after one full reset of the detector. PHI2 is cut to 3 ns, which still lets the detector's
-# delay line fall before STROBE2 rises again at ss_cold.
+# after one full reset of the detector.
 #
-# The gate and step nodes of the detector have no DC path, so a 1 Gohm shunt on every node
-# lets the operating point converge. With 30 fF it has a time constant of 30 us, which moves
-# a gate by well under a millivolt within the run. The gates start at VDD, their reset level,
-# as they would after many conversions.
+# A 1 Gohm shunt on every node lets the operating point converge with the latches reset.
 def measure_range(work, header, netlist, shift_mv=0.0, name="range.sp", keys=tuple(RANGE_NOMINAL),
                   span=0.048, steps=7):
     """Thresholds in mV of OUTP - OUTN as the detector sees it, 0.5 ns after STROBE2 rises."""

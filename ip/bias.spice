@@ -28,10 +28,10 @@ XMN7 VBND VBND VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=4 $ 4 units, 5 uA each
 XCN7 VBND VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * NMOS cascode gate
-* the cascodes run at this diode's 10 uA/um, and 3.75 kohm puts their sources 0.15 V above VSS
-XMP2 VBNC VBPF VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=8 $ 40 uA into the cascode diode, from the quiet line, for a quick start-up
-XMN2 VBNC VBNC NR2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=2 $ two L = 0.13 um units, the cascodes run at their density
-XRN2 NR2 VSS VSS rppd w=1u l=14.3u b=0 $ about 3.75 kohm, 0.15 V at 40 uA
+* the cascodes run at this diode's 10 uA/um, and 7.5 kohm puts their sources 0.15 V above VSS
+XMP2 VBNC VBPF VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=4 $ 20 uA into the cascode diode, from the quiet line
+XMN2 VBNC VBNC NR2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ one L = 0.13 um unit, the cascodes run at its density
+XRN2 NR2 VSS VSS rppd w=1u l=28.6u b=0 $ about 7.5 kohm, 0.15 V at 20 uA
 XCN2 VBNC VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * PMOS cascode gate
