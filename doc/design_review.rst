@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan's failure cases were worked through by hand against the specification, and a second reading of the plan later added the cases S1 to S3. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and "pending" means the row is listed in signoff/pending with its reason.
+Before any design work, the plan's failure cases were worked through by hand against the specification, and a second reading of the plan later added the cases S1 to S3. The cases V1 to V7 come from the review of the plan's revision after the first cut. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and "pending" means the row is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ Before any design work, the plan's failure cases were worked through by hand aga
    * - R4
      - Each picosecond of coarse loop delay costs several in the fine phase, so a slow coarse loop pushes E2 past the fall of PHI2 at ss.
      - serious
-     - I_C of 0.5 mA, I_F of 65 uA. The coarse loop of this cut is about 0.3 ns at tt, twice the plan's 0.15 ns, and E2 still falls about 0.9 ns before PHI2 at tt. A faster coarse detector is still open.
-     - ``stage`` bench: ``e2_latest_ns``; the recorded runs at ss are not built yet (pending).
+     - I_C of 0.5 mA, I_F of 42 uA. The coarse loop is 0.19 ns at tt and 0.23 ns at ss_cold (``coarse_loop`` bench), above its 0.12 and 0.2 ns budgets. The preset pulse, the start logic and E2 were shortened instead, and E2 falls at most 3.2 ns (tt) and 4.0 ns (ss_cold) after PHI2 rises on the ``stage_short`` bench.
+     - ``stage`` and ``stage_short`` benches: ``e2_latest_ns``; rows ``coarse_loop_delay`` and ``coarse_loop_delay_typical`` (pending); recorded runs ``make stage-ss-hv`` and ``make stage-ss-hot``.
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
      - serious
@@ -40,8 +40,8 @@ Before any design work, the plan's failure cases were worked through by hand aga
    * - R6
      - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.
      - minor
-     - The range detector samples the residue on capacitors and compares the sampled difference with the tap difference, so the input pairs see one common mode.
-     - trim bench (range thresholds per sample); range thresholds at every corner not recorded yet (pending).
+     - None in the stage yet. A capacitively coupled detector held every threshold within 6 mV over the common-mode range but cost 0.09 mW, over the power limit, and is not used (design notes).
+     - ``range`` bench (``make range_corners``, recorded); pending item ``range_common_mode``.
    * - R7
      - With the residue offset uncancelled the calibration needs more trim than the 4 bits give, and a wrap from +7 to -8 would jump 120 mV.
      - minor once R1 is fixed
@@ -61,7 +61,7 @@ Before any design work, the plan's failure cases were worked through by hand aga
      - A coarse end only 20 mV past zero does not let the fine latch arm when the fine detector's built-in offset is +32 mV at X, and X falls further while TRIPF recovers.
      - serious
      - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. In this cut the coarse loop is slow, and the coarse end is about 0.2 V past zero at X at tt, far above the fine trip point. At ss_cold the same slow loop leaves the fine phase too short instead.
-     - ``stage`` bench: ``fine_min_ns`` and ``faulty_conversions`` at tt; corners and mismatch pending.
+     - ``stage_short`` at every corner and ``stage_mismatch`` over 10 samples at tt (row ``function_mismatch``): every conversion arms and finds its crossing.
    * - S2
      - A residue offset that depends on D passes every row but costs about 3 dB of SNDR, because the model has one coarse/fine offset.
      - serious
@@ -70,5 +70,40 @@ Before any design work, the plan's failure cases were worked through by hand aga
    * - S3
      - No bench measures the sampling distortion of a 40 MHz input, and the model's SNDR holds none.
      - serious
-     - A sampler bench with its 50 ohm source and a full-scale tone near 40 MHz at every corner, whose tracking error goes into the model, is not built yet.
-     - pending.
+     - Bootstrapped NMOS input switches. The ``sampler_tone`` bench drives the sampler from its 50 ohm source with a full-scale 39 MHz tone: 0.025 mV rms of input-dependent tracking error at ss_cold, the worst corner. The model that takes it is not built yet.
+     - rows ``sampler_tracking`` and ``sampler_memory`` at every corner.
+   * - V1
+     - A fine detector band-limited for noise stops the fine latch arming.
+     - serious
+     - The detector is always on and bought its noise with a 48 um pair at 300 uA. Its first stage lags X by about 0.13 ns and its trip point moves by 8 mV over the corners (``zcd_fine`` bench). The noise is still 179 uV at X, against 75 uV.
+     - ``zcd_fine`` bench (arming within 0.39 ns at every corner); ``stage_short`` at every corner; ``stage_mismatch``; row ``noise`` (pending).
+   * - V2
+     - The ss_cold timeline misses its margin with a 0.25 ns coarse loop.
+     - serious
+     - Coarse loop 0.23 ns at ss_cold, preset pulse from a dlygate4sd2, E2 straight from the fine latch's NOR. E2 falls at most 4.0 ns after PHI2 rises at ss_cold on the ``stage_short`` bench.
+     - ``stage_short`` and ``stage`` at ss_cold: ``e2_latest_ns``; ``make stage-ss-hv`` and ``make stage-ss-hot`` (recorded).
+   * - V3
+     - The load network's lag changes with the output level.
+     - serious
+     - The C_A output switch and the next stage's input switch are both bootstrapped NMOS, the first half the width of the second, so the two branches share one time constant and their lags and relaxations cancel.
+     - ``stage`` and ``stage_short`` at every corner: ``inl_mv`` and ``gain``.
+   * - V4
+     - The SNDR budget left out input tracking.
+     - serious
+     - Bootstrapped input switches; the tracking error is measured at every corner.
+     - ``sampler_tone`` bench, rows ``sampler_tracking`` and ``sampler_memory``; the model's ``sndr_db`` is not built yet (pending).
+   * - V5
+     - A level-shifting capacitor loads the coarse ramp.
+     - minor
+     - A fine ramp behind 0.3 pF level-shifting capacitors was built on its own bench but not used, because of its load and its reset (design notes). The steering switches moved under the cascodes instead.
+     - ``stage_short`` at ss_cold: ``gain``.
+   * - V6
+     - OUTP passes the compliance budget at ss_cold.
+     - minor
+     - The coarse end is 75 to 90 mV at X at ss_cold instead of about 0.2 V, so OUT ends nearer the residue.
+     - ``stage_short`` and ``stage`` at ss_cold.
+   * - V7
+     - The sampling noise term does not hold at 125 uV.
+     - minor
+     - The budget is rebuilt on the measured term, which is 121 uV with the bootstrapped switches at tt and 85 C.
+     - ``noise`` bench at every corner.

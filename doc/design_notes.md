@@ -222,3 +222,15 @@ The first capacitive detector used 0.3 um2 input devices to keep the series load
 
 ## Range detector load above 20 fF
 With 0.8 um2 input devices the detector loads each OUT node with 28 fF while PHI2 is high, flat within 1.5% from 0.12 V to 1.02 V (a slow ramp on OUTP after one reset, tt, schematic). Each comparator gate adds about 6 fF in series with its 20 fF coupling capacitor, and the clamp drain about 4 fF. The load is linear but above the 20 fF asked of the detector. The old detector, four StrongARM gates straight on OUT, measured 19.2 to 20.6 fF on the same bench. Smaller input devices bring it under 20 fF and raise the range offset, so the two are traded against each other and stay open.
+
+## Fine source lost current near the top of the range at ss_cold
+At ss_cold the stage_short bench gave a gain of 1.989. The fine ramp's steering switches sat between the cascodes and OUT, and with OUTN near 0.8 V at 1.08 V the PMOS side ran out of headroom, so the fine slope fell by about 4 % at the low end of each sub-range. The switches now sit under the cascodes, where they steer the current into a dump branch while the phase is off, and small switches hold the idle cascode's source at its running level so the ramp starts at full slope. The same bench then read 2.002 at ss_cold.
+
+## Fine ramp behind a level-shifting capacitor, built and not adopted
+A fine ramp that drives OUT through 0.3 pF level-shifting capacitors, with the driven node reset to a rail while the phase is off (the reference dissertation's scheme, sections 4.6.2 and 5.5), was built on its own block bench (fine_ramp, on a work branch). Its slope no longer depended on the OUT level (under 0.001 % against 3.5 to 4.5 % for the direct ramp, at all three corners). It was not taken into the stage for two reasons. The reset, gated only by EF, closed after the fine phase and pulled OUT back by the whole return, which the range detector then read, and it needs E2 as a further input to be gated properly. The 0.3 pF also loads the coarse ramp and the preset, and the ss_cold timeline, with E2 up to 4.5 ns after PHI2 rises, had no room for the slower coarse phase. Moving the steering switches under the cascodes (above) recovered most of the headroom instead.
+
+## Capacitively coupled range detector, built and not adopted
+A range detector whose thresholds are set by capacitor ratios was built and measured (range bench, work branch): all twelve thresholds stayed within 6 mV of nominal over VDD/2 +- 30 mV of residue common mode at every corner. It resets its coupling capacitors by pulling OUT and the comparator gates to VDD during PHI1, so every preset then has to pull OUTP from VDD down to VSS. In the stage that cost about 0.09 mW at tt and put the stage_short bench at 1.88 mW, over the 1.8 mW limit, and its comparators showed up to 65 mV of offset in mismatch samples, because the coupling passes only about half of the residue to the gates. The stage keeps four plain StrongARMs on OUT, whose thresholds still move with the residue common mode.
+
+## Solver settings moved the held residues
+The stage benches ran with trtol = 20 and a 100 ps maximum step. `make settings-check` reruns the stage_short bench at tt with trtol = 1 and a 10 ps maximum step: the held residues moved by 0.36 to 0.91 mV (0.6 mV in common, plus or minus 0.3 mV from one conversion to the next), far more than the 0.05 mV that the figures allow.
