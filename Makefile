@@ -51,7 +51,7 @@ settings-check:
 # each block's shortest bench at the crossed corners
 CROSSED = ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 crossed:
-	-signoff sim corners/crossed.toml stage_short coarse_loop --corner $(CROSSED) --out build/crossed
+	-signoff sim corners/crossed.toml stage_short coarse_loop zcd_fine trim_steps sampler_tone -j 2 --corner $(CROSSED) --out build/crossed
 
 # the stage at ss with 1.32 V and at ss with 85 C
 stage-ss-hv:

@@ -27,7 +27,7 @@ CREFP refp 0 100p
 CREFN refn 0 100p
 IBIAS vdd ibias {ibias}
 RIBIAS vdd ibias 10meg
-XBIAS ibias vbn vbnc vbp vbpc vdd 0 bias
+XBIAS ibias vbn vbnc vbp vbpc vbnf vbpf vbnd vdd 0 bias
 
 * clock through 50 ohm with 50 ps edges, high at first
 VCLK clk_s 0 pulse({vdd} 0 {0.5*tperiod} 50p 50p {0.5*tperiod - 50p} {tperiod})

@@ -4,13 +4,13 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
     Vres = 2 Vin - D Vref,    Vref = 0.4 V differential
 
-without an opamp. A fast coarse ramp charges the output until a coarse zero-crossing detector sees the top plates pass zero by its built-in offset. A slower fine ramp of opposite sign then walks back, and the fine detector, whose built-in offset cancels the nominal fine overshoot, opens the next stage's sampling switch (E2) at the crossing. A range detector on the residue and a background calibration engine (not built yet) keep the comparator thresholds trimmed.
+without an opamp. A fast coarse ramp charges the output until a coarse zero-crossing detector, whose built-in offset anticipates its own loop delay, sees the top plates pass zero. A slower fine ramp of opposite sign then walks back, and the fine detector, whose built-in offset cancels the fine overshoot, opens the next stage's sampling switch (E2) at the crossing. The input and the C_A output switches are bootstrapped NMOS, and the C_A output switch is the next stage's input switch at half the width, so the two branches that load the output lag it alike at every level. A range detector on the residue and a background calibration engine (not built yet) keep the comparator thresholds trimmed.
 
 ```
             PHI1/PHI1E             DH, DL                         E2 to next stage
- INP,INN --[TG bottom-plate]--+--------------------+              |
+ INP,INN --[boot bottom-plate]+--------------------+              |
      |                        | C_S, C_A (4x4 CC)  |  X  +--[coarse ZCD, offset]--[coarse latch]--+
-     +--[sub-ADC: 2 StrongARM, 4-bit trim]--> D    +-----+--[fine ZCD: R-load preamp, skewed inv]--[fine latch]--E2
+     +--[sub-ADC: 2 StrongARM, 4-bit trim]--> D    +-----+--[fine ZCD: R-load stages, mirror, slicer]--[fine latch]--E2
                                                    | OUT <--[coarse ramp I_C] <--[fine ramp I_F, opposite sign]
  REFP,REFN --[rppd ladder]--> taps, VCMX           |
                                                   OUTP,OUTN --> next-stage sampling capacitors (bench load)
@@ -43,7 +43,7 @@ One conversion in each sub-range of the same run shows the sequence. PHI2 rises 
 
 ## Running it
 
-The main job runs the whole stage on a slow differential ramp at the typical corner (about 20 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:
+The main job runs the whole stage on a slow differential ramp at the typical corner (about 15 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:
 
     make stage
 
@@ -51,9 +51,11 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. On a clean clone with 8 cores it took 33 and 36 minutes in two runs, most of it the stage bench at the three corners and the run with the planted fault, each about 15 to 22 minutes on one core.
+CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. CI_TIME_PLACEHOLDER
 
 The project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
+
+Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the eleven-conversion stage bench at one corner.
 
 Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the models and corner parameters. To run a deck by hand, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
 
@@ -66,14 +68,30 @@ Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the 
 | cell | file | contents |
 |---|---|---|
 | stage | ip/stage.spice | top level |
-| core | ip/core.spice | capacitors, both ramps, both detectors, both phase latches, preset switches |
+| core | ip/core.spice | capacitors, both ramps, both detectors, both phase latches, preset switches, E2 |
 | caps | ip/caps.spice | C_S and C_A, four 100 fF cap_cmim units each, 4x4 common centroid |
-| sampler | ip/sampler.spice | input TGs, top-plate switches, reference switches, C_A output switches |
-| ramp_coarse, ramp_fine | ip/ramp_*.spice | cascoded sources, I_C = 0.5 mA and I_F = 65 uA a side |
-| zcd_coarse, zcd_fine | ip/zcd_*.spice | zero-crossing detectors with built-in offsets |
-| phase_latch | ip/phase_latch.spice | phase latch armed once its detector has read not crossed |
-| strongarm, sub_adc, range_detector | ip/ | comparators with 4-bit capacitive trim |
-| ladder, bias, clock_gen | ip/ | reference taps and VCMX, bias from IBIAS, phase generator |
+| sampler | ip/sampler.spice | bootstrapped input switches, top-plate switches, turn-off balance capacitors, reference switches, bootstrapped C_A output switches |
+| ramp_coarse | ip/ramp_coarse.spice | cascoded sources, I_C = 0.5 mA a side |
+| ramp_fine | ip/ramp_fine.spice | cascoded sources, I_F = 42 uA a side, steered under the cascodes |
+| zcd_coarse | ip/zcd_coarse.spice | pair into a mirror and a skewed inverter, built-in offset before zero |
+| zcd_fine | ip/zcd_fine.spice | two resistor-loaded stages, a mirror stage and a replica slicer, built-in offset, always on |
+| phase_latch | ip/phase_latch.spice | phase latch armed once its detector has read not crossed, one AOI gate from trip to switch |
+| strongarm, sub_adc, range_detector | ip/ | comparators with 4-bit capacitive trim of equal units |
+| ladder, bias, clock_gen | ip/ | reference taps and VCMX, bias lines of their own for each ramp and detector, phase generator |
+
+The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
+
+| bench | what it runs | figures |
+|---|---|---|
+| stage | the stage on a slow ramp over the full scale, 60 conversions | faulty_conversions, inl_mv, gain, power_mw, offsets per code, timing |
+| stage_short | eleven conversions from -402 to +402 mV | the same |
+| stage_mismatch | four conversions at the ends of the range, for the mismatch samples | faulty_conversions |
+| noise | .noise of every term with its noise gain, at 85 C | input_uvrms, an estimate from .noise |
+| trim | the sub-ADC, range and offset figures of one mismatch sample, then the calibration rule | threshold_error_mv, untrimmed_error_mv |
+| sampler_tone | the sampler with its 50 ohm source and a full-scale 39 MHz tone | tracking_rms_mv, tracking_worst_mv, memory_mv |
+| coarse_loop | coarse detector, latch and ramp on a ramp of X | coarse_loop_ns, coarse_end_mv, coarse_trip_mv |
+| zcd_fine | fine detector on the fine phase's waveform | static and dynamic trip, delay, memory, arming |
+| trim_steps, range | sub-ADC thresholds at five codes; range thresholds at three common modes | recorded in doc/recorded_runs.md |
 
 ## Python
 

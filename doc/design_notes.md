@@ -234,3 +234,9 @@ A range detector whose thresholds are set by capacitor ratios was built and meas
 
 ## Solver settings moved the held residues
 The stage benches ran with trtol = 20 and a 100 ps maximum step. `make settings-check` reruns the stage_short bench at tt with trtol = 1 and a 10 ps maximum step: the held residues moved by 0.36 to 0.91 mV (0.6 mV in common, plus or minus 0.3 mV from one conversion to the next), far more than the 0.05 mV that the figures allow.
+
+## Power of the always-on fine detector
+With the fine detector always on, its own bias lines and the faster bias start-up, the stage_short bench read 1.88 mW at tt with the capacitively coupled range detector and 1.79 mW without it, against the 1.8 mW limit. The range detector went back to plain StrongARMs and the NMOS cascode line back to a 20 uA diode, which gave 1.74 mW on the same bench. The fine detector draws about 0.65 mA at tt, 0.8 mW of the total.
+
+## Residue offset of D = 0 at ss_cold
+On the stage_short bench at ss_cold the conversions with D = 0 hold a residue offset of about -22 mV, against about 0 mV for D = -1 and +1. Their fine phase is 1.3 ns long against 2.1 ns. For D = 0 the C_S bottom plates are shorted to each other but tied to no level, so their common mode, and with it the common mode of X at the crossing, keeps whatever charge the input switches left on them. A fixed level for the shorted plates (a ladder tap) would remove it, and needs a further port on the sampler. The offset of each code goes into the stage model.

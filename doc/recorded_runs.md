@@ -19,7 +19,7 @@ The lower comparator gives the same figures with the sign changed to within 1.3 
 
 ## Range thresholds
 
-`make range_corners` runs the `range` bench at tt, ss_cold and ff_hot. It drives OUT through a switch like the C_A output switch during PHI2, releases it, and finds each threshold by bisection on the residue at three residue common modes. Each threshold is given as OUTP - OUTN just before the comparators fire, so it does not include the few percent by which the bench switch moves OUT as it opens. The limit is +-10 mV of +-100 mV and +-200 mV.
+The table below was made with a capacitively coupled range detector that is not in the stage: it cost about 0.09 mW at tt and put the stage over its power limit (see the design notes). The stage keeps four plain StrongARMs on OUT, whose thresholds still follow the residue common mode, and the run with them is still to be made. `make range_corners` runs the `range` bench at tt, ss_cold and ff_hot. It drives OUT through a switch like the C_A output switch during PHI2, releases it, and finds each threshold by bisection on the residue at three residue common modes. Each threshold is given as OUTP - OUTN just before the comparators fire, so it does not include the few percent by which the bench switch moves OUT as it opens. The limit is +-10 mV of +-100 mV and +-200 mV.
 
 | threshold | residue common mode | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|---|
@@ -42,19 +42,11 @@ Every threshold meets the limit at every corner and common mode. Over the 60 mV 
 
 ## Trim bench at tt
 
-`make trim` (`signoff sim signoff/boorza.toml trim --corner tt`) runs the row's 30 mismatch samples. In this round only the first three samples ran to the end, because each one took about 4.5 minutes on a loaded machine. They are given here for what they show, and the full run is still to be made.
-
-| sample | error after trim (mV) | error before trim (mV) | FH (mV) | FL (mV) | residue offset (mV) |
-|---|---|---|---|---|---|
-| 1 | 7.6 | 14.5 | 180.0 | -134.9 | 0.9 |
-| 2 | 14.1 | 5.6 | 179.8 | -229.8 | -3.1 |
-| 3 | 13.6 | 27.7 | 229.4 | -198.3 | 2.3 |
-
-The limit is 40 mV after trim. The range comparators now carry up to 65 mV of offset (sample 1, FL), because their coupling capacitors pass only about half of the residue to the gates. In sample 2 that moved the settled code the wrong way, from 5.6 mV before trim to 14.1 mV after.
+`make trim` runs the row's 30 mismatch samples. In the first round with the new trim only three samples ran, with the capacitively coupled range detector, which is no longer in the stage. The row's figure at tt now comes from the full sign-off run, which is in the README.
 
 ## Trim bench at ss_cold and ff_hot
 
-`make trim_ss_cold` and `make trim_ff_hot` run the same bench at the other corners. It starts with benches/offset.sp, a whole-stage run for the residue offset, whose operating point is taken with the clock running. Two samples were run at each corner.
+`make trim_ss_cold` and `make trim_ff_hot` run the same bench at the other corners. The two runs below were made before the transfer rework, with the capacitively coupled range detector, and have not been repeated on the present stage. The bench starts with benches/offset.sp, a whole-stage run for the residue offset, whose operating point is taken with the clock running. Two samples were run at each corner.
 
 | corner | result |
 |---|---|
@@ -63,16 +55,15 @@ The limit is 40 mV after trim. The range comparators now carry up to 65 mV of of
 
 The operating point of the whole stage does not converge at ss_cold, as the stage bench found before it was changed to ramp the supply from zero. The offset deck keeps its operating point because a supply ramp needs about 100 ns of settling, and that would take the bench well past its time budget. It will be revisited once the transfer has been reworked.
 
-## Stage with the new detector
+## Solver settings
 
-The `stage_short` bench at tt ran with the final detector in place, to check that the OUT clamp during PHI1 and the new load do not upset the transfer. No run with the old detector was made on this bench, so the figures can only be compared with the slow-ramp stage bench in the README.
+`make settings-check` runs the stage_short bench at tt twice, with the project's settings (trtol = 20, 100 ps maximum step) and with trtol = 1 and a 10 ps maximum step, and prints the largest change of a held residue. Three settings in between were run by hand in the same way. All runs are of the schematic at commit 99ef0bd, whose transfer is the present one except for the fine detector and the range detector.
 
-| figure | stage_short, tt |
-|---|---|
-| faulty conversions | 0 of 11 |
-| residue nonlinearity | 2.20 mV |
-| gain | 1.912 |
-| power | 1.18 mW |
-| residue offset for D = -1, 0, +1 | 12.0, 11.3, 3.3 mV |
+| trtol | maximum step | largest change of a held residue | run time against the project's settings |
+|---|---|---|---|
+| 20 | 100 ps | 0.91 mV (0.36 to 0.91 mV over the 11 conversions) | 1 |
+| 7 | 100 ps | 0.64 mV | about 1.3 |
+| 20 | 20 ps | 0.39 mV | about 1.3 |
+| 7 | 30 ps | 0.23 mV | about 1.3 |
 
-Against a run with the first version of the detector, which shorted OUTP to OUTN instead of clamping both to VDD, the power rose by 47 uW and the gain fell from 1.920 to 1.912. OUTP is now pulled from VDD to VSS in every preset.
+None of them reaches the 0.05 mV that the stage's figures need, and the tightest run took about twice as long as the project's. Most of the change is common to all conversions (about 0.6 mV with the project's settings), which moves the residue offset but not the gain or the nonlinearity, and the rest is about +-0.3 mV from one conversion to the next. The benches keep trtol = 20 and 100 ps, so the CI fits within its time, and the item stays open.
