@@ -34,7 +34,7 @@ RSP sp_s sp {rsource}
 RSN sn_s sn {rsource}
 VOP1 op1 0 {vcm}
 VON1 on1 0 {vcm}
-XS1 sp sn refp refn vcmx1 xp1 xn1 bsp1 bsn1 bap1 ban1 op1 on1 hi hi lo lo lo vdd 0 sampler
+XS1 sp sn refp refn vcmx1 t4 xp1 xn1 bsp1 bsn1 bap1 ban1 op1 on1 hi hi lo lo lo vdd 0 sampler
 XC1 xp1 xn1 bsp1 bsn1 bap1 ban1 0 caps
 CX1P xp1 0 50f
 CX1N xn1 0 50f
@@ -58,7 +58,7 @@ VIP3 ip3 0 {vcm}
 VIN3 in3 0 {vcm}
 VOP3 op3 0 {vcm} ac 1
 VON3 on3 0 {vcm}
-XS3 ip3 in3 refp refn vcmx3 xp3 xn3 bsp3 bsn3 bap3 ban3 op3 on3 lo lo hi lo lo vdd 0 sampler
+XS3 ip3 in3 refp refn vcmx3 u4 xp3 xn3 bsp3 bsn3 bap3 ban3 op3 on3 lo lo hi lo lo vdd 0 sampler
 XC3 xp3 xn3 bsp3 bsn3 bap3 ban3 0 caps
 CX3P xp3 0 50f
 CX3N xn3 0 50f

@@ -42,7 +42,7 @@ RINN inn_s inn {rsource}
 * blocks under test
 XCLK clk phi1 phi1e phi2 preset strobe1 strobe2 vdd 0 clock_gen
 XLAD refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vcmx 0 ladder
-XSAMP inp inn refp refn vcmx xp xn bsp bsn bap ban outp outn phi1 phi1e phi2 dh dl vdd 0 sampler
+XSAMP inp inn refp refn vcmx tap4 xp xn bsp bsn bap ban outp outn phi1 phi1e phi2 dh dl vdd 0 sampler
 XCAPS xp xn bsp bsn bap ban 0 caps
 
 * wire and detector loads as in the stage

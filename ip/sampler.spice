@@ -1,5 +1,5 @@
 * Bottom-plate sampling switches, reference switches and C_A transfer switches
-.subckt sampler INP INN REFP REFN VCMX XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS
+.subckt sampler INP INN REFP REFN VCMX VMID XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS
 
 * complementary phases
 XI1 phi1_b PHI1 VDD VSS sg13g2_inv_4 $ drives the discharge gates and 60 fF of balance capacitors
@@ -74,6 +74,11 @@ XRNP REFN neg BSP VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ mirror of XRPN
 XRNN REFP neg_b BSN VDD sg13_lv_pmos w=48u l=0.13u ng=12 $ mirror of XRPP
 XRZN BSP zero BSN VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ D = 0 short, bottom plates near 0.6 V
 XRZP BSP zero_b BSN VDD sg13_lv_pmos w=48u l=0.13u ng=12 $ with XRZN
+* The short alone leaves the plates' common mode to whatever charge the input switches left,
+* which moved the common mode of X at the crossing and with it the D = 0 residue by up to
+* 2 mV from one conversion to the next at ss_cold. Two small switches tie it to VMID (0.6 V).
+XRMP BSP zero VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ carries only common-mode charge, the short carries the current
+XRMN BSN zero VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ as XRMP
 
 * C_A to the output
 * X crosses when the C_A bottom plate, not OUT, reaches its value, while the next stage holds what its

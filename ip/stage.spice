@@ -8,7 +8,7 @@ XLAD REFP REFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VCMX VSS ladder
 XBIAS IBIAS VBN VBNC VBP VBPC VBNF VBPF VBND VDD VSS bias
 
 * sampling and sub-ADC
-XSAMP INP INN REFP REFN VCMX XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS sampler
+XSAMP INP INN REFP REFN VCMX TAP4 XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS sampler
 XSUB INP INN TAP3 TAP5 STROBE1 PHI1 PRESET TRIMH3 TRIMH2 TRIMH1 TRIMH0 TRIML3 TRIML2 TRIML1 TRIML0 DH DL VDD VSS sub_adc
 
 * charge transfer
