@@ -240,3 +240,21 @@ With the fine detector always on, its own bias lines and the faster bias start-u
 
 ## Residue offset of D = 0 at ss_cold
 On the stage_short bench at ss_cold the conversions with D = 0 hold a residue offset of about -22 mV, against about 0 mV for D = -1 and +1. Their fine phase is 1.3 ns long against 2.1 ns. For D = 0 the C_S bottom plates are shorted to each other but tied to no level, so their common mode, and with it the common mode of X at the crossing, keeps whatever charge the input switches left on them. A fixed level for the shorted plates (a ladder tap) would remove it, and needs a further port on the sampler. The offset of each code goes into the stage model.
+
+## Attempts on the rows still open
+Each line is one recorded attempt, with the bench and corner of its figure (schematic).
+
+| row | attempt | figure |
+|---|---|---|
+| gain | first cut, TG load network | 1.917 at tt (stage, 159 conversions) |
+| gain | matched time constants of the C_A and next-stage branches | 1.992 at tt (stage_short) |
+| gain | bootstrapped switches, wider reference switches, always-on three-stage detector, steering under the cascodes | 1.9942 tt, 1.9973 ss_cold, 1.9901 ff_hot (stage, 60 conversions) |
+| residue_nonlinearity | first cut | 3.11 mV at tt (stage) |
+| residue_nonlinearity | matched time constants | 0.16 mV at tt (stage_short) |
+| residue_nonlinearity | the present transfer | 0.19 mV tt, 1.52 mV ss_cold, 0.18 mV ff_hot (stage, 60 conversions) |
+| noise | first cut, gated preamp detector | 334 uV at tt |
+| noise | three-stage always-on detector, 48 um pair at 300 uA | 303 uV at tt |
+| noise | bootstrapped sampler, detector with replica slicer | 296 to 311 uV over the corners |
+| coarse_loop_delay | first cut | about 0.3 ns at tt |
+| coarse_loop_delay | AOI enable in the latch, L = 0.3 um pair | 0.20 ns tt, 0.24 ns ss_cold (coarse_loop) |
+| coarse_loop_delay | smaller mirror, 550 uA tail; three two-stage detectors tried | 0.19 ns tt, 0.23 ns ss_cold (coarse_loop) |

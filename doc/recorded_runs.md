@@ -19,7 +19,7 @@ The lower comparator gives the same figures with the sign changed to within 1.3 
 
 ## Range thresholds
 
-The table below was made with a capacitively coupled range detector that is not in the stage: it cost about 0.09 mW at tt and put the stage over its power limit (see the design notes). The stage keeps four plain StrongARMs on OUT, whose thresholds still follow the residue common mode, and the run with them is still to be made. `make range_corners` runs the `range` bench at tt, ss_cold and ff_hot. It drives OUT through a switch like the C_A output switch during PHI2, releases it, and finds each threshold by bisection on the residue at three residue common modes. Each threshold is given as OUTP - OUTN just before the comparators fire, so it does not include the few percent by which the bench switch moves OUT as it opens. The limit is +-10 mV of +-100 mV and +-200 mV.
+The table below was made with a capacitively coupled range detector that is not in the stage: it cost about 0.09 mW at tt and put the stage over its power limit (see the design notes). The stage keeps four plain StrongARMs on OUT, whose thresholds still follow the residue common mode. With them `make range_corners` failed at tt and at ss_cold: the bench's searches read the flags at the timing of the capacitive detector, and the first search at VDD/2 - 30 mV stopped on a flag that was never set. At ff_hot it ran, and RH sat 15 mV (VDD/2 - 30 mV) to 23 mV (VDD/2) below its 100 mV, while FH and FL stayed within 3 mV. `make range_corners` runs the `range` bench at tt, ss_cold and ff_hot. It drives OUT through a switch like the C_A output switch during PHI2, releases it, and finds each threshold by bisection on the residue at three residue common modes. Each threshold is given as OUTP - OUTN just before the comparators fire, so it does not include the few percent by which the bench switch moves OUT as it opens. The limit is +-10 mV of +-100 mV and +-200 mV.
 
 | threshold | residue common mode | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ Every threshold meets the limit at every corner and common mode. Over the 60 mV 
 
 ## Trim bench at ss_cold and ff_hot
 
-`make trim_ss_cold` and `make trim_ff_hot` run the same bench at the other corners. The two runs below were made before the transfer rework, with the capacitively coupled range detector, and have not been repeated on the present stage. The bench starts with benches/offset.sp, a whole-stage run for the residue offset, whose operating point is taken with the clock running. Two samples were run at each corner.
+`make trim_ss_cold` and `make trim_ff_hot` run the same bench at the other corners. The two runs in the table were made before the transfer rework, with the capacitively coupled range detector. Two samples at ff_hot were run again on the present stage: 1.9 and 5.8 mV after trim, 10.6 and 12.7 mV before. The bench starts with benches/offset.sp, a whole-stage run for the residue offset, whose operating point is taken with the clock running. Two samples were run at each corner.
 
 | corner | result |
 |---|---|
@@ -67,3 +67,40 @@ The operating point of the whole stage does not converge at ss_cold, as the stag
 | 7 | 30 ps | 0.23 mV | about 1.3 |
 
 None of them reaches the 0.05 mV that the stage's figures need, and the tightest run took about twice as long as the project's. Most of the change is common to all conversions (about 0.6 mV with the project's settings), which moves the residue offset but not the gain or the nonlinearity, and the rest is about +-0.3 mV from one conversion to the next. The benches keep trtol = 20 and 100 ps, so the CI fits within its time, and the item stays open.
+
+## Stage at ss with 1.32 V and with 85 C
+
+`make stage-ss-hv` and `make stage-ss-hot` run the slow-ramp stage bench (60 conversions) at ss with the supply at 1.32 V (at -20 C) and at ss with 85 C (at 1.08 V). Both ran on the schematic of the present stage.
+
+| figure | ss, 1.32 V, -20 C | ss, 1.08 V, 85 C |
+|---|---|---|
+| faulty conversions | 0 of 60 | 0 of 60 |
+| residue nonlinearity | 0.16 mV | 0.45 mV |
+| gain | 1.9964 | 1.9965 |
+| latest E2 after PHI2 rises | 3.11 ns | 3.89 ns |
+| shortest fine phase | 1.58 ns | 1.87 ns |
+| residue offset for D = -1, 0, +1 | -3.1, -0.6, +0.1 mV | +2.0, +4.9, +4.9 mV |
+| power | 1.90 mW | 1.36 mW |
+
+Every E2 fell inside PHI2, as the bench counts a later one as a missed crossing. The margin to the end of PHI2 was not measured in these runs.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench at four corners that cross the ranges of the specification (corners/crossed.toml): ss at 1.32 V and -20 C (ss_cold_hv), ff at 1.08 V and 85 C (ff_hot_lv), ss transistors with fast passives at 1.08 V and -20 C (ss_bcs), and ff transistors with slow passives at 1.32 V and 85 C (ff_wcs). All figures are from the schematic of the present stage, except that the D = 0 plates were not yet tied to VMID in the stage_short runs.
+
+| bench, figure | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| stage_short, faulty conversions | 0 | 0 | 0 | 0 |
+| stage_short, residue nonlinearity | 0.13 mV | 0.71 mV | 0.29 mV | 0.21 mV |
+| stage_short, gain | 1.997 | 1.981 | 1.997 | 1.991 |
+| stage_short, latest E2 | 3.09 ns | 2.95 ns | 4.23 ns | 2.65 ns |
+| coarse_loop, loop delay | 0.204 ns | 0.188 ns | 0.233 ns | 0.185 ns |
+| coarse_loop, coarse end at X | 103 mV | 57 mV | 107 mV | 86 mV |
+| zcd_fine, static trip at X | 23.9 mV | 30.9 mV | 22.4 mV | 32.9 mV |
+| zcd_fine, delay | 0.48 ns | 0.44 ns | 0.55 ns | 0.41 ns |
+| zcd_fine, memory over coarse ends of 60 to 250 mV | 0.32 mV | 0.55 mV | 0.29 mV | 0.51 mV |
+| trim_steps, code 0 of the upper threshold | 99.1 mV | 100.9 mV | 100.3 mV | 100.9 mV |
+| sampler_tone, tracking error rms | 0.016 mV | 0.011 mV | 0.030 mV | 0.012 mV |
+| sampler_tone, memory | 0.045 mV | 0.050 mV | 0.025 mV | 0.057 mV |
+
+Every block works at every crossing, and the stage finds every crossing. Three figures miss: the stage's nonlinearity and gain at ff_hot_lv (0.71 mV and 1.981, listed as crossed_ff_hot_lv in signoff/pending) and the coarse loop at ss_bcs (0.233 ns, within the coarse_loop_delay row's open item). The fine detector's memory rose from 0.09 mV to 0.3 to 0.55 mV when its built-in offset was raised to +29 mV to centre the residue offsets over the corners, which is one cause of the remaining nonlinearity.
