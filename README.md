@@ -20,21 +20,21 @@ without an opamp. A fast coarse ramp charges the output until a coarse zero-cros
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet), from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The table and the plots come from the run of commit acb7eac, the same stage except that the shorted C_S plates of D = 0 were not yet tied to VMID. In that run the tone bench still instantiated the bias block with its old ports, so the two sampler rows come from a run of the tone bench alone at commit 772f3d2. The power row holds at tt only, and the other two power figures are printed for information. Rows that are not met stand in signoff/pending with their reasons.
+Every figure comes from the schematic (no layout is drawn yet), from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The table and the plots come from the CI run of commit ba749ee on a clean clone, which is the design of this commit. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | stage | met |
 | faulty conversions, 11 from -402 to +402 mV | 0 | 0 | 0 | 0 | stage_short | met (own row) |
-| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.1907 | 1.52 | 0.1849 | stage | not met at ss_cold |
-| stage gain | 1.994 to 2.006 | 1.9942 | 1.9973 | 1.9901 | stage | not met at ff_hot |
-| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 305 | 295.7 | 310.8 | noise | not met |
-| power (mW) | 1.8 at tt | 1.746 | 1.27 | 2.31 | stage | met |
-| input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.012 | 0.032 | 0.015 | sampler_tone | met (own row) |
-| memory of the previous conversion (mV) | 0.1 | 0.043 | 0.019 | 0.070 | sampler_tone | met (own row) |
+| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.1925 | 1.283 | 0.2009 | stage | not met at ss_cold |
+| stage gain | 1.994 to 2.006 | 1.9943 | 1.9942 | 1.9901 | stage | not met at ff_hot |
+| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 306.3 | 321 | 310.2 | noise | not met |
+| power (mW) | 1.8 at tt | 1.747 | | | stage | met |
+| input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.012 | 0.026 | 0.015 | sampler_tone | met (own row) |
+| memory of the previous conversion (mV) | 0.1 | 0.044 | 0.020 | 0.072 | sampler_tone | met (own row) |
 | coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.1944 | 0.2321 | 0.1852 | coarse_loop | not met (own rows) |
-| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 11.99 worst of 30 samples | | | trim | met |
-| sub-ADC threshold error before trim (mV) | printed | 30.75 worst of 30 samples | | | trim | printed |
+| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.27 worst of 30 samples | | | trim | met |
+| sub-ADC threshold error before trim (mV) | printed | 31.9 worst of 30 samples | | | trim | printed |
 | faulty conversions over mismatch samples | 0 | 0 in 10 samples | | | stage_mismatch | met (own row) |
 | SNDR of the 10-bit pipeline model (dB) | 55 | not built | | | | open |
 
@@ -42,11 +42,11 @@ The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vr
 
 ![held residue and reconstruction error at tt](doc/residue_tt.png)
 
-One conversion in each sub-range of the same run shows the sequence. PHI2 rises about 0.5 ns after the sampling instant and the preset drives OUTP to VSS and OUTN to VDD, which takes the top-plate difference well below zero. The coarse ramp (EC high) then carries it through zero, and the coarse detector, which trips before zero to make up for its own loop delay, ends the phase about 80 mV past zero at X. The fine ramp brings it back, and E2 falls as the top plates cross zero, about 3.2 ns after PHI2 rose.
+One conversion in each sub-range of the same run shows the sequence. PHI2 rises about 0.5 ns after the sampling instant and the preset drives OUTP to VSS and OUTN to VDD, which takes the top-plate difference well below zero. The coarse ramp (EC high) then carries it through zero, and the coarse detector, which trips before zero to make up for its own loop delay, ends the phase about 80 mV past zero at X. The fine ramp brings it back, and E2 falls as the top plates cross zero, about 3.1 ns after PHI2 rose.
 
 ![top plates, output and phases of one conversion a sub-range at tt](doc/waveforms_tt.png)
 
-The noise estimate at tt is 121 uV from sampling, 85 uV from the next stage's sampling, 118 uV from the transfer switches, 198 uV from the fine detector and 135 uV from the fine ramp, each with its noise gain. The first cut measured 334 uVrms at tt. At tt the slow-ramp run also gives a mean reconstruction error of -1.6 mV, residue offsets of -5.0, -2.6 and -1.8 mV for D = -1, 0 and +1, a shortest fine phase of 1.71 ns and the latest E2 3.21 ns after PHI2 rises. At ss_cold the residue offset of D = 0 is about -25 mV, against about -3 and -1 mV for the other codes.
+The noise estimate at tt is 121 uV from sampling, 85 uV from the next stage's sampling, 121 uV from the transfer switches, 198 uV from the fine detector and 135 uV from the fine ramp, each with its noise gain. The first cut measured 334 uVrms at tt. At tt the slow-ramp run also gives a mean reconstruction error of -1.6 mV, residue offsets of -5.0, -2.9 and -1.8 mV for D = -1, 0 and +1, a shortest fine phase of 1.73 ns and the latest E2 3.11 ns after PHI2 rises. At ss_cold the residue offset of D = 0 is -26 mV, against -3.7 and -0.7 mV for the other codes.
 
 Runs outside CI are in doc/recorded_runs.md: the stage at ss with 1.32 V and with 85 C (0 faulty conversions of 60, gain 1.9964 and 1.9965), each block's shortest bench at four crossed corners (every crossing found; the stage misses its nonlinearity and gain at ff with 1.08 V and 85 C), and the solver settings against tighter ones (the held residues move by up to 0.91 mV, listed as open).
 
@@ -60,7 +60,7 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. A whole `signoff run` of the configuration at commit acb7eac took 18 minutes on 8 cores and about 104 CPU-minutes, most of it the trim bench's 30 mismatch samples and the stage bench at the three corners.
+CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. On a clean clone of commit ba749ee with an empty HOME and 8 cores, .ci/run took 24 minutes and about 142 CPU-minutes, most of it the trim bench's 30 mismatch samples and the stage bench at the three corners.
 
 The project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 

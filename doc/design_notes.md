@@ -227,10 +227,10 @@ With 0.8 um2 input devices the detector loads each OUT node with 28 fF while PHI
 At ss_cold the stage_short bench gave a gain of 1.989. The fine ramp's steering switches sat between the cascodes and OUT, and with OUTN near 0.8 V at 1.08 V the PMOS side ran out of headroom, so the fine slope fell by about 4 % at the low end of each sub-range. The switches now sit under the cascodes, where they steer the current into a dump branch while the phase is off, and small switches hold the idle cascode's source at its running level so the ramp starts at full slope. The same bench then read 2.002 at ss_cold.
 
 ## Fine ramp behind a level-shifting capacitor, built and not adopted
-A fine ramp that drives OUT through 0.3 pF level-shifting capacitors, with the driven node reset to a rail while the phase is off (the reference dissertation's scheme, sections 4.6.2 and 5.5), was built on its own block bench (fine_ramp, on a work branch). Its slope no longer depended on the OUT level (under 0.001 % against 3.5 to 4.5 % for the direct ramp, at all three corners). It was not taken into the stage for two reasons. The reset, gated only by EF, closed after the fine phase and pulled OUT back by the whole return, which the range detector then read, and it needs E2 as a further input to be gated properly. The 0.3 pF also loads the coarse ramp and the preset, and the ss_cold timeline, with E2 up to 4.5 ns after PHI2 rises, had no room for the slower coarse phase. Moving the steering switches under the cascodes (above) recovered most of the headroom instead.
+A fine ramp that drives OUT through 0.3 pF level-shifting capacitors, with the driven node reset to a rail while the phase is off (the reference dissertation's scheme, sections 4.6.2 and 5.5), was built on its own block bench. Its slope no longer depended on the OUT level (under 0.001 % against 3.5 to 4.5 % for the direct ramp, at all three corners). It was not taken into the stage for two reasons. The reset, gated only by EF, closed after the fine phase and pulled OUT back by the whole return, which the range detector then read, and it needs E2 as a further input to be gated properly. The 0.3 pF also loads the coarse ramp and the preset, and the ss_cold timeline, with E2 up to 4.5 ns after PHI2 rises, had no room for the slower coarse phase. Moving the steering switches under the cascodes (above) recovered most of the headroom instead. The cell and its bench are not kept in the repository.
 
 ## Capacitively coupled range detector, built and not adopted
-A range detector whose thresholds are set by capacitor ratios was built and measured (range bench, work branch): all twelve thresholds stayed within 6 mV of nominal over VDD/2 +- 30 mV of residue common mode at every corner. It resets its coupling capacitors by pulling OUT and the comparator gates to VDD during PHI1, so every preset then has to pull OUTP from VDD down to VSS. In the stage that cost about 0.09 mW at tt and put the stage_short bench at 1.88 mW, over the 1.8 mW limit, and its comparators showed up to 65 mV of offset in mismatch samples, because the coupling passes only about half of the residue to the gates. The stage keeps four plain StrongARMs on OUT, whose thresholds still move with the residue common mode.
+A range detector whose thresholds are set by capacitor ratios was built and measured on the range bench (it is in the history at commit 07d2d4d): all twelve thresholds stayed within 6 mV of nominal over VDD/2 +- 30 mV of residue common mode at every corner. It resets its coupling capacitors by pulling OUT and the comparator gates to VDD during PHI1, so every preset then has to pull OUTP from VDD down to VSS. In the stage that cost about 0.09 mW at tt and put the stage_short bench at 1.88 mW, over the 1.8 mW limit, and its comparators showed up to 65 mV of offset in mismatch samples, because the coupling passes only about half of the residue to the gates. The stage keeps four plain StrongARMs on OUT, whose thresholds still move with the residue common mode.
 
 ## Solver settings moved the held residues
 The stage benches ran with trtol = 20 and a 100 ps maximum step. `make settings-check` reruns the stage_short bench at tt with trtol = 1 and a 10 ps maximum step: the held residues moved by 0.36 to 0.91 mV (0.6 mV in common, plus or minus 0.3 mV from one conversion to the next), far more than the 0.05 mV that the figures allow.
@@ -248,13 +248,13 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 |---|---|---|
 | gain | first cut, TG load network | 1.917 at tt (stage, 159 conversions) |
 | gain | matched time constants of the C_A and next-stage branches | 1.992 at tt (stage_short) |
-| gain | bootstrapped switches, wider reference switches, always-on three-stage detector, steering under the cascodes | 1.9942 tt, 1.9973 ss_cold, 1.9901 ff_hot (stage, 60 conversions) |
+| gain | bootstrapped switches, wider reference switches, always-on three-stage detector, steering under the cascodes | 1.9943 tt, 1.9942 ss_cold, 1.9901 ff_hot (stage, 60 conversions, CI run of ba749ee) |
 | residue_nonlinearity | first cut | 3.11 mV at tt (stage) |
 | residue_nonlinearity | matched time constants | 0.16 mV at tt (stage_short) |
-| residue_nonlinearity | the present transfer | 0.19 mV tt, 1.52 mV ss_cold, 0.18 mV ff_hot (stage, 60 conversions) |
+| residue_nonlinearity | the present transfer | 0.19 mV tt, 1.28 mV ss_cold, 0.20 mV ff_hot (stage, 60 conversions, CI run of ba749ee) |
 | noise | first cut, gated preamp detector | 334 uV at tt |
 | noise | three-stage always-on detector, 48 um pair at 300 uA | 303 uV at tt |
-| noise | bootstrapped sampler, detector with replica slicer | 296 to 311 uV over the corners |
+| noise | bootstrapped sampler, detector with replica slicer | 306 to 321 uV over the corners (CI run of ba749ee) |
 | coarse_loop_delay | first cut | about 0.3 ns at tt |
 | coarse_loop_delay | AOI enable in the latch, L = 0.3 um pair | 0.20 ns tt, 0.24 ns ss_cold (coarse_loop) |
 | coarse_loop_delay | smaller mirror, 550 uA tail; three two-stage detectors tried | 0.19 ns tt, 0.23 ns ss_cold (coarse_loop) |
