@@ -222,12 +222,19 @@ def test_post_startup_skips_more_conversions(tmp_path):
     assert float(table[1].split(",")[0]) == pytest.approx(44.625, abs=1e-3)
 
 
-@pytest.mark.parametrize("args", [["--startup-ns"], ["--startup-ns", "soon"]])
-def test_post_startup_garbled(tmp_path, args):
+@pytest.mark.parametrize("args, message", [
+    (["--startup-ns"], "--startup-ns takes a number"),
+    (["--startup-ns", "soon"], "--startup-ns takes a number"),
+    (["--conversions"], "--conversions takes a number"),
+    (["--conversions", "many"], "--conversions takes a number"),
+    (["--conversions", "2.5"], "--conversions takes a whole number"),
+    (["--conversions", "0"], "--conversions takes a whole number"),
+])
+def test_post_options_garbled(tmp_path, args, message):
     (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
     run = _run_post(tmp_path, args=args)
     assert run.returncode != 0
-    assert "--startup-ns takes a number" in run.stderr
+    assert message in run.stderr
     assert run.stdout == ""
 
 
@@ -238,16 +245,6 @@ def test_post_least_count_from_argument(tmp_path):
     run = _run_post(tmp_path, args=["--conversions", "14"])
     assert run.returncode != 0
     assert "only 13 conversions" in run.stderr and "at least 14" in run.stderr
-
-
-@pytest.mark.parametrize("args", [["--conversions"], ["--conversions", "many"],
-                                  ["--conversions", "2.5"], ["--conversions", "0"]])
-def test_post_least_count_garbled(tmp_path, args):
-    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
-    run = _run_post(tmp_path, args=args)
-    assert run.returncode != 0
-    assert "--conversions" in run.stderr
-    assert run.stdout == ""
 
 
 def test_post_counts_a_stage_that_never_crosses(vectors):

@@ -61,22 +61,15 @@ def test_worst_error_of_either_sign(runs, name):
     assert figures["tracking_rms_mv"] == pytest.approx(expected[name]["tracking_rms_mv"], rel=1e-3)
 
 
-def test_swapped_sign_fails(runs):
+@pytest.mark.parametrize("name, message", [
+    ("tone_swapped", "gain 0.998"),
+    ("tone_leading", "leads the source by 20 ps"),
+    ("tone_short", "only 61 whole conversions"),
+])
+def test_bad_run_fails(runs, name, message):
     folder, _ = runs
-    with pytest.raises(MeasurementError, match="gain 0.998"):
-        measured(folder, "tone_swapped")
-
-
-def test_leading_charge_fails(runs):
-    folder, _ = runs
-    with pytest.raises(MeasurementError, match="leads the source by 20 ps"):
-        measured(folder, "tone_leading")
-
-
-def test_short_run_fails(runs):
-    folder, _ = runs
-    with pytest.raises(MeasurementError, match="only 61 whole conversions"):
-        measured(folder, "tone_short")
+    with pytest.raises(MeasurementError, match=message):
+        measured(folder, name)
 
 
 def test_missing_vector_fails(runs):
