@@ -1,0 +1,341 @@
+# Charge-transfer core of the BOORZA stage, drawn from the kit's device cells.
+# Run as: klayout -zz -r layout/core.py -rd out=build/layout/core.gds
+#
+# Every block is drawn the same way. Devices sit in rows, each row has a channel above it with one
+# Metal2 track for every net the row uses, Metal3 risers join each terminal to its track, and Metal3
+# lines on the block's right-hand side (the spine) join the channels and carry the ports up to the
+# block's top edge. The core places the blocks in rows of its own and wires their ports the same way.
+
+import pya
+
+STDCELL_GDS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+TRACK_PITCH = 0.5     # Metal2 tracks and Metal3 spine lines, 0.2 um wide
+POWER_WIDTH = 0.8     # VDD and VSS tracks and spine lines
+ITEM_GAP = 0.6        # between the drawn edges of neighbouring items in a row
+CHANNEL_GAP = 0.6     # between the tallest item of a row and its first track
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def is_power(net):
+    return net in ("VDD", "VSS")
+
+
+# vias
+# Each via gets the enclosures of the kit's rules: 0.01 um of Metal1 and 0.005 um of Metal2 or 3 on
+# every side, and 0.05 um at two opposite ends.
+def via1(cell, x, y):
+    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def via2(cell, x, y):
+    box(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def landing(cell, x, y):
+    # Metal1 to Metal3 at one point; the Metal2 piece is long enough for the minimum area
+    via1(cell, x, y)
+    box(cell, "Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.6)
+    via2(cell, x, y + 0.4)
+    return y + 0.4
+
+
+class Terminal:
+    """A point where a riser starts: x, the y of its Via2 (or of the Metal3 end), and its net."""
+
+    def __init__(self, x, y, net):
+        self.x, self.y, self.net = x, y, net
+
+
+class Item:
+    """Something placed in a row: its drawn extent from its origin, and a function that draws it."""
+
+    def __init__(self, left, right, bottom, top, draw, nwell=False):
+        self.left, self.right, self.bottom, self.top = left, right, bottom, top
+        self.draw = draw
+        self.nwell = nwell
+
+
+# kit devices
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return pcells[key]
+
+
+def shapes_of(cell, name):
+    found = [it.shape().bbox().transformed(it.trans()) for it in cell.begin_shapes_rec(layer[name]).each()]
+    return sorted((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000) for b in found)
+
+
+def mos(kind, w, l, ng, drain, gate, source):
+    """One kit transistor with its fingers strapped: drains and sources on Metal2 bars, gates by a poly
+    strap above the channel, contacted at a pad right of the last finger."""
+    device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+    finger = w / ng
+    strips = [s for s in shapes_of(device, "Metal1")]
+    strips = sorted({(s[0], s[2]) for s in strips})
+    centres = [(a + b) / 2 for a, b in strips]
+    gates = sorted({(s[0], s[2]) for s in shapes_of(device, "GatPoly")})
+    if ng > 1 and finger < 0.75:
+        raise ValueError(f"{kind} w={w} ng={ng}: fingers under 0.75 um leave no room for two bars")
+    gate_x = centres[-1] + 0.5
+    gate_y = finger + 0.33
+    margin = 0.31 if kind == "pmos" else 0.0
+
+    def draw(cell, x, y):
+        cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(nm(x), nm(y))))
+        terminals = []
+
+        # gate strap, a contact on every finger and at the pad
+        box(cell, "GatPoly", x + gates[0][0] - 0.12, y + finger + 0.14, x + gate_x + 0.15, y + finger + 0.52)
+        for gx in [(a + b) / 2 for a, b in gates] + [gate_x]:
+            box(cell, "Cont", x + gx - 0.08, y + gate_y - 0.08, x + gx + 0.08, y + gate_y + 0.08)
+        box(cell, "Metal1", x + gates[0][0] - 0.12, y + gate_y - 0.13, x + gate_x + 0.15, y + gate_y + 0.13)
+        terminals.append(Terminal(x + gate_x, landing(cell, x + gate_x, y + gate_y), gate))
+
+        # source and drain bars
+        for parity, net, bar_y in ((0, source, 0.15), (1, drain, finger - 0.15 if ng > 1 else 0.15)):
+            xs = centres[parity::2]
+            for sx in xs:
+                via1(cell, x + sx, y + bar_y)
+            if ng > 1:
+                x1, x2 = xs[0] - 0.145, max(xs[-1] + 0.145, xs[0] + 0.6)
+                box(cell, "Metal2", x + x1, y + bar_y - 0.1, x + x2, y + bar_y + 0.1)
+                via2(cell, x + xs[0], y + bar_y)
+                terminals.append(Terminal(x + xs[0], y + bar_y, net))
+            else:
+                box(cell, "Metal2", x + xs[0] - 0.1, y + bar_y - 0.145, x + xs[0] + 0.1, y + bar_y + 0.6)
+                via2(cell, x + xs[0], y + bar_y + 0.4)
+                terminals.append(Terminal(x + xs[0], y + bar_y + 0.4, net))
+        return terminals
+
+    return Item(-margin, gate_x + 0.15 + margin, -0.18 - margin, gate_y + 0.6 + 0.4, draw, nwell=kind == "pmos")
+
+
+def nmos(w, l, ng, drain, gate, source):
+    return mos("nmos", w, l, ng, drain, gate, source)
+
+
+def pmos(w, l, ng, drain, gate, source):
+    return mos("pmos", w, l, ng, drain, gate, source)
+
+
+def tap(kind, net):
+    """A substrate (kit ptap1) or well contact, one riser to its net."""
+    device = pcell("ptap1", w="1u", l="0.3u") if kind == "ptap1" else None
+
+    def draw(cell, x, y):
+        if device:
+            cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(nm(x), nm(y))))
+        else:
+            # drawn, not the kit's ntap1, whose buried-layer marker leaves slivers against the row's well
+            box(cell, "Activ", x, y, x + 1.0, y + 0.3)
+            for cx in (0.16, 0.5, 0.84):
+                box(cell, "Cont", x + cx - 0.08, y + 0.07, x + cx + 0.08, y + 0.23)
+            box(cell, "Metal1", x + 0.03, y + 0.02, x + 0.97, y + 0.28)
+        return [Terminal(x + 0.5, landing(cell, x + 0.5, y + 0.15), net)]
+
+    margin = 0.31 if kind == "ntap1" else 0.03
+    return Item(-margin, 1.0 + margin, -margin, 0.15 + 0.6 + 0.4, draw, nwell=kind == "ntap1")
+
+
+def rppd(w, l, low, high):
+    """A kit poly resistor standing upright, one riser from each end."""
+    device = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
+
+    def draw(cell, x, y):
+        cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(nm(x), nm(y))))
+        return [Terminal(x + 0.25, landing(cell, x + 0.25, y - 0.28), low),
+                Terminal(x + w - 0.25, landing(cell, x + w - 0.25, y + l + 0.28), high)]
+
+    return Item(-0.2, w + 0.2, -0.61, l + 0.61 + 0.5, draw)
+
+
+# kit standard cells
+stdcells = pya.Layout()
+stdcells.read(STDCELL_GDS.replace("$PDK_ROOT", __import__("os").environ["PDK_ROOT"]))
+STD_HEIGHT = 3.78
+
+
+def stdcell(name, pins):
+    """A kit standard cell; pins maps its pin names to nets. VDD and VSS are reached by the row's rails."""
+    source = stdcells.cell(name)
+    target = layout.cell(name)
+    if target is None:
+        target = layout.create_cell(name)
+        target.copy_tree(source)
+    places = {}
+    for shape in source.each_shape(stdcells.layer(8, 25)):
+        if shape.is_text() and shape.text_string in pins:
+            places[shape.text_string] = shape.text.trans.disp
+    pin_boxes = [s.bbox() for s in source.each_shape(stdcells.layer(8, 2))]
+    width = source.bbox().width() / 1000 - 0.48
+
+    def draw(cell, x, y):
+        cell.insert(pya.CellInstArray(target.cell_index(), pya.Trans(nm(x), nm(y))))
+        terminals = []
+        for pin, net in pins.items():
+            point = places[pin]
+            pin_box = next(b for b in pin_boxes if b.contains(point))
+            px, py = pin_box.center().x / 1000, pin_box.center().y / 1000
+            terminals.append(Terminal(x + px, landing(cell, x + px, y + py), net))
+        return terminals
+
+    return Item(0, width, 0, STD_HEIGHT, draw, nwell=False)
+
+
+# blocks
+class Block:
+    """A cell drawn as rows of items with a channel above each row and a spine on the right."""
+
+    def __init__(self, name, ports):
+        self.cell = layout.create_cell(name)
+        self.ports = ports
+        self.rows = []
+
+    def row(self, items, nwell=False, std=False):
+        self.rows.append((items, nwell, std))
+
+    def build(self):
+        cell = self.cell
+        y = 0.0
+        channels = []
+        right_edge = 0.0
+        for items, nwell, std in self.rows:
+            terminals = []
+            x = 0.0
+            bottom = min(item.bottom for item in items)
+            y_row = y - bottom
+            top = 0.0
+            for item in items:
+                if std:
+                    terminals += item.draw(cell, x, y_row)
+                    x += item.right
+                else:
+                    x -= item.left
+                    terminals += item.draw(cell, x, y_row)
+                    x += item.right + ITEM_GAP
+                top = max(top, item.top)
+            right_edge = max(right_edge, x)
+            if std:
+                # rails joined to their tracks past the row's right end
+                box(cell, "Metal1", x, y_row - 0.22, x + 1.2, y_row + 0.22)
+                box(cell, "Metal1", x, y_row + STD_HEIGHT - 0.22, x + 1.2, y_row + STD_HEIGHT + 0.22)
+                terminals.append(Terminal(x + 0.6, landing(cell, x + 0.6, y_row), "VSS"))
+                terminals.append(Terminal(x + 0.9, landing(cell, x + 0.9, y_row + STD_HEIGHT - 0.4), "VDD"))
+                right_edge = max(right_edge, x + 1.2)
+            if nwell:
+                box(cell, "NWell", -0.31, y_row + bottom, x - ITEM_GAP + 0.31, y_row + top - 1.0)
+            nets = sorted({t.net for t in terminals}, key=lambda n: (not is_power(n), n))
+            track_y = y_row + top + CHANNEL_GAP
+            tracks = {}
+            for net in nets:
+                half = POWER_WIDTH / 2 if is_power(net) else 0.1
+                track_y += half
+                tracks[net] = track_y
+                track_y += half + TRACK_PITCH - 0.2
+            for t in terminals:
+                box(cell, "Metal3", t.x - 0.1, t.y - 0.145, t.x + 0.1, tracks[t.net] + 0.145)
+                via2(cell, t.x, tracks[t.net])
+            channels.append((tracks, terminals))
+            y = track_y + 0.5
+
+        # spine: a Metal3 line for every net that leaves its channel, in port order first
+        counts = {}
+        for tracks, _ in channels:
+            for net in tracks:
+                counts[net] = counts.get(net, 0) + 1
+        spine_nets = [n for n in self.ports] + sorted(n for n, c in counts.items() if c > 1 and n not in self.ports)
+        spine_x = {}
+        x = right_edge + 1.0
+        for net in spine_nets:
+            half = POWER_WIDTH / 2 if is_power(net) else 0.1
+            x += half
+            spine_x[net] = x
+            x += half + TRACK_PITCH - 0.2
+        top_edge = y
+        for net in spine_nets:
+            ys = [tracks[net] for tracks, _ in channels if net in tracks]
+            half = POWER_WIDTH / 2 if is_power(net) else 0.1
+            low = min(ys) if ys else top_edge - 1.0
+            high = top_edge if net in self.ports else max(ys)
+            box(cell, "Metal3", spine_x[net] - half, low - 0.145, spine_x[net] + half, high + 0.145)
+            if net in self.ports:
+                box(cell, "Metal3.pin", spine_x[net] - half, high - 0.5, spine_x[net] + half, high + 0.145)
+                cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(spine_x[net]), nm(high - 0.2))))
+
+        # tracks, from their first riser to their spine line
+        for tracks, terminals in channels:
+            for net, track_y in tracks.items():
+                xs = [t.x for t in terminals if t.net == net]
+                if net in spine_x:
+                    xs.append(spine_x[net])
+                    via2(cell, spine_x[net], track_y)
+                half = POWER_WIDTH / 2 if is_power(net) else 0.1
+                x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)
+                box(cell, "Metal2", x1, track_y - half, x2, track_y + half)
+
+        self.spine_x = spine_x
+        self.top_edge = top_edge
+        return self
+
+
+# the blocks
+def ramp_coarse():
+    block = Block("ramp_coarse", ["OUTP", "OUTN", "EC", "ECB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
+
+    # sink: 118 units of 2 um drawn as 4 um fingers
+    block.row([tap("ptap1", "VSS"),
+               nmos(120, 0.5, 30, "SN", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(116, 0.5, 29, "SN", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(50, 0.13, 10, "DN", "VBNC", "SN"),
+               nmos(5, 0.13, 2, "OUTN", "EC", "DN"),
+               tap("ptap1", "VSS")])
+
+    # source: 100 units of 2 um drawn as 4 um fingers
+    block.row([tap("ntap1", "VDD"),
+               pmos(100, 0.5, 25, "SP", "VBP", "VDD"),
+               tap("ntap1", "VDD"),
+               pmos(100, 0.5, 25, "SP", "VBP", "VDD"),
+               tap("ntap1", "VDD"),
+               pmos(100, 0.13, 25, "DP", "VBPC", "SP"),
+               pmos(10, 0.13, 2, "OUTP", "ECB", "DP"),
+               tap("ntap1", "VDD")], nwell=True)
+    return block.build()
+
+
+def main():
+    import os
+    out = globals().get("out", "build/layout/core.gds")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    block = ramp_coarse()
+    layout.write(out)
+
+
+main()
