@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: stage short noise trim test signoff clean settings-check crossed stage-ss-hv stage-ss-hot recorded
+.PHONY: stage short noise trim test layout signoff clean settings-check crossed stage-ss-hv stage-ss-hot recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -28,7 +28,14 @@ trim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core, built from layout/core.py; never committed
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	mkdir -p build/layout
+	klayout -zz -r layout/core.py -rd out=build/layout/core.gds
+
+signoff: layout
 	signoff run $(CONFIG)
 
 # Recorded runs, outside CI. Their results are written into doc/recorded_runs.md.

@@ -330,11 +330,91 @@ def ramp_coarse():
     return block.build()
 
 
+def ramp_fine():
+    block = Block("ramp_fine", ["OUTP", "OUTN", "EF", "EFB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
+
+    # sink, with the steering pair and the two cascodes drawn alike
+    block.row([tap("ptap1", "VSS"),
+               nmos(18, 0.5, 9, "SN", "VBN", "VSS"),
+               nmos(4, 0.13, 2, "CN", "EF", "SN"),
+               nmos(12, 0.26, 6, "OUTP", "VBNC", "CN"),
+               nmos(1, 0.13, 1, "CN", "EFB", "SN"),
+               nmos(12, 0.26, 6, "VDD", "VBNC", "CND"),
+               nmos(4, 0.13, 2, "CND", "EFB", "SN"),
+               tap("ptap1", "VSS")])
+
+    # source, the same arrangement
+    block.row([tap("ntap1", "VDD"),
+               pmos(16, 0.5, 8, "SP", "VBP", "VDD"),
+               pmos(8, 0.13, 2, "CP", "EFB", "SP"),
+               pmos(28, 0.26, 14, "OUTN", "VBPC", "CP"),
+               pmos(2, 0.13, 1, "CP", "EF", "SP"),
+               tap("ntap1", "VDD"),
+               pmos(28, 0.26, 14, "VSS", "VBPC", "CPD"),
+               pmos(8, 0.13, 2, "CPD", "EF", "SP"),
+               tap("ntap1", "VDD")], nwell=True)
+    return block.build()
+
+
+def placed(block, pins):
+    """A finished block as an item of the level above; pins maps its ports to that level's nets."""
+    bbox = block.cell.bbox()
+
+    def draw(cell, x, y):
+        cell.insert(pya.CellInstArray(block.cell.cell_index(), pya.Trans(nm(x), nm(y))))
+        return [Terminal(x + block.spine_x[port], y + block.top_edge, net) for port, net in pins.items()]
+
+    # a wider gap than between devices, for the wells at the blocks' edges
+    return Item(bbox.left / 1000 - 0.5, bbox.right / 1000 + 0.5, bbox.bottom / 1000, block.top_edge, draw)
+
+
+def core():
+    block = Block("core", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "OUTP", "OUTN", "PHI2", "PRESET", "E2",
+                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"])
+    power = {"VDD": "VDD", "VSS": "VSS"}
+
+    # capacitors at the bottom, detectors right above them to keep X short
+    block.row([placed(caps(), {net: net for net in ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "VSS"]})])
+    block.row([placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC", **power}),
+               placed(zcd_coarse(), {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN", **power})])
+
+    # ramps
+    block.row([placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
+                                    "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}),
+               placed(ramp_coarse(), {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
+                                      "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power})])
+
+    # phase latches, one cell drawn once and placed twice
+    latch = phase_latch()
+    block.row([placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
+                              "DONE": "DONEC", **power}),
+               placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
+                              "DONE": "DONEF", **power})])
+
+    # preset switches, 20 um NMOS and 40 um PMOS
+    block.row([tap("ptap1", "VSS"), nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), tap("ptap1", "VSS")])
+    block.row([tap("ntap1", "VDD"), pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), tap("ntap1", "VDD")],
+              nwell=True)
+
+    # phase control and preset drivers
+    block.row([stdcell("sg13g2_inv_2", {"A": "PHI2", "Y": "PHI2B"}),
+               stdcell("sg13g2_inv_2", {"A": "PRESET", "Y": "PRESETB"}),
+               stdcell("sg13g2_nand2_1", {"A": "PRESETB", "B": "SEENB", "Y": "SEEN"}),
+               stdcell("sg13g2_nand2_1", {"A": "PHI2", "B": "SEEN", "Y": "SEENB"}),
+               stdcell("sg13g2_and3_2", {"A": "PHI2", "B": "PRESETB", "C": "SEEN", "X": "STARTC"}),
+               stdcell("sg13g2_nor2_1", {"A": "PHI2B", "B": "DONEC", "Y": "ENC"}),
+               stdcell("sg13g2_nor2_2", {"A": "PHI2B", "B": "DONEF", "Y": "E2"}),
+               stdcell("sg13g2_inv_4", {"A": "PRESETB", "Y": "PRESETD"}),
+               stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"})], std=True)
+    return block.build()
+
+
 def main():
     import os
     out = globals().get("out", "build/layout/core.gds")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    block = ramp_coarse()
+    ramp_coarse()
+    ramp_fine()
     layout.write(out)
 
 
