@@ -6,6 +6,8 @@
 # lines on the block's right-hand side (the spine) join the channels and carry the ports up to the
 # block's top edge. The core places the blocks in rows of its own and wires their ports the same way.
 
+import math
+
 import pya
 
 STDCELL_GDS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -179,30 +181,92 @@ def rppd(w, l, low, high):
 stdcells = pya.Layout()
 stdcells.read(STDCELL_GDS.replace("$PDK_ROOT", __import__("os").environ["PDK_ROOT"]))
 STD_HEIGHT = 3.78
+RISER_PITCH = 0.42    # Metal3 risers above a standard cell, 0.2 um wide
+
+
+def centre(low, high, half):
+    # the middle of low..high on the 5 nm grid, keeping half of a shape inside
+    middle = (low + high) * 100
+    for value in (math.floor(middle + 1e-6) / 200, math.ceil(middle - 1e-6) / 200):
+        if low + half <= value + 1e-6 and value + half <= high + 1e-6:
+            return value
+    return None
+
+
+def um_box(box):
+    return (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+def apart(a, b, space):
+    return a[2] + space <= b[0] or b[2] + space <= a[0] or a[3] + space <= b[1] or b[3] + space <= a[1]
+
+
+def access_metal2(px, py, rx):
+    # the landing's own piece, or a jog long enough for the minimum Metal2 area
+    if rx == px:
+        return (px - 0.1, py - 0.145, px + 0.1, py + 0.6)
+    far = max(0.155, math.ceil((0.565 - abs(rx - px)) * 200 - 1e-6) / 200)
+    if rx > px:
+        return (px - 0.155, py - 0.1, rx + far, py + 0.1)
+    return (rx - far, py - 0.1, px + 0.155, py + 0.1)
+
+
+def pin_access(name, pins, width):
+    """Via1 at the centre of each pin shape, and the x of its riser. A riser runs up across the cell, so
+    the highest pins go straight up and a lower pin in the way of one is moved sideways on Metal2."""
+    source = stdcells.cell(name)
+    labels = {s.text_string: s.text.trans.disp for s in source.each_shape(stdcells.layer(8, 25)) if s.is_text()}
+    pin_boxes = [s.bbox() for s in source.each_shape(stdcells.layer(8, 2))]
+    points = []
+    for pin in pins:
+        pin_box = um_box(next(b for b in pin_boxes if b.contains(labels[pin])))
+        px, py = centre(pin_box[0], pin_box[2], 0.105), centre(pin_box[1], pin_box[3], 0.145)
+        if px is None or py is None:
+            raise ValueError(f"{name} pin {pin}: no room for a Via1")
+        points.append((pin, px, py))
+
+    access = {}
+    metal2 = []
+    for pin, px, py in sorted(points, key=lambda p: -p[2]):
+        risers = [a[2] for a in access.values()]
+        candidates = [px] + [round(r + side * RISER_PITCH, 3) for r in risers for side in (-1, 1)]
+        for rx in sorted(candidates, key=lambda c: abs(c - px)):
+            piece = access_metal2(px, py, rx)
+            if (all(abs(rx - r) >= RISER_PITCH - 1e-6 for r in risers)
+                    and RISER_PITCH / 2 <= rx <= width - RISER_PITCH / 2
+                    and 0.105 <= piece[0] and piece[2] <= width - 0.105
+                    and all(apart(piece, other, 0.21) for other in metal2)):
+                break
+        else:
+            raise ValueError(f"{name} pin {pin}: no free riser")
+        access[pin] = (px, py, rx)
+        metal2.append(piece)
+    return access
 
 
 def stdcell(name, pins):
-    """A kit standard cell; pins maps its pin names to nets. VDD and VSS are reached by the row's rails."""
+    """A kit standard cell; pins maps its pin names to nets. VDD and VSS are reached by the row's rails.
+    The kit cells carry their own well and substrate ties, so rows of them need no taps."""
     source = stdcells.cell(name)
     target = layout.cell(name)
     if target is None:
         target = layout.create_cell(name)
         target.copy_tree(source)
-    places = {}
-    for shape in source.each_shape(stdcells.layer(8, 25)):
-        if shape.is_text() and shape.text_string in pins:
-            places[shape.text_string] = shape.text.trans.disp
-    pin_boxes = [s.bbox() for s in source.each_shape(stdcells.layer(8, 2))]
-    width = source.bbox().width() / 1000 - 0.48
+    width = source.dbbox_per_layer(stdcells.layer(189, 4)).width()
+    access = pin_access(name, pins, width)
 
     def draw(cell, x, y):
         cell.insert(pya.CellInstArray(target.cell_index(), pya.Trans(nm(x), nm(y))))
         terminals = []
         for pin, net in pins.items():
-            point = places[pin]
-            pin_box = next(b for b in pin_boxes if b.contains(point))
-            px, py = pin_box.center().x / 1000, pin_box.center().y / 1000
-            terminals.append(Terminal(x + px, landing(cell, x + px, y + py), net))
+            px, py, rx = access[pin]
+            if rx == px:
+                terminals.append(Terminal(x + px, landing(cell, x + px, y + py), net))
+            else:
+                via1(cell, x + px, y + py)
+                box(cell, "Metal2", *(v + offset for v, offset in zip(access_metal2(px, py, rx), (x, y, x, y))))
+                via2(cell, x + rx, y + py)
+                terminals.append(Terminal(x + rx, y + py, net))
         return terminals
 
     return Item(0, width, 0, STD_HEIGHT, draw, nwell=False)
@@ -242,12 +306,12 @@ class Block:
                 top = max(top, item.top)
             right_edge = max(right_edge, x)
             if std:
-                # rails joined to their tracks past the row's right end
-                box(cell, "Metal1", x, y_row - 0.22, x + 1.2, y_row + 0.22)
-                box(cell, "Metal1", x, y_row + STD_HEIGHT - 0.22, x + 1.2, y_row + STD_HEIGHT + 0.22)
-                terminals.append(Terminal(x + 0.6, landing(cell, x + 0.6, y_row), "VSS"))
-                terminals.append(Terminal(x + 0.9, landing(cell, x + 0.9, y_row + STD_HEIGHT - 0.4), "VDD"))
-                right_edge = max(right_edge, x + 1.2)
+                # rails carried past the row's right end and taken up there
+                box(cell, "Metal1", x, y_row - 0.22, x + 1.0, y_row + 0.22)
+                box(cell, "Metal1", x, y_row + STD_HEIGHT - 0.22, x + 1.0, y_row + STD_HEIGHT + 0.22)
+                terminals.append(Terminal(x + 0.35, landing(cell, x + 0.35, y_row), "VSS"))
+                terminals.append(Terminal(x + 0.8, landing(cell, x + 0.8, y_row + STD_HEIGHT), "VDD"))
+                right_edge = max(right_edge, x + 1.0)
             if nwell:
                 box(cell, "NWell", -0.31, y_row + bottom, x - ITEM_GAP + 0.31, y_row + top - 1.0)
             nets = sorted({t.net for t in terminals}, key=lambda n: (not is_power(n), n))
@@ -330,11 +394,50 @@ def ramp_coarse():
     return block.build()
 
 
+def phase_latch():
+    block = Block("phase_latch", ["START", "TRIP", "STOP", "EN", "ENB", "DONE", "VDD", "VSS"])
+
+    # latches on the left, the TRIP gates and the switch driver XI3 at the right end by the spine
+    block.row([stdcell("sg13g2_inv_1", {"A": "STOP", "Y": "STOPB"}),
+               stdcell("sg13g2_nand2_1", {"A": "START", "B": "DONE", "Y": "DONEB"}),
+               stdcell("sg13g2_nand2_2", {"A": "SETDONEB", "B": "DONEB", "Y": "DONE"}),
+               stdcell("sg13g2_nand2_1", {"A": "START", "B": "ARM", "Y": "ARMB"}),
+               stdcell("sg13g2_nand2_1", {"A": "SETARMB", "B": "ARMB", "Y": "ARM"}),
+               stdcell("sg13g2_nand2_1", {"A": "START", "B": "TRIPB", "Y": "SETARMB"}),
+               stdcell("sg13g2_inv_1", {"A": "TRIP", "Y": "TRIPB"}),
+               stdcell("sg13g2_nand2_2", {"A": "ARM", "B": "TRIP", "Y": "SETDONEB"}),
+               stdcell("sg13g2_inv_4", {"A": "EN", "Y": "ENB"})], std=True)
+
+    # OFF stack on the left, the EN pull-downs above XI3
+    block.row([tap("ptap1", "VSS"),
+               nmos(3, 0.13, 2, "SF2", "DONEB", "VSS"),
+               nmos(3, 0.13, 2, "SF1", "STOPB", "SF2"),
+               nmos(3, 0.13, 2, "OFF", "START", "SF1"),
+               tap("ptap1", "VSS"),
+               nmos(2, 0.13, 1, "EN", "OFF", "VSS"),
+               nmos(6, 0.13, 2, "SE", "ARM", "VSS"),
+               nmos(6, 0.13, 2, "EN", "TRIP", "SE"),
+               tap("ptap1", "VSS")])
+
+    # OFF pull-ups on the left, the EN pull-ups above their NMOS
+    block.row([tap("ntap1", "VDD"),
+               pmos(1, 0.13, 1, "OFF", "DONEB", "VDD"),
+               pmos(1, 0.13, 1, "OFF", "STOPB", "VDD"),
+               pmos(1, 0.13, 1, "OFF", "START", "VDD"),
+               tap("ntap1", "VDD"),
+               pmos(8, 0.13, 4, "SP", "OFF", "VDD"),
+               pmos(4, 0.13, 2, "EN", "ARM", "SP"),
+               pmos(4, 0.13, 2, "EN", "TRIP", "SP"),
+               tap("ntap1", "VDD")], nwell=True)
+    return block.build()
+
+
 def main():
     import os
     out = globals().get("out", "build/layout/core.gds")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     block = ramp_coarse()
+    phase_latch()
     layout.write(out)
 
 
