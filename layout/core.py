@@ -122,6 +122,9 @@ def mos(kind, w, l, ng, drain, gate, source):
             xs = centres[parity::2]
             for sx in xs:
                 via1(cell, x + sx, y + bar_y)
+                if finger < 0.5:
+                    # extend short strips below the channel to meet the Metal1 minimum area (M1.d)
+                    box(cell, "Metal1", x + sx - 0.105, y - 0.15, x + sx + 0.105, y + bar_y + 0.145)
             if ng > 1:
                 x1, x2 = xs[0] - 0.145, max(xs[-1] + 0.145, xs[0] + 0.6)
                 box(cell, "Metal2", x + x1, y + bar_y - 0.1, x + x2, y + bar_y + 0.1)
@@ -330,11 +333,92 @@ def ramp_coarse():
     return block.build()
 
 
+def zcd_fine():
+    block = Block("zcd_fine", ["XP", "XN", "TRIPF", "VBN", "VBNC", "VDD", "VSS"])
+
+    # first-stage tail of 60 units drawn as 4 um fingers, and its cascode
+    block.row([tap("ptap1", "VSS"),
+               nmos(60, 0.5, 15, "S1", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(60, 0.5, 15, "S1", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(30, 0.13, 15, "T1", "VBNC", "S1"),
+               tap("ptap1", "VSS")])
+
+    # other tails (24, 24 and 12 units) and the slicer's cascode
+    block.row([tap("ptap1", "VSS"),
+               nmos(48, 0.5, 12, "T2", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(48, 0.5, 12, "T3", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(24, 0.5, 6, "S4", "VBN", "VSS"),
+               nmos(6, 0.13, 3, "N", "VBNC", "S4"),
+               tap("ptap1", "VSS")])
+
+    # input pair in 6-finger units, ABBA ABBA about a centre tap with shorted dummies at the ends
+    units = {"A": nmos(12, 0.2, 6, "OP", "XP", "T1"), "B": nmos(12, 0.2, 6, "ON", "XN", "T1"),
+             "D": nmos(4, 0.2, 2, "VSS", "VSS", "VSS"), "T": tap("ptap1", "VSS")}
+    block.row([units[c] for c in "TDABBATABBADT"])
+
+    # second-stage pair and mirror inputs in single-finger ABBA, then the output NMOS
+    units = {"A": nmos(2, 0.13, 1, "OP2", "ON", "T2"), "B": nmos(2, 0.13, 1, "ON2", "OP", "T2"),
+             "C": nmos(2, 0.13, 1, "M", "ON2", "T3"), "E": nmos(2, 0.13, 1, "G", "OP2", "T3"),
+             "D": nmos(2, 0.13, 1, "VSS", "VSS", "VSS"), "T": tap("ptap1", "VSS")}
+    # loads with XR3 and XR4 in the middle, so both have a resistor on each side
+    loads = [rppd(1, 8, "VDD", "OP2"), rppd(1, 8.5, "VDD", "OP"), rppd(1, 14.05, "VDD", "ON"), rppd(1, 8, "VDD", "ON2")]
+    block.row([units[c] for c in "TDABBADTDCEECDT"] + [nmos(2, 0.13, 1, "TRIPF", "N", "VSS"), units["T"]]
+              + loads + [units["T"]])
+
+    # mirror in ABBA with the slicer replica split around it, so XM19 shares its centroid
+    units = {"A": pmos(2, 0.13, 1, "G", "G", "VDD"), "B": pmos(2, 0.13, 1, "M", "G", "VDD"),
+             "C": pmos(2, 0.13, 1, "N", "M", "VDD"), "D": pmos(2, 0.13, 1, "VDD", "VDD", "VDD"),
+             "T": tap("ntap1", "VDD")}
+    block.row([units[c] for c in "TDCABBACDT"] + [pmos(4, 0.13, 2, "TRIPF", "N", "VDD"), units["T"]], nwell=True)
+    return block.build()
+
+
+def zcd_coarse():
+    block = Block("zcd_coarse", ["XP", "XN", "ENC", "TRIPC", "VBN", "VDD", "VSS"])
+
+    # tail of 110 units drawn as 4 um fingers over two rows, then the tail switch and the output NMOS
+    block.row([tap("ptap1", "VSS"),
+               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS")])
+    block.row([tap("ptap1", "VSS"),
+               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(52, 0.5, 13, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(8, 0.13, 4, "T", "ENC", "S"),
+               nmos(0.3, 0.13, 1, "TRIPC", "A", "VSS"),
+               tap("ptap1", "VSS")])
+
+    # input pair of 1 um fingers. XM2 is five units of 3 with XM1's units of 4, 3, 3 and 4 between them, and the
+    # row is mirrored about its centre, so both share a centroid.
+    a3, a4 = nmos(3, 0.3, 3, "A", "XP", "T"), nmos(4, 0.3, 4, "A", "XP", "T")
+    b3 = nmos(3, 0.3, 3, "B", "XN", "T")
+    dummy = nmos(2, 0.3, 2, "VSS", "VSS", "VSS")
+    block.row([tap("ptap1", "VSS"), dummy, b3, a4, b3, a3, b3, a3, b3, a4, b3, dummy, tap("ptap1", "VSS")])
+
+    # mirror as 1 + 2 and 2 + 1 fingers about a shorted dummy, which lines up the centroids of 3 against 3
+    a1, a2 = pmos(2, 0.13, 1, "A", "B", "VDD"), pmos(4, 0.13, 2, "A", "B", "VDD")
+    b1, b2 = pmos(2, 0.13, 1, "B", "B", "VDD"), pmos(4, 0.13, 2, "B", "B", "VDD")
+    block.row([tap("ntap1", "VDD"), a1, b2, pmos(2, 0.13, 1, "VDD", "VDD", "VDD"), a2, b1, tap("ntap1", "VDD"),
+               pmos(0.5, 0.13, 1, "A", "ENC", "VDD"),
+               pmos(6, 0.13, 3, "TRIPC", "A", "VDD"),
+               tap("ntap1", "VDD")], nwell=True)
+    return block.build()
+
+
 def main():
     import os
     out = globals().get("out", "build/layout/core.gds")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     block = ramp_coarse()
+    zcd_fine()
+    zcd_coarse()
     layout.write(out)
 
 
