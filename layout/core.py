@@ -330,11 +330,150 @@ def ramp_coarse():
     return block.build()
 
 
+# capacitor array
+layer.update({name: layout.layer(*number) for name, number in {
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}.items()})
+
+UNIT_PITCH_X = 12.5   # one TopMetal1 track fits in every column gap, 1.64 wide with 1.65 to either plate
+UNIT_PITCH_Y = 10.0   # rows need only the Metal5 plates 0.6 apart
+TOP_WIDTH = 1.64      # TopMetal1 tracks
+STUB_HEIGHT = 2.0     # TopMetal1 stubs and straps from a top plate
+
+
+def cut(cell, name, x, y, size=0.19):
+    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def strip(cell, name, x1, y1, x2, y2, half):
+    """A horizontal or vertical wire between two points, half its width either side of them."""
+    if x1 == x2:
+        box(cell, name, x1 - half, y1, x2 + half, y2)
+    else:
+        box(cell, name, x1, y1 - half, x2, y2 + half)
+
+
+def caps():
+    block = Block("caps", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "VSS"])
+    cell = block.cell
+    unit = pcell("cmim", w="8.165u", l="8.165u")
+    mim = shapes_of(unit, "MIM")[0][2]
+    plate_low, _, plate_high, _ = shapes_of(unit, "TopMetal1")[0]
+    centre = (plate_low + plate_high) / 2
+    pattern = ["SP AP AN SN", "AN SN SP AP", "AP SP SN AN", "SN AN AP SP"]
+    kinds = {(row + 1, column + 1): kind for row, line in enumerate(pattern) for column, kind in enumerate(line.split())}
+
+    def place(row, column):
+        return column * UNIT_PITCH_X, (5 - row) * UNIT_PITCH_Y
+
+    def gap_x(gap):
+        return gap * UNIT_PITCH_X + (plate_high + UNIT_PITCH_X + plate_low) / 2
+
+    for row in range(6):
+        for column in range(6):
+            x, y = place(row, column)
+            cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(nm(x), nm(y))))
+
+    # dummy ring
+    # Every dummy ties its top plate outwards onto a Metal5 frame that also joins the bottom plates.
+    # The TopVia1 of a tie stays 0.6 um off its MIM.
+    right, top = 5 * UNIT_PITCH_X + mim, 5 * UNIT_PITCH_Y + mim
+    for x1, y1, x2, y2 in ((-1.2, -1.2, -0.6, top + 1.2), (right + 0.6, -1.2, right + 1.2, top + 1.2),
+                           (-1.2, -1.2, right + 1.2, -0.6), (-1.2, top + 0.6, right + 1.2, top + 1.2)):
+        box(cell, "Metal5", x1, y1, x2, y2)
+    for row in range(6):
+        for column in range(6):
+            if (row, column) in kinds:
+                continue
+            dx, dy = (0, 1) if row == 0 else (0, -1) if row == 5 else (-1, 0) if column == 0 else (1, 0)
+            x, y = place(row, column)
+            ends = {1: (plate_high, mim + 0.81), -1: (plate_low, -0.81), 0: (centre, centre)}
+            (edge_x, via_x), (edge_y, via_y) = ends[dx], ends[dy]
+            cut(cell, "TopVia1", x + via_x, y + via_y, 0.42)
+            strip(cell, "TopMetal1", x + edge_x, y + edge_y, x + via_x + dx * 0.63, y + via_y + dy * 0.63, 0.85)
+
+    # top plates
+    # Both sides are joined on TopMetal1 alone, so their tracks must not cross. Tracks take gaps 0, 1, 2 and 4
+    # (gap n lies right of column n) and gap 3 holds one strap per row. Each side then has two tracks, and
+    # each capacitor has three stubs, two strap ends and three units facing the other side's track.
+    tracks = {0: "XN", 1: "XP", 2: "XN", 4: "XP"}
+    track_low = {}
+    for (row, column), kind in kinds.items():
+        x, y = place(row, column)
+        y += centre
+        net = "X" + kind[1]
+        for gap, edge in ((column - 1, x + plate_low), (column, x + plate_high)):
+            if tracks.get(gap) == net:
+                strip(cell, "TopMetal1", edge, y, gap_x(gap), y, STUB_HEIGHT / 2)
+                track_low[gap] = min(track_low.get(gap, y), y - STUB_HEIGHT / 2)
+        if column == 3:
+            strip(cell, "TopMetal1", x + plate_high, y, x + UNIT_PITCH_X + plate_low, y, STUB_HEIGHT / 2)
+
+    # the tracks leave between the top dummies and each side's pair is joined on Metal5 above the frame
+    bar_y = {"XN": top + 3.2, "XP": top + 4.6}
+    port_x = {"XP": gap_x(1) + 1.5, "XN": gap_x(2) - 1.5}
+    for net, y in bar_y.items():
+        gaps = [gap for gap in tracks if tracks[gap] == net]
+        strip(cell, "Metal5", gap_x(min(gaps)) - 0.5, y, gap_x(max(gaps)) + 0.5, y, 0.4)
+        for gap in gaps:
+            strip(cell, "TopMetal1", gap_x(gap), track_low[gap], gap_x(gap), y + 0.63, TOP_WIDTH / 2)
+            cut(cell, "TopVia1", gap_x(gap), y, 0.42)
+        cut(cell, "Via4", port_x[net], y)
+        box(cell, "Metal4", port_x[net] - 0.3, y - 0.3, port_x[net] + 0.3, y + 0.3)
+        cut(cell, "Via3", port_x[net], y)
+    top_edge = max(bar_y.values()) + 1.4
+
+    # bottom plates
+    # Each unit has a Metal4 line of its own, in a place under its row set by its column, from its plate to
+    # its spine line. A capacitor has one unit in every column, so all four get the same length of line and
+    # the same six crossings under other plates. The spine keeps the two sides apart with VSS.
+    spine_x = dict(port_x)
+    x = right + 2.0
+    for net in ("BSP", "BAP", "VSS", "BAN", "BSN"):
+        half = POWER_WIDTH / 2 if is_power(net) else 0.1
+        spine_x[net] = x + half
+        x += 2 * half + 1.3
+    low_end = {}
+    for (row, column), kind in kinds.items():
+        x, y = place(row, column)
+        y += centre + 2.4 * column - 6.0
+        net = "B" + kind
+        strip(cell, "Metal4", x - 0.45, y, spine_x[net] + 0.3, y, 0.15)
+        cut(cell, "Via4", x - 0.3, y)
+        cut(cell, "Via4", x + mim + 0.3, y)
+        cut(cell, "Via3", spine_x[net], y)
+        low_end[net] = min(low_end.get(net, y), y - 0.145)
+
+    # VSS from the frame's top right corner
+    y = top + 0.9
+    box(cell, "Metal5", right + 0.6, y - 0.3, spine_x["VSS"] + 0.4, y + 0.3)
+    box(cell, "Metal4", spine_x["VSS"] - 0.4, y - 0.3, spine_x["VSS"] + 0.4, y + 0.3)
+    for dx in (-0.21, 0.21):
+        cut(cell, "Via4", spine_x["VSS"] + dx, y)
+        cut(cell, "Via3", spine_x["VSS"] + dx, y)
+    low_end["VSS"] = y - 0.3
+    low_end.update({net: y - 0.145 for net, y in bar_y.items()})
+
+    # ports
+    for net in block.ports:
+        half = POWER_WIDTH / 2 if is_power(net) else 0.1
+        x = spine_x[net]
+        box(cell, "Metal3", x - half, low_end[net], x + half, top_edge + 0.145)
+        box(cell, "Metal3.pin", x - half, top_edge - 0.5, x + half, top_edge + 0.145)
+        cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(x), nm(top_edge - 0.2))))
+
+    block.spine_x = spine_x
+    block.top_edge = top_edge
+    return block
+
+
 def main():
     import os
     out = globals().get("out", "build/layout/core.gds")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     block = ramp_coarse()
+    caps()
     layout.write(out)
 
 
