@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: stage short noise trim test layout signoff clean settings-check crossed stage-ss-hv stage-ss-hot recorded
+.PHONY: stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -34,6 +34,11 @@ export KLAYOUT_PATH
 layout:
 	mkdir -p build/layout
 	klayout -zz -r layout/core.py -rd out=build/layout/core.gds
+
+# the layout picture of the datasheet
+layout-png:
+	mkdir -p build/layout
+	klayout -zz -r layout/core.py -rd out=build/layout/core.gds -rd png=doc/core_layout.png
 
 signoff: layout
 	signoff run $(CONFIG)

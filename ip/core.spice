@@ -36,11 +36,4 @@ XI4 PRESETDB PRESETD VDD VSS sg13g2_inv_8 $ drives the 40 um PMOS preset switch
 XMPN OUTP PRESETD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=10 $ 20 um, about 40 ohm
 XMPP OUTN PRESETDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=20 $ 40 um, about 40 ohm
 
-* wire loads
-CWXP XP VSS 8f
-CWXN XN VSS 8f
-CWOP OUTP VSS 25f
-CWON OUTN VSS 25f
-CWEC EC VSS 5f
-CWEF EF VSS 5f
 .ends core

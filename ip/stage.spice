@@ -18,12 +18,15 @@ XCORE XP XN BSP BSN BAP BAN OUTP OUTN PHI2 PRESET E2 VBN VBNC VBP VBPC VBNF VBPF
 XRANGE OUTP OUTN TAP2 TAP3 TAP5 TAP6 STROBE2 RH RL FH FL VDD VSS range_detector
 
 * wire loads
+* the core's own loads on X and OUT sit here (OUT 25 of the 45 fF), because the core is drawn and LVS takes no ideal capacitor
+CWXP XP VSS 8f
+CWXN XN VSS 8f
 CWBSP BSP VSS 10f
 CWBSN BSN VSS 10f
 CWBAP BAP VSS 10f
 CWBAN BAN VSS 10f
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
+CWOP OUTP VSS 45f
+CWON OUTN VSS 45f
 CWPHI1 PHI1 VSS 30f
 CWPHI2 PHI2 VSS 40f
 CWPRE PRESET VSS 20f

@@ -15,7 +15,7 @@ XM4 A B VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 $ matches XM3
 
 * tail
 * 550 uA, switched by ENC, because the detector is needed only until the coarse crossing
-XM5 T ENC S VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=2 $ 16 um switch, a small drop at 550 uA
+XM5 T ENC S VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=2 $ 8 um switch, a small drop at 550 uA
 XM6 S VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=110 $ 110 units of 5 uA
 
 * output

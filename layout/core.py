@@ -1,5 +1,5 @@
 # Charge-transfer core of the BOORZA stage, drawn from the kit's device cells.
-# Run as: klayout -zz -r layout/core.py -rd out=build/layout/core.gds
+# Run as: klayout -zz -r layout/core.py -rd out=build/layout/core.gds [-rd png=doc/core_layout.png]
 #
 # Every block is drawn the same way. Devices sit in rows, each row has a channel above it with one
 # Metal2 track for every net the row uses, Metal3 risers join each terminal to its track, and Metal3
@@ -7,6 +7,7 @@
 # block's top edge. The core places the blocks in rows of its own and wires their ports the same way.
 
 import math
+import os
 
 import pya
 
@@ -19,11 +20,11 @@ layout.technology_name = "sg13g2"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
+    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
-TRACK_PITCH = 0.5     # Metal2 tracks and Metal3 spine lines, 0.2 um wide
+TRACK_PITCH = 1.0     # Metal2 tracks and Metal3 spine lines, 0.2 um wide
 POWER_WIDTH = 0.8     # VDD and VSS tracks and spine lines
 ITEM_GAP = 0.6        # between the drawn edges of neighbouring items in a row
 CHANNEL_GAP = 0.6     # between the tallest item of a row and its first track
@@ -182,7 +183,7 @@ def rppd(w, l, low, high):
 
 # kit standard cells
 stdcells = pya.Layout()
-stdcells.read(STDCELL_GDS.replace("$PDK_ROOT", __import__("os").environ["PDK_ROOT"]))
+stdcells.read(STDCELL_GDS.replace("$PDK_ROOT", os.environ["PDK_ROOT"]))
 STD_HEIGHT = 3.78
 RISER_PITCH = 0.42    # Metal3 risers above a standard cell, 0.2 um wide
 
@@ -279,9 +280,11 @@ def stdcell(name, pins):
 class Block:
     """A cell drawn as rows of items with a channel above each row and a spine on the right."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, top=False, pitch=TRACK_PITCH):
         self.cell = layout.create_cell(name)
         self.ports = ports
+        self.top = top
+        self.pitch = pitch
         self.rows = []
 
     def row(self, items, nwell=False, std=False):
@@ -291,10 +294,17 @@ class Block:
         cell = self.cell
         y = 0.0
         channels = []
-        right_edge = 0.0
+
+        # rows end at one right edge, next to the spine, to keep the tracks short
+        def width(items, std):
+            if std:
+                return sum(item.right for item in items) + 1.0
+            return sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
+        right_edge = max(width(items, std) for items, _, std in self.rows)
+
         for items, nwell, std in self.rows:
             terminals = []
-            x = 0.0
+            x = x_start = right_edge - width(items, std)
             bottom = min(item.bottom for item in items)
             y_row = y - bottom
             top = 0.0
@@ -307,16 +317,14 @@ class Block:
                     terminals += item.draw(cell, x, y_row)
                     x += item.right + ITEM_GAP
                 top = max(top, item.top)
-            right_edge = max(right_edge, x)
             if std:
                 # rails carried past the row's right end and taken up there
                 box(cell, "Metal1", x, y_row - 0.22, x + 1.0, y_row + 0.22)
                 box(cell, "Metal1", x, y_row + STD_HEIGHT - 0.22, x + 1.0, y_row + STD_HEIGHT + 0.22)
                 terminals.append(Terminal(x + 0.35, landing(cell, x + 0.35, y_row), "VSS"))
                 terminals.append(Terminal(x + 0.8, landing(cell, x + 0.8, y_row + STD_HEIGHT), "VDD"))
-                right_edge = max(right_edge, x + 1.0)
             if nwell:
-                box(cell, "NWell", -0.31, y_row + bottom, x - ITEM_GAP + 0.31, y_row + top - 1.0)
+                box(cell, "NWell", x_start - 0.31, y_row + bottom, x - ITEM_GAP + 0.31, y_row + top - 1.0)
             nets = sorted({t.net for t in terminals}, key=lambda n: (not is_power(n), n))
             track_y = y_row + top + CHANNEL_GAP
             tracks = {}
@@ -324,32 +332,35 @@ class Block:
                 half = POWER_WIDTH / 2 if is_power(net) else 0.1
                 track_y += half
                 tracks[net] = track_y
-                track_y += half + TRACK_PITCH - 0.2
+                track_y += half + self.pitch - 0.2
             for t in terminals:
                 box(cell, "Metal3", t.x - 0.1, t.y - 0.145, t.x + 0.1, tracks[t.net] + 0.145)
                 via2(cell, t.x, tracks[t.net])
             channels.append((tracks, terminals))
             y = track_y + 0.5
 
-        # spine: a Metal3 line for every net that leaves its channel, in port order first
+        # spine: a Metal3 line for every net that leaves its channel, in port order first.
+        # In a block the ports run up to the top edge, where the level above takes them; at the
+        # top level a port is only labelled, on its spine line or else on its track.
         counts = {}
         for tracks, _ in channels:
             for net in tracks:
                 counts[net] = counts.get(net, 0) + 1
-        spine_nets = [n for n in self.ports] + sorted(n for n, c in counts.items() if c > 1 and n not in self.ports)
+        ordered = [n for n in self.ports] + sorted(n for n in counts if n not in self.ports)
+        spine_nets = [n for n in ordered if counts.get(n, 0) > 1 or (n in self.ports and not self.top)]
         spine_x = {}
         x = right_edge + 1.0
         for net in spine_nets:
             half = POWER_WIDTH / 2 if is_power(net) else 0.1
             x += half
             spine_x[net] = x
-            x += half + TRACK_PITCH - 0.2
+            x += half + self.pitch - 0.2
         top_edge = y
         for net in spine_nets:
             ys = [tracks[net] for tracks, _ in channels if net in tracks]
             half = POWER_WIDTH / 2 if is_power(net) else 0.1
             low = min(ys) if ys else top_edge - 1.0
-            high = top_edge if net in self.ports else max(ys)
+            high = top_edge if net in self.ports and not self.top else max(ys)
             box(cell, "Metal3", spine_x[net] - half, low - 0.145, spine_x[net] + half, high + 0.145)
             if net in self.ports:
                 box(cell, "Metal3.pin", spine_x[net] - half, high - 0.5, spine_x[net] + half, high + 0.145)
@@ -365,6 +376,9 @@ class Block:
                 half = POWER_WIDTH / 2 if is_power(net) else 0.1
                 x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)
                 box(cell, "Metal2", x1, track_y - half, x2, track_y + half)
+                if net in self.ports and net not in spine_x:
+                    box(cell, "Metal2.pin", x2 - 0.5, track_y - half, x2, track_y + half)
+                    cell.shapes(layer["Metal2.pin"]).insert(pya.Text(net, pya.Trans(nm(x2 - 0.25), nm(track_y))))
 
         self.spine_x = spine_x
         self.top_edge = top_edge
@@ -678,40 +692,43 @@ def caps():
     return block
 
 
-def placed(block, pins):
-    """A finished block as an item of the level above; pins maps its ports to that level's nets."""
-    bbox = block.cell.bbox()
+def placed(block, pins, mirror=False):
+    """A finished block as an item of the level above; pins maps its ports to that level's nets.
+    A mirrored block keeps its extent and has its ports at mirrored places."""
+    left, right = block.cell.bbox().left / 1000, block.cell.bbox().right / 1000
 
     def draw(cell, x, y):
+        if mirror:
+            cell.insert(pya.CellInstArray(block.cell.cell_index(), pya.Trans(pya.Trans.M90, nm(x + left + right), nm(y))))
+            return [Terminal(x + left + right - block.spine_x[port], y + block.top_edge, net) for port, net in pins.items()]
         cell.insert(pya.CellInstArray(block.cell.cell_index(), pya.Trans(nm(x), nm(y))))
         return [Terminal(x + block.spine_x[port], y + block.top_edge, net) for port, net in pins.items()]
 
     # a wider gap than between devices, for the wells at the blocks' edges
-    return Item(bbox.left / 1000 - 0.5, bbox.right / 1000 + 0.5, bbox.bottom / 1000, block.top_edge, draw)
+    return Item(left - 0.5, right + 0.5, block.cell.bbox().bottom / 1000, block.top_edge, draw)
 
 
 def core():
+    # the long wires between blocks run at twice the pitch, to keep their coupling low
     block = Block("core", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "OUTP", "OUTN", "PHI2", "PRESET", "E2",
-                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"])
+                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.0)
     power = {"VDD": "VDD", "VSS": "VSS"}
+    latch = phase_latch()
 
-    # capacitors at the bottom, detectors right above them to keep X short
-    block.row([placed(caps(), {net: net for net in ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "VSS"]})])
-    block.row([placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC", **power}),
-               placed(zcd_coarse(), {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN", **power})])
+    # capacitors at the bottom, mirrored so that X leaves on the side of the spine
+    block.row([placed(caps(), {net: net for net in ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "VSS"]}, mirror=True)])
 
-    # ramps
+    # each loop in one row (ramp, latch, detector), so the trip and the switch drive stay short
     block.row([placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
                                     "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}),
-               placed(ramp_coarse(), {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
-                                      "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power})])
-
-    # phase latches, one cell drawn once and placed twice
-    latch = phase_latch()
-    block.row([placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
-                              "DONE": "DONEC", **power}),
                placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
-                              "DONE": "DONEF", **power})])
+                              "DONE": "DONEF", **power}),
+               placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC", **power})])
+    block.row([placed(ramp_coarse(), {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
+                                      "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}),
+               placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
+                              "DONE": "DONEC", **power}),
+               placed(zcd_coarse(), {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN", **power})])
 
     # preset switches, 20 um NMOS and 40 um PMOS
     block.row([tap("ptap1", "VSS"), nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), tap("ptap1", "VSS")])
@@ -731,12 +748,24 @@ def core():
     return block.build()
 
 
+def picture(gds, png):
+    """A PNG of the core with the kit's layer colours, for the datasheet."""
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.cellview(0).cell = view.cellview(0).layout().cell("core")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 1000)
+
+
 def main():
-    import os
     out = globals().get("out", "build/layout/core.gds")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     core()
     layout.write(out)
+    if globals().get("png"):
+        picture(out, png)
 
 
 main()
