@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot recorded
+.PHONY: stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -72,7 +72,11 @@ stage-ss-hv:
 stage-ss-hot:
 	-$(SIM) stage --corner ss_cold --at temp=85 --out build/stage_ss_hot
 
-recorded: settings-check crossed stage-ss-hv stage-ss-hot
+# the short stage bench on the drawn core's extraction, at the three corners
+short-extracted: layout
+	-signoff sim corners/extracted.toml stage_short -j 3 --corner tt,ss_cold,ff_hot --out build/short_extracted
+
+recorded: settings-check crossed stage-ss-hv stage-ss-hot short-extracted
 
 clean:
 	rm -rf build

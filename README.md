@@ -50,6 +50,14 @@ The noise estimate at tt is 121 uV from sampling, 85 uV from the next stage's sa
 
 Runs outside CI are in doc/recorded_runs.md: the stage at ss with 1.32 V and with 85 C (0 faulty conversions of 60, gain 1.9964 and 1.9965), each block's shortest bench at four crossed corners (every crossing found; the stage misses its nonlinearity and gain at ff with 1.08 V and 85 C), and the solver settings against tighter ones (the held residues move by up to 0.91 mV, listed as open).
 
+## Layout
+
+The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal4 line. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
+
+signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
+
+![the drawn core](doc/core_layout.png)
+
 ## Running it
 
 The main job runs the whole stage on a slow differential ramp at the typical corner (about 15 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:

@@ -241,6 +241,21 @@ With the fine detector always on, its own bias lines and the faster bias start-u
 ## Residue offset of D = 0 at ss_cold
 On the stage_short bench at ss_cold the conversions with D = 0 hold a residue offset of about -22 mV, against about 0 mV for D = -1 and +1. Their fine phase is 1.3 ns long against 2.1 ns. For D = 0 the C_S bottom plates are shorted to each other but tied to no level, so their common mode, and with it the common mode of X at the crossing, keeps whatever charge the input switches left on them. A fixed level for the shorted plates (a ladder tap) would remove it, and needs a further port on the sampler. The offset of each code goes into the stage model.
 
+## Kit n-tap beside a row well
+The kit's ntap1 draws its own buried-layer marker, and the DRC deck also derives one from every NWell shrunk by 1 um. Next to a row's well the two left slivers 0.15 um wide (NBL.a). The well taps are now plain n+ active with contacts inside the row's well, which LVS treats as a wire like the kit cell.
+
+## Narrow transistors under the Metal1 area rule
+The coarse detector's XM9 (w = 0.3 um) left its drain and source landings below the Metal1 minimum area (M1.d). Fingers under 0.5 um now get a taller Metal1 strip under the landing.
+
+## Standard-cell pins under other pins' risers
+In nor2_1 and nor2_2 the B pin, and in and3_2 the A pin, lie right under the riser of another pin of the same cell. Such a pin now moves aside on a short Metal2 jog before it rises, and a pin that cannot be reached stops the script.
+
+## Wiring load of the first floorplan
+The first extraction (capacitance only) put 155 fF of wiring on XP and 208 fF on XN, 58 fF of it between the two, because every port of the core ran up its full height on Metal3 lines 0.3 um apart, and the capacitor array sat far from the spine. At the top level the ports now end at their last channel, the tracks and spine lines are at a 1 um pitch, every row ends at the spine, the array is mirrored so that X leaves on the spine's side, and each loop (ramp, latch, detector) sits in one row. X then carried about 95 fF of wiring, 33 fF of it between XP and XN. In a zero-crossing transfer X returns to the same level at the crossing, so this load lowers the feedback factor and adds noise but does not set the gain.
+
+## Coarse loop slower on the extracted core
+With the drawn wiring the coarse loop took 0.32 ns at tt on the core_loop bench, against 0.20 ns on the core's schematic. X to the detector's mirror node at mid-swing took 148 ps instead of 93, that node to TRIPC 104 ps instead of 64, and TRIPC to EC 63 ps instead of 39. The wiring put about 26 fF on the mirror node, 23 fF on the mirror gate, 37 fF on TRIPC and 30 fF on EC. X then ended the coarse phase 160 mV past zero at tt and 226 mV at ss_cold, which the fine ramp (about 33 mV/ns at X) cannot bring back before PHI2 falls, so the stage found no crossing in time on the extraction at any corner. The stage benches in signoff/boorza.toml therefore still simulate the core's schematic, and the extracted stage runs are a recorded make target (make short-extracted).
+
 ## Attempts on the rows still open
 Each line is one recorded attempt, with the bench and corner of its figure (schematic).
 
