@@ -519,39 +519,69 @@ def zcd_fine():
     return block.build()
 
 
+def well(items):
+    """PMOS items side by side in an NWell of their own, so they can share a row with NMOS."""
+    width = sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
+    bottom, top = min(item.bottom for item in items), max(item.top for item in items)
+
+    def draw(cell, x, y):
+        terminals = []
+        for item in items:
+            x -= item.left
+            terminals += item.draw(cell, x, y)
+            x += item.right + ITEM_GAP
+        box(cell, "NWell", x - ITEM_GAP - width, y + bottom, x - ITEM_GAP, y + top - 1.0)
+        return terminals
+
+    return Item(0, width, bottom, top, draw)
+
+
 def zcd_coarse():
-    block = Block("zcd_coarse", ["XP", "XN", "ENC", "TRIPC", "VBN", "VDD", "VSS"])
+    block = Block("zcd_coarse", ["ENC", "VBN", "VDD", "VSS", "XN", "XP"])
 
-    # tail of 110 units drawn as 4 um fingers over two rows, then the tail switch and the output NMOS
-    block.row([tap("ptap1", "VSS"),
-               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS")])
-    block.row([tap("ptap1", "VSS"),
-               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(52, 0.5, 13, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(8, 0.13, 4, "T", "ENC", "S"),
-               nmos(0.3, 0.13, 1, "TRIPC", "A", "VSS"),
+    # tail of 110 units drawn as 4 um fingers, alone in the bottom row
+    block.row([tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"), nmos(52, 0.5, 13, "S", "VBN", "VSS"),
                tap("ptap1", "VSS")])
 
-    # input pair of 1 um fingers. XM2 is five units of 3 with XM1's units of 4, 3, 3 and 4 between them, and the
-    # row is mirrored about its centre, so both share a centroid.
-    a3, a4 = nmos(3, 0.3, 3, "A", "XP", "T"), nmos(4, 0.3, 4, "A", "XP", "T")
-    b3 = nmos(3, 0.3, 3, "B", "XN", "T")
-    dummy = nmos(2, 0.3, 2, "VSS", "VSS", "VSS")
-    block.row([tap("ptap1", "VSS"), dummy, b3, a4, b3, a3, b3, a3, b3, a4, b3, dummy, tap("ptap1", "VSS")])
+    # everything on A, B and T in one row, so that none of them needs the spine. The inverter is at the
+    # left end, where TRIPC leaves the block towards the latch, then the mirror, the pair and the switch.
+    # The mirror is XM4 split 2 + 2 fingers about XM3's 4, and the pair XM1 split 7 + 7 about XM2's 15, so each
+    # pair of devices shares a centroid.
+    exits = []
+    inverter = recorded(nmos(0.3, 0.13, 1, "TRIPC", "A", "VSS"), exits)
+    a2, a7 = pmos(3, 0.13, 2, "A", "B", "VDD"), nmos(7, 0.3, 7, "A", "XP", "T")
+    dummy = nmos(1, 0.3, 1, "VSS", "VSS", "VSS")
+    block.row([tap("ptap1", "VSS"), inverter,
+               well([tap("ntap1", "VDD"), pmos(6, 0.13, 3, "TRIPC", "A", "VDD"), pmos(0.5, 0.13, 1, "A", "ENC", "VDD"),
+                     a2, pmos(6, 0.13, 4, "B", "B", "VDD"), a2, tap("ntap1", "VDD")]),
+               tap("ptap1", "VSS"), dummy, a7, nmos(15, 0.3, 15, "B", "XN", "T"), a7, dummy,
+               tap("ptap1", "VSS"), nmos(8, 0.13, 4, "T", "ENC", "S"), tap("ptap1", "VSS")])
+    block.build()
 
-    # mirror as 1 + 2 and 2 + 1 fingers about a shorted dummy, which lines up the centroids of 3 against 3
-    a1, a2 = pmos(2, 0.13, 1, "A", "B", "VDD"), pmos(4, 0.13, 2, "A", "B", "VDD")
-    b1, b2 = pmos(2, 0.13, 1, "B", "B", "VDD"), pmos(4, 0.13, 2, "B", "B", "VDD")
-    block.row([tap("ntap1", "VDD"), a1, b2, pmos(2, 0.13, 1, "VDD", "VDD", "VDD"), a2, b1, tap("ntap1", "VDD"),
-               pmos(0.5, 0.13, 1, "A", "ENC", "VDD"),
-               pmos(6, 0.13, 3, "TRIPC", "A", "VDD"),
-               tap("ntap1", "VDD")], nwell=True)
-    return block.build()
+    # TRIPC goes straight up from the inverter's drain instead of along the spine, because the latch it
+    # drives sits left of this block in the core
+    exit = next(t for t in exits if t.net == "TRIPC")
+    box(block.cell, "Metal3", exit.x - 0.1, exit.y - 0.145, exit.x + 0.1, block.top_edge + 0.145)
+    box(block.cell, "Metal3.pin", exit.x - 0.1, block.top_edge - 0.5, exit.x + 0.1, block.top_edge + 0.145)
+    block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPC", pya.Trans(nm(exit.x), nm(block.top_edge - 0.2))))
+    block.spine_x["TRIPC"] = exit.x
+    return block
+
+
+def recorded(item, terminals):
+    """The item, keeping a copy of the terminals it draws."""
+    draw = item.draw
+
+    def keep(cell, x, y):
+        drawn = draw(cell, x, y)
+        terminals.extend(drawn)
+        return drawn
+
+    item.draw = keep
+    return item
 
 
 # capacitor array
