@@ -550,20 +550,29 @@ def zcd_coarse():
     # left end, where TRIPC leaves the block towards the latch, then the mirror, the pair and the switch.
     # The mirror is XM4 split 2 + 2 fingers about XM3's 4, and the pair XM1 split 7 + 7 about XM2's 15, so each
     # pair of devices shares a centroid.
-    exits = []
-    inverter = recorded(nmos(0.3, 0.13, 1, "TRIPC", "A", "VSS"), exits)
-    a2, a7 = pmos(3, 0.13, 2, "A", "B", "VDD"), nmos(7, 0.3, 7, "A", "XP", "T")
-    dummy = nmos(1, 0.3, 1, "VSS", "VSS", "VSS")
-    block.row([tap("ptap1", "VSS"), inverter,
-               well([tap("ntap1", "VDD"), pmos(6, 0.13, 3, "TRIPC", "A", "VDD"), pmos(0.5, 0.13, 1, "A", "ENC", "VDD"),
-                     a2, pmos(6, 0.13, 4, "B", "B", "VDD"), a2, tap("ntap1", "VDD")]),
-               tap("ptap1", "VSS"), dummy, a7, nmos(15, 0.3, 15, "B", "XN", "T"), a7, dummy,
-               tap("ptap1", "VSS"), nmos(8, 0.13, 4, "T", "ENC", "S"), tap("ptap1", "VSS")])
+    # The row's supplies go by local names, which puts their tracks above the signal tracks and keeps the
+    # risers of A, B and T short. They are joined to the spine after the build.
+    a2, a7 = pmos(3, 0.13, 2, "A", "B", "VDDL"), nmos(7, 0.3, 7, "A", "XP", "T")
+    dummy = nmos(1, 0.3, 1, "VSSL", "VSSL", "VSSL")
+    drawn = []
+    block.row([recorded(item, drawn) for item in [
+        tap("ptap1", "VSSL"), nmos(0.3, 0.13, 1, "TRIPC", "A", "VSSL"),
+        well([tap("ntap1", "VDDL"), pmos(6, 0.13, 3, "TRIPC", "A", "VDDL"), pmos(0.5, 0.13, 1, "A", "ENC", "VDDL"),
+              a2, pmos(6, 0.13, 4, "B", "B", "VDDL"), a2, tap("ntap1", "VDDL")]),
+        tap("ptap1", "VSSL"), dummy, a7, nmos(15, 0.3, 15, "B", "XN", "T"), a7, dummy,
+        tap("ptap1", "VSSL"), nmos(8, 0.13, 4, "T", "ENC", "S"), tap("ptap1", "VSSL")]])
     block.build()
+
+    for local, net in (("VDDL", "VDD"), ("VSSL", "VSS")):
+        last = max((t for t in drawn if t.net == local), key=lambda t: t.x)
+        y, x = riser_end(block, last), block.spine_x[net]
+        box(block.cell, "Metal2", last.x, y - 0.1, x + 0.145, y + 0.1)
+        via2(block.cell, x, y)
+        box(block.cell, "Metal3", x - POWER_WIDTH / 2, y - 0.145, x + POWER_WIDTH / 2, block.top_edge)
 
     # TRIPC goes straight up from the inverter's drain instead of along the spine, because the latch it
     # drives sits left of this block in the core
-    exit = next(t for t in exits if t.net == "TRIPC")
+    exit = min((t for t in drawn if t.net == "TRIPC"), key=lambda t: t.x)
     box(block.cell, "Metal3", exit.x - 0.1, exit.y - 0.145, exit.x + 0.1, block.top_edge + 0.145)
     box(block.cell, "Metal3.pin", exit.x - 0.1, block.top_edge - 0.5, exit.x + 0.1, block.top_edge + 0.145)
     block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPC", pya.Trans(nm(exit.x), nm(block.top_edge - 0.2))))
@@ -582,6 +591,13 @@ def recorded(item, terminals):
 
     item.draw = keep
     return item
+
+
+def riser_end(block, terminal):
+    """The y of the track that the riser from a terminal was drawn to."""
+    for shape in block.cell.shapes(layer["Metal3"]).each():
+        if shape.box.left == nm(terminal.x - 0.1) and shape.box.bottom == nm(terminal.y - 0.145):
+            return shape.box.top / 1000 - 0.145
 
 
 # capacitor array
