@@ -555,7 +555,7 @@ def zcd_coarse():
     a2, a7 = pmos(3, 0.13, 2, "A", "B", "VDDL"), nmos(7, 0.3, 7, "A", "XP", "T")
     dummy = nmos(1, 0.3, 1, "VSSL", "VSSL", "VSSL")
     drawn = []
-    block.row([recorded(item, drawn) for item in [
+    block.row([recorded(item, drawn, hidden=["TRIPC"]) for item in [
         tap("ptap1", "VSSL"), nmos(0.3, 0.13, 1, "TRIPC", "A", "VSSL"),
         well([tap("ntap1", "VDDL"), pmos(6, 0.13, 3, "TRIPC", "A", "VDDL"), pmos(0.5, 0.13, 1, "A", "ENC", "VDDL"),
               a2, pmos(6, 0.13, 4, "B", "B", "VDDL"), a2, tap("ntap1", "VDDL")]),
@@ -570,9 +570,13 @@ def zcd_coarse():
         via2(block.cell, x, y)
         box(block.cell, "Metal3", x - POWER_WIDTH / 2, y - 0.145, x + POWER_WIDTH / 2, block.top_edge)
 
-    # TRIPC goes straight up from the inverter's drain instead of along the spine, because the latch it
-    # drives sits left of this block in the core
-    exit = min((t for t in drawn if t.net == "TRIPC"), key=lambda t: t.x)
+    # The inverter's drains are joined on Metal2 under the channel, so TRIPC takes no track and leaves
+    # straight up from XM9, towards the latch that sits left of this block in the core
+    low, high = sorted((t for t in drawn if t.net == "TRIPC"), key=lambda t: t.y)
+    box(block.cell, "Metal2", low.x - 0.1, low.y, low.x + 0.1, high.y + 0.1)
+    box(block.cell, "Metal2", low.x - 0.1, high.y - 0.1, high.x, high.y + 0.1)
+    box(block.cell, "Metal3", high.x - 0.1, high.y - 0.145, high.x + 0.1, high.y + 0.6)
+    exit = low
     box(block.cell, "Metal3", exit.x - 0.1, exit.y - 0.145, exit.x + 0.1, block.top_edge + 0.145)
     box(block.cell, "Metal3.pin", exit.x - 0.1, block.top_edge - 0.5, exit.x + 0.1, block.top_edge + 0.145)
     block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPC", pya.Trans(nm(exit.x), nm(block.top_edge - 0.2))))
@@ -580,14 +584,14 @@ def zcd_coarse():
     return block
 
 
-def recorded(item, terminals):
-    """The item, keeping a copy of the terminals it draws."""
+def recorded(item, terminals, hidden=()):
+    """The item, keeping a copy of the terminals it draws. Terminals on hidden nets get no riser."""
     draw = item.draw
 
     def keep(cell, x, y):
         drawn = draw(cell, x, y)
         terminals.extend(drawn)
-        return drawn
+        return [t for t in drawn if t.net not in hidden]
 
     item.draw = keep
     return item
