@@ -557,10 +557,10 @@ def zcd_coarse():
     drawn = []
     block.row([recorded(item, drawn, hidden=["TRIPC"]) for item in [
         tap("ptap1", "VSSL"), nmos(0.3, 0.13, 1, "TRIPC", "A", "VSSL"),
-        well([tap("ntap1", "VDDL"), pmos(6, 0.13, 3, "TRIPC", "A", "VDDL"), pmos(0.5, 0.13, 1, "A", "ENC", "VDDL"),
+        well([tap("ntap1", "VDDL"), pmos(6, 0.13, 4, "TRIPC", "A", "VDDL"), pmos(0.5, 0.13, 1, "A", "ENC", "VDDL"),
               a2, pmos(6, 0.13, 4, "B", "B", "VDDL"), a2, tap("ntap1", "VDDL")]),
         tap("ptap1", "VSSL"), dummy, a7, nmos(15, 0.3, 15, "B", "XN", "T"), a7, dummy,
-        tap("ptap1", "VSSL"), nmos(8, 0.13, 4, "T", "ENC", "S"), tap("ptap1", "VSSL")]])
+        tap("ptap1", "VSSL"), nmos(8, 0.13, 5, "T", "ENC", "S"), tap("ptap1", "VSSL")]])
     block.build()
 
     for local, net in (("VDDL", "VDD"), ("VSSL", "VSS")):
@@ -570,13 +570,17 @@ def zcd_coarse():
         via2(block.cell, x, y)
         box(block.cell, "Metal3", x - POWER_WIDTH / 2, y - 0.145, x + POWER_WIDTH / 2, block.top_edge)
 
-    # The inverter's drains are joined on Metal2 under the channel, so TRIPC takes no track and leaves
-    # straight up from XM9, towards the latch that sits left of this block in the core
+    # The inverter's drains are joined on Metal2 under the channel, so TRIPC takes no track. It leaves
+    # straight up from XM8's drain, towards the latch that sits left of this block in the core, and not
+    # from XM9, whose gate riser would run beside it and couple A to TRIPC, which costs the most delay.
+    # The strap passes under XM9's gate landing and rises in the gap before the well.
     low, high = sorted((t for t in drawn if t.net == "TRIPC"), key=lambda t: t.y)
-    box(block.cell, "Metal2", low.x - 0.1, low.y, low.x + 0.1, high.y + 0.1)
-    box(block.cell, "Metal2", low.x - 0.1, high.y - 0.1, high.x, high.y + 0.1)
-    box(block.cell, "Metal3", high.x - 0.1, high.y - 0.145, high.x + 0.1, high.y + 0.6)
-    exit = low
+    y, jog = low.y - 0.45, low.x + 1.0
+    box(block.cell, "Metal2", low.x - 0.1, y - 0.1, jog + 0.1, y + 0.1)
+    box(block.cell, "Metal2", jog - 0.1, y - 0.1, jog + 0.1, high.y + 0.1)
+    box(block.cell, "Metal2", jog - 0.1, high.y - 0.1, high.x, high.y + 0.1)
+    box(block.cell, "Metal3", low.x - 0.1, low.y - 0.6, low.x + 0.1, low.y + 0.145)
+    exit = high
     box(block.cell, "Metal3", exit.x - 0.1, exit.y - 0.145, exit.x + 0.1, block.top_edge + 0.145)
     box(block.cell, "Metal3.pin", exit.x - 0.1, block.top_edge - 0.5, exit.x + 0.1, block.top_edge + 0.145)
     block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPC", pya.Trans(nm(exit.x), nm(block.top_edge - 0.2))))
