@@ -546,12 +546,11 @@ def zcd_coarse():
                tap("ptap1", "VSS"), nmos(52, 0.5, 13, "S", "VBN", "VSS"),
                tap("ptap1", "VSS")])
 
-    # everything on A, B and T in one row, so that none of them needs the spine. The inverter is at the
-    # left end, where TRIPC leaves the block towards the latch, then the mirror, the pair and the switch.
-    # The mirror is XM4 split 2 + 2 fingers about XM3's 4, and the pair XM1 split 7 + 7 about XM2's 15, so each
-    # pair of devices shares a centroid.
-    # The row's supplies go by local names, which puts their tracks above the signal tracks and keeps the
-    # risers of A, B and T short. They are joined to the spine after the build.
+    # Everything on A, B and T shares the top row, so none of them needs the spine. From the left: the
+    # inverter, the mirror as XM4 split 2 + 2 about XM3, the pair as XM1 split 7 + 7 about XM2, the switch.
+    # The row's supplies take local names, which puts their tracks above the signal tracks and keeps the
+    # risers of A, B and T short. XM8 has four fingers so that a source, not TRIPC, lies beside its gate
+    # pad, and XM5 has 1.6 um fingers to keep the row no taller than the mirror.
     a2, a7 = pmos(3, 0.13, 2, "A", "B", "VDDL"), nmos(7, 0.3, 7, "A", "XP", "T")
     dummy = nmos(1, 0.3, 1, "VSSL", "VSSL", "VSSL")
     drawn = []
@@ -563,6 +562,7 @@ def zcd_coarse():
         tap("ptap1", "VSSL"), nmos(8, 0.13, 5, "T", "ENC", "S"), tap("ptap1", "VSSL")]])
     block.build()
 
+    # local supplies out to the spine
     for local, net in (("VDDL", "VDD"), ("VSSL", "VSS")):
         last = max((t for t in drawn if t.net == local), key=lambda t: t.x)
         y, x = riser_end(block, last), block.spine_x[net]
@@ -570,21 +570,21 @@ def zcd_coarse():
         via2(block.cell, x, y)
         box(block.cell, "Metal3", x - POWER_WIDTH / 2, y - 0.145, x + POWER_WIDTH / 2, block.top_edge)
 
-    # The inverter's drains are joined on Metal2 under the channel, so TRIPC takes no track. It leaves
-    # straight up from XM8's drain, towards the latch that sits left of this block in the core, and not
-    # from XM9, whose gate riser would run beside it and couple A to TRIPC, which costs the most delay.
-    # The strap passes under XM9's gate landing and rises in the gap before the well.
-    low, high = sorted((t for t in drawn if t.net == "TRIPC"), key=lambda t: t.y)
-    y, jog = low.y - 0.45, low.x + 1.0
-    box(block.cell, "Metal2", low.x - 0.1, y - 0.1, jog + 0.1, y + 0.1)
-    box(block.cell, "Metal2", jog - 0.1, y - 0.1, jog + 0.1, high.y + 0.1)
-    box(block.cell, "Metal2", jog - 0.1, high.y - 0.1, high.x, high.y + 0.1)
-    box(block.cell, "Metal3", low.x - 0.1, low.y - 0.6, low.x + 0.1, low.y + 0.145)
-    exit = high
-    box(block.cell, "Metal3", exit.x - 0.1, exit.y - 0.145, exit.x + 0.1, block.top_edge + 0.145)
-    box(block.cell, "Metal3.pin", exit.x - 0.1, block.top_edge - 0.5, exit.x + 0.1, block.top_edge + 0.145)
-    block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPC", pya.Trans(nm(exit.x), nm(block.top_edge - 0.2))))
-    block.spine_x["TRIPC"] = exit.x
+    # TRIPC
+    # The inverter's drains are joined on Metal2 below the channel, passing under XM9's gate landing, and
+    # TRIPC leaves straight up from XM8 towards the latch, which sits left of this block in the core. It
+    # must not leave from XM9, where it would run beside A's riser: every fF between A and TRIPC is
+    # multiplied by the inverter's gain and costs more loop delay than any other wire.
+    near, far = sorted((t for t in drawn if t.net == "TRIPC"), key=lambda t: t.y)
+    y, jog = near.y - 0.45, near.x + 1.5
+    box(block.cell, "Metal2", near.x - 0.1, y - 0.1, jog + 0.1, y + 0.1)
+    box(block.cell, "Metal2", jog - 0.1, y - 0.1, jog + 0.1, far.y + 0.1)
+    box(block.cell, "Metal2", jog - 0.1, far.y - 0.1, far.x, far.y + 0.1)
+    box(block.cell, "Metal3", near.x - 0.1, near.y - 0.6, near.x + 0.1, near.y + 0.145)
+    box(block.cell, "Metal3", far.x - 0.1, far.y - 0.145, far.x + 0.1, block.top_edge + 0.145)
+    box(block.cell, "Metal3.pin", far.x - 0.1, block.top_edge - 0.5, far.x + 0.1, block.top_edge + 0.145)
+    block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPC", pya.Trans(nm(far.x), nm(block.top_edge - 0.2))))
+    block.spine_x["TRIPC"] = far.x
     return block
 
 
