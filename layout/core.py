@@ -519,39 +519,93 @@ def zcd_fine():
     return block.build()
 
 
+def well(items):
+    """PMOS items side by side in an NWell of their own, so they can share a row with NMOS."""
+    width = sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
+    bottom, top = min(item.bottom for item in items), max(item.top for item in items)
+
+    def draw(cell, x, y):
+        terminals = []
+        for item in items:
+            x -= item.left
+            terminals += item.draw(cell, x, y)
+            x += item.right + ITEM_GAP
+        box(cell, "NWell", x - ITEM_GAP - width, y + bottom, x - ITEM_GAP, y + top - 1.0)
+        return terminals
+
+    return Item(0, width, bottom, top, draw)
+
+
 def zcd_coarse():
-    block = Block("zcd_coarse", ["XP", "XN", "ENC", "TRIPC", "VBN", "VDD", "VSS"])
+    block = Block("zcd_coarse", ["ENC", "VBN", "VDD", "VSS", "XN", "XP"])
 
-    # tail of 110 units drawn as 4 um fingers over two rows, then the tail switch and the output NMOS
-    block.row([tap("ptap1", "VSS"),
-               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS")])
-    block.row([tap("ptap1", "VSS"),
-               nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(52, 0.5, 13, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(8, 0.13, 4, "T", "ENC", "S"),
-               nmos(0.3, 0.13, 1, "TRIPC", "A", "VSS"),
+    # tail of 110 units drawn as 4 um fingers, alone in the bottom row
+    block.row([tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
+               tap("ptap1", "VSS"), nmos(52, 0.5, 13, "S", "VBN", "VSS"),
                tap("ptap1", "VSS")])
 
-    # input pair of 1 um fingers. XM2 is five units of 3 with XM1's units of 4, 3, 3 and 4 between them, and the
-    # row is mirrored about its centre, so both share a centroid.
-    a3, a4 = nmos(3, 0.3, 3, "A", "XP", "T"), nmos(4, 0.3, 4, "A", "XP", "T")
-    b3 = nmos(3, 0.3, 3, "B", "XN", "T")
-    dummy = nmos(2, 0.3, 2, "VSS", "VSS", "VSS")
-    block.row([tap("ptap1", "VSS"), dummy, b3, a4, b3, a3, b3, a3, b3, a4, b3, dummy, tap("ptap1", "VSS")])
+    # Everything on A, B and T shares the top row, so none of them needs the spine. From the left: the
+    # inverter, the mirror as XM4 split 2 + 2 about XM3, the pair as XM1 split 7 + 7 about XM2, the switch.
+    # The row's supplies take local names, which puts their tracks above the signal tracks and keeps the
+    # risers of A, B and T short. XM8 has four fingers so that a source, not TRIPC, lies beside its gate
+    # pad, and XM5 has 1.6 um fingers to keep the row no taller than the mirror.
+    a2, a7 = pmos(3, 0.13, 2, "A", "B", "VDDL"), nmos(7, 0.3, 7, "A", "XP", "T")
+    dummy = nmos(1, 0.3, 1, "VSSL", "VSSL", "VSSL")
+    drawn = []
+    block.row([recorded(item, drawn, hidden=["TRIPC"]) for item in [
+        tap("ptap1", "VSSL"), nmos(0.3, 0.13, 1, "TRIPC", "A", "VSSL"),
+        well([tap("ntap1", "VDDL"), pmos(6, 0.13, 4, "TRIPC", "A", "VDDL"), pmos(0.5, 0.13, 1, "A", "ENC", "VDDL"),
+              a2, pmos(6, 0.13, 4, "B", "B", "VDDL"), a2, tap("ntap1", "VDDL")]),
+        tap("ptap1", "VSSL"), dummy, a7, nmos(15, 0.3, 15, "B", "XN", "T"), a7, dummy,
+        tap("ptap1", "VSSL"), nmos(8, 0.13, 5, "T", "ENC", "S"), tap("ptap1", "VSSL")]])
+    block.build()
 
-    # mirror as 1 + 2 and 2 + 1 fingers about a shorted dummy, which lines up the centroids of 3 against 3
-    a1, a2 = pmos(2, 0.13, 1, "A", "B", "VDD"), pmos(4, 0.13, 2, "A", "B", "VDD")
-    b1, b2 = pmos(2, 0.13, 1, "B", "B", "VDD"), pmos(4, 0.13, 2, "B", "B", "VDD")
-    block.row([tap("ntap1", "VDD"), a1, b2, pmos(2, 0.13, 1, "VDD", "VDD", "VDD"), a2, b1, tap("ntap1", "VDD"),
-               pmos(0.5, 0.13, 1, "A", "ENC", "VDD"),
-               pmos(6, 0.13, 3, "TRIPC", "A", "VDD"),
-               tap("ntap1", "VDD")], nwell=True)
-    return block.build()
+    # local supplies out to the spine
+    for local, net in (("VDDL", "VDD"), ("VSSL", "VSS")):
+        last = max((t for t in drawn if t.net == local), key=lambda t: t.x)
+        y, x = riser_end(block, last), block.spine_x[net]
+        box(block.cell, "Metal2", last.x, y - 0.1, x + 0.145, y + 0.1)
+        via2(block.cell, x, y)
+        box(block.cell, "Metal3", x - POWER_WIDTH / 2, y - 0.145, x + POWER_WIDTH / 2, block.top_edge)
+
+    # TRIPC
+    # The inverter's drains are joined on Metal2 below the channel, passing under XM9's gate landing, and
+    # TRIPC leaves straight up from XM8 towards the latch, which sits left of this block in the core. It
+    # must not leave from XM9, where it would run beside A's riser: every fF between A and TRIPC is
+    # multiplied by the inverter's gain and costs more loop delay than any other wire.
+    near, far = sorted((t for t in drawn if t.net == "TRIPC"), key=lambda t: t.y)
+    y, jog = near.y - 0.45, near.x + 1.5
+    box(block.cell, "Metal2", near.x - 0.1, y - 0.1, jog + 0.1, y + 0.1)
+    box(block.cell, "Metal2", jog - 0.1, y - 0.1, jog + 0.1, far.y + 0.1)
+    box(block.cell, "Metal2", jog - 0.1, far.y - 0.1, far.x, far.y + 0.1)
+    box(block.cell, "Metal3", near.x - 0.1, near.y - 0.6, near.x + 0.1, near.y + 0.145)
+    box(block.cell, "Metal3", far.x - 0.1, far.y - 0.145, far.x + 0.1, block.top_edge + 0.145)
+    box(block.cell, "Metal3.pin", far.x - 0.1, block.top_edge - 0.5, far.x + 0.1, block.top_edge + 0.145)
+    block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPC", pya.Trans(nm(far.x), nm(block.top_edge - 0.2))))
+    block.spine_x["TRIPC"] = far.x
+    return block
+
+
+def recorded(item, terminals, hidden=()):
+    """The item, keeping a copy of the terminals it draws. Terminals on hidden nets get no riser."""
+    draw = item.draw
+
+    def keep(cell, x, y):
+        drawn = draw(cell, x, y)
+        terminals.extend(drawn)
+        return [t for t in drawn if t.net not in hidden]
+
+    item.draw = keep
+    return item
+
+
+def riser_end(block, terminal):
+    """The y of the track that the riser from a terminal was drawn to."""
+    for shape in block.cell.shapes(layer["Metal3"]).each():
+        if shape.box.left == nm(terminal.x - 0.1) and shape.box.bottom == nm(terminal.y - 0.145):
+            return shape.box.top / 1000 - 0.145
 
 
 # capacitor array
