@@ -437,41 +437,74 @@ def ramp_fine():
     return block.build()
 
 
+def latch_group(items, nwell=False, std=False):
+    """Items side by side as one item of a row, so that standard cells, NMOS and PMOS can share a row and
+    its channel. Standard cells abut and get their own rail ties, and PMOS get a well of their own."""
+    origins = []
+    x = 0.0
+    for item in items:
+        if std:
+            origins.append(x)
+            x += item.right
+        else:
+            origins.append(x - item.left)
+            x += item.right - item.left + ITEM_GAP
+    width = x + 1.0 if std else x - ITEM_GAP
+    bottom, top = min(item.bottom for item in items), max(item.top for item in items)
+    margin = 0.31 if nwell else 0.0
+    # the kit cells' wells reach 0.24 um past their boundary, and another well must stay 0.62 um away
+    left = -0.3 if std else -margin
+
+    def draw(cell, x0, y):
+        terminals = []
+        for item, origin in zip(items, origins):
+            terminals += item.draw(cell, x0 + origin, y)
+        if std:
+            end = x0 + width - 1.0
+            box(cell, "Metal1", end, y - 0.22, end + 1.0, y + 0.22)
+            box(cell, "Metal1", end, y + STD_HEIGHT - 0.22, end + 1.0, y + STD_HEIGHT + 0.22)
+            terminals.append(Terminal(end + 0.35, landing(cell, end + 0.35, y), "VSS"))
+            terminals.append(Terminal(end + 0.8, landing(cell, end + 0.8, y + STD_HEIGHT), "VDD"))
+        if nwell:
+            box(cell, "NWell", x0 - margin, y + bottom, x0 + width + margin, y + top - 1.0)
+        return terminals
+
+    return Item(left, width + margin, bottom, top, draw)
+
+
 def phase_latch():
     block = Block("phase_latch", ["START", "TRIP", "STOP", "EN", "ENB", "DONE", "VDD", "VSS"])
 
-    # latches on the left, the TRIP gates and the switch driver XI3 at the right end by the spine
-    block.row([stdcell("sg13g2_inv_1", {"A": "STOP", "Y": "STOPB"}),
-               stdcell("sg13g2_nand2_1", {"A": "START", "B": "DONE", "Y": "DONEB"}),
-               stdcell("sg13g2_nand2_2", {"A": "SETDONEB", "B": "DONEB", "Y": "DONE"}),
-               stdcell("sg13g2_nand2_1", {"A": "START", "B": "ARM", "Y": "ARMB"}),
-               stdcell("sg13g2_nand2_1", {"A": "SETARMB", "B": "ARMB", "Y": "ARM"}),
-               stdcell("sg13g2_nand2_1", {"A": "START", "B": "TRIPB", "Y": "SETARMB"}),
-               stdcell("sg13g2_inv_1", {"A": "TRIP", "Y": "TRIPB"}),
-               stdcell("sg13g2_nand2_2", {"A": "ARM", "B": "TRIP", "Y": "SETDONEB"}),
-               stdcell("sg13g2_inv_4", {"A": "EN", "Y": "ENB"})], std=True)
+    # Internal nets are named in lower case. The channel orders its tracks by name after VDD and VSS, so this
+    # puts EN, ENB and TRIP on the lowest tracks with the shortest risers.
 
-    # OFF stack on the left, the EN pull-downs above XI3
-    block.row([tap("ptap1", "VSS"),
-               nmos(3, 0.13, 2, "SF2", "DONEB", "VSS"),
-               nmos(3, 0.13, 2, "SF1", "STOPB", "SF2"),
-               nmos(3, 0.13, 2, "OFF", "START", "SF1"),
-               tap("ptap1", "VSS"),
-               nmos(2, 0.13, 1, "EN", "OFF", "VSS"),
-               nmos(6, 0.13, 2, "SE", "ARM", "VSS"),
-               nmos(6, 0.13, 2, "EN", "TRIP", "SE"),
-               tap("ptap1", "VSS")])
+    # OFF gate and the two latches, the NMOS next to the cells, whose rails carry the substrate ties
+    block.row([latch_group([tap("ntap1", "VDD"),
+                            pmos(1, 0.13, 1, "off", "doneb", "VDD"),
+                            pmos(1, 0.13, 1, "off", "stopb", "VDD"),
+                            pmos(1, 0.13, 1, "off", "START", "VDD")], nwell=True),
+               latch_group([nmos(3, 0.13, 2, "off", "START", "sf1"),
+                            nmos(3, 0.13, 2, "sf1", "stopb", "sf2"),
+                            nmos(3, 0.13, 2, "sf2", "doneb", "VSS")]),
+               latch_group([stdcell("sg13g2_inv_1", {"A": "STOP", "Y": "stopb"}),
+                            stdcell("sg13g2_nand2_1", {"A": "START", "B": "DONE", "Y": "doneb"}),
+                            stdcell("sg13g2_nand2_2", {"A": "setdoneb", "B": "doneb", "Y": "DONE"}),
+                            stdcell("sg13g2_nand2_1", {"A": "START", "B": "arm", "Y": "armb"}),
+                            stdcell("sg13g2_nand2_1", {"A": "setarmb", "B": "armb", "Y": "arm"}),
+                            stdcell("sg13g2_nand2_1", {"A": "START", "B": "tripb", "Y": "setarmb"})], std=True)])
 
-    # OFF pull-ups on the left, the EN pull-ups above their NMOS
-    block.row([tap("ntap1", "VDD"),
-               pmos(1, 0.13, 1, "OFF", "DONEB", "VDD"),
-               pmos(1, 0.13, 1, "OFF", "STOPB", "VDD"),
-               pmos(1, 0.13, 1, "OFF", "START", "VDD"),
-               tap("ntap1", "VDD"),
-               pmos(8, 0.13, 4, "SP", "OFF", "VDD"),
-               pmos(4, 0.13, 2, "EN", "ARM", "SP"),
-               pmos(4, 0.13, 2, "EN", "TRIP", "SP"),
-               tap("ntap1", "VDD")], nwell=True)
+    # enable gate, TRIP's two gates and XI3 in the top row, so TRIP, EN and ENB each stay on one short track
+    # and reach the top edge without a run down the spine
+    block.row([latch_group([tap("ntap1", "VDD"),
+                            pmos(8, 0.13, 4, "sp", "off", "VDD"),
+                            pmos(4, 0.13, 2, "EN", "arm", "sp"),
+                            pmos(4, 0.13, 2, "EN", "TRIP", "sp")], nwell=True),
+               latch_group([nmos(6, 0.13, 2, "EN", "TRIP", "se"),
+                            nmos(6, 0.13, 2, "se", "arm", "VSS"),
+                            nmos(2, 0.13, 1, "EN", "off", "VSS")]),
+               latch_group([stdcell("sg13g2_inv_1", {"A": "TRIP", "Y": "tripb"}),
+                            stdcell("sg13g2_nand2_2", {"A": "arm", "B": "TRIP", "Y": "setdoneb"}),
+                            stdcell("sg13g2_inv_4", {"A": "EN", "Y": "ENB"})], std=True)])
     return block.build()
 
 
