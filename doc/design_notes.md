@@ -256,6 +256,12 @@ The first extraction (capacitance only) put 155 fF of wiring on XP and 208 fF on
 ## Coarse loop slower on the extracted core
 With the drawn wiring the coarse loop took 0.32 ns at tt on the core_loop bench, against 0.20 ns on the core's schematic. X to the detector's mirror node at mid-swing took 148 ps instead of 93, that node to TRIPC 104 ps instead of 64, and TRIPC to EC 63 ps instead of 39. The wiring put about 26 fF on the mirror node, 23 fF on the mirror gate, 37 fF on TRIPC and 30 fF on EC. X then ended the coarse phase 160 mV past zero at tt and 226 mV at ss_cold, which the fine ramp (about 33 mV/ns at X) cannot bring back before PHI2 falls, so the stage found no crossing in time on the extraction at any corner. The stage benches in signoff/boorza.toml therefore still simulate the core's schematic, and the extracted stage runs are a recorded make target (make short-extracted).
 
+## Redrawn coarse detector and phase latch
+The coarse detector went from four rows to two, with the pair (XM1 as 7 + 7 fingers about XM2's 15), the mirror (XM4 as 2 + 2 about XM3's 4), the output inverter and the tail switch in one row, so the mirror node, the mirror gate and the tail stay in one channel. TRIPC leaves from XM8's drain with no track of its own. The phase latch went from three rows to two, with the enable gate, the two gates on TRIP and the switch driver together, so TRIP, EN and ENB each have one short track. Adding capacitors to the extracted netlist showed what the loop is sensitive to: about 5.7 ps per fF between the mirror node and TRIPC (the inverter's gain multiplies it), 1.9 ps per fF from the mirror node to ground, 1.2 ps per fF on TRIPC and almost nothing on the mirror gate or the tail. On the core_loop bench the loop went from 0.322 to 0.263 ns at tt and from 0.436 to 0.356 ns at ss_cold. The detector's own part (X to the mirror node) is 148 ps against 93 ps on the schematic, and most of the mirror node's remaining load is inside the devices and in the 40 um it spans across the mirror and the pair.
+
+## Resistor bodies in the extraction
+The fine detector's rppd bodies come out of the extraction as floating nets with 1.3 to 2.2 fF each to VSS, so that body capacitance does not land on the first and second stages' outputs in the simulated netlist. LVS is not affected.
+
 ## Attempts on the rows still open
 Each line is one recorded attempt, with the bench and corner of its figure (schematic).
 
@@ -273,3 +279,6 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | coarse_loop_delay | first cut | about 0.3 ns at tt |
 | coarse_loop_delay | AOI enable in the latch, L = 0.3 um pair | 0.20 ns tt, 0.24 ns ss_cold (coarse_loop) |
 | coarse_loop_delay | smaller mirror, 550 uA tail; three two-stage detectors tried | 0.19 ns tt, 0.23 ns ss_cold (coarse_loop) |
+| core coarse_loop_delay (extracted) | core drawn with each loop in one row, 1 um pitch at the top level | 0.322 ns tt, 0.436 ss_cold, 0.280 ff_hot (core_loop, extracted) |
+| core coarse_loop_delay (extracted) | coarse detector redrawn in two rows, TRIPC without a track | 0.276 ns tt, 0.377 ss_cold, 0.238 ff_hot (core_loop, extracted) |
+| core coarse_loop_delay (extracted) | phase latch redrawn in two rows, TRIP, EN and ENB on short tracks | 0.263 ns tt, 0.356 ss_cold, 0.226 ff_hot (core_loop, extracted) |
