@@ -796,9 +796,9 @@ def placed(block, pins, mirror=False):
 
 
 def core():
-    # the long wires between blocks run at twice the pitch, to keep their coupling low
+    # the long wires between blocks run at three times the pitch, to keep their coupling low
     block = Block("core", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "OUTP", "OUTN", "PHI2", "PRESET", "E2",
-                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.0)
+                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.5)
     power = {"VDD": "VDD", "VSS": "VSS"}
     latch = phase_latch()
 

@@ -251,7 +251,7 @@ The coarse detector's XM9 (w = 0.3 um) left its drain and source landings below 
 In nor2_1 and nor2_2 the B pin, and in and3_2 the A pin, lie right under the riser of another pin of the same cell. Such a pin now moves aside on a short Metal2 jog before it rises, and a pin that cannot be reached stops the script.
 
 ## Wiring load of the first floorplan
-The first extraction (capacitance only) put 155 fF of wiring on XP and 208 fF on XN, 58 fF of it between the two, because every port of the core ran up its full height on Metal3 lines 0.3 um apart, and the capacitor array sat far from the spine. At the top level the ports now end at their last channel, the tracks and spine lines are at a 1 um pitch, every row ends at the spine, the array is mirrored so that X leaves on the spine's side, and each loop (ramp, latch, detector) sits in one row. X then carried about 95 fF of wiring, 33 fF of it between XP and XN. In a zero-crossing transfer X returns to the same level at the crossing, so this load lowers the feedback factor and adds noise but does not set the gain.
+The first extraction (capacitance only) put 155 fF of wiring on XP and 208 fF on XN, 58 fF of it between the two, because every port of the core ran up its full height on Metal3 lines 0.3 um apart, and the capacitor array sat far from the spine. At the top level the ports now end at their last channel, the tracks and spine lines are at a 1 um pitch (1.5 um later), every row ends at the spine, the array is mirrored so that X leaves on the spine's side, and each loop (ramp, latch, detector) sits in one row. X then carried about 95 fF of wiring, 33 fF of it between XP and XN. In a zero-crossing transfer X returns to the same level at the crossing, so this load lowers the feedback factor and adds noise but does not set the gain.
 
 ## Coarse loop slower on the extracted core
 With the drawn wiring the coarse loop took 0.32 ns at tt on the core_loop bench, against 0.20 ns on the core's schematic. X to the detector's mirror node at mid-swing took 148 ps instead of 93, that node to TRIPC 104 ps instead of 64, and TRIPC to EC 63 ps instead of 39. The wiring put about 26 fF on the mirror node, 23 fF on the mirror gate, 37 fF on TRIPC and 30 fF on EC. X then ended the coarse phase 160 mV past zero at tt and 226 mV at ss_cold, which the fine ramp (about 33 mV/ns at X) cannot bring back before PHI2 falls, so the stage found no crossing in time on the extraction at any corner. The stage benches in signoff/boorza.toml therefore still simulate the core's schematic, and the extracted stage runs are a recorded make target (make short-extracted).
