@@ -509,7 +509,7 @@ def phase_latch():
 
 
 def zcd_fine():
-    block = Block("zcd_fine", ["XP", "XN", "TRIPF", "VBN", "VBNC", "VDD", "VSS"])
+    block = Block("zcd_fine", ["XP", "XN", "VBN", "VBNC", "VDD", "VSS"])
 
     # first-stage tail of 60 units drawn as 4 um fingers, and its cascode
     block.row([tap("ptap1", "VSS"),
@@ -520,36 +520,87 @@ def zcd_fine():
                nmos(30, 0.13, 15, "T1", "VBNC", "S1"),
                tap("ptap1", "VSS")])
 
-    # other tails (24, 24 and 12 units) and the slicer's cascode
+    # other tails (24, 24 and 12 units)
     block.row([tap("ptap1", "VSS"),
                nmos(48, 0.5, 12, "T2", "VBN", "VSS"),
                tap("ptap1", "VSS"),
                nmos(48, 0.5, 12, "T3", "VBN", "VSS"),
                tap("ptap1", "VSS"),
                nmos(24, 0.5, 6, "S4", "VBN", "VSS"),
-               nmos(6, 0.13, 3, "N", "VBNC", "S4"),
                tap("ptap1", "VSS")])
 
-    # input pair in 6-finger units, ABBA ABBA about a centre tap with shorted dummies at the ends
-    units = {"A": nmos(12, 0.2, 6, "OP", "XP", "T1"), "B": nmos(12, 0.2, 6, "ON", "XN", "T1"),
-             "D": nmos(4, 0.2, 2, "VSS", "VSS", "VSS"), "T": tap("ptap1", "VSS")}
-    block.row([units[c] for c in "TDABBATABBADT"])
+    # Every signal node lives in one row, in signal order from the output on the left to the input pair
+    # on the right, and is joined on a short local track of its own just above the devices. The slicer
+    # node N and the mirror node M take the lowest tracks. The mirror is P Q R R Q P (XM15, XM16, XM19), so
+    # the replica shares its centroid, and the loads hang down beside the second stage with their signal
+    # ends level with the device tops.
+    p, q, r = (pmos(2, 0.13, 1, "G", "G", "VDD"), pmos(2, 0.13, 1, "M", "G", "VDD"),
+               pmos(2, 0.13, 1, "N", "M", "VDD"))
+    mirror = well([tap("ntap1", "VDD"), pmos(4, 0.13, 2, "TRIPF", "N", "VDD"), p, q, r, r, q, p,
+                   pmos(2, 0.13, 1, "VDD", "VDD", "VDD"), tap("ntap1", "VDD")])
+    c, e = nmos(2, 0.13, 1, "M", "ON2", "T3"), nmos(2, 0.13, 1, "G", "OP2", "T3")
+    a, b = nmos(2, 0.13, 1, "OP2", "ON", "T2"), nmos(2, 0.13, 1, "ON2", "OP", "T2")
+    dummy = nmos(2, 0.13, 1, "VSS", "VSS", "VSS")
+    loads = [hung(rppd(1, 8, "OP2", "VDD")), hung(rppd(1, 8.5, "OP", "VDD")),
+             hung(rppd(1, 14.05, "ON", "VDD")), hung(rppd(1, 8, "ON2", "VDD"))]
 
-    # second-stage pair and mirror inputs in single-finger ABBA, then the output NMOS
-    units = {"A": nmos(2, 0.13, 1, "OP2", "ON", "T2"), "B": nmos(2, 0.13, 1, "ON2", "OP", "T2"),
-             "C": nmos(2, 0.13, 1, "M", "ON2", "T3"), "E": nmos(2, 0.13, 1, "G", "OP2", "T3"),
-             "D": nmos(2, 0.13, 1, "VSS", "VSS", "VSS"), "T": tap("ptap1", "VSS")}
-    # loads with XR3 and XR4 in the middle, so both have a resistor on each side
-    loads = [rppd(1, 8, "VDD", "OP2"), rppd(1, 8.5, "VDD", "OP"), rppd(1, 14.05, "VDD", "ON"), rppd(1, 8, "VDD", "ON2")]
-    block.row([units[c] for c in "TDABBADTDCEECDT"] + [nmos(2, 0.13, 1, "TRIPF", "N", "VSS"), units["T"]]
-              + loads + [units["T"]])
+    # input pair in 12-finger units, ABBA about a centre tap with shorted dummies at the ends
+    first, second = nmos(24, 0.2, 12, "OP", "XP", "T1"), nmos(24, 0.2, 12, "ON", "XN", "T1")
+    pair_dummy = nmos(4, 0.2, 2, "VSS", "VSS", "VSS")
 
-    # mirror in ABBA with the slicer replica split around it, so XM19 shares its centroid
-    units = {"A": pmos(2, 0.13, 1, "G", "G", "VDD"), "B": pmos(2, 0.13, 1, "M", "G", "VDD"),
-             "C": pmos(2, 0.13, 1, "N", "M", "VDD"), "D": pmos(2, 0.13, 1, "VDD", "VDD", "VDD"),
-             "T": tap("ntap1", "VDD")}
-    block.row([units[c] for c in "TDCABBACDT"] + [pmos(4, 0.13, 2, "TRIPF", "N", "VDD"), units["T"]], nwell=True)
-    return block.build()
+    drawn = []
+    levels = {"N": 0, "ON2": 0, "M": 1, "OP": 1, "TRIPF": 2, "OP2": 2, "G": 3, "ON": 3}
+    block.row([local(
+        [tap("ptap1", "VSS"), nmos(6, 0.13, 3, "N", "VBNC", "S4"), nmos(2, 0.13, 1, "TRIPF", "N", "VSS"), mirror,
+         tap("ptap1", "VSS"), c, e, e, c, dummy, a, b, b, a, dummy] + loads +
+        [tap("ptap1", "VSS"), pair_dummy, first, second, tap("ptap1", "VSS"), second, first, pair_dummy,
+         tap("ptap1", "VSS")], levels, drawn)])
+    block.build()
+
+    # TRIPF goes straight up from XM22's drain to the top edge, towards the latch on the left
+    out = max((t for t in drawn if t.net == "TRIPF"), key=lambda t: t.x)
+    box(block.cell, "Metal3", out.x - 0.1, out.y - 0.145, out.x + 0.1, block.top_edge + 0.145)
+    box(block.cell, "Metal3.pin", out.x - 0.1, block.top_edge - 0.5, out.x + 0.1, block.top_edge + 0.145)
+    block.cell.shapes(layer["Metal3.pin"]).insert(pya.Text("TRIPF", pya.Trans(nm(out.x), nm(block.top_edge - 0.2))))
+    block.spine_x["TRIPF"] = out.x
+    return block
+
+
+LOCAL_PITCH = 1.0
+
+
+def hung(item, top=3.33):
+    """An item lowered so that its top is level with the tops of 2 um devices."""
+    drop = item.top - top
+    return Item(item.left, item.right, item.bottom - drop, top, lambda cell, x, y: item.draw(cell, x, y - drop))
+
+
+def local(items, levels, drawn):
+    """Items side by side with their signal nets joined on local Metal2 tracks right above them; levels gives
+    each such net its track, counted from the lowest. Other nets go on to the row's channel."""
+    width = sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
+    bottom, top = min(item.bottom for item in items), max(item.top for item in items)
+    base = top + 0.3
+    height = base + LOCAL_PITCH * max(levels.values()) + 0.1
+
+    def draw(cell, x, y):
+        terminals = []
+        for item in items:
+            x -= item.left
+            terminals += item.draw(cell, x, y)
+            x += item.right + ITEM_GAP
+        drawn.extend(terminals)
+        for net, level in levels.items():
+            xs = [t.x for t in terminals if t.net == net]
+            track_y = y + base + LOCAL_PITCH * level
+            box(cell, "Metal2", min(xs) - 0.145, track_y - 0.1, max(max(xs) + 0.145, min(xs) + 0.6), track_y + 0.1)
+            for t in terminals:
+                if t.net == net:
+                    box(cell, "Metal3", t.x - 0.1, t.y - 0.145, t.x + 0.1, track_y + 0.145)
+                    via2(cell, t.x, track_y)
+        return [t for t in terminals if t.net not in levels]
+
+    return Item(0, width, bottom, height, draw)
 
 
 def well(items):
