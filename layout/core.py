@@ -549,10 +549,10 @@ def zcd_fine():
     pair_dummy = nmos(4, 0.2, 2, "VSS", "VSS", "VSS")
 
     drawn = []
-    levels = {"N": 0, "ON2": 0, "M": 1, "OP": 1, "TRIPF": 2, "OP2": 2, "G": 3, "ON": 3}
+    levels = {"N": 0, "ON2": 0, "M": 1, "ON": 1, "TRIPF": 2, "OP2": 2, "G": 3, "OP": 3}
     block.row([local(
         [tap("ptap1", "VSS"), nmos(6, 0.13, 3, "N", "VBNC", "S4"), nmos(2, 0.13, 1, "TRIPF", "N", "VSS"), mirror,
-         tap("ptap1", "VSS"), c, e, e, c, dummy, a, b, b, a, dummy] + loads +
+         tap("ptap1", "VSS"), e, c, c, e, dummy, a, b, b, a, dummy] + loads +
         [tap("ptap1", "VSS"), pair_dummy, first, second, tap("ptap1", "VSS"), second, first, pair_dummy,
          tap("ptap1", "VSS")], levels, drawn)])
     block.build()
@@ -567,6 +567,7 @@ def zcd_fine():
 
 
 LOCAL_PITCH = 1.0
+LOCAL_GAP = 2.0      # keeps the row's wide supply tracks off the local tracks
 
 
 def hung(item, top=3.33):
@@ -581,7 +582,7 @@ def local(items, levels, drawn):
     width = sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
     bottom, top = min(item.bottom for item in items), max(item.top for item in items)
     base = top + 0.3
-    height = base + LOCAL_PITCH * max(levels.values()) + 0.1
+    height = base + LOCAL_PITCH * max(levels.values()) + LOCAL_GAP
 
     def draw(cell, x, y):
         terminals = []
