@@ -578,7 +578,8 @@ def hung(item, top=3.33):
 
 def local(items, levels, drawn):
     """Items side by side with their signal nets joined on local Metal2 tracks right above them; levels gives
-    each such net its track, counted from the lowest. Other nets go on to the row's channel."""
+    each such net its track, counted from the lowest. Nets that share a level must not overlap, which is not
+    checked. Other nets go on to the row's channel."""
     width = sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
     bottom, top = min(item.bottom for item in items), max(item.top for item in items)
     base = top + 0.3

@@ -262,6 +262,28 @@ The coarse detector went from four rows to two, with the pair (XM1 as 7 + 7 fing
 ## Resistor bodies in the extraction
 The fine detector's rppd bodies come out of the extraction as floating nets with 1.3 to 2.2 fF each to VSS, so that body capacitance does not land on the first and second stages' outputs in the simulated netlist. LVS is not affected.
 
+## Fine detector redrawn for its wiring load
+The first drawing of the fine detector had five rows and put 25 to 40 fF of wiring on every internal node, so on its bench with the extraction TRIPF never fell again after the coarse overshoot. Adding 5 fF to one node of the schematic showed where it hurts (tt): 8.6 ps per fF on the slicer node N, 4.1 on the mirror node M, 1.5 on ON, about 1 on OP2, ON2 and TRIPF, 0.6 on OP and almost nothing on G or the tails. Coupling costs more: 23 ps per fF between M and N and 16 between N and TRIPF, because XM19 and the output inverter multiply it, then 10 between ON2 and M and 7 between M and G.
+
+All signal devices now sit in one row, in signal order from the output inverter on the left to the input pair on the right, and the tails stay in the two rows below. The signal nets are joined on four levels of short local Metal2 tracks just above the devices, with N, ON2, M and ON on the lowest two. Only the supplies, X, the bias lines and the tails go on to the row's channel and the spine. The loads stand beside the second stage with their signal ends level with the device tops, and TRIPF leaves straight up from XM22's drain. The pair is drawn as four 12-finger units (ABBA about a centre tap), the mirror as P Q R R Q P for XM15, XM16 and XM19, and XM13 inside XM14.
+
+| node | wiring before | wiring now |
+|---|---|---|
+| N | 24.5 fF | 7.1 fF |
+| M | 28.9 fF | 9.9 fF |
+| G | 27.4 fF | 12.8 fF |
+| OP, ON | 37.4, 34.8 fF | 16.0, 15.0 fF |
+| OP2, ON2 | 30.1, 29.6 fF | 9.8, 7.7 fF |
+| TRIPF | 11.9 fF | 4.9 fF |
+
+| zcd_fine bench | schematic | extracted |
+|---|---|---|
+| delay, tt / ss_cold / ff_hot | 0.458 / 0.541 / 0.413 ns | 0.557 / 0.663 / 0.514 ns |
+| dynamic trip, tt / ss_cold / ff_hot | 6.9 / -1.2 / 13.5 mV | 3.7 / -5.2 / 10.0 mV |
+| arming, tt / ss_cold / ff_hot | 0.397 / 0.483 / 0.362 ns | 0.575 / 0.737 / 0.547 ns |
+
+Most of what is left sits inside the devices and on their risers. A closer track pitch (0.8 um) or a wider gap to the row's supply tracks changed the delay by 2 ps or less. The drawn detector also draws 734 uA at tt against 643 uA in the schematic. Its tails are drawn as 4 um fingers instead of 2 um, which is the likely cause, but this has not been checked.
+
 ## Attempts on the rows still open
 Each line is one recorded attempt, with the bench and corner of its figure (schematic).
 
