@@ -21,8 +21,8 @@ XLF DONEC TRIPF PHI2B EF EFB DONEF VDD VSS phase_latch
 * STARTC rises when PRESET falls. SEEN waits for PRESET, so the gap between the PHI2 and PRESET edges cannot start a coarse phase
 XI1 PHI2B PHI2 VDD VSS sg13g2_inv_2 $ PHI2B to both latches and the E2 gate
 XI2 PRESETB PRESET VDD VSS sg13g2_inv_2 $ PRESETB to the start logic and the preset drivers
-XN3 SEEN PRESETB SEENB VDD VSS sg13g2_nand2_1 $ minimum
-XN4 SEENB PHI2 SEEN VDD VSS sg13g2_nand2_1 $ minimum
+XN3 SEEN PRESETB SEENB VDD VSS sg13g2_nand2_2 $ double drive, so the latch sets within the short preset pulse at ss_cold
+XN4 SEENB PHI2 SEEN VDD VSS sg13g2_nand2_2 $ as XN3
 XA1 STARTC PHI2 PRESETB SEEN VDD VSS sg13g2_and3_2 $ double drive for both latches
 XN1 ENC PHI2B DONEC VDD VSS sg13g2_nor2_1 $ minimum, ENC drives one 16 um gate
 * E2 falls one gate after the fine latch sets, and never on the stale trip. Every gate between the

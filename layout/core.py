@@ -287,8 +287,9 @@ class Block:
         self.pitch = pitch
         self.rows = []
 
-    def row(self, items, nwell=False, std=False):
-        self.rows.append((items, nwell, std))
+    def row(self, items, nwell=False, std=False, first=()):
+        """first: nets whose tracks go right after the supplies, on the shortest risers."""
+        self.rows.append((items, nwell, std, tuple(first)))
 
     def build(self):
         cell = self.cell
@@ -300,9 +301,9 @@ class Block:
             if std:
                 return sum(item.right for item in items) + 1.0
             return sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
-        right_edge = max(width(items, std) for items, _, std in self.rows)
+        right_edge = max(width(items, std) for items, _, std, _ in self.rows)
 
-        for items, nwell, std in self.rows:
+        for items, nwell, std, first in self.rows:
             terminals = []
             x = x_start = right_edge - width(items, std)
             bottom = min(item.bottom for item in items)
@@ -325,7 +326,7 @@ class Block:
                 terminals.append(Terminal(x + 0.8, landing(cell, x + 0.8, y_row + STD_HEIGHT), "VDD"))
             if nwell:
                 box(cell, "NWell", x_start - 0.31, y_row + bottom, x - ITEM_GAP + 0.31, y_row + top - 1.0)
-            nets = sorted({t.net for t in terminals}, key=lambda n: (not is_power(n), n))
+            nets = sorted({t.net for t in terminals}, key=lambda n: (not is_power(n), n not in first, n))
             track_y = y_row + top + CHANNEL_GAP
             tracks = {}
             for net in nets:
@@ -389,21 +390,31 @@ class Block:
 def ramp_coarse():
     block = Block("ramp_coarse", ["OUTP", "OUTN", "EC", "ECB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
 
-    # sink: 118 units of 2 um drawn as 4 um fingers
+    # sink: 118 fingers of 2 um, the bias unit's own width, so the mirror copies its current
     block.row([tap("ptap1", "VSS"),
-               nmos(120, 0.5, 30, "SN", "VBN", "VSS"),
+               nmos(60, 0.5, 30, "SN", "VBN", "VSS"),
                tap("ptap1", "VSS"),
-               nmos(116, 0.5, 29, "SN", "VBN", "VSS"),
+               nmos(58, 0.5, 29, "SN", "VBN", "VSS"),
+               tap("ptap1", "VSS")])
+    block.row([tap("ptap1", "VSS"),
+               nmos(60, 0.5, 30, "SN", "VBN", "VSS"),
+               tap("ptap1", "VSS"),
+               nmos(58, 0.5, 29, "SN", "VBN", "VSS"),
                tap("ptap1", "VSS"),
                nmos(50, 0.13, 10, "DN", "VBNC", "SN"),
                nmos(5, 0.13, 2, "OUTN", "EC", "DN"),
                tap("ptap1", "VSS")])
 
-    # source: 100 units of 2 um drawn as 4 um fingers
+    # source: 100 fingers of 2 um
     block.row([tap("ntap1", "VDD"),
-               pmos(100, 0.5, 25, "SP", "VBP", "VDD"),
+               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
                tap("ntap1", "VDD"),
-               pmos(100, 0.5, 25, "SP", "VBP", "VDD"),
+               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
+               tap("ntap1", "VDD")], nwell=True)
+    block.row([tap("ntap1", "VDD"),
+               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
+               tap("ntap1", "VDD"),
+               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
                tap("ntap1", "VDD"),
                pmos(100, 0.13, 25, "DP", "VBPC", "SP"),
                pmos(10, 0.13, 2, "OUTP", "ECB", "DP"),
@@ -511,22 +522,22 @@ def phase_latch():
 def zcd_fine():
     block = Block("zcd_fine", ["XP", "XN", "VBN", "VBNC", "VDD", "VSS"])
 
-    # first-stage tail of 60 units drawn as 4 um fingers, and its cascode
+    # tails as units of 2 um, the bias unit's own finger: 60 for the first stage with its cascode,
+    # then 24, 24 and 12
     block.row([tap("ptap1", "VSS"),
-               nmos(60, 0.5, 15, "S1", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(60, 0.5, 15, "S1", "VBN", "VSS"),
+               nmos(60, 0.5, 30, "S1", "VBN", "VSS"),
                tap("ptap1", "VSS"),
                nmos(30, 0.13, 15, "T1", "VBNC", "S1"),
                tap("ptap1", "VSS")])
-
-    # other tails (24, 24 and 12 units)
     block.row([tap("ptap1", "VSS"),
-               nmos(48, 0.5, 12, "T2", "VBN", "VSS"),
+               nmos(60, 0.5, 30, "S1", "VBN", "VSS"),
                tap("ptap1", "VSS"),
-               nmos(48, 0.5, 12, "T3", "VBN", "VSS"),
+               nmos(24, 0.5, 12, "S4", "VBN", "VSS"),
+               tap("ptap1", "VSS")])
+    block.row([tap("ptap1", "VSS"),
+               nmos(48, 0.5, 24, "T2", "VBN", "VSS"),
                tap("ptap1", "VSS"),
-               nmos(24, 0.5, 6, "S4", "VBN", "VSS"),
+               nmos(48, 0.5, 24, "T3", "VBN", "VSS"),
                tap("ptap1", "VSS")])
 
     # Every signal node lives in one row, in signal order from the output on the left to the input pair
@@ -625,12 +636,11 @@ def well(items):
 def zcd_coarse():
     block = Block("zcd_coarse", ["ENC", "VBN", "VDD", "VSS", "XN", "XP"])
 
-    # tail of 110 units drawn as 4 um fingers, alone in the bottom row
-    block.row([tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"), nmos(56, 0.5, 14, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS"), nmos(52, 0.5, 13, "S", "VBN", "VSS"),
-               tap("ptap1", "VSS")])
+    # tail of 110 units of 2 um, the bias unit's own finger, alone in the two bottom rows
+    for width in (56, 54):
+        block.row([tap("ptap1", "VSS"), nmos(width, 0.5, width // 2, "S", "VBN", "VSS"),
+                   tap("ptap1", "VSS"), nmos(width, 0.5, width // 2, "S", "VBN", "VSS"),
+                   tap("ptap1", "VSS")])
 
     # Everything on A, B and T shares the top row, so none of them needs the spine. From the left: the
     # inverter, the mirror as XM4 split 2 + 2 about XM3, the pair as XM1 split 7 + 7 about XM2, the switch.
@@ -876,15 +886,17 @@ def core():
               nwell=True)
 
     # phase control and preset drivers
+    # The SEEN latch must set within the short preset pulse at ss_cold, so its nets get the lowest tracks.
     block.row([stdcell("sg13g2_inv_2", {"A": "PHI2", "Y": "PHI2B"}),
                stdcell("sg13g2_inv_2", {"A": "PRESET", "Y": "PRESETB"}),
-               stdcell("sg13g2_nand2_1", {"A": "PRESETB", "B": "SEENB", "Y": "SEEN"}),
-               stdcell("sg13g2_nand2_1", {"A": "PHI2", "B": "SEEN", "Y": "SEENB"}),
+               stdcell("sg13g2_nand2_2", {"A": "PRESETB", "B": "SEENB", "Y": "SEEN"}),
+               stdcell("sg13g2_nand2_2", {"A": "PHI2", "B": "SEEN", "Y": "SEENB"}),
                stdcell("sg13g2_and3_2", {"A": "PHI2", "B": "PRESETB", "C": "SEEN", "X": "STARTC"}),
                stdcell("sg13g2_nor2_1", {"A": "PHI2B", "B": "DONEC", "Y": "ENC"}),
                stdcell("sg13g2_nor2_2", {"A": "PHI2B", "B": "DONEF", "Y": "E2"}),
                stdcell("sg13g2_inv_4", {"A": "PRESETB", "Y": "PRESETD"}),
-               stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"})], std=True)
+               stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"})], std=True,
+              first=["SEEN", "SEENB", "STARTC", "PRESETB"])
     return block.build()
 
 

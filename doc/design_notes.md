@@ -284,8 +284,17 @@ All signal devices now sit in one row, in signal order from the output inverter 
 
 Most of what is left sits inside the devices and on their risers. A closer track pitch (0.8 um) or a wider gap to the row's supply tracks changed the delay by 2 ps or less. The drawn detector also draws 734 uA at tt against 643 uA in the schematic. Its tails are drawn as 4 um fingers instead of 2 um, which is the likely cause, but this has not been checked.
 
+## SEEN latch raced the preset pulse on the extraction
+At ss_cold the SEEN latch (XN3, XN4 in the core) had not finished setting when the short preset pulse ended, because its nets ran up a tall channel of the core's standard-cell row. It then hung near mid-supply for about 0.6 ns and held STARTC low, so the coarse phase started 1.8 ns after PHI2 instead of 0.9 ns. Both gates are now nand2_2, and the latch's nets take the lowest tracks of that channel. The coarse phase then starts 1.15 ns after PHI2 at ss_cold on the extraction.
+
+## Current sources drawn with wider fingers than the bias unit
+The first drawing used 4 um fingers for the 2 um units of the ramp and detector tails, which LVS accepts because the total widths agree. The wider fingers carried more current than the 2 um bias unit that they copy, and the drawn fine detector took 734 uA at tt instead of 643 uA. Every mirrored source is now drawn as fingers of the bias unit's own 2 um width.
+
+## Fine slope on the extraction
+On the extraction the fine ramp moved X by 35 mV/ns at tt, against 48 mV/ns on the schematic. OUT moved 14 % slower, because of its wiring, and X followed OUT 13 % less, because of the wiring on X and between XP and XN. With a coarse end near 100 mV and a fine phase that starts 0.45 ns after the coarse one ends (0.22 ns on the schematic), E2 fell at 4.5 to 4.8 ns after PHI2 at tt, at or after the end of PHI2, and later still at ss_cold.
+
 ## Attempts on the rows still open
-Each line is one recorded attempt, with the bench and corner of its figure (schematic).
+Each line is one recorded attempt, with the bench and corner of its figure (schematic, unless the line says extracted).
 
 | row | attempt | figure |
 |---|---|---|
@@ -304,3 +313,6 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | core coarse_loop_delay (extracted) | core drawn with each loop in one row, 1 um pitch at the top level | 0.322 ns tt, 0.436 ss_cold, 0.280 ff_hot (core_loop, extracted) |
 | core coarse_loop_delay (extracted) | coarse detector redrawn in two rows, TRIPC without a track | 0.276 ns tt, 0.377 ss_cold, 0.238 ff_hot (core_loop, extracted) |
 | core coarse_loop_delay (extracted) | phase latch redrawn in two rows, TRIP, EN and ENB on short tracks | 0.263 ns tt, 0.356 ss_cold, 0.226 ff_hot (core_loop, extracted) |
+| function on the extracted core | first drawing, each loop in one row | stage_short: 11 of 11 faulty at tt, 11 at ss_cold, 1 at ff_hot (extracted) |
+| function on the extracted core | coarse detector, latch and fine detector redrawn for their wiring load | 0 faulty at ff_hot (INL 0.18 mV, gain 1.9948); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |
+| function on the extracted core | SEEN latch of nand2_2 on short tracks, tails drawn as 2 um fingers | 0 faulty at ff_hot (INL 0.19 mV, gain 1.9962); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |

@@ -104,3 +104,14 @@ Every E2 fell inside PHI2, as the bench counts a later one as a missed crossing.
 | sampler_tone, memory | 0.045 mV | 0.050 mV | 0.025 mV | 0.057 mV |
 
 Every block works at every crossing, and the stage finds every crossing. Three figures miss: the stage's nonlinearity and gain at ff_hot_lv (0.71 mV and 1.981, listed as crossed_ff_hot_lv in signoff/pending) and the coarse loop at ss_bcs (0.233 ns, within the coarse_loop_delay row's open item). The fine detector's memory rose from 0.09 mV to 0.3 to 0.55 mV when its built-in offset was raised to +29 mV to centre the residue offsets over the corners, which is one cause of the remaining nonlinearity.
+
+## Stage on the extracted core
+`make short-extracted` runs stage_short with corners/extracted.toml, which takes the drawn core's extraction (capacitance only) in place of its schematic. On the layout of this commit it gave:
+
+| corner | faulty of 11 | INL (mV) | gain | note |
+|---|---|---|---|---|
+| tt | most | not fitted | | E2 falls 4.5 to 4.8 ns after PHI2 rises, at or after the end of PHI2 |
+| ss_cold | 11 | not fitted | | the fine phase starts about 2.5 ns after PHI2 and cannot finish |
+| ff_hot | 0 | 0.19 | 1.9962 | latest E2 4.01 ns after PHI2 |
+
+On the core_loop bench the coarse loop takes 0.272, 0.362 and 0.229 ns at tt, ss_cold and ff_hot on the extraction, against 0.198, 0.267 and 0.180 ns on the core's schematic. The causes and the three drawings tried are in doc/design_notes.md.
