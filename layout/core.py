@@ -169,6 +169,14 @@ def tap(kind, net):
     return Item(-margin, 1.0 + margin, -margin, 0.15 + 0.6 + 0.4, draw, nwell=kind == "ntap1")
 
 
+def tapped(devices, kind="ptap1", net="VSS"):
+    """Devices with a tap before, between and after them."""
+    items = [tap(kind, net)]
+    for device in devices:
+        items += [device, tap(kind, net)]
+    return items
+
+
 def rppd(w, l, low, high):
     """A kit poly resistor standing upright, one riser from each end."""
     device = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
@@ -391,34 +399,17 @@ def ramp_coarse():
     block = Block("ramp_coarse", ["OUTP", "OUTN", "EC", "ECB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
 
     # sink: 118 fingers of 2 um, the bias unit's own width, so the mirror copies its current
-    block.row([tap("ptap1", "VSS"),
-               nmos(60, 0.5, 30, "SN", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(58, 0.5, 29, "SN", "VBN", "VSS"),
-               tap("ptap1", "VSS")])
-    block.row([tap("ptap1", "VSS"),
-               nmos(60, 0.5, 30, "SN", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(58, 0.5, 29, "SN", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(50, 0.13, 10, "DN", "VBNC", "SN"),
-               nmos(5, 0.13, 2, "OUTN", "EC", "DN"),
-               tap("ptap1", "VSS")])
+    sink = [nmos(60, 0.5, 30, "SN", "VBN", "VSS"), nmos(58, 0.5, 29, "SN", "VBN", "VSS")]
+    block.row(tapped(sink))
+    block.row(tapped(sink) + [nmos(50, 0.13, 10, "DN", "VBNC", "SN"), nmos(5, 0.13, 2, "OUTN", "EC", "DN"),
+                              tap("ptap1", "VSS")])
 
     # source: 100 fingers of 2 um
-    block.row([tap("ntap1", "VDD"),
-               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
-               tap("ntap1", "VDD"),
-               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
-               tap("ntap1", "VDD")], nwell=True)
-    block.row([tap("ntap1", "VDD"),
-               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
-               tap("ntap1", "VDD"),
-               pmos(50, 0.5, 25, "SP", "VBP", "VDD"),
-               tap("ntap1", "VDD"),
-               pmos(100, 0.13, 25, "DP", "VBPC", "SP"),
-               pmos(10, 0.13, 2, "OUTP", "ECB", "DP"),
-               tap("ntap1", "VDD")], nwell=True)
+    source = [pmos(50, 0.5, 25, "SP", "VBP", "VDD")] * 2
+    block.row(tapped(source, "ntap1", "VDD"), nwell=True)
+    block.row(tapped(source, "ntap1", "VDD") + [pmos(100, 0.13, 25, "DP", "VBPC", "SP"),
+                                                 pmos(10, 0.13, 2, "OUTP", "ECB", "DP"), tap("ntap1", "VDD")],
+              nwell=True)
     return block.build()
 
 
@@ -524,21 +515,9 @@ def zcd_fine():
 
     # tails as units of 2 um, the bias unit's own finger: 60 for the first stage with its cascode,
     # then 24, 24 and 12
-    block.row([tap("ptap1", "VSS"),
-               nmos(60, 0.5, 30, "S1", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(30, 0.13, 15, "T1", "VBNC", "S1"),
-               tap("ptap1", "VSS")])
-    block.row([tap("ptap1", "VSS"),
-               nmos(60, 0.5, 30, "S1", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(24, 0.5, 12, "S4", "VBN", "VSS"),
-               tap("ptap1", "VSS")])
-    block.row([tap("ptap1", "VSS"),
-               nmos(48, 0.5, 24, "T2", "VBN", "VSS"),
-               tap("ptap1", "VSS"),
-               nmos(48, 0.5, 24, "T3", "VBN", "VSS"),
-               tap("ptap1", "VSS")])
+    block.row(tapped([nmos(60, 0.5, 30, "S1", "VBN", "VSS"), nmos(30, 0.13, 15, "T1", "VBNC", "S1")]))
+    block.row(tapped([nmos(60, 0.5, 30, "S1", "VBN", "VSS"), nmos(24, 0.5, 12, "S4", "VBN", "VSS")]))
+    block.row(tapped([nmos(48, 0.5, 24, "T2", "VBN", "VSS"), nmos(48, 0.5, 24, "T3", "VBN", "VSS")]))
 
     # Every signal node lives in one row, in signal order from the output on the left to the input pair
     # on the right, and is joined on a short local track of its own just above the devices. The slicer
@@ -638,9 +617,7 @@ def zcd_coarse():
 
     # tail of 110 units of 2 um, the bias unit's own finger, alone in the two bottom rows
     for width in (56, 54):
-        block.row([tap("ptap1", "VSS"), nmos(width, 0.5, width // 2, "S", "VBN", "VSS"),
-                   tap("ptap1", "VSS"), nmos(width, 0.5, width // 2, "S", "VBN", "VSS"),
-                   tap("ptap1", "VSS")])
+        block.row(tapped([nmos(width, 0.5, width // 2, "S", "VBN", "VSS")] * 2))
 
     # Everything on A, B and T shares the top row, so none of them needs the spine. From the left: the
     # inverter, the mirror as XM4 split 2 + 2 about XM3, the pair as XM1 split 7 + 7 about XM2, the switch.

@@ -68,11 +68,11 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/. On a clean clone of commit ba749ee with an empty HOME and 8 cores, .ci/run took 24 minutes and about 142 CPU-minutes, most of it the trim bench's 30 mismatch samples and the stage bench at the three corners.
+CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit ba749ee with an empty HOME and 8 cores, .ci/run took 24 minutes and about 142 CPU-minutes, most of it the trim bench's 30 mismatch samples and the stage bench at the three corners.
 
 The project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 
-Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the eleven-conversion stage bench at one corner.
+Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make short-extracted` (the eleven-conversion stage bench on the drawn core's extraction), `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the eleven-conversion stage bench at one corner.
 
 Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the models and corner parameters. To run a deck by hand, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
 
@@ -95,6 +95,7 @@ Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the 
 | phase_latch | ip/phase_latch.spice | phase latch armed once its detector has read not crossed, one AOI gate from trip to switch |
 | strongarm, sub_adc, range_detector | ip/ | comparators with 4-bit capacitive trim of equal units |
 | ladder, bias, clock_gen | ip/ | reference taps and VCMX, bias lines of their own for each ramp and detector, phase generator |
+| core layout | layout/core.py | the KLayout script that draws the core; `make layout` |
 
 The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 
@@ -107,6 +108,7 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 | trim | the sub-ADC, range and offset figures of one mismatch sample, then the calibration rule | threshold_error_mv, untrimmed_error_mv |
 | sampler_tone | the sampler with its 50 ohm source and a full-scale 39 MHz tone | tracking_rms_mv, tracking_worst_mv, memory_mv |
 | coarse_loop | coarse detector, latch and ramp on a ramp of X | coarse_loop_ns, coarse_end_mv, coarse_trip_mv |
+| core_loop | the drawn core alone (signoff/core.toml), its extraction on a ramp of X | coarse_loop_ns, coarse_end_mv, coarse_trip_mv |
 | zcd_fine | fine detector on the fine phase's waveform | static and dynamic trip, delay, memory, arming |
 | trim_steps, range | sub-ADC thresholds at five codes; range thresholds at three common modes | recorded in doc/recorded_runs.md |
 

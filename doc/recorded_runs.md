@@ -110,7 +110,7 @@ Every block works at every crossing, and the stage finds every crossing. Three f
 
 | corner | faulty of 11 | INL (mV) | gain | note |
 |---|---|---|---|---|
-| tt | most | not fitted | | E2 falls 4.5 to 4.8 ns after PHI2 rises, at or after the end of PHI2 |
+| tt | not counted | not fitted | | E2 falls 4.6 to 5.0 ns after PHI2 rises and PHI2 falls at 4.67 ns, so too few conversions end in time for the post to fit a sub-range |
 | ss_cold | 11 | not fitted | | the fine phase starts about 2.5 ns after PHI2 and cannot finish |
 | ff_hot | 0 | 0.19 | 1.9962 | latest E2 4.01 ns after PHI2 |
 
