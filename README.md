@@ -20,23 +20,28 @@ without an opamp. A fast coarse ramp charges the output until a coarse zero-cros
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet), from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The table and the plots come from the CI run of commit ba749ee on a clean clone, which is the design of this commit. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons.
+The stage's figures come from its schematic, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core is judged on its own by `signoff run signoff/core.toml`, on its extraction (capacitance only). The table and the plots come from the CI run of commit 813c3d4 on a clean clone, which is the design of this commit, except the last block of rows, which is the recorded run `make short-extracted` on the same layout. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | stage | met |
 | faulty conversions, 11 from -402 to +402 mV | 0 | 0 | 0 | 0 | stage_short | met (own row) |
-| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.1925 | 1.283 | 0.2009 | stage | not met at ss_cold |
-| stage gain | 1.994 to 2.006 | 1.9943 | 1.9942 | 1.9901 | stage | not met at ff_hot |
-| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 306.3 | 321 | 310.2 | noise | not met |
+| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.1908 | 1.212 | 0.1781 | stage | not met at ss_cold, schematic only |
+| stage gain | 1.994 to 2.006 | 1.9941 | 1.9946 | 1.9902 | stage | not met at ff_hot |
+| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 306.3 | 321.0 | 310.2 | noise | not met |
 | power (mW) | 1.8 at tt | 1.747 | | | stage | met |
 | input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.012 | 0.026 | 0.015 | sampler_tone | met (own row) |
 | memory of the previous conversion (mV) | 0.1 | 0.044 | 0.020 | 0.072 | sampler_tone | met (own row) |
 | coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.1944 | 0.2321 | 0.1852 | coarse_loop | not met (own rows) |
-| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.27 worst of 30 samples | | | trim | met |
-| sub-ADC threshold error before trim (mV) | printed | 31.9 worst of 30 samples | | | trim | printed |
+| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.28 worst of 30 samples | | | trim | met |
+| sub-ADC threshold error before trim (mV) | printed | 32.0 worst of 30 samples | | | trim | printed |
 | faulty conversions over mismatch samples | 0 | 0 in 10 samples | | | stage_mismatch | met (own row) |
 | SNDR of the 10-bit pipeline model (dB) | 55 | not built | | | | open |
+| drawn core: DRC errors, LVS | 0, match | 0, match | | | signoff/core.toml | met |
+| drawn core: coarse loop delay, extracted (ns) | 0.2 | 0.272 | 0.362 | 0.229 | core_loop | not met (own row) |
+| drawn core: area (um2) | 20000 (stretch) | 70610 | | | signoff/core.toml | printed |
+| stage on the extracted core: faulty conversions of 11 | 0 | not counted | 11 | 0 | stage_short, recorded | not met at tt and ss_cold |
+| stage on the extracted core: residue nonlinearity (mV), gain | 0.6, 1.994 to 2.006 | | | 0.19, 1.9962 | stage_short, recorded | met at ff_hot only |
 
 The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin:
 
@@ -46,9 +51,9 @@ One conversion in each sub-range of the same run shows the sequence. PHI2 rises 
 
 ![top plates, output and phases of one conversion a sub-range at tt](doc/waveforms_tt.png)
 
-The noise estimate at tt is 121 uV from sampling, 85 uV from the next stage's sampling, 121 uV from the transfer switches, 198 uV from the fine detector and 135 uV from the fine ramp, each with its noise gain. The first cut measured 334 uVrms at tt. At tt the slow-ramp run also gives a mean reconstruction error of -1.6 mV, residue offsets of -5.0, -2.9 and -1.8 mV for D = -1, 0 and +1, a shortest fine phase of 1.73 ns and the latest E2 3.11 ns after PHI2 rises. At ss_cold the residue offset of D = 0 is -26 mV, against -3.7 and -0.7 mV for the other codes.
+The noise estimate at tt (schematic) is 121 uV from sampling, 85 uV from the next stage's sampling, 121 uV from the transfer switches, 198 uV from the fine detector and 135 uV from the fine ramp, each with its noise gain. The first cut measured 334 uVrms at tt. At tt the slow-ramp run also gives a mean reconstruction error of -1.7 mV, residue offsets of -5.0, -3.0 and -1.8 mV for D = -1, 0 and +1, a shortest fine phase of 1.69 ns and the latest E2 3.08 ns after PHI2 rises. At ss_cold the residue offset of D = 0 is -27.7 mV, against -3.9 and -0.7 mV for the other codes.
 
-Runs outside CI are in doc/recorded_runs.md: the stage at ss with 1.32 V and with 85 C (0 faulty conversions of 60, gain 1.9964 and 1.9965), each block's shortest bench at four crossed corners (every crossing found; the stage misses its nonlinearity and gain at ff with 1.08 V and 85 C), and the solver settings against tighter ones (the held residues move by up to 0.91 mV, listed as open).
+Runs outside CI are in doc/recorded_runs.md: the stage on the drawn core's extraction (it converts at ff_hot but not yet at tt or ss_cold, where the fine phase ends after PHI2), the stage at ss with 1.32 V and with 85 C (0 faulty conversions of 60, gain 1.9964 and 1.9965), each block's shortest bench at four crossed corners (every crossing found; the stage misses its nonlinearity and gain at ff with 1.08 V and 85 C), and the solver settings against tighter ones (the held residues move by up to 0.91 mV, listed as open).
 
 ## Layout
 
@@ -68,7 +73,7 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit ba749ee with an empty HOME and 8 cores, .ci/run took 24 minutes and about 142 CPU-minutes, most of it the trim bench's 30 mismatch samples and the stage bench at the three corners.
+CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit 813c3d4 with an empty HOME and 8 cores, .ci/run took 16 minutes and about 91 CPU-minutes, most of it the trim bench's 30 mismatch samples and the stage bench at the three corners.
 
 The project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 
