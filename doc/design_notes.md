@@ -282,7 +282,7 @@ All signal devices now sit in one row, in signal order from the output inverter 
 | dynamic trip, tt / ss_cold / ff_hot | 6.9 / -1.2 / 13.5 mV | 3.7 / -5.2 / 10.0 mV |
 | arming, tt / ss_cold / ff_hot | 0.397 / 0.483 / 0.362 ns | 0.575 / 0.737 / 0.547 ns |
 
-Most of what is left sits inside the devices and on their risers. A closer track pitch (0.8 um) or a wider gap to the row's supply tracks changed the delay by 2 ps or less. The drawn detector also draws 734 uA at tt against 643 uA in the schematic. Its tails are drawn as 4 um fingers instead of 2 um, which is the likely cause, but this has not been checked.
+Most of what is left sits inside the devices and on their risers. A closer track pitch (0.8 um) or a wider gap to the row's supply tracks changed the delay by 2 ps or less. The figures above are from tails drawn as 4 um fingers, which drew 734 uA at tt against 643 uA in the schematic. With the tails redrawn as 2 um fingers (next notes but one) the detector draws 645 uA, and at tt its delay is 0.610 ns, its dynamic trip 0.06 mV and its arming 0.630 ns on the extraction.
 
 ## SEEN latch raced the preset pulse on the extraction
 At ss_cold the SEEN latch (XN3, XN4 in the core) had not finished setting when the short preset pulse ended, because its nets ran up a tall channel of the core's standard-cell row. It then hung near mid-supply for about 0.6 ns and held STARTC low, so the coarse phase started 1.8 ns after PHI2 instead of 0.9 ns. Both gates are now nand2_2, and the latch's nets take the lowest tracks of that channel. The coarse phase then starts 1.15 ns after PHI2 at ss_cold on the extraction.
