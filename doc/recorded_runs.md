@@ -114,4 +114,4 @@ Every block works at every crossing, and the stage finds every crossing. Three f
 | ss_cold | 11 | not fitted | | the fine phase starts about 2.5 ns after PHI2 and cannot finish |
 | ff_hot | 0 | 0.19 | 1.9962 | latest E2 4.01 ns after PHI2 |
 
-On the core_loop bench the coarse loop takes 0.272, 0.362 and 0.229 ns at tt, ss_cold and ff_hot on the extraction, against 0.198, 0.267 and 0.180 ns on the core's schematic. The causes and the three drawings tried are in doc/design_notes.md.
+ip/stage.spice still adds its estimated loads on X (8 fF a side) and OUT (45 fF a side, 25 fF of it the core's own wiring) on top of the extraction, so this run counts part of the core's wiring twice and errs on the slow side. On the core_loop bench the coarse loop takes 0.272, 0.362 and 0.229 ns at tt, ss_cold and ff_hot on the extraction, against 0.198, 0.267 and 0.180 ns on the core's schematic. The causes and the three drawings tried are in doc/design_notes.md.
