@@ -293,6 +293,9 @@ The first drawing used 4 um fingers for the 2 um units of the ramp and detector 
 ## Fine slope on the extraction
 On the extraction the fine ramp moved X by 35 mV/ns at tt, against 48 mV/ns on the schematic. OUT moved 14 % slower, because of its wiring, and X followed OUT 13 % less, because of the wiring on X and between XP and XN. With a coarse end near 100 mV and a fine phase that starts 0.45 ns after the coarse one ends (0.22 ns on the schematic), E2 fell at 4.5 to 4.8 ns after PHI2 at tt, at or after the end of PHI2, and later still at ss_cold.
 
+## Fine current raised by a third, tried on the extraction and not adopted
+With 56 uA instead of 42 uA in the fine ramp (12 and 11 units), stage_short on the extraction found its crossings at tt but one (INL 0.18 mV, gain 1.9982) and at ff_hot but one, and still none at ss_cold, where the fine phase starts about 2.5 ns after PHI2. The stage then drew 1.88 mW at tt against the 1.8 mW limit, most of the excess being the switched wiring of the drawn core. The change was not carried into the schematic, whose rows it would move, and the core stays at 42 uA. Making the extracted stage convert at ss_cold needs the coarse phase to start and end earlier, and the drawn core needs less switched capacitance to meet the power limit.
+
 ## Attempts on the rows still open
 Each line is one recorded attempt, with the bench and corner of its figure (schematic, unless the line says extracted).
 
