@@ -480,33 +480,36 @@ def phase_latch():
     # Internal nets are named in lower case. The channel orders its tracks by name after VDD and VSS, so this
     # puts EN, ENB and TRIP on the lowest tracks with the shortest risers.
 
-    # OFF gate and the two latches, the NMOS next to the cells, whose rails carry the substrate ties
-    block.row([latch_group([tap("ntap1", "VDD"),
-                            pmos(1, 0.13, 1, "off", "doneb", "VDD"),
-                            pmos(1, 0.13, 1, "off", "stopb", "VDD"),
-                            pmos(1, 0.13, 1, "off", "START", "VDD")], nwell=True),
-               latch_group([nmos(3, 0.13, 2, "off", "START", "sf1"),
-                            nmos(3, 0.13, 2, "sf1", "stopb", "sf2"),
-                            nmos(3, 0.13, 2, "sf2", "doneb", "VSS")]),
-               latch_group([stdcell("sg13g2_inv_1", {"A": "STOP", "Y": "stopb"}),
-                            stdcell("sg13g2_nand2_1", {"A": "START", "B": "DONE", "Y": "doneb"}),
-                            stdcell("sg13g2_nand2_2", {"A": "setdoneb", "B": "doneb", "Y": "DONE"}),
-                            stdcell("sg13g2_nand2_1", {"A": "START", "B": "arm", "Y": "armb"}),
-                            stdcell("sg13g2_nand2_1", {"A": "setarmb", "B": "armb", "Y": "arm"}),
-                            stdcell("sg13g2_nand2_1", {"A": "START", "B": "tripb", "Y": "setarmb"})], std=True)])
+    # one row each: PMOS in their own well, NMOS, then kit cells whose rails carry the substrate ties
+    def gate_row(pull_ups, pull_downs, cells):
+        block.row([latch_group([tap("ntap1", "VDD")] + pull_ups, nwell=True), latch_group(pull_downs),
+                   latch_group([stdcell(name, pins) for name, pins in cells], std=True)])
+
+    # OFF gate and the two latches
+    gate_row([pmos(1, 0.13, 1, "off", "doneb", "VDD"),
+              pmos(1, 0.13, 1, "off", "stopb", "VDD"),
+              pmos(1, 0.13, 1, "off", "START", "VDD")],
+             [nmos(3, 0.13, 2, "off", "START", "sf1"),
+              nmos(3, 0.13, 2, "sf1", "stopb", "sf2"),
+              nmos(3, 0.13, 2, "sf2", "doneb", "VSS")],
+             [("sg13g2_inv_1", {"A": "STOP", "Y": "stopb"}),
+              ("sg13g2_nand2_1", {"A": "START", "B": "DONE", "Y": "doneb"}),
+              ("sg13g2_nand2_2", {"A": "setdoneb", "B": "doneb", "Y": "DONE"}),
+              ("sg13g2_nand2_1", {"A": "START", "B": "arm", "Y": "armb"}),
+              ("sg13g2_nand2_1", {"A": "setarmb", "B": "armb", "Y": "arm"}),
+              ("sg13g2_nand2_1", {"A": "START", "B": "tripb", "Y": "setarmb"})])
 
     # enable gate, TRIP's two gates and XI3 in the top row, so TRIP, EN and ENB each stay on one short track
     # and reach the top edge without a run down the spine
-    block.row([latch_group([tap("ntap1", "VDD"),
-                            pmos(8, 0.13, 4, "sp", "off", "VDD"),
-                            pmos(4, 0.13, 2, "EN", "arm", "sp"),
-                            pmos(4, 0.13, 2, "EN", "TRIP", "sp")], nwell=True),
-               latch_group([nmos(6, 0.13, 2, "EN", "TRIP", "se"),
-                            nmos(6, 0.13, 2, "se", "arm", "VSS"),
-                            nmos(2, 0.13, 1, "EN", "off", "VSS")]),
-               latch_group([stdcell("sg13g2_inv_1", {"A": "TRIP", "Y": "tripb"}),
-                            stdcell("sg13g2_nand2_2", {"A": "arm", "B": "TRIP", "Y": "setdoneb"}),
-                            stdcell("sg13g2_inv_4", {"A": "EN", "Y": "ENB"})], std=True)])
+    gate_row([pmos(8, 0.13, 4, "sp", "off", "VDD"),
+              pmos(4, 0.13, 2, "EN", "arm", "sp"),
+              pmos(4, 0.13, 2, "EN", "TRIP", "sp")],
+             [nmos(6, 0.13, 2, "EN", "TRIP", "se"),
+              nmos(6, 0.13, 2, "se", "arm", "VSS"),
+              nmos(2, 0.13, 1, "EN", "off", "VSS")],
+             [("sg13g2_inv_1", {"A": "TRIP", "Y": "tripb"}),
+              ("sg13g2_nand2_2", {"A": "arm", "B": "TRIP", "Y": "setdoneb"}),
+              ("sg13g2_inv_4", {"A": "EN", "Y": "ENB"})])
     return block.build()
 
 
