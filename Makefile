@@ -5,12 +5,22 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
+.PHONY: deps stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
+# Python packages and Icarus, installed once on a fresh machine
+DEPS = build/deps.stamp
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	touch $@
+
+deps: $(DEPS)
+
 # whole-stage slow ramp, its figures, the residue plot and the waveforms of one conversion a sub-range
-stage:
+stage: $(DEPS)
 	-$(SIM) stage --corner $(CORNER)
 	$(PYTHON) -m boorza.plot $(RUN) doc/residue_$(CORNER).png
 	$(PYTHON) -m boorza.waveforms $(RUN)/stage.raw doc/waveforms_$(CORNER).png 100
@@ -25,7 +35,7 @@ noise:
 trim:
 	$(SIM) trim --corner $(CORNER)
 
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core, built from layout/core.py; never committed
