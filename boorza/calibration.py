@@ -97,6 +97,22 @@ def settle(side, threshold_at, fh_mv, fl_mv, offset_mv, start=0):
         visited.append(code)
 
 
+def window_step(code_high, code_low, d, fh, fl):
+    """Codes after one window, from the stage codes and range flags of its conversions."""
+    d, fh, fl = np.asarray(d), np.asarray(fh, dtype=bool), np.asarray(fl, dtype=bool)
+    if not d.shape == fh.shape == fl.shape:
+        raise ValueError("stage codes and range flags must have one entry per conversion")
+
+    high_down = np.count_nonzero(fh & (d == 0))
+    high_up = np.count_nonzero(fl & (d == 1))
+    low_down = np.count_nonzero(fl & (d == 0))
+    low_up = np.count_nonzero(fh & (d == -1))
+
+    code_high = clamp(code_high + int(np.sign(high_up - high_down)))
+    code_low = clamp(code_low + int(np.sign(low_up - low_down)))
+    return code_high, code_low
+
+
 def simulate(threshold_high_at, threshold_low_at, fh_mv, fl_mv, offset_mv,
              windows=40, window=256, seed=1, start_high=0, start_low=0):
     """Window-based event simulation of the engine with a uniform input.
@@ -120,13 +136,7 @@ def simulate(threshold_high_at, threshold_low_at, fh_mv, fl_mv, offset_mv,
         fh = residue > fh_mv
         fl = residue < fl_mv
 
-        high_down = np.count_nonzero(fh & (d == 0))
-        high_up = np.count_nonzero(fl & (d == 1))
-        low_down = np.count_nonzero(fl & (d == 0))
-        low_up = np.count_nonzero(fh & (d == -1))
-
-        code_high = clamp(code_high + int(np.sign(high_up - high_down)))
-        code_low = clamp(code_low + int(np.sign(low_up - low_down)))
+        code_high, code_low = window_step(code_high, code_low, d, fh, fl)
         history_high.append(code_high)
         history_low.append(code_low)
 

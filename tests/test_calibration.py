@@ -108,3 +108,30 @@ def test_garbled_values_fail():
         calibration.settle("high", linear(150.0, 8.0), float("nan"), -200.0, 0.0)
     with pytest.raises(ValueError):
         calibration.settle("middle", linear(150.0, 8.0), 200.0, -200.0, 0.0)
+
+
+# one window of the engine's rule
+
+def test_window_step_follows_the_event_table():
+    # upper comparator: FH with D = 0 twice against FL with D = +1 once
+    d = [0, 0, 1, 1, -1]
+    fh = [True, True, False, False, False]
+    fl = [False, False, True, False, False]
+    assert calibration.window_step(0, 0, d, fh, fl) == (-1, 0)
+
+    # lower comparator: FH with D = -1 outnumbers FL with D = 0
+    d = [-1, -1, 0, 1]
+    fh = [True, True, False, True]
+    fl = [False, False, True, False]
+    assert calibration.window_step(0, 0, d, fh, fl) == (0, 1)
+
+
+def test_window_step_holds_on_a_tie_and_at_the_rails():
+    assert calibration.window_step(3, -2, [0, 1], [True, False], [False, True]) == (3, -2)
+    assert calibration.window_step(7, 7, [1, -1], [False, True], [True, False]) == (7, 7)
+    assert calibration.window_step(-8, -8, [0], [True], [True]) == (-8, -8)
+
+
+def test_window_step_rejects_unequal_lengths():
+    with pytest.raises(ValueError):
+        calibration.window_step(0, 0, [0, 1], [True], [False, False])

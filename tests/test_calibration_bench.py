@@ -1,0 +1,102 @@
+import pytest
+
+from boorza import calibration_bench
+from boorza.calibration_bench import BenchError, engine_failures, reset_unknowns
+
+ENGINE_LOG = """\
+     0.00ns INFO     cocotb.regression                  running engine_tb.closed_loop (1/1)
+ 40985.00ns INFO     cocotb.calibration                 upper +50 mV: trim_high -6, trim_low 0 after 16 windows
+409865.00ns INFO     cocotb.calibration                 engine bench result: checks=123557 failures={failures}
+409865.00ns INFO     cocotb.regression                  engine_tb.closed_loop {verdict}
+"""
+
+RESET_LOG = """\
+unknown output bits at 4000 (reset, no clock yet): trim_high xxxx, trim_low 0000
+reset test result: samples=538 unknown_bits={unknown}
+tests/calibration/reset_tb.sv:98: $finish called at 2702000 (1ps)
+"""
+
+
+def engine_log(failures):
+    return ENGINE_LOG.format(failures=failures, verdict="failed" if failures else "passed")
+
+
+# known answers
+
+def test_clean_engine_log_gives_zero():
+    assert engine_failures(engine_log(0), tests=1, failed_tests=0) == 0
+
+
+def test_failing_engine_log_gives_its_count():
+    assert engine_failures(engine_log(30), tests=1, failed_tests=1) == 30
+
+
+def test_reset_log_gives_its_count():
+    assert reset_unknowns(RESET_LOG.format(unknown=0)) == 0
+    assert reset_unknowns(RESET_LOG.format(unknown=4)) == 4
+
+
+# missing or garbled results
+
+@pytest.mark.parametrize("text", [
+    "",
+    ENGINE_LOG.splitlines()[0],
+    engine_log(0).replace("failures=0", "failures=O"),
+    engine_log(0).replace("failures=0", "failures="),
+    engine_log(0).replace("failures=0", "failures=-1"),
+    engine_log(0).replace("failures=0", "failures=0 extra"),
+    engine_log(0).replace(" failures=0", ""),
+    engine_log(0).replace("checks=123557", "checks=0"),
+    engine_log(0) + engine_log(0),
+])
+def test_unreadable_engine_log_fails(text):
+    with pytest.raises(BenchError):
+        engine_failures(text, tests=1, failed_tests=0)
+
+
+def test_more_failures_than_checks_fails():
+    with pytest.raises(BenchError):
+        engine_failures(engine_log(3).replace("checks=123557", "checks=2"), tests=1, failed_tests=1)
+
+
+@pytest.mark.parametrize("failures, tests, failed_tests", [
+    (0, 1, 1),
+    (5, 1, 0),
+    (0, 0, 0),
+    (0, 2, 0),
+])
+def test_cocotb_verdict_must_match_the_count(failures, tests, failed_tests):
+    with pytest.raises(BenchError):
+        engine_failures(engine_log(failures), tests=tests, failed_tests=failed_tests)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RESET_LOG.format(unknown=0).splitlines()[0],
+    RESET_LOG.format(unknown="x"),
+    RESET_LOG.format(unknown=0).replace("samples=538", "samples=0"),
+    RESET_LOG.format(unknown=0) * 2,
+])
+def test_unreadable_reset_log_fails(text):
+    with pytest.raises(BenchError):
+        reset_unknowns(text)
+
+
+# runs that cannot be judged
+
+def test_missing_simulator_prints_no_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(calibration_bench.shutil, "which", lambda tool: None)
+    assert calibration_bench.main(["--build", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "iverilog" in captured.err
+
+
+def test_rtl_that_does_not_compile_prints_no_figure(monkeypatch, tmp_path, capsys):
+    broken = tmp_path / "calibration_engine.sv"
+    broken.write_text(calibration_bench.RTL.read_text().replace("endmodule", ""))
+    monkeypatch.setattr(calibration_bench, "RTL", broken)
+    assert calibration_bench.main(["--build", str(tmp_path / "build")]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "engine bench" in captured.err and "reset test" in captured.err

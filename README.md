@@ -116,7 +116,10 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 | core_loop | the drawn core alone (signoff/core.toml), its extraction on a ramp of X | coarse_loop_ns, coarse_end_mv, coarse_trip_mv |
 | zcd_fine | fine detector on the fine phase's waveform | static and dynamic trip, delay, memory, arming |
 | trim_steps, range | sub-ADC thresholds at five codes; range thresholds at three common modes | recorded in doc/recorded_runs.md |
+| calibration | the calibration engine's RTL in Icarus, in closed loop with the stage model and through reset | failures, unknown_outputs |
 
 ## Python
 
 boorza/ reads ngspice raw files, finds the conversions of a stage run, fits the residue (a best-fit line in each sub-range for the nonlinearity, one common slope for the gain) and counts faulty conversions. It also holds the reference model of the calibration rule and the trim bench. It needs numpy, with matplotlib for the plots and pytest for the tests, listed in requirements.txt. The residue fit is a plain least-squares fit in numpy, so scipy is not used.
+
+The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbenches of rtl/calibration_engine.sv in Icarus Verilog. The first, tests/calibration/engine_tb.py under cocotb, feeds the engine the stage model's D, FH and FL for a random input every clock, with a comparator offset of 50 mV or 100 mV forced on either comparator, and compares each window's trim codes with the reference rule, with the code that cancels the offset and with the rails. The second, tests/calibration/reset_tb.sv, resets the engine with unknown and random inputs and counts the output bits that are X or Z. The bench needs iverilog and vvp on the path and cocotb, which requirements.txt lists.
