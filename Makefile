@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: deps stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
+.PHONY: deps calibration-png stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -49,6 +49,11 @@ layout:
 layout-png:
 	mkdir -p build/layout
 	klayout -zz -r layout/core.py -rd out=build/layout/core.gds -rd png=doc/core_layout.png
+
+# the calibration engine bench and its convergence plot for the datasheet
+calibration-png: $(DEPS)
+	$(PYTHON) -m boorza.calibration_bench
+	$(PYTHON) -m boorza.plot_calibration build/calibration/engine/codes.csv doc/calibration.png
 
 signoff: layout
 	signoff run $(CONFIG)

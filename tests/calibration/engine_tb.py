@@ -1,5 +1,6 @@
 """Calibration engine in closed loop with the stage model, run by cocotb in Icarus."""
 
+import csv
 import logging
 from dataclasses import dataclass
 
@@ -15,6 +16,7 @@ STEP_MV = StageParameters().trim_step_mv
 FULL_SCALE_MV = 400.0
 SEED = 2024
 REPORTED_FAILURES = 20
+TRACE = "codes.csv"
 
 log = logging.getLogger("cocotb.calibration")
 
@@ -117,7 +119,7 @@ async def reset(dut):
     dut.rst_n.value = 1
 
 
-async def run_case(dut, case, seed, checks):
+async def run_case(dut, case, seed, checks, trace):
     window_length = 2 ** int(dut.WINDOW_LOG2.value)
     model = StageModel(force_high_mv=case.force_high_mv, force_low_mv=case.force_low_mv)
     rng = np.random.default_rng(seed)
@@ -151,6 +153,7 @@ async def run_case(dut, case, seed, checks):
             for code, start in ((code_high, start_high), (code_low, start_low)):
                 checks.expect(abs(code - start) <= 1,
                               f"{case.name}, window {window}: code went from {start} to {code}")
+            trace.append((case.name, window, code_high, code_low))
             trackers["high"].after_window(window, code_high)
             trackers["low"].after_window(window, code_low)
             codes, flags = [], []
@@ -174,12 +177,19 @@ async def run_case(dut, case, seed, checks):
 @cocotb.test()
 async def closed_loop(dut):
     checks = Checks()
+    trace = []
     dut.rst_n.value = 0
     drive(dut, 0, False, False)
     Clock(dut.clk, 10, unit="ns").start()
 
     for index, case in enumerate(CASES):
-        await run_case(dut, case, SEED + index, checks)
+        await run_case(dut, case, SEED + index, checks, trace)
+
+    # codes after each window, for the datasheet's convergence plot
+    with open(TRACE, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("case", "window", "trim_high", "trim_low"))
+        writer.writerows(trace)
 
     log.info("engine bench result: checks=%d failures=%d", checks.count, checks.failures)
     assert checks.failures == 0, f"{checks.failures} of {checks.count} checks failed"
