@@ -4,7 +4,7 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
     Vres = 2 Vin - D Vref,    Vref = 0.4 V differential
 
-without an opamp. A fast coarse ramp charges the output until a coarse zero-crossing detector, whose built-in offset anticipates its own loop delay, sees the top plates pass zero. A slower fine ramp of opposite sign then walks back, and the fine detector, whose built-in offset cancels the fine overshoot, opens the next stage's sampling switch (E2) at the crossing. The input and the C_A output switches are bootstrapped NMOS, and the C_A output switch is the next stage's input switch at half the width, so the two branches that load the output lag it alike at every level. A range detector on the residue and a background calibration engine (not built yet) keep the comparator thresholds trimmed.
+without an opamp. A fast coarse ramp charges the output until a coarse zero-crossing detector, whose built-in offset anticipates its own loop delay, sees the top plates pass zero. A slower fine ramp of opposite sign then walks back, and the fine detector, whose built-in offset cancels the fine overshoot, opens the next stage's sampling switch (E2) at the crossing. The input and the C_A output switches are bootstrapped NMOS, and the C_A output switch is the next stage's input switch at half the width, so the two branches that load the output lag it alike at every level. A range detector on the residue and a background calibration engine in SystemVerilog keep the comparator thresholds trimmed.
 
 ```
             PHI1/PHI1E             DH, DL                         E2 to next stage
@@ -117,9 +117,36 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 | zcd_fine | fine detector on the fine phase's waveform | static and dynamic trip, delay, memory, arming |
 | trim_steps, range | sub-ADC thresholds at five codes; range thresholds at three common modes | recorded in doc/recorded_runs.md |
 | calibration | the calibration engine's RTL in Icarus, in closed loop with the stage model and through reset | failures, unknown_outputs |
+| flow | the stock OpenROAD flow on the calibration engine, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, area_um2 |
+
+## Calibration engine
+
+rtl/calibration_engine.sv is the background trim calibration, clocked by CLK with one conversion a clock. It reads the stage code (DH, DL) and the range flags FH and FL, and counts the events that say a comparator's threshold sits too high or too low:
+
+| comparator | event | threshold | trim step |
+|---|---|---|---|
+| upper | FH with D = 0 | too high | -1 |
+| upper | FL with D = +1 | too low | +1 |
+| lower | FL with D = 0 | too low | -1 |
+| lower | FH with D = -1 | too high | +1 |
+
+After each window of 256 conversions (WINDOW_LOG2 = 8) each 4-bit two's-complement code (TRIMH, TRIML) moves one step toward balance. The codes saturate at -8 and +7 and never wrap. A positive TRIMH raises the upper threshold and a positive TRIML lowers the lower one, 8 mV a step at tt.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | CLK, one conversion a clock |
+| rst_n | in | 1 | asynchronous reset, low; both codes go to 0 |
+| dh, dl | in | 1 each | stage code, D = +1 and D = -1 |
+| fh, fl | in | 1 each | residue above +Vref/2, below -Vref/2 |
+| trim_high, trim_low | out | 4 each | TRIMH and TRIML, two's complement |
+
+The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbenches in Icarus Verilog. The first, tests/calibration/engine_tb.py under cocotb, drives the engine with the stage model's D, FH and FL for a random input every clock, with a comparator offset of +-50 mV or +-100 mV forced on either comparator. It checks each window's codes against the Python reference of the rule (boorza/calibration.py), against the code that cancels the offset and against the rails, and prints the number of failed checks. The second, tests/calibration/reset_tb.sv, resets the engine with unknown and random inputs and counts the output bits that are X or Z. `make calibration-png` draws the codes of the +-50 mV cases after each window:
+
+![trim codes of the calibration engine bench after each window](doc/calibration.png)
+
+`python3 -m boorza.flow` takes the engine through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc: a 10 ns clock, a 5% derate on early and late paths, and the slow and fast corners repaired together. flow/timing.tcl then times the routed design with the flow's own extraction, one corner at a time, and the script prints the routing and antenna violations, the worst setup and hold slack over both corners and the core area. Its work goes to build/flow/ and is never committed.
 
 ## Python
 
 boorza/ reads ngspice raw files, finds the conversions of a stage run, fits the residue (a best-fit line in each sub-range for the nonlinearity, one common slope for the gain) and counts faulty conversions. It also holds the reference model of the calibration rule and the trim bench. It needs numpy, with matplotlib for the plots and pytest for the tests, listed in requirements.txt. The residue fit is a plain least-squares fit in numpy, so scipy is not used.
 
-The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbenches of rtl/calibration_engine.sv in Icarus Verilog. The first, tests/calibration/engine_tb.py under cocotb, feeds the engine the stage model's D, FH and FL for a random input every clock, with a comparator offset of 50 mV or 100 mV forced on either comparator, and compares each window's trim codes with the reference rule, with the code that cancels the offset and with the rails. The second, tests/calibration/reset_tb.sv, resets the engine with unknown and random inputs and counts the output bits that are X or Z. The bench needs iverilog and vvp on the path and cocotb, which requirements.txt lists.
