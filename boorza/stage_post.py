@@ -3,6 +3,7 @@
 import csv
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -12,11 +13,13 @@ from .conversions import (STAGE_VECTORS, STARTUP, MeasurementError, find_convers
                           mean_power, sampling_instants, supply_levels)
 from .raw import read_raw, require
 from .residue import analyse, code_offsets, largest, largest_magnitude, smallest
+from .trim import BenchError
 
 MIN_CONVERSIONS = 150
 OFFSET_FIGURES = {-1: "offset_dm1_mv", 0: "offset_d0_mv", 1: "offset_dp1_mv"}
 FIGURES = ("faulty_conversions", "inl_mv", "gain", "power_mw", "mean_error_mv",
            "residue_peak_mv", "fine_min_ns", "e2_latest_ns", *OFFSET_FIGURES.values(), "conversions")
+MODEL_FIGURES = ("model_inl_mv", "model_error_mv")
 CSV_COLUMNS = ("sample_ns", "vin", "code", "vres", "error_mv", "crossing", "fine_ns", "e2_ns",
                "faulty", "reason")
 
@@ -80,6 +83,40 @@ def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
     return figures, notes, conversions, report
 
 
+def model_error(conversions, report, vref, parameters):
+    """Residue nonlinearity of the stage model on the same inputs and codes, and its difference.
+
+    The model's held residues replace the transistors' in the same conversions, so both fits see
+    the same inputs, codes and sub-ranges.
+    """
+    from .model import StageModel
+
+    if report.inl_mv is None:
+        raise MeasurementError("model_error_mv: the transistors' residue nonlinearity was not measured")
+    held = StageModel(parameters).residue(conversions.vin * 1e3, conversions.code) / 1e3
+    modelled = analyse(replace(conversions, vres=held), vref)
+    if modelled.inl_mv is None or modelled.problems:
+        raise MeasurementError("model_error_mv: the model's residues could not be fitted: "
+                               + "; ".join(modelled.problems))
+    return modelled.inl_mv, abs(modelled.inl_mv - report.inl_mv)
+
+
+def model_parameters(folder, vdd, vref):
+    """The model's transfer from its own block bench, run now at this corner in a subfolder."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError("model_error_mv: missing environment " + ", ".join(missing))
+
+    from .model import StageParameters
+    from .model_bench import measure_transfer
+    work = Path(folder) / "model"
+    work.mkdir(exist_ok=True)
+    gain, offsets, overshoot, _ = measure_transfer(work, Path(os.environ["SIGNOFF_HEADER"]),
+                                                   Path(os.environ["SIGNOFF_NETLIST"]), vdd, vref)
+    return StageParameters(vref_mv=vref * 1e3, gain=gain, offset_mv=offsets, overshoot_mv=overshoot)
+
+
 def write_table(path, conversions, report):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -110,11 +147,14 @@ def _fail(message):
 
 
 def _arguments(argv):
-    """--startup-ns and --conversions (the least count), then the run folder if given."""
+    """--startup-ns, --conversions (the least count) and --model, then the run folder if given."""
     options = {"--startup-ns": STARTUP * 1e9, "--conversions": MIN_CONVERSIONS}
     rest = []
     while argv:
         word = argv.pop(0)
+        if word == "--model":
+            options["--model"] = True
+            continue
         if word not in options:
             rest.append(word)
             continue
@@ -125,13 +165,13 @@ def _arguments(argv):
     count = options["--conversions"]
     if count != int(count) or count < 1:
         raise MeasurementError("--conversions takes a whole number of at least 1")
-    return options["--startup-ns"] * 1e-9, int(count), rest
+    return options["--startup-ns"] * 1e-9, int(count), options.get("--model", False), rest
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     try:
-        startup, min_conversions, argv = _arguments(argv)
+        startup, min_conversions, with_model, argv = _arguments(argv)
     except MeasurementError as error:
         return _fail(str(error))
     folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
@@ -147,6 +187,14 @@ def main(argv=None):
         except MeasurementError as error:
             raise MeasurementError(f"{raw_path}: {error}") from None
         write_table(raw_path.with_name("conversions.csv"), conversions, report)
+        if with_model:
+            # a model that cannot be built leaves its figure out, and the other figures stand
+            try:
+                parameters = model_parameters(folder, vdd, vref)
+                figures["model_inl_mv"], figures["model_error_mv"] = model_error(
+                    conversions, report, vref, parameters)
+            except (BoorzaError, BenchError) as error:
+                notes.append(f"model_inl_mv, model_error_mv: {error}")
     except BoorzaError as error:
         return _fail(str(error))
     except OSError as error:
@@ -155,8 +203,8 @@ def main(argv=None):
     # A figure that cannot be measured is left out, so the sign-off fails its row as not
     # measured. The run itself still counts, so faulty_conversions of a stage that never
     # crosses is judged rather than lost with the others.
-    for name in FIGURES:
-        if figures[name] is not None:
+    for name in FIGURES + MODEL_FIGURES:
+        if figures.get(name) is not None:
             print(f"{name} = {format_figure(figures[name])}")
     for note in notes:
         print(f"stage_post: not measured, {note}".replace(" = ", " is "), file=sys.stderr)
