@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
+.PHONY: stage short noise trim model test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -24,6 +24,10 @@ noise:
 
 trim:
 	$(SIM) trim --corner $(CORNER)
+
+# stage model and its 10-bit pipeline, which leaves model_spectrum.png and model_parameters.json in the run folder
+model:
+	$(SIM) model --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,8 @@ decides the code D with the two trimmed comparators, and holds the residue
 
 where G is the stage gain, (G - 1) the ratio C_S / C_A that multiplies the reference, offset(D)
 the residue offset of each code and overshoot(r) the part of the fine overshoot that moves with the
-residue (its constant part is in the offsets). Voltages are differential, in mV.
+residue (its constant part is in the offsets, its linear part in the gain). Voltages are
+differential, in mV. The default parameters are those of the ideal stage.
 """
 
 from dataclasses import dataclass, field, replace
@@ -23,14 +24,20 @@ class StageParameters:
     vref_mv: float = 400.0
     gain: float = 2.0
     offset_mv: tuple = (0.0, 0.0, 0.0)
+    # mV per V**k of the residue, k = 0, 1, 2, ...
     overshoot_mv: tuple = (0.0,)
     threshold_high_mv: float = 100.0
     threshold_low_mv: float = -100.0
     trim_step_mv: float = 8.0
+    # None takes trim_step_mv for the lower comparator too
+    trim_step_low_mv: float = None
     range_high_mv: float = 200.0
     range_low_mv: float = -200.0
     noise_uv: float = 0.0
+    # signed rms of the third-order tracking error for the tone below
     tracking_mv: float = 0.0
+    tracking_tone_mv: float = 200.0
+    tracking_tone_mhz: float = 39.0625
     memory: float = 0.0
     source: dict = field(default_factory=dict)
 
@@ -46,18 +53,21 @@ class StageModel:
         self.parameters = parameters or StageParameters()
         self.force_high_mv = force_high_mv
         self.force_low_mv = force_low_mv
+        self.seed = seed
         self.rng = np.random.default_rng(seed)
         self.previous_plates_mv = 0.0
 
     def with_parameters(self, **changes):
-        return StageModel(replace(self.parameters, **changes), self.force_high_mv, self.force_low_mv)
+        return StageModel(replace(self.parameters, **changes), self.force_high_mv, self.force_low_mv,
+                          self.seed)
 
     # comparators
     # A positive TRIMH code raises the upper threshold and a positive TRIML code lowers the lower one.
     def thresholds(self, code_high=0, code_low=0):
         p = self.parameters
+        step_low = p.trim_step_mv if p.trim_step_low_mv is None else p.trim_step_low_mv
         upper = p.threshold_high_mv + p.trim_step_mv * clamp(code_high) + self.force_high_mv
-        lower = p.threshold_low_mv - p.trim_step_mv * clamp(code_low) + self.force_low_mv
+        lower = p.threshold_low_mv - step_low * clamp(code_low) + self.force_low_mv
         return upper, lower
 
     def decide(self, vin_mv, code_high=0, code_low=0):
@@ -78,16 +88,22 @@ class StageModel:
         return line + offsets + self.overshoot(line)
 
     # sampling
-    # The tracking error is the level-dependent part of the input network's delay, which for a
-    # full-scale tone leaves tracking_mv rms; memory scales the difference of the levels that the
-    # C_S and C_A bottom plates held in the previous conversion.
+    # A differential sampler whose delay moves with the common level of each side leaves an
+    # error in v**2 dv/dt. The sampler tone bench fits out a fixed delay and reports what is
+    # left, which is the third harmonic of that term, so the coefficient is scaled to give
+    # tracking_mv rms on the bench's tone. Memory scales the difference of the levels that the
+    # C_S and C_A bottom plates held in the previous conversion, the part the same bench sees.
+    def tracking_coefficient(self):
+        """Coefficient of vin**2 times the slope, in ns/mV**2."""
+        p = self.parameters
+        omega = 2.0 * np.pi * p.tracking_tone_mhz * 1e-3
+        return p.tracking_mv * 4.0 * np.sqrt(2.0) / (p.tracking_tone_mv ** 3 * omega)
+
     def sample(self, vin_mv, slope_mv_per_ns=0.0):
         p = self.parameters
-        full_scale = p.vref_mv
-        slope_full = 2.0 * np.pi * 40e6 * full_scale * 1e-9
-        level = np.asarray(vin_mv, dtype=float) / full_scale
-        tracking = 2.0 * np.sqrt(2.0) * p.tracking_mv * level * np.asarray(slope_mv_per_ns) / slope_full
-        return vin_mv + tracking + p.memory * self.previous_plates_mv
+        vin = np.asarray(vin_mv, dtype=float)
+        tracking = self.tracking_coefficient() * vin ** 2 * np.asarray(slope_mv_per_ns, dtype=float)
+        return vin + tracking + p.memory * self.previous_plates_mv
 
     def convert(self, vin_mv, code_high=0, code_low=0, slope_mv_per_ns=0.0, noisy=False):
         """One conversion: returns (D, residue in mV, FH, FL)."""
