@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: deps calibration-png stage short noise trim test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
+.PHONY: deps calibration-png stage short noise trim model test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -34,6 +34,10 @@ noise:
 
 trim:
 	$(SIM) trim --corner $(CORNER)
+
+# stage model and its 10-bit pipeline, which leaves model_spectrum.png and model_parameters.json in the run folder
+model: $(DEPS)
+	$(SIM) model --corner $(CORNER)
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
