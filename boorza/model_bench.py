@@ -16,11 +16,11 @@ from .model import StageModel, StageParameters
 from .pipeline import plot, run as run_pipeline
 from .raw import read_raw, require
 from .residue import CODES, analyse
-from .trim import BenchError, environment, measure_range, measure_sub_adc, nominal_step, run
+from .trim import (BenchError, deck_text, environment, header_parameters, measure_range, measure_sub_adc,
+                   nominal_step, run)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-KIT_LIBRARIES = {"sg13g2_stdcell.spice"}
 
 RESIDUE_DECK = "model_residue.sp"
 RESIDUE_RAW = "model_residue.raw"
@@ -38,62 +38,6 @@ TRIM_ENDS = (-8, 7)
 # near 290 mV, so the search spans 8 to 392 mV in 3 mV steps.
 RANGE_SPAN = 0.192
 RANGE_STEPS = 7
-
-
-# decks
-def header_parameters(header):
-    return set(re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=", Path(header).read_text()))
-
-
-def deck_text(deck, header, netlist):
-    """A bench deck on the corner's header and netlist instead of its own models and cells.
-
-    Relative includes are made absolute. A .param line that sets only corner parameters is
-    dropped, because ngspice keeps the last value and the deck's would hide the corner's.
-    """
-    deck = Path(deck)
-    if not deck.is_file():
-        raise BenchError(f"deck {deck} does not exist")
-    lines = deck.read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{deck} is empty")
-    cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
-    corner = header_parameters(header)
-    if not corner:
-        raise BenchError(f"{header} sets no corner parameters")
-
-    kept, dropping = [], False
-    for line in lines[1:]:
-        if line.startswith("+"):
-            if not dropping:
-                kept.append(line)
-            continue
-        dropping = False
-        stripped = line.strip()
-        if re.match(r"(?i)\.lib\b", stripped):
-            dropping = True
-            continue
-        include = re.match(r"(?i)\.include\s+\"?([^\s\"]+)\"?", stripped)
-        if include:
-            target = Path(include.group(1))
-            if target.stem in cells or target.name in KIT_LIBRARIES:
-                continue
-            if not target.is_absolute():
-                target = (deck.parent / target).resolve()
-            if not target.is_file():
-                raise BenchError(f"{deck.name} includes {include.group(1)}, which does not exist")
-            kept.append(f".include {target}")
-            continue
-        parameter = re.match(r"(?i)\.param\s+(.*)", stripped)
-        if parameter:
-            names = set(re.findall(r"(\w+)\s*=", parameter.group(1)))
-            if names and names <= corner:
-                dropping = True
-                continue
-            if names & corner:
-                raise BenchError(f"{deck.name} sets corner parameters among others: {stripped}")
-        kept.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
 
 
 # transfer

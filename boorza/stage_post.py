@@ -12,6 +12,8 @@ from . import BoorzaError
 from .conversions import (STAGE_VECTORS, STARTUP, MeasurementError, find_conversions,
                           mean_power, sampling_instants, supply_levels)
 from .raw import read_raw, require
+from .model import StageModel, StageParameters
+from .model_bench import measure_transfer
 from .residue import analyse, code_offsets, largest, largest_magnitude, smallest
 from .trim import BenchError
 
@@ -89,8 +91,6 @@ def model_error(conversions, report, vref, parameters):
     The model's held residues replace the transistors' in the same conversions, so both fits see
     the same inputs, codes and sub-ranges.
     """
-    from .model import StageModel
-
     if report.inl_mv is None:
         raise MeasurementError("model_error_mv: the transistors' residue nonlinearity was not measured")
     held = StageModel(parameters).residue(conversions.vin * 1e3, conversions.code) / 1e3
@@ -107,9 +107,6 @@ def model_parameters(folder, vdd, vref):
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError("model_error_mv: missing environment " + ", ".join(missing))
-
-    from .model import StageParameters
-    from .model_bench import measure_transfer
     work = Path(folder) / "model"
     work.mkdir(exist_ok=True)
     gain, offsets, overshoot, _ = measure_transfer(work, Path(os.environ["SIGNOFF_HEADER"]),

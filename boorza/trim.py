@@ -11,6 +11,7 @@ from boorza import calibration
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_MV = 8.0
+KIT_LIBRARIES = {"sg13g2_stdcell.spice"}
 BITS_HIGH = ("th3", "th2", "th1", "th0")
 BITS_LOW = ("tl3", "tl2", "tl1", "tl0")
 
@@ -252,27 +253,63 @@ def measure_sub_adc(work, header, netlist, wanted, name, span_mv, steps):
     return {(side, code): values[key] * 1e3 for (side, code, _), key in zip(wanted, keys)}
 
 
-def offset_deck_text(deck, header, netlist):
-    """The residue offset deck with the sign-off header and netlist in place of direct includes."""
-    netlist_cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text()))
+def header_parameters(header):
+    return set(re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=", Path(header).read_text()))
+
+
+def deck_text(deck, header, netlist):
+    """A bench deck on the corner's header and netlist instead of its own models and cells.
+
+    Relative includes are made absolute. A .param line that sets only corner parameters is
+    dropped, because ngspice keeps the last value and the deck's would hide the corner's.
+    """
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"deck {deck} does not exist")
     lines = deck.read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
-    kept = []
+    cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
+    corner = header_parameters(header)
+    if not corner:
+        raise BenchError(f"{header} sets no corner parameters")
+
+    kept, dropping = [], False
     for line in lines[1:]:
-        match = re.match(r"(?i)\s*\.include\s+\"?([^\s\"]+)\"?", line)
-        if match:
-            target = Path(match.group(1))
-            if target.suffix == ".spice" and target.stem in netlist_cells:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = False
+        stripped = line.strip()
+        if re.match(r"(?i)\.lib\b", stripped):
+            dropping = True
+            continue
+        include = re.match(r"(?i)\.include\s+\"?([^\s\"]+)\"?", stripped)
+        if include:
+            target = Path(include.group(1))
+            if target.stem in cells or target.name in KIT_LIBRARIES:
                 continue
             if not target.is_absolute():
-                line = f".include {(deck.parent / target).resolve()}"
+                target = (deck.parent / target).resolve()
+            if not target.is_file():
+                raise BenchError(f"{deck.name} includes {include.group(1)}, which does not exist")
+            kept.append(f".include {target}")
+            continue
+        parameter = re.match(r"(?i)\.param\s+(.*)", stripped)
+        if parameter:
+            names = set(re.findall(r"(\w+)\s*=", parameter.group(1)))
+            if names and names <= corner:
+                dropping = True
+                continue
+            if names & corner:
+                raise BenchError(f"{deck.name} sets corner parameters among others: {stripped}")
         kept.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
 
 
 def measure_offset(work, deck, header, netlist):
-    output = run(work, "offset.sp", offset_deck_text(deck, header, netlist))
+    output = run(work, "offset.sp", deck_text(deck, header, netlist))
     matches = re.findall(r"^\s*residue_offset_mv\s*=\s*(\S+)", output, re.M)
     if len(matches) != 1:
         raise BenchError("offset deck printed no single residue_offset_mv")

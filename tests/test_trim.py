@@ -68,7 +68,7 @@ def test_missing_netlist_fails(bench, monkeypatch):
 
 def test_offset_deck_takes_header_and_netlist(bench):
     work, header, netlist, deck = bench
-    text = trim.offset_deck_text(deck, header, netlist)
+    text = trim.deck_text(deck, header, netlist)
     lines = text.splitlines()
     assert lines[0] == "* stand-in residue offset deck"
     assert lines[1] == f".include {header}"
