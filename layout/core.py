@@ -28,6 +28,7 @@ TRACK_PITCH = 1.0     # Metal2 tracks and Metal3 spine lines, 0.2 um wide
 POWER_WIDTH = 0.8     # VDD and VSS tracks and spine lines
 ITEM_GAP = 0.6        # between the drawn edges of neighbouring items in a row
 CHANNEL_GAP = 0.6     # between the tallest item of a row and its first track
+APART_GAP = 2.0       # either side of a track or spine line that must stay quiet
 
 
 def nm(value):
@@ -288,11 +289,13 @@ def stdcell(name, pins):
 class Block:
     """A cell drawn as rows of items with a channel above each row and a spine on the right."""
 
-    def __init__(self, name, ports, top=False, pitch=TRACK_PITCH):
+    def __init__(self, name, ports, top=False, pitch=TRACK_PITCH, apart=()):
+        """apart: nets whose tracks and spine lines keep APART_GAP of extra space on either side."""
         self.cell = layout.create_cell(name)
         self.ports = ports
         self.top = top
         self.pitch = pitch
+        self.apart = tuple(apart)
         self.rows = []
 
     def row(self, items, nwell=False, std=False, first=()):
@@ -339,9 +342,10 @@ class Block:
             tracks = {}
             for net in nets:
                 half = POWER_WIDTH / 2 if is_power(net) else 0.1
-                track_y += half
+                extra = APART_GAP if net in self.apart else 0.0
+                track_y += half + extra
                 tracks[net] = track_y
-                track_y += half + self.pitch - 0.2
+                track_y += half + self.pitch - 0.2 + extra
             for t in terminals:
                 box(cell, "Metal3", t.x - 0.1, t.y - 0.145, t.x + 0.1, tracks[t.net] + 0.145)
                 via2(cell, t.x, tracks[t.net])
@@ -361,9 +365,10 @@ class Block:
         x = right_edge + 1.0
         for net in spine_nets:
             half = POWER_WIDTH / 2 if is_power(net) else 0.1
-            x += half
+            extra = APART_GAP if net in self.apart else 0.0
+            x += half + extra
             spine_x[net] = x
-            x += half + self.pitch - 0.2
+            x += half + self.pitch - 0.2 + extra
         top_edge = y
         for net in spine_nets:
             ys = [tracks[net] for tracks, _ in channels if net in tracks]
@@ -390,6 +395,8 @@ class Block:
                     cell.shapes(layer["Metal2.pin"]).insert(pya.Text(net, pya.Trans(nm(x2 - 0.25), nm(track_y))))
 
         self.spine_x = spine_x
+        self.spine_end = x
+        self.tracks = [tracks for tracks, _ in channels]
         self.top_edge = top_edge
         return self
 
@@ -841,12 +848,10 @@ def placed(block, pins, mirror=False):
 def core():
     # the long wires between blocks run at three times the pitch, to keep their coupling low
     block = Block("core", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "OUTP", "OUTN", "PHI2", "PRESET", "E2",
-                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.5)
+                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.5,
+                  apart=["XP", "XN", "OUTP", "OUTN"])
     power = {"VDD": "VDD", "VSS": "VSS"}
     latch = phase_latch()
-
-    # capacitors at the bottom, mirrored so that X leaves on the side of the spine
-    block.row([placed(caps(), {net: net for net in ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "VSS"]}, mirror=True)])
 
     # each loop in one row (ramp, latch, detector), so the trip and the switch drive stay short
     block.row([placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
@@ -877,7 +882,41 @@ def core():
                stdcell("sg13g2_inv_4", {"A": "PRESETB", "Y": "PRESETD"}),
                stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"})], std=True,
               first=["SEEN", "SEENB", "STARTC", "PRESETB"])
-    return block.build()
+    block.build()
+    place_caps(block)
+    return block
+
+
+def place_caps(block):
+    """The capacitor array right of the core's spine, turned so that its ports face the spine, with its X ports
+    level between the two detector channels. X then runs from the array straight onto its spine lines, which
+    only span the two detectors."""
+    cell = block.cell
+    array = caps()
+    turn = pya.Trans(pya.Trans.R90)
+    low, high = block.tracks[0]["XP"], block.tracks[1]["XP"]
+    ports_y = (array.spine_x["XP"] + array.spine_x["XN"]) / 2
+    x = block.spine_end + 2.0 + array.top_edge + 0.145
+    y = round((low + high) / 2 - ports_y, 3)
+    cell.insert(pya.CellInstArray(array.cell.cell_index(), pya.Trans(pya.Trans.R90, nm(x), nm(y))))
+    edge = x - array.top_edge
+
+    # X and VSS on Metal4 across the spine, the rest labelled where they leave the array
+    for net in array.ports:
+        port_y = y + array.spine_x[net]
+        half = POWER_WIDTH / 2 if is_power(net) else 0.1
+        if net in block.spine_x:
+            spine = block.spine_x[net]
+            width = 0.3 if half < 0.3 else 2 * half
+            box(cell, "Metal4", spine - 0.3, port_y - width / 2, edge + 0.6, port_y + width / 2)
+            offsets = (-0.21, 0.21) if is_power(net) else (0.0,)
+            for dy in offsets:
+                cut(cell, "Via3", spine, port_y + dy)
+                cut(cell, "Via3", edge + 0.3, port_y + dy)
+        else:
+            box(cell, "Metal3.pin", edge - 0.145, port_y - half, edge + 0.5, port_y + half)
+            cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(edge + 0.2), nm(port_y))))
+    return block
 
 
 def picture(gds, png):
