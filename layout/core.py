@@ -290,7 +290,7 @@ class Block:
     """A cell drawn as rows of items with a channel above each row and a spine on the right."""
 
     def __init__(self, name, ports, top=False, pitch=TRACK_PITCH, apart=()):
-        """apart: nets whose tracks and spine lines keep APART_GAP of extra space on either side."""
+        """apart: nets whose spine lines keep APART_GAP of extra space on either side."""
         self.cell = layout.create_cell(name)
         self.ports = ports
         self.top = top
@@ -298,9 +298,10 @@ class Block:
         self.apart = tuple(apart)
         self.rows = []
 
-    def row(self, items, nwell=False, std=False, first=()):
-        """first: nets whose tracks go right after the supplies, on the shortest risers."""
-        self.rows.append((items, nwell, std, tuple(first)))
+    def row(self, items, nwell=False, std=False, first=(), apart=()):
+        """first: nets whose tracks go right after the supplies, on the shortest risers. apart: nets whose
+        tracks keep APART_GAP of extra space on either side."""
+        self.rows.append((items, nwell, std, tuple(first), tuple(apart)))
 
     def build(self):
         cell = self.cell
@@ -312,9 +313,9 @@ class Block:
             if std:
                 return sum(item.right for item in items) + 1.0
             return sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
-        right_edge = max(width(items, std) for items, _, std, _ in self.rows)
+        right_edge = max(width(items, std) for items, _, std, _, _ in self.rows)
 
-        for items, nwell, std, first in self.rows:
+        for items, nwell, std, first, spaced in self.rows:
             terminals = []
             x = x_start = right_edge - width(items, std)
             bottom = min(item.bottom for item in items)
@@ -342,7 +343,7 @@ class Block:
             tracks = {}
             for net in nets:
                 half = POWER_WIDTH / 2 if is_power(net) else 0.1
-                extra = APART_GAP if net in self.apart else 0.0
+                extra = APART_GAP if net in spaced else 0.0
                 track_y += half + extra
                 tracks[net] = track_y
                 track_y += half + self.pitch - 0.2 + extra
@@ -403,7 +404,8 @@ class Block:
 
 # the blocks
 def ramp_coarse():
-    block = Block("ramp_coarse", ["OUTP", "OUTN", "EC", "ECB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
+    block = Block("ramp_coarse", ["OUTP", "OUTN", "EC", "ECB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"],
+                  apart=["OUTN"])
 
     # sink: 118 fingers of 2 um, the bias unit's own width, so the mirror copies its current
     sink = [nmos(60, 0.5, 30, "SN", "VBN", "VSS"), nmos(58, 0.5, 29, "SN", "VBN", "VSS")]
@@ -421,7 +423,8 @@ def ramp_coarse():
 
 
 def ramp_fine():
-    block = Block("ramp_fine", ["OUTP", "OUTN", "EF", "EFB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
+    block = Block("ramp_fine", ["OUTP", "OUTN", "EF", "EFB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"],
+                  apart=["OUTP", "OUTN"])
 
     # sink, with the steering pair and the two cascodes drawn alike
     block.row([tap("ptap1", "VSS"),
@@ -849,26 +852,36 @@ def core():
     # the long wires between blocks run at three times the pitch, to keep their coupling low
     block = Block("core", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "OUTP", "OUTN", "PHI2", "PRESET", "E2",
                            "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.5,
-                  apart=["XP", "XN", "OUTP", "OUTN"])
+                  apart=["XP", "XN"])
     power = {"VDD": "VDD", "VSS": "VSS"}
     latch = phase_latch()
 
     # each loop in one row (ramp, latch, detector), so the trip and the switch drive stay short
-    block.row([placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
-                                    "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}),
+    # OUT is wired by hand below, so it takes no track in the channels.
+    fine, coarse, switches = [], [], []
+    out, x = ["OUTP", "OUTN"], ["XP", "XN"]
+    block.row([recorded(placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
+                                             "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}), fine, out),
                placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
                               "DONE": "DONEF", **power}),
-               placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC", **power})])
-    block.row([placed(ramp_coarse(), {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
-                                      "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}),
-               placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
-                              "DONE": "DONEC", **power}),
-               placed(zcd_coarse(), {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN", **power})])
+               placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC", **power})],
+              apart=x)
 
-    # preset switches, 20 um NMOS and 40 um PMOS
-    block.row([tap("ptap1", "VSS"), nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), tap("ptap1", "VSS")])
-    block.row([tap("ntap1", "VDD"), pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), tap("ntap1", "VDD")],
-              nwell=True)
+    # The preset switches, 20 um NMOS and 40 um PMOS, stand on the coarse latch, next to the coarse ramp's
+    # outputs and no higher than the ramp, so that the row and its risers keep their height.
+    presets = latch_group([tap("ptap1", "VSS"),
+                           recorded(nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), switches, out),
+                           tap("ptap1", "VSS"),
+                           well([tap("ntap1", "VDD"),
+                                 recorded(pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), switches, out),
+                                 tap("ntap1", "VDD")])])
+    ramp = ramp_coarse()
+    block.row([recorded(placed(ramp, {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
+                                               "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}), coarse, out),
+               stacked(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
+                                      "DONE": "DONEC", **power}), presets, 0.0),
+               placed(zcd_coarse(), {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN", **power})],
+              first=["TRIPC", "ECB"], apart=x)
 
     # phase control and preset drivers
     # The SEEN latch must set within the short preset pulse at ss_cold, so its nets get the lowest tracks.
@@ -883,8 +896,74 @@ def core():
                stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"})], std=True,
               first=["SEEN", "SEENB", "STARTC", "PRESETB"])
     block.build()
+    wire_out(block, fine, coarse, switches, ramp)
     place_caps(block)
     return block
+
+
+def stacked(lower, upper, shift, gap=1.0):
+    """Two items as one, the upper one standing gap above the lower one and moved right by shift."""
+    lift = lower.top + gap - upper.bottom
+
+    def draw(cell, x, y):
+        return lower.draw(cell, x, y) + upper.draw(cell, x + shift, y + lift)
+
+    return Item(min(lower.left, shift + upper.left), max(lower.right, shift + upper.right), lower.bottom,
+                lift + upper.top, draw)
+
+
+def metal4_path(cell, points):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(cell, "Metal4", min(x1, x2) - 0.1, min(y1, y2) - 0.1, max(x1, x2) + 0.1, max(y1, y2) + 0.1)
+
+
+def via3(cell, x, y):
+    cut(cell, "Via3", x, y)
+    box(cell, "Metal4", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def wire_out(block, fine, coarse, switches, ramp):
+    """OUTP and OUTN on Metal4, from the fine ramp to the coarse ramp and on to the preset switches.
+    Each runs its own way, with several um between the two, so that their coupling stays small."""
+    cell = block.cell
+    ends = {}
+    for name, terminals in (("fine", fine), ("coarse", coarse), ("switch", switches)):
+        for t in terminals:
+            if t.net in ("OUTP", "OUTN"):
+                ends.setdefault((name, t.net), t)
+    fine_p, fine_n = ends["fine", "OUTP"], ends["fine", "OUTN"]
+    coarse_p, coarse_n = ends["coarse", "OUTP"], ends["coarse", "OUTN"]
+    switch_p, switch_n = ends["switch", "OUTP"], ends["switch", "OUTN"]
+
+    # the switches' drains up to Metal4
+    for t in (switch_p, switch_n):
+        box(cell, "Metal3", t.x - 0.1, t.y - 0.145, t.x + 0.1, t.y + 0.6)
+        via3(cell, t.x, t.y + 0.4)
+    for t in (fine_p, fine_n, coarse_p, coarse_n):
+        via3(cell, t.x, t.y)
+
+    # Between the ramps they cross the fine channel 8 um apart, clear of the fine latch's risers, and turn
+    # under the coarse ramp onto its own port lines. OUTN stops where its line inside the ramp begins, so that
+    # OUTP can pass over that line on its way to the switches.
+    base = coarse_p.y - ramp.top_edge
+    low, bottom = fine_p.y + 4.0, base - 0.8
+    start = base + min(tracks["OUTN"] for tracks in ramp.tracks if "OUTN" in tracks)
+    metal4_path(cell, [(fine_n.x, fine_n.y), (fine_n.x, low), (coarse_n.x - 2.0, low), (coarse_n.x - 2.0, bottom),
+                       (coarse_n.x, bottom), (coarse_n.x, start)])
+    via3(cell, coarse_n.x, start)
+    metal4_path(cell, [(fine_p.x, fine_p.y), (fine_p.x, low + 8.0), (coarse_p.x - 5.0, low + 8.0),
+                       (coarse_p.x - 5.0, bottom), (coarse_p.x, bottom), (coarse_p.x, coarse_p.y)])
+
+    # on to the switches on the latch, OUTP down its own port line first and OUTN above it
+    level = switch_p.y + 0.4
+    metal4_path(cell, [(coarse_p.x, coarse_p.y), (coarse_p.x, level), (switch_p.x, level)])
+    metal4_path(cell, [(coarse_n.x, coarse_n.y), (switch_n.x, coarse_n.y), (switch_n.x, switch_n.y + 0.4)])
+
+    # ports on the coarse ramp's port lines
+    for t in (coarse_p, coarse_n):
+        box(cell, "Metal3", t.x - 0.1, t.y - 0.5, t.x + 0.1, t.y + 0.145)
+        box(cell, "Metal3.pin", t.x - 0.1, t.y - 0.5, t.x + 0.1, t.y + 0.145)
+        cell.shapes(layer["Metal3.pin"]).insert(pya.Text(t.net, pya.Trans(nm(t.x), nm(t.y - 0.2))))
 
 
 def place_caps(block):
