@@ -371,12 +371,14 @@ class Block:
             spine_x[net] = x
             x += half + self.pitch - 0.2 + extra
         top_edge = y
+        spans = {}
         for net in spine_nets:
             ys = [tracks[net] for tracks, _ in channels if net in tracks]
             half = POWER_WIDTH / 2 if is_power(net) else 0.1
             low = min(ys) if ys else top_edge - 1.0
             high = top_edge if net in self.ports and not self.top else max(ys)
             box(cell, "Metal3", spine_x[net] - half, low - 0.145, spine_x[net] + half, high + 0.145)
+            spans[net] = (low, high)
             if net in self.ports:
                 box(cell, "Metal3.pin", spine_x[net] - half, high - 0.5, spine_x[net] + half, high + 0.145)
                 cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(spine_x[net]), nm(high - 0.2))))
@@ -396,6 +398,7 @@ class Block:
                     cell.shapes(layer["Metal2.pin"]).insert(pya.Text(net, pya.Trans(nm(x2 - 0.25), nm(track_y))))
 
         self.spine_x = spine_x
+        self.spine_span = spans
         self.spine_end = x
         self.tracks = [tracks for tracks, _ in channels]
         self.top_edge = top_edge
@@ -700,8 +703,10 @@ layer.update({name: layout.layer(*number) for name, number in {
     "TopMetal1": (126, 0),
 }.items()})
 
-UNIT_PITCH_X = 12.5   # one TopMetal1 track fits in every column gap, 1.64 wide with 1.65 to either plate
-UNIT_PITCH_Y = 10.0   # rows need only the Metal5 plates 0.6 apart
+UNIT_PITCH_X = 15.5   # one TopMetal1 track in every column gap, 1.64 wide with 3.15 to either plate
+UNIT_PITCH_Y = 12.0   # top plates 4.44 apart
+# TopMetal1 couples strongly sideways, so the units stand further apart than the rules need, to keep the
+# coupling of X to its own tracks, to the other side and to the dummies low.
 TOP_WIDTH = 1.64      # TopMetal1 tracks
 STUB_HEIGHT = 2.0     # TopMetal1 stubs and straps from a top plate
 
@@ -986,6 +991,9 @@ def place_caps(block):
         half = POWER_WIDTH / 2 if is_power(net) else 0.1
         if net in block.spine_x:
             spine = block.spine_x[net]
+            low, high = block.spine_span[net]
+            if not low <= port_y <= high:
+                box(cell, "Metal3", spine - half, min(low, port_y - 0.6), spine + half, max(high, port_y + 0.6))
             width = 0.3 if half < 0.3 else 2 * half
             box(cell, "Metal4", spine - 0.3, port_y - width / 2, edge + 0.6, port_y + width / 2)
             offsets = (-0.21, 0.21) if is_power(net) else (0.0,)
