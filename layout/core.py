@@ -527,7 +527,8 @@ def phase_latch():
 
 
 def zcd_fine():
-    block = Block("zcd_fine", ["XP", "XN", "VBN", "VBNC", "VDD", "VSS"])
+    # X leaves on the right-hand end of the spine, where the core takes it straight up to the coarse detector
+    block = Block("zcd_fine", ["VBN", "VBNC", "VDD", "VSS", "XP", "XN"], apart=["XP", "XN"])
 
     # tails as units of 2 um, the bias unit's own finger: 60 for the first stage with its cascode,
     # then 24, 24 and 12
@@ -629,7 +630,7 @@ def well(items):
 
 
 def zcd_coarse():
-    block = Block("zcd_coarse", ["ENC", "VBN", "VDD", "VSS", "XN", "XP"])
+    block = Block("zcd_coarse", ["ENC", "VBN", "VDD", "VSS", "XP", "XN"], apart=["XP", "XN"])
 
     # tail of 110 units of 2 um, the bias unit's own finger, alone in the two bottom rows
     for width in (56, 54):
@@ -856,21 +857,20 @@ def placed(block, pins, mirror=False):
 def core():
     # the long wires between blocks run at three times the pitch, to keep their coupling low
     block = Block("core", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "OUTP", "OUTN", "PHI2", "PRESET", "E2",
-                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.5,
-                  apart=["XP", "XN"])
+                           "VBN", "VBNC", "VBP", "VBPC", "VBNF", "VBPF", "VBND", "VDD", "VSS"], top=True, pitch=1.5)
     power = {"VDD": "VDD", "VSS": "VSS"}
     latch = phase_latch()
 
     # each loop in one row (ramp, latch, detector), so the trip and the switch drive stay short
-    # OUT is wired by hand below, so it takes no track in the channels.
-    fine, coarse, switches = [], [], []
+    # X and OUT are wired by hand below, so they take no track in the channels.
+    fine, coarse, switches, detectors = [], [], [], {}
     out, x = ["OUTP", "OUTN"], ["XP", "XN"]
     block.row([recorded(placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
                                              "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}), fine, out),
                placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
                               "DONE": "DONEF", **power}),
-               placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC", **power})],
-              apart=x)
+               recorded(placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC",
+                                            **power}), detectors.setdefault("fine", []), x)])
 
     # The preset switches, 20 um NMOS and 40 um PMOS, stand on the coarse latch, next to the coarse ramp's
     # outputs and no higher than the ramp, so that the row and its risers keep their height.
@@ -880,13 +880,14 @@ def core():
                            well([tap("ntap1", "VDD"),
                                  recorded(pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), switches, out),
                                  tap("ntap1", "VDD")])])
-    ramp = ramp_coarse()
+    ramp, coarse_detector = ramp_coarse(), zcd_coarse()
     block.row([recorded(placed(ramp, {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
                                                "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}), coarse, out),
                stacked(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
                                       "DONE": "DONEC", **power}), presets, 0.0),
-               placed(zcd_coarse(), {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN", **power})],
-              first=["TRIPC", "ECB"], apart=x)
+               recorded(placed(coarse_detector, {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN",
+                                                 **power}), detectors.setdefault("coarse", []), x)],
+              first=["TRIPC", "ECB"])
 
     # phase control and preset drivers
     # The SEEN latch must set within the short preset pulse at ss_cold, so its nets get the lowest tracks.
@@ -902,7 +903,7 @@ def core():
               first=["SEEN", "SEENB", "STARTC", "PRESETB"])
     block.build()
     wire_out(block, fine, coarse, switches, ramp)
-    place_caps(block)
+    place_caps(block, detectors, coarse_detector)
     return block
 
 
@@ -971,33 +972,46 @@ def wire_out(block, fine, coarse, switches, ramp):
         cell.shapes(layer["Metal3.pin"]).insert(pya.Text(t.net, pya.Trans(nm(t.x), nm(t.y - 0.2))))
 
 
-def place_caps(block):
-    """The capacitor array right of the core's spine, turned so that its ports face the spine, with its X ports
-    level between the two detector channels. X then runs from the array straight onto its spine lines, which
-    only span the two detectors."""
+def place_caps(block, detectors, coarse_detector):
+    """The capacitor array right of the core's spine, turned so that its ports face the spine and XN comes
+    below XP. X runs on Metal4 from the fine detector straight up into the coarse one, 5.5 um apart, and
+    from the array across the spine onto the coarse detector's ports, so that the two never cross."""
     cell = block.cell
     array = caps()
-    turn = pya.Trans(pya.Trans.R90)
-    low, high = block.tracks[0]["XP"], block.tracks[1]["XP"]
-    ports_y = (array.spine_x["XP"] + array.spine_x["XN"]) / 2
+    ends = {(name, t.net): t for name, terminals in detectors.items() for t in terminals if t.net in ("XP", "XN")}
+    top = ends["coarse", "XN"].y
     x = block.spine_end + 2.0 + array.top_edge + 0.145
-    y = round((low + high) / 2 - ports_y, 3)
-    cell.insert(pya.CellInstArray(array.cell.cell_index(), pya.Trans(pya.Trans.R90, nm(x), nm(y))))
+    y = round(top + 3.0 + array.spine_x["XN"], 3)
+    cell.insert(pya.CellInstArray(array.cell.cell_index(), pya.Trans(pya.Trans.M135, nm(x), nm(y))))
     edge = x - array.top_edge
 
-    # X and VSS on Metal4 across the spine, the rest labelled where they leave the array
+    # from the fine detector up to where each line starts inside the coarse one
+    bottom = top - coarse_detector.top_edge
+    for net in ("XP", "XN"):
+        fine, coarse = ends["fine", net], ends["coarse", net]
+        start = bottom + coarse_detector.spine_span[net][0]
+        metal4_path(cell, [(fine.x, fine.y), (fine.x, bottom - 0.8), (coarse.x, bottom - 0.8), (coarse.x, start)])
+        via3(cell, fine.x, fine.y)
+        via3(cell, coarse.x, start)
+
+    # X from the array onto the coarse detector's ports, VSS onto its spine line, the rest labelled
     for net in array.ports:
-        port_y = y + array.spine_x[net]
+        port_y = y - array.spine_x[net]
         half = POWER_WIDTH / 2 if is_power(net) else 0.1
-        if net in block.spine_x:
+        if net in ("XP", "XN"):
+            coarse = ends["coarse", net]
+            metal4_path(cell, [(edge + 0.3, port_y), (coarse.x, port_y), (coarse.x, coarse.y)])
+            via3(cell, edge + 0.3, port_y)
+            via3(cell, coarse.x, coarse.y)
+            box(cell, "Metal3.pin", coarse.x - 0.1, coarse.y - 0.5, coarse.x + 0.1, coarse.y + 0.145)
+            cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(coarse.x), nm(coarse.y - 0.2))))
+        elif net in block.spine_x:
             spine = block.spine_x[net]
             low, high = block.spine_span[net]
             if not low <= port_y <= high:
                 box(cell, "Metal3", spine - half, min(low, port_y - 0.6), spine + half, max(high, port_y + 0.6))
-            width = 0.3 if half < 0.3 else 2 * half
-            box(cell, "Metal4", spine - 0.3, port_y - width / 2, edge + 0.6, port_y + width / 2)
-            offsets = (-0.21, 0.21) if is_power(net) else (0.0,)
-            for dy in offsets:
+            box(cell, "Metal4", spine - 0.3, port_y - half, edge + 0.6, port_y + half)
+            for dy in (-0.21, 0.21):
                 cut(cell, "Via3", spine, port_y + dy)
                 cut(cell, "Via3", edge + 0.3, port_y + dy)
         else:
