@@ -803,13 +803,13 @@ def caps():
     for net in ("BSP", "BAP", "VSS", "BAN", "BSN"):
         half = POWER_WIDTH / 2 if is_power(net) else 0.1
         spine_x[net] = x + half
-        x += 2 * half + 1.3
+        x += 2 * half + 3.0
     low_end = {}
     for (row, column), kind in kinds.items():
         x, y = place(row, column)
         y += centre + 2.4 * column - 6.0
         net = "B" + kind
-        strip(cell, "Metal4", x - 0.45, y, spine_x[net] + 0.3, y, 0.15)
+        strip(cell, "Metal4", x - 0.45, y, spine_x[net] + 0.3, y, 0.1)
         cut(cell, "Via4", x - 0.3, y)
         cut(cell, "Via4", x + mim + 0.3, y)
         cut(cell, "Via3", spine_x[net], y)
