@@ -4,7 +4,8 @@
 # Every block is drawn the same way. Devices sit in rows, each row has a channel above it with one
 # Metal2 track for every net the row uses, Metal3 risers join each terminal to its track, and Metal3
 # lines on the block's right-hand side (the spine) join the channels and carry the ports up to the
-# block's top edge. The core places the blocks in rows of its own and wires their ports the same way.
+# block's top edge. The core places the blocks in rows of its own and wires their ports the same way,
+# except X and OUT, which run on Metal4 by hand to keep them short and apart.
 
 import math
 import os
@@ -28,7 +29,7 @@ TRACK_PITCH = 1.0     # Metal2 tracks and Metal3 spine lines, 0.2 um wide
 POWER_WIDTH = 0.8     # VDD and VSS tracks and spine lines
 ITEM_GAP = 0.6        # between the drawn edges of neighbouring items in a row
 CHANNEL_GAP = 0.6     # between the tallest item of a row and its first track
-APART_GAP = 2.0       # either side of a track or spine line that must stay quiet
+APART_GAP = 2.0       # either side of a spine line that must stay quiet
 
 
 def nm(value):
@@ -298,10 +299,9 @@ class Block:
         self.apart = tuple(apart)
         self.rows = []
 
-    def row(self, items, nwell=False, std=False, first=(), apart=()):
-        """first: nets whose tracks go right after the supplies, on the shortest risers. apart: nets whose
-        tracks keep APART_GAP of extra space on either side."""
-        self.rows.append((items, nwell, std, tuple(first), tuple(apart)))
+    def row(self, items, nwell=False, std=False, first=()):
+        """first: nets whose tracks go right after the supplies, on the shortest risers."""
+        self.rows.append((items, nwell, std, tuple(first)))
 
     def build(self):
         cell = self.cell
@@ -313,9 +313,9 @@ class Block:
             if std:
                 return sum(item.right for item in items) + 1.0
             return sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
-        right_edge = max(width(items, std) for items, _, std, _, _ in self.rows)
+        right_edge = max(width(items, std) for items, _, std, _ in self.rows)
 
-        for items, nwell, std, first, spaced in self.rows:
+        for items, nwell, std, first in self.rows:
             terminals = []
             x = x_start = right_edge - width(items, std)
             bottom = min(item.bottom for item in items)
@@ -343,10 +343,9 @@ class Block:
             tracks = {}
             for net in nets:
                 half = POWER_WIDTH / 2 if is_power(net) else 0.1
-                extra = APART_GAP if net in spaced else 0.0
-                track_y += half + extra
+                track_y += half
                 tracks[net] = track_y
-                track_y += half + self.pitch - 0.2 + extra
+                track_y += half + self.pitch - 0.2
             for t in terminals:
                 box(cell, "Metal3", t.x - 0.1, t.y - 0.145, t.x + 0.1, tracks[t.net] + 0.145)
                 via2(cell, t.x, tracks[t.net])
@@ -882,7 +881,7 @@ def core():
                                  tap("ntap1", "VDD")])])
     ramp, coarse_detector = ramp_coarse(), zcd_coarse()
     block.row([recorded(placed(ramp, {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
-                                               "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}), coarse, out),
+                                      "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}), coarse, out),
                stacked(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
                                       "DONE": "DONEC", **power}), presets, 0.0),
                recorded(placed(coarse_detector, {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN",
@@ -948,7 +947,7 @@ def wire_out(block, fine, coarse, switches, ramp):
     for t in (fine_p, fine_n, coarse_p, coarse_n):
         via3(cell, t.x, t.y)
 
-    # Between the ramps they cross the fine channel 8 um apart, clear of the fine latch's risers, and turn
+    # Between the ramps they cross the fine channel 6 to 8 um apart, clear of the fine latch's risers, and turn
     # under the coarse ramp onto its own port lines. OUTN stops where its line inside the ramp begins, so that
     # OUTP can pass over that line on its way to the switches.
     base = coarse_p.y - ramp.top_edge
@@ -974,7 +973,7 @@ def wire_out(block, fine, coarse, switches, ramp):
 
 def place_caps(block, detectors, coarse_detector):
     """The capacitor array right of the core's spine, turned so that its ports face the spine and XN comes
-    below XP. X runs on Metal4 from the fine detector straight up into the coarse one, 5.5 um apart, and
+    below XP. X runs on Metal4 from the fine detector straight up into the coarse one, 5 um apart, and
     from the array across the spine onto the coarse detector's ports, so that the two never cross."""
     cell = block.cell
     array = caps()
