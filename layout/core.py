@@ -554,13 +554,14 @@ def zcd_fine():
     first, second = nmos(24, 0.2, 12, "OP", "XP", "T1"), nmos(24, 0.2, 12, "ON", "XN", "T1")
     pair_dummy = nmos(4, 0.2, 2, "VSS", "VSS", "VSS")
 
+    # XN takes the channel's lowest track, away from XP, so that the two inputs do not run side by side
     drawn = []
     levels = {"N": 0, "ON2": 0, "M": 1, "ON": 1, "TRIPF": 2, "OP2": 2, "G": 3, "OP": 3}
     block.row([local(
         [tap("ptap1", "VSS"), nmos(6, 0.13, 3, "N", "VBNC", "S4"), nmos(2, 0.13, 1, "TRIPF", "N", "VSS"), mirror,
          tap("ptap1", "VSS"), e, c, c, e, dummy, a, b, b, a, dummy] + loads +
         [tap("ptap1", "VSS"), pair_dummy, first, second, tap("ptap1", "VSS"), second, first, pair_dummy,
-         tap("ptap1", "VSS")], levels, drawn)])
+         tap("ptap1", "VSS")], levels, drawn)], first=["XN"])
     block.build()
 
     # TRIPF goes straight up from XM22's drain to the top edge, towards the latch on the left
