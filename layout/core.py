@@ -780,8 +780,9 @@ def caps():
         if column == 3:
             strip(cell, "TopMetal1", x + plate_high, y, x + UNIT_PITCH_X + plate_low, y, STUB_HEIGHT / 2)
 
-    # the tracks leave between the top dummies and each side's pair is joined on Metal5 above the frame
-    bar_y = {"XN": top + 3.2, "XP": top + 4.6}
+    # the tracks leave between the top dummies and each side's pair is joined on Metal5 above the frame, the
+    # two bars 3.4 um apart where they overlap
+    bar_y = {"XN": top + 3.2, "XP": top + 6.6}
     port_x = {"XP": gap_x(1) + 1.5, "XN": gap_x(2) - 1.5}
     for net, y in bar_y.items():
         gaps = [gap for gap in tracks if tracks[gap] == net]
