@@ -796,9 +796,11 @@ def caps():
     top_edge = max(bar_y.values()) + 1.4
 
     # bottom plates
-    # Each unit has a Metal4 line of its own, in a place under its row set by its column, from its plate to
-    # its spine line. A capacitor has one unit in every column, so all four get the same length of line and
-    # the same six crossings under other plates. The spine keeps the two sides apart with VSS.
+    # Each unit has a line of its own, in a place under its row set by its column, from its plate to its
+    # spine line. A capacitor has one unit in every column, so all four get the same length of line and
+    # the same six crossings under other plates. The spine keeps the two sides apart with VSS. The lines run
+    # on Metal3, which couples to the plates above far less than Metal4 would, and turn up to Metal4 only
+    # to cross the spine.
     spine_x = dict(port_x)
     x = right + 2.0
     for net in ("BSP", "BAP", "VSS", "BAN", "BSN"):
@@ -806,13 +808,18 @@ def caps():
         spine_x[net] = x + half
         x += 2 * half + 3.0
     low_end = {}
+    turn = right + 1.3
     for (row, column), kind in kinds.items():
         x, y = place(row, column)
         y += centre + 2.4 * column - 6.0
         net = "B" + kind
-        strip(cell, "Metal4", x - 0.45, y, spine_x[net] + 0.3, y, 0.1)
-        cut(cell, "Via4", x - 0.3, y)
-        cut(cell, "Via4", x + mim + 0.3, y)
+        strip(cell, "Metal3", x - 0.45, y, turn + 0.15, y, 0.1)
+        for via_x in (x - 0.3, x + mim + 0.3):
+            cut(cell, "Via4", via_x, y)
+            cut(cell, "Via3", via_x, y)
+            box(cell, "Metal4", via_x - 0.2, y - 0.2, via_x + 0.2, y + 0.2)
+        cut(cell, "Via3", turn, y)
+        strip(cell, "Metal4", turn - 0.15, y, spine_x[net] + 0.3, y, 0.1)
         cut(cell, "Via3", spine_x[net], y)
         low_end[net] = min(low_end.get(net, y), y - 0.145)
 
