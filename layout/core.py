@@ -4,7 +4,8 @@
 # Every block is drawn the same way. Devices sit in rows, each row has a channel above it with one
 # Metal2 track for every net the row uses, Metal3 risers join each terminal to its track, and Metal3
 # lines on the block's right-hand side (the spine) join the channels and carry the ports up to the
-# block's top edge. The core places the blocks in rows of its own and wires their ports the same way.
+# block's top edge. The core places the blocks in rows of its own and wires their ports the same way,
+# except X and OUT, which run on Metal4 by hand to keep them short and apart.
 
 import math
 import os
@@ -28,6 +29,7 @@ TRACK_PITCH = 1.0     # Metal2 tracks and Metal3 spine lines, 0.2 um wide
 POWER_WIDTH = 0.8     # VDD and VSS tracks and spine lines
 ITEM_GAP = 0.6        # between the drawn edges of neighbouring items in a row
 CHANNEL_GAP = 0.6     # between the tallest item of a row and its first track
+APART_GAP = 2.0       # either side of a spine line that must stay quiet
 
 
 def nm(value):
@@ -288,11 +290,13 @@ def stdcell(name, pins):
 class Block:
     """A cell drawn as rows of items with a channel above each row and a spine on the right."""
 
-    def __init__(self, name, ports, top=False, pitch=TRACK_PITCH):
+    def __init__(self, name, ports, top=False, pitch=TRACK_PITCH, apart=()):
+        """apart: nets whose spine lines keep APART_GAP of extra space on either side."""
         self.cell = layout.create_cell(name)
         self.ports = ports
         self.top = top
         self.pitch = pitch
+        self.apart = tuple(apart)
         self.rows = []
 
     def row(self, items, nwell=False, std=False, first=()):
@@ -361,16 +365,19 @@ class Block:
         x = right_edge + 1.0
         for net in spine_nets:
             half = POWER_WIDTH / 2 if is_power(net) else 0.1
-            x += half
+            extra = APART_GAP if net in self.apart else 0.0
+            x += half + extra
             spine_x[net] = x
-            x += half + self.pitch - 0.2
+            x += half + self.pitch - 0.2 + extra
         top_edge = y
+        spans = {}
         for net in spine_nets:
             ys = [tracks[net] for tracks, _ in channels if net in tracks]
             half = POWER_WIDTH / 2 if is_power(net) else 0.1
             low = min(ys) if ys else top_edge - 1.0
             high = top_edge if net in self.ports and not self.top else max(ys)
             box(cell, "Metal3", spine_x[net] - half, low - 0.145, spine_x[net] + half, high + 0.145)
+            spans[net] = (low, high)
             if net in self.ports:
                 box(cell, "Metal3.pin", spine_x[net] - half, high - 0.5, spine_x[net] + half, high + 0.145)
                 cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(spine_x[net]), nm(high - 0.2))))
@@ -390,13 +397,17 @@ class Block:
                     cell.shapes(layer["Metal2.pin"]).insert(pya.Text(net, pya.Trans(nm(x2 - 0.25), nm(track_y))))
 
         self.spine_x = spine_x
+        self.spine_span = spans
+        self.spine_end = x
+        self.tracks = [tracks for tracks, _ in channels]
         self.top_edge = top_edge
         return self
 
 
 # the blocks
 def ramp_coarse():
-    block = Block("ramp_coarse", ["OUTP", "OUTN", "EC", "ECB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
+    block = Block("ramp_coarse", ["OUTP", "OUTN", "EC", "ECB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"],
+                  apart=["OUTN"])
 
     # sink: 118 fingers of 2 um, the bias unit's own width, so the mirror copies its current
     sink = [nmos(60, 0.5, 30, "SN", "VBN", "VSS"), nmos(58, 0.5, 29, "SN", "VBN", "VSS")]
@@ -414,7 +425,8 @@ def ramp_coarse():
 
 
 def ramp_fine():
-    block = Block("ramp_fine", ["OUTP", "OUTN", "EF", "EFB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"])
+    block = Block("ramp_fine", ["OUTP", "OUTN", "EF", "EFB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"],
+                  apart=["OUTP", "OUTN"])
 
     # sink, with the steering pair and the two cascodes drawn alike
     block.row([tap("ptap1", "VSS"),
@@ -514,7 +526,8 @@ def phase_latch():
 
 
 def zcd_fine():
-    block = Block("zcd_fine", ["XP", "XN", "VBN", "VBNC", "VDD", "VSS"])
+    # X leaves on the right-hand end of the spine, where the core takes it straight up to the coarse detector
+    block = Block("zcd_fine", ["VBN", "VBNC", "VDD", "VSS", "XP", "XN"], apart=["XP", "XN"])
 
     # tails as units of 2 um, the bias unit's own finger: 60 for the first stage with its cascode,
     # then 24, 24 and 12
@@ -541,13 +554,14 @@ def zcd_fine():
     first, second = nmos(24, 0.2, 12, "OP", "XP", "T1"), nmos(24, 0.2, 12, "ON", "XN", "T1")
     pair_dummy = nmos(4, 0.2, 2, "VSS", "VSS", "VSS")
 
+    # XN takes the channel's lowest track, away from XP, so that the two inputs do not run side by side
     drawn = []
     levels = {"N": 0, "ON2": 0, "M": 1, "ON": 1, "TRIPF": 2, "OP2": 2, "G": 3, "OP": 3}
     block.row([local(
         [tap("ptap1", "VSS"), nmos(6, 0.13, 3, "N", "VBNC", "S4"), nmos(2, 0.13, 1, "TRIPF", "N", "VSS"), mirror,
          tap("ptap1", "VSS"), e, c, c, e, dummy, a, b, b, a, dummy] + loads +
         [tap("ptap1", "VSS"), pair_dummy, first, second, tap("ptap1", "VSS"), second, first, pair_dummy,
-         tap("ptap1", "VSS")], levels, drawn)])
+         tap("ptap1", "VSS")], levels, drawn)], first=["XN"])
     block.build()
 
     # TRIPF goes straight up from XM22's drain to the top edge, towards the latch on the left
@@ -616,7 +630,7 @@ def well(items):
 
 
 def zcd_coarse():
-    block = Block("zcd_coarse", ["ENC", "VBN", "VDD", "VSS", "XN", "XP"])
+    block = Block("zcd_coarse", ["ENC", "VBN", "VDD", "VSS", "XP", "XN"], apart=["XP", "XN"])
 
     # tail of 110 units of 2 um, the bias unit's own finger, alone in the two bottom rows
     for width in (56, 54):
@@ -690,8 +704,10 @@ layer.update({name: layout.layer(*number) for name, number in {
     "TopMetal1": (126, 0),
 }.items()})
 
-UNIT_PITCH_X = 12.5   # one TopMetal1 track fits in every column gap, 1.64 wide with 1.65 to either plate
-UNIT_PITCH_Y = 10.0   # rows need only the Metal5 plates 0.6 apart
+UNIT_PITCH_X = 15.5   # one TopMetal1 track in every column gap, 1.64 wide with 3.15 to either plate
+UNIT_PITCH_Y = 12.0   # top plates 4.44 apart
+# TopMetal1 couples strongly sideways, so the units stand further apart than the rules need, to keep the
+# coupling of X to its own tracks, to the other side and to the dummies low.
 TOP_WIDTH = 1.64      # TopMetal1 tracks
 STUB_HEIGHT = 2.0     # TopMetal1 stubs and straps from a top plate
 
@@ -764,8 +780,9 @@ def caps():
         if column == 3:
             strip(cell, "TopMetal1", x + plate_high, y, x + UNIT_PITCH_X + plate_low, y, STUB_HEIGHT / 2)
 
-    # the tracks leave between the top dummies and each side's pair is joined on Metal5 above the frame
-    bar_y = {"XN": top + 3.2, "XP": top + 4.6}
+    # the tracks leave between the top dummies and each side's pair is joined on Metal5 above the frame, the
+    # two bars 3.4 um apart where they overlap
+    bar_y = {"XN": top + 3.2, "XP": top + 6.6}
     port_x = {"XP": gap_x(1) + 1.5, "XN": gap_x(2) - 1.5}
     for net, y in bar_y.items():
         gaps = [gap for gap in tracks if tracks[gap] == net]
@@ -779,23 +796,30 @@ def caps():
     top_edge = max(bar_y.values()) + 1.4
 
     # bottom plates
-    # Each unit has a Metal4 line of its own, in a place under its row set by its column, from its plate to
-    # its spine line. A capacitor has one unit in every column, so all four get the same length of line and
-    # the same six crossings under other plates. The spine keeps the two sides apart with VSS.
+    # Each unit has a line of its own, in a place under its row set by its column, from its plate to its
+    # spine line. A capacitor has one unit in every column, so all four get the same length of line and
+    # the same six crossings under other plates. The spine keeps the two sides apart with VSS. The lines run
+    # on Metal3, which couples to the plates above far less than Metal4 would, and turn up to Metal4 only
+    # to cross the spine.
     spine_x = dict(port_x)
     x = right + 2.0
     for net in ("BSP", "BAP", "VSS", "BAN", "BSN"):
         half = POWER_WIDTH / 2 if is_power(net) else 0.1
         spine_x[net] = x + half
-        x += 2 * half + 1.3
+        x += 2 * half + 3.0
     low_end = {}
+    turn = right + 1.3
     for (row, column), kind in kinds.items():
         x, y = place(row, column)
         y += centre + 2.4 * column - 6.0
         net = "B" + kind
-        strip(cell, "Metal4", x - 0.45, y, spine_x[net] + 0.3, y, 0.15)
-        cut(cell, "Via4", x - 0.3, y)
-        cut(cell, "Via4", x + mim + 0.3, y)
+        strip(cell, "Metal3", x - 0.45, y, turn + 0.15, y, 0.1)
+        for via_x in (x - 0.3, x + mim + 0.3):
+            cut(cell, "Via4", via_x, y)
+            cut(cell, "Via3", via_x, y)
+            box(cell, "Metal4", via_x - 0.2, y - 0.2, via_x + 0.2, y + 0.2)
+        cut(cell, "Via3", turn, y)
+        strip(cell, "Metal4", turn - 0.15, y, spine_x[net] + 0.3, y, 0.1)
         cut(cell, "Via3", spine_x[net], y)
         low_end[net] = min(low_end.get(net, y), y - 0.145)
 
@@ -845,25 +869,33 @@ def core():
     power = {"VDD": "VDD", "VSS": "VSS"}
     latch = phase_latch()
 
-    # capacitors at the bottom, mirrored so that X leaves on the side of the spine
-    block.row([placed(caps(), {net: net for net in ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "VSS"]}, mirror=True)])
-
     # each loop in one row (ramp, latch, detector), so the trip and the switch drive stay short
-    block.row([placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
-                                    "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}),
+    # X and OUT are wired by hand below, so they take no track in the channels.
+    fine, coarse, switches, detectors = [], [], [], {}
+    out, x = ["OUTP", "OUTN"], ["XP", "XN"]
+    block.row([recorded(placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
+                                             "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}), fine, out),
                placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
                               "DONE": "DONEF", **power}),
-               placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC", **power})])
-    block.row([placed(ramp_coarse(), {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
-                                      "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}),
-               placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
-                              "DONE": "DONEC", **power}),
-               placed(zcd_coarse(), {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN", **power})])
+               recorded(placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC",
+                                            **power}), detectors.setdefault("fine", []), x)])
 
-    # preset switches, 20 um NMOS and 40 um PMOS
-    block.row([tap("ptap1", "VSS"), nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), tap("ptap1", "VSS")])
-    block.row([tap("ntap1", "VDD"), pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), tap("ntap1", "VDD")],
-              nwell=True)
+    # The preset switches, 20 um NMOS and 40 um PMOS, stand on the coarse latch, next to the coarse ramp's
+    # outputs and no higher than the ramp, so that the row and its risers keep their height.
+    presets = latch_group([tap("ptap1", "VSS"),
+                           recorded(nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), switches, out),
+                           tap("ptap1", "VSS"),
+                           well([tap("ntap1", "VDD"),
+                                 recorded(pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), switches, out),
+                                 tap("ntap1", "VDD")])])
+    ramp, coarse_detector = ramp_coarse(), zcd_coarse()
+    block.row([recorded(placed(ramp, {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
+                                      "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}), coarse, out),
+               stacked(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
+                                      "DONE": "DONEC", **power}), presets, 0.0),
+               recorded(placed(coarse_detector, {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN",
+                                                 **power}), detectors.setdefault("coarse", []), x)],
+              first=["TRIPC", "ECB"])
 
     # phase control and preset drivers
     # The SEEN latch must set within the short preset pulse at ss_cold, so its nets get the lowest tracks.
@@ -877,7 +909,123 @@ def core():
                stdcell("sg13g2_inv_4", {"A": "PRESETB", "Y": "PRESETD"}),
                stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"})], std=True,
               first=["SEEN", "SEENB", "STARTC", "PRESETB"])
-    return block.build()
+    block.build()
+    wire_out(block, fine, coarse, switches, ramp)
+    place_caps(block, detectors, coarse_detector)
+    return block
+
+
+def stacked(lower, upper, shift, gap=1.0):
+    """Two items as one, the upper one standing gap above the lower one and moved right by shift."""
+    lift = lower.top + gap - upper.bottom
+
+    def draw(cell, x, y):
+        return lower.draw(cell, x, y) + upper.draw(cell, x + shift, y + lift)
+
+    return Item(min(lower.left, shift + upper.left), max(lower.right, shift + upper.right), lower.bottom,
+                lift + upper.top, draw)
+
+
+def metal4_path(cell, points):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(cell, "Metal4", min(x1, x2) - 0.1, min(y1, y2) - 0.1, max(x1, x2) + 0.1, max(y1, y2) + 0.1)
+
+
+def via3(cell, x, y):
+    cut(cell, "Via3", x, y)
+    box(cell, "Metal4", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def wire_out(block, fine, coarse, switches, ramp):
+    """OUTP and OUTN on Metal4, from the fine ramp to the coarse ramp and on to the preset switches.
+    Each runs its own way, with several um between the two, so that their coupling stays small."""
+    cell = block.cell
+    ends = {}
+    for name, terminals in (("fine", fine), ("coarse", coarse), ("switch", switches)):
+        for t in terminals:
+            if t.net in ("OUTP", "OUTN"):
+                ends.setdefault((name, t.net), t)
+    fine_p, fine_n = ends["fine", "OUTP"], ends["fine", "OUTN"]
+    coarse_p, coarse_n = ends["coarse", "OUTP"], ends["coarse", "OUTN"]
+    switch_p, switch_n = ends["switch", "OUTP"], ends["switch", "OUTN"]
+
+    # the switches' drains up to Metal4
+    for t in (switch_p, switch_n):
+        box(cell, "Metal3", t.x - 0.1, t.y - 0.145, t.x + 0.1, t.y + 0.6)
+        via3(cell, t.x, t.y + 0.4)
+    for t in (fine_p, fine_n, coarse_p, coarse_n):
+        via3(cell, t.x, t.y)
+
+    # Between the ramps they cross the fine channel 6 to 8 um apart, clear of the fine latch's risers, and turn
+    # under the coarse ramp onto its own port lines. OUTN stops where its line inside the ramp begins, so that
+    # OUTP can pass over that line on its way to the switches.
+    base = coarse_p.y - ramp.top_edge
+    low, bottom = fine_p.y + 4.0, base - 0.8
+    start = base + min(tracks["OUTN"] for tracks in ramp.tracks if "OUTN" in tracks)
+    metal4_path(cell, [(fine_n.x, fine_n.y), (fine_n.x, low), (coarse_n.x - 2.0, low), (coarse_n.x - 2.0, bottom),
+                       (coarse_n.x, bottom), (coarse_n.x, start)])
+    via3(cell, coarse_n.x, start)
+    metal4_path(cell, [(fine_p.x, fine_p.y), (fine_p.x, low + 8.0), (coarse_p.x - 5.0, low + 8.0),
+                       (coarse_p.x - 5.0, bottom), (coarse_p.x, bottom), (coarse_p.x, coarse_p.y)])
+
+    # on to the switches on the latch, OUTP down its own port line first and OUTN above it
+    level = switch_p.y + 0.4
+    metal4_path(cell, [(coarse_p.x, coarse_p.y), (coarse_p.x, level), (switch_p.x, level)])
+    metal4_path(cell, [(coarse_n.x, coarse_n.y), (switch_n.x, coarse_n.y), (switch_n.x, switch_n.y + 0.4)])
+
+    # ports on the coarse ramp's port lines
+    for t in (coarse_p, coarse_n):
+        box(cell, "Metal3", t.x - 0.1, t.y - 0.5, t.x + 0.1, t.y + 0.145)
+        box(cell, "Metal3.pin", t.x - 0.1, t.y - 0.5, t.x + 0.1, t.y + 0.145)
+        cell.shapes(layer["Metal3.pin"]).insert(pya.Text(t.net, pya.Trans(nm(t.x), nm(t.y - 0.2))))
+
+
+def place_caps(block, detectors, coarse_detector):
+    """The capacitor array right of the core's spine, turned so that its ports face the spine and XN comes
+    below XP. X runs on Metal4 from the fine detector straight up into the coarse one, 5 um apart, and
+    from the array across the spine onto the coarse detector's ports, so that the two never cross."""
+    cell = block.cell
+    array = caps()
+    ends = {(name, t.net): t for name, terminals in detectors.items() for t in terminals if t.net in ("XP", "XN")}
+    top = ends["coarse", "XN"].y
+    x = block.spine_end + 2.0 + array.top_edge + 0.145
+    y = round(top + 3.0 + array.spine_x["XN"], 3)
+    cell.insert(pya.CellInstArray(array.cell.cell_index(), pya.Trans(pya.Trans.M135, nm(x), nm(y))))
+    edge = x - array.top_edge
+
+    # from the fine detector up to where each line starts inside the coarse one
+    bottom = top - coarse_detector.top_edge
+    for net in ("XP", "XN"):
+        fine, coarse = ends["fine", net], ends["coarse", net]
+        start = bottom + coarse_detector.spine_span[net][0]
+        metal4_path(cell, [(fine.x, fine.y), (fine.x, bottom - 0.8), (coarse.x, bottom - 0.8), (coarse.x, start)])
+        via3(cell, fine.x, fine.y)
+        via3(cell, coarse.x, start)
+
+    # X from the array onto the coarse detector's ports, VSS onto its spine line, the rest labelled
+    for net in array.ports:
+        port_y = y - array.spine_x[net]
+        half = POWER_WIDTH / 2 if is_power(net) else 0.1
+        if net in ("XP", "XN"):
+            coarse = ends["coarse", net]
+            metal4_path(cell, [(edge + 0.3, port_y), (coarse.x, port_y), (coarse.x, coarse.y)])
+            via3(cell, edge + 0.3, port_y)
+            via3(cell, coarse.x, coarse.y)
+            box(cell, "Metal3.pin", coarse.x - 0.1, coarse.y - 0.5, coarse.x + 0.1, coarse.y + 0.145)
+            cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(coarse.x), nm(coarse.y - 0.2))))
+        elif net in block.spine_x:
+            spine = block.spine_x[net]
+            low, high = block.spine_span[net]
+            if not low <= port_y <= high:
+                box(cell, "Metal3", spine - half, min(low, port_y - 0.6), spine + half, max(high, port_y + 0.6))
+            box(cell, "Metal4", spine - 0.3, port_y - half, edge + 0.6, port_y + half)
+            for dy in (-0.21, 0.21):
+                cut(cell, "Via3", spine, port_y + dy)
+                cut(cell, "Via3", edge + 0.3, port_y + dy)
+        else:
+            box(cell, "Metal3.pin", edge - 0.145, port_y - half, edge + 0.5, port_y + half)
+            cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(edge + 0.2), nm(port_y))))
+    return block
 
 
 def picture(gds, png):
