@@ -79,7 +79,7 @@ The project needs the `signoff` command, which runs the benches at the corners o
 
 Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make short-extracted` (the eleven-conversion stage bench on the drawn core's extraction), `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the eleven-conversion stage bench at one corner.
 
-Every bench is a plain ngspice deck in benches/. The sign-off tool supplies the models and corner parameters. To run a deck by hand, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
+Every analog bench is a plain ngspice deck in benches/, and the command benches (stage, trim, model) run those decks on the corner's models and netlist. The sign-off tool supplies the models and corner parameters. To run a deck by hand, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
 
     cd benches
     cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
@@ -106,7 +106,7 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 
 | bench | what it runs | figures |
 |---|---|---|
-| stage | the stage on a slow ramp over the full scale, 60 conversions | faulty_conversions, inl_mv, gain, power_mw, offsets per code, timing |
+| stage | the stage on a slow ramp over the full scale, 60 conversions (a command, boorza/stage_bench.py, that runs benches/stage.sp and then the stage model's transfer deck at the same corner) | faulty_conversions, inl_mv, gain, power_mw, offsets per code, timing, model_inl_mv, model_error_mv |
 | stage_short | eleven conversions from -402 to +402 mV | the same |
 | stage_mismatch | four conversions at the ends of the range, for the mismatch samples | faulty_conversions |
 | noise | .noise of every term with its noise gain, at 85 C | input_uvrms, an estimate from .noise |
@@ -116,6 +116,7 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 | core_loop | the drawn core alone (signoff/core.toml), its extraction on a ramp of X | coarse_loop_ns, coarse_end_mv, coarse_trip_mv |
 | zcd_fine | fine detector on the fine phase's waveform | static and dynamic trip, delay, memory, arming |
 | trim_steps, range | sub-ADC thresholds at five codes; range thresholds at three common modes | recorded in doc/recorded_runs.md |
+| model | the stage model's parameters from block runs at the corner (benches/model_residue.sp, the sub-ADC and range thresholds, benches/noise.sp, benches/sampler_tone.sp), then a 10-bit pipeline of the model with an ideal back end on a 39.93 MHz tone at -1 dBFS | sndr_db and its error terms, the parameters |
 | calibration | the calibration engine's RTL in Icarus, in closed loop with the stage model and through reset | failures, unknown_outputs |
 | flow | the stock OpenROAD flow on the calibration engine, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, area_um2 |
 
@@ -148,5 +149,5 @@ The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbench
 
 ## Python
 
-boorza/ reads ngspice raw files, finds the conversions of a stage run, fits the residue (a best-fit line in each sub-range for the nonlinearity, one common slope for the gain) and counts faulty conversions. It also holds the reference model of the calibration rule and the trim bench. It needs numpy, with matplotlib for the plots and pytest for the tests, listed in requirements.txt. The residue fit is a plain least-squares fit in numpy, so scipy is not used.
+boorza/ reads ngspice raw files, finds the conversions of a stage run, fits the residue (a best-fit line in each sub-range for the nonlinearity, one common slope for the gain) and counts faulty conversions. It also holds the reference model of the calibration rule and the trim bench. boorza/model.py is the stage model, written as the stage's equations: the sampled input with its tracking error and memory, the two trimmed thresholds, and the residue G Vs - D (G - 1) Vref with one offset for each code, the part of the fine overshoot that moves with the residue, and noise. boorza/model_bench.py measures its parameters at the corner, boorza/pipeline.py builds the 10-bit pipeline and boorza/spectrum.py computes SNDR and SFDR of a coherent record. `make model` runs the model bench at one corner and draws its spectrum to doc/model_spectrum_tt.png. It needs numpy, with matplotlib for the plots, pytest for the tests and cocotb for the calibration bench, listed in requirements.txt, which `make test` and `make stage` install first. The fits are plain least-squares fits in numpy, so scipy is not used.
 

@@ -1,0 +1,122 @@
+# BOORZA stage datasheet
+
+BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP SG13G2 (sg13_lv devices, 1.2 V, 100 MS/s). It samples a 0.8 Vpp differential input bottom-plate onto C_S and C_A (0.4 pF a side in all), decides the code D in {-1, 0, +1} with two trimmed StrongARM comparators, and holds the residue
+
+    Vres = 2 Vin - D Vref,    Vref = 0.4 V differential
+
+on the next stage's sampling capacitors without an opamp. A coarse ramp and a fine ramp of opposite sign drive the output, two zero-crossing detectors end the two phases, and the fine detector's phase latch opens the next stage's top-plate switch (E2) at the crossing. A range detector flags residues beyond +-Vref/2, and a background calibration engine steps the comparators' 4-bit trims from those flags.
+
+Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of RUNREF (`signoff run signoff/boorza.toml` and `signoff run signoff/core.toml` on a clean clone). Rows that are not met are listed in signoff/pending with their reasons.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | -20 to 85 C |
+| input | 0.8 Vpp differential at 0.6 V common mode, from a 50 ohm source |
+| reference REFP - REFN | 0.4 V differential (0.8 V and 0.4 V) |
+| bias IBIAS | 20 uA into the stage |
+| clock CLK | 100 MHz, 50% duty |
+| load on OUTP, OUTN | the next stage's sampling network (benches/next_stage.spice) |
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, fast resistors and capacitors).
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| INP, INN | in | differential input |
+| REFP, REFN | in | reference; the ladder makes the comparator taps and VCMX from it |
+| IBIAS | in | bias current |
+| CLK | in | stage clock; PHI1, PHI1E, PHI2, PRESET and the strobes are made inside |
+| TRIMH[3:0], TRIML[3:0] | in | two's-complement trim codes of the upper and lower comparator, from the calibration engine |
+| OUTP, OUTN | out | residue, to the next stage's sampling network |
+| E2 | out | falls at the fine crossing and opens the next stage's top-plate switch |
+| PHI2 | out | transfer phase, for the next stage's timing |
+| DH, DL | out | stage code, D = +1 and D = -1, valid during PHI2 |
+| RH, RL, FH, FL | out | residue above +Vref/4, below -Vref/4, above +Vref/2, below -Vref/2, after PHI2 falls |
+| VDD, VSS | supply | |
+
+The calibration engine (rtl/calibration_engine.sv) is a separate logic block with the ports clk, rst_n, dh, dl, fh, fl, trim_high[3:0] and trim_low[3:0]; the README describes its rule.
+
+## Timing
+
+One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the falling edge of PHI1E is the sampling instant. The comparators decide right after it, and PHI2 rises about 0.5 ns later. The preset then drives OUTP to VSS and OUTN to VDD, the coarse ramp carries the top plates past zero, and the fine ramp returns them until E2 falls. PHI2 lasts 4.67 ns at tt.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| latest E2 fall after PHI2 rises (ns) | E2TT | E2SS | E2FF | schematic, stage bench |
+| shortest fine phase (ns) | FMTT | FMSS | FMFF | schematic, stage bench |
+| coarse loop delay (ns), limit 0.2, 0.12 at tt | CLTT | CLSS | CLFF | schematic, coarse_loop bench |
+| coarse loop delay on the extracted core (ns), limit 0.2 | XLTT | XLSS | XLFF | extracted core, core_loop bench |
+
+## Performance
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| faulty conversions, slow ramp of 60 | 0 | FCTT | FCSS | FCFF | schematic, stage bench |
+| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | INTT | INSS | INFF | schematic, stage bench |
+| stage gain | 1.994 to 2.006 | GNTT | GNSS | GNFF | schematic, stage bench |
+| input-referred noise at 85 C (uVrms) | 200 | NOTT | NOSS | NOFF | schematic, an estimate from .noise |
+| power (mW) | 1.8 at tt | PWTT | PWSS | PWFF | schematic, stage bench |
+| threshold error after trim, 30 mismatch samples (mV) | 40 | TETT | | | schematic, trim bench |
+| SNDR of the 10-bit pipeline, 40 MHz at -1 dBFS (dB) | 55 | SNTT | SNSS | SNFF | model bench |
+| model against transistors, residue nonlinearity (mV) | 0.15 | MATT | MASS | MAFF | model and schematic, stage bench |
+| calibration bench failures | 0 | CBTT | | | RTL in Icarus |
+| unknown outputs after reset | 0 | URTT | | | RTL in Icarus |
+| flow violations, setup and hold slack (ns) | 0, 0, 0 | FLTT | | | OpenROAD flow, slow and fast corners, 5% derate |
+
+The power row holds at tt only; the figures at the other corners are printed for reference. On the extracted core the stage does not yet convert at every corner. The recorded run `make short-extracted` (eleven conversions) is in doc/recorded_runs.md.
+
+## Offsets before and after trim
+
+The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is UNTRIM mV before trim and TETT mV at the trim code the calibration reaches (trim bench). A trim step is 7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot (model bench), so the trim spans about -63 to +55 mV at tt.
+
+The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref (schematic, stage bench):
+
+| code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+|---|---|---|---|
+| D = -1 | ODMTT | ODMSS | ODMFF |
+| D = 0 | OD0TT | OD0SS | OD0FF |
+| D = +1 | ODPTT | ODPSS | ODPFF |
+
+## Noise
+
+The noise bench combines .noise runs of each part with its noise gain to the input. It is an estimate, because ngspice has no periodic noise analysis. At 85 C, input-referred (uVrms, schematic):
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sampling | NSTT | NSSS | NSFF |
+| next stage's sampling | NNTT | NNSS | NNFF |
+| transfer switches | NTTT | NTSS | NTFF |
+| fine detector | NDTT | NDSS | NDFF |
+| fine ramp | NRTT | NRSS | NRFF |
+| total | NOTT | NOSS | NOFF |
+
+## Area
+
+| block | area | as reported by |
+|---|---|---|
+| charge-transfer core, drawn | ARCORE um2 | the bounding box of the layout (signoff/core.toml) |
+| calibration engine | AREN um2 core area | the OpenROAD flow (flow bench) |
+
+The rest of the stage (sampler, sub-ADC, range detector, ladder, bias, clock generator) is not drawn yet.
+
+## Curves
+
+Held residue and reconstruction error against the input, slow ramp at tt (schematic, stage bench):
+
+![held residue and reconstruction error at tt](residue_tt.png)
+
+Spectrum of the 10-bit pipeline built from the stage model at tt (model bench):
+
+![model spectrum at tt](model_spectrum_tt.png)
+
+Trim codes of the calibration engine after each window, from a forced +-50 mV comparator offset (calibration bench, RTL in Icarus):
+
+![calibration converging](calibration.png)
+
+The drawn charge-transfer core:
+
+![the drawn core](core_layout.png)
