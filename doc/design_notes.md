@@ -296,6 +296,9 @@ On the extraction the fine ramp moved X by 35 mV/ns at tt, against 48 mV/ns on t
 ## Fine current raised by a third, tried on the extraction and not adopted
 With 56 uA instead of 42 uA in the fine ramp (12 and 11 units), stage_short on the extraction found its crossings at tt but one (INL 0.18 mV, gain 1.9982) and at ff_hot but one, and still none at ss_cold, where the fine phase starts about 2.5 ns after PHI2. The stage then drew 1.88 mW at tt against the 1.8 mW limit, most of the excess being the switched wiring of the drawn core. The change was not carried into the schematic, whose rows it would move, and the core stays at 42 uA. Making the extracted stage convert at ss_cold needs the coarse phase to start and end earlier, and the drawn core needs less switched capacitance to meet the power limit.
 
+## Conversions near the lower threshold at ss_cold
+The residue nonlinearity at ss_cold (1.21 mV on the stage bench) comes from one conversion, the first D = 0 conversion of the ramp, which sits 1.2 mV (input-referred) off the line of the other D = 0 conversions. Two short probe runs of the stage's schematic at ss_cold, with inputs stepped around the lower threshold (about -97 mV there), were made outside CI with the stage_short deck and other input levels. D = 0 conversions 5 mV or more inside the threshold agree within 0.1 mV whatever came before them. A D = 0 conversion 1.5 to 2 mV inside the threshold is 0.4 to 0.9 mV off, and a D = 0 conversion at -90 mV is 1.9 mV off when the one before it was a D = -1 conversion 1 mV beyond the threshold (at -80 mV after a D = -1 conversion at -120 mV it is 0.3 mV off). The error therefore follows slow decisions of the lower comparator, in this conversion and the one before, rather than the code step itself. At ss_cold the D = 0 conversions also have the shortest fine phase (about 1.2 ns against 1.9 ns for D = -1, with the fine detector's delay near 0.54 ns), so the detector's lag is still changing when it trips, and a coarse phase that starts or ends a little differently moves the held residue. A slower decision reaches the C_S plates later in the preset, which is the likely path. The row stays listed; a faster fine detector or a longer D = 0 fine phase at ss_cold would address it.
+
 ## Timeline of the extracted stage at ss_cold
 A stage_short run on the extraction at ss_cold (corners/extracted.toml, 11 conversions) was read conversion by conversion against the same bench on the schematic. On the schematic the coarse phase starts about 0.95 ns after PHI2 rises, TRIPC rises 1.36 to 1.91 ns after it, the coarse phase ends 71 to 89 mV past zero at X, the fine ramp moves X at 35 mV/ns and E2 falls 2.4 to 3.6 ns after PHI2 rises. On the extraction the coarse phase starts about 1.2 ns after PHI2, TRIPC rises 1.75 to 2.31 ns after it, the coarse end is 88 to 115 mV, the fine phase starts about 0.6 ns after the coarse one ends and X moves at 26 to 28 mV/ns, so the fine phase would need about 4 ns and ends after PHI2 falls (4.67 ns) in every conversion. To end 0.5 ns before PHI2 falls, the fine phase there may last about 1.5 ns, which needs a fine slope near 70 mV/ns at X with the present coarse end. That is about 2.6 times the drawn core's slope, and the fine ramp's current (dumped, not switched) and the fine detector's speed at that slope both cost power that the stage does not have: the extraction at tt already draws 1.85 mW against 1.8 mW (stage_short on the extraction, 42 uA fine current). The extracted stage at ss_cold therefore needs a different division of the transfer phase (a smaller coarse end, a gated fine detector that pays for a faster fine ramp) rather than a better drawing of this one.
 
