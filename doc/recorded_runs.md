@@ -46,14 +46,14 @@ Every threshold meets the limit at every corner and common mode. Over the 60 mV 
 
 ## Trim bench at ss_cold and ff_hot
 
-`make trim_ss_cold` and `make trim_ff_hot` run the same bench at the other corners. The two runs in the table were made before the transfer rework, with the capacitively coupled range detector. Two samples at ff_hot were run again on the present stage: 1.9 and 5.8 mV after trim, 10.6 and 12.7 mV before. The bench starts with benches/offset.sp, a whole-stage run for the residue offset, whose operating point is taken with the clock running. Two samples were run at each corner.
+`make trim_ss_cold` and `make trim_ff_hot` run the same bench at the other corners. The bench starts with benches/offset.sp, a whole-stage run for the residue offset, whose operating point is taken with the clock running. Until this commit the offset deck's own `.param vdd=1.2` line came after the corner's parameters and overrode them, so the earlier runs at these corners were made at 1.2 V. The bench now drops a deck's corner parameters, and both corners were run again on two samples each (`signoff sim signoff/boorza.toml trim --corner ss_cold --samples 2`, and the same at ff_hot), on the schematic.
 
 | corner | result |
 |---|---|
-| ss_cold | failed in both samples: ngspice found no operating point for the stage in offset.sp (gmin and source stepping failed, trouble with node refp), so no threshold was measured |
-| ff_hot | ran in both samples: error after trim 7.9 and 7.8 mV (14.6 mV at most before trim), residue offset -16.1 and -19.9 mV, FL at -140.9 mV in sample 1 |
+| ss_cold (1.08 V) | failed in both samples: ngspice finds no operating point for the stage in offset.sp (gmin and source stepping fail), so no threshold was measured |
+| ff_hot (1.32 V) | error after trim 2.06 and 5.69 mV, before trim 10.4 and 12.6 mV, residue offset -15.8 and -11.0 mV, FH 178 to 200 mV and FL -184 to -169 mV |
 
-The operating point of the whole stage does not converge at ss_cold, as the stage bench found before it was changed to ramp the supply from zero. The offset deck keeps its operating point because a supply ramp needs about 100 ns of settling, and that would take the bench well past its time budget. It will be revisited once the transfer has been reworked.
+The operating point of the whole stage does not converge at ss_cold, as the stage bench found before it was changed to ramp the supply from zero. The offset deck keeps its operating point because a supply ramp needs about 60 ns of settling, which would take the 30-sample row at tt well past its time budget.
 
 ## Solver settings
 
