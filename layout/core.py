@@ -5,7 +5,8 @@
 # Metal2 track for every net the row uses, Metal3 risers join each terminal to its track, and Metal3
 # lines on the block's right-hand side (the spine) join the channels and carry the ports up to the
 # block's top edge. The core places the blocks in rows of its own and wires their ports the same way,
-# except X and OUT, which run on Metal4 by hand to keep them short and apart.
+# except X, OUT and the hand-off from the coarse to the fine phase, which are wired by hand to keep them
+# short and apart.
 
 import math
 import os
@@ -300,7 +301,7 @@ class Block:
         self.rows = []
 
     def row(self, items, nwell=False, std=False, first=()):
-        """first: nets whose tracks go right after the supplies, on the shortest risers."""
+        """first: nets whose tracks go right after the supplies, in this order, on the shortest risers."""
         self.rows.append((items, nwell, std, tuple(first)))
 
     def build(self):
@@ -338,7 +339,8 @@ class Block:
                 terminals.append(Terminal(x + 0.8, landing(cell, x + 0.8, y_row + STD_HEIGHT), "VDD"))
             if nwell:
                 box(cell, "NWell", x_start - 0.31, y_row + bottom, x - ITEM_GAP + 0.31, y_row + top - 1.0)
-            nets = sorted({t.net for t in terminals}, key=lambda n: (not is_power(n), n not in first, n))
+            order = {net: index for index, net in enumerate(first)}
+            nets = sorted({t.net for t in terminals}, key=lambda n: (not is_power(n), order.get(n, len(first)), n))
             track_y = y_row + top + CHANNEL_GAP
             tracks = {}
             for net in nets:
@@ -425,7 +427,8 @@ def ramp_coarse():
 
 
 def ramp_fine():
-    block = Block("ramp_fine", ["OUTP", "OUTN", "EF", "EFB", "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"],
+    # EF and EFB always move in opposite directions, so a quiet line or track keeps them apart everywhere
+    block = Block("ramp_fine", ["OUTP", "OUTN", "EF", "VBN", "EFB", "VBP", "VBPC", "VBNC", "VDD", "VSS"],
                   apart=["OUTP", "OUTN"])
 
     # sink, with the steering pair and the two cascodes drawn alike
@@ -436,7 +439,7 @@ def ramp_fine():
                nmos(1, 0.13, 1, "CN", "EFB", "SN"),
                nmos(12, 0.26, 6, "VDD", "VBNC", "CND"),
                nmos(4, 0.13, 2, "CND", "EFB", "SN"),
-               tap("ptap1", "VSS")])
+               tap("ptap1", "VSS")], first=["EF", "CN", "EFB", "SN", "OUTP"])
 
     # source, the same arrangement
     block.row([tap("ntap1", "VDD"),
@@ -447,7 +450,7 @@ def ramp_fine():
                tap("ntap1", "VDD"),
                pmos(28, 0.26, 14, "VSS", "VBPC", "CPD"),
                pmos(8, 0.13, 2, "CPD", "EF", "SP"),
-               tap("ntap1", "VDD")], nwell=True)
+               tap("ntap1", "VDD")], nwell=True, first=["EF", "CP", "EFB", "SP", "OUTN"])
     return block.build()
 
 
@@ -870,49 +873,114 @@ def core():
     latch = phase_latch()
 
     # each loop in one row (ramp, latch, detector), so the trip and the switch drive stay short
-    # X and OUT are wired by hand below, so they take no track in the channels.
-    fine, coarse, switches, detectors = [], [], [], {}
-    out, x = ["OUTP", "OUTN"], ["XP", "XN"]
+    # X, OUT, the fine switch drive and DONEC into the fine latch are wired by hand below, so they take no
+    # track in the channels.
+    fine, fine_latch, coarse_latch, coarse, switches, drivers, gates, detectors = [], [], [], [], [], [], [], {}
+    out, x, drive = ["OUTP", "OUTN"], ["XP", "XN"], ["EF", "EFB"]
     block.row([recorded(placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
-                                             "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}), fine, out),
-               placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
-                              "DONE": "DONEF", **power}),
+                                             "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}), fine, out + drive),
+               recorded(placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
+                                       "DONE": "DONEF", **power}), fine_latch, ["DONEC", "DONEF"] + drive),
                recorded(placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC",
                                             **power}), detectors.setdefault("fine", []), x)])
 
-    # The preset switches, 20 um NMOS and 40 um PMOS, stand on the coarse latch, next to the coarse ramp's
-    # outputs and no higher than the ramp, so that the row and its risers keep their height.
-    presets = latch_group([tap("ptap1", "VSS"),
-                           recorded(nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), switches, out),
-                           tap("ptap1", "VSS"),
-                           well([tap("ntap1", "VDD"),
-                                 recorded(pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), switches, out),
-                                 tap("ntap1", "VDD")])])
+    # The preset switches, 20 um NMOS and 40 um PMOS, and their drivers stand on the coarse latch, next to the
+    # coarse ramp's outputs and no higher than the ramp, so that the row and its risers keep their height.
+    # One tap each is enough for the two switches, which leaves room for the drivers left of the latch's ports.
+    presets = recorded(latch_group([tap("ptap1", "VSS"),
+                                    recorded(nmos(20, 0.13, 10, "OUTP", "PRESETD", "VSS"), switches, out),
+                                    well([tap("ntap1", "VDD"),
+                                          recorded(pmos(40, 0.13, 20, "OUTN", "PRESETDB", "VDD"), switches, out)]),
+                                    latch_group([stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"}),
+                                                 stdcell("sg13g2_inv_4", {"A": "PRESETB", "Y": "PRESETD"})],
+                                                std=True)]),
+                       drivers, ["PRESETD", "PRESETDB"])
+
+    # Phase control stands on the coarse detector, right of TRIPC, between the coarse latch and ENC's port,
+    # raised level with the ramp's top so that its risers to the channel stay short. The two NORs come first,
+    # nearest the latches, to keep DONEF and DONEC short.
+    control = recorded(latch_group([stdcell("sg13g2_nor2_2", {"A": "PHI2B", "B": "DONEF", "Y": "E2"}),
+                                    stdcell("sg13g2_nor2_1", {"A": "PHI2B", "B": "DONEC", "Y": "ENC"}),
+                                    stdcell("sg13g2_and3_2", {"A": "PHI2", "B": "PRESETB", "C": "SEEN", "X": "STARTC"}),
+                                    stdcell("sg13g2_nand2_2", {"A": "PRESETB", "B": "SEENB", "Y": "SEEN"}),
+                                    stdcell("sg13g2_nand2_2", {"A": "PHI2", "B": "SEEN", "Y": "SEENB"}),
+                                    stdcell("sg13g2_inv_2", {"A": "PHI2", "Y": "PHI2B"}),
+                                    stdcell("sg13g2_inv_2", {"A": "PRESET", "Y": "PRESETB"})], std=True),
+                       gates, ["SEEN", "SEENB", "DONEF"])
     ramp, coarse_detector = ramp_coarse(), zcd_coarse()
     block.row([recorded(placed(ramp, {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
                                       "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}), coarse, out),
-               stacked(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC", "ENB": "ECB",
-                                      "DONE": "DONEC", **power}), presets, 0.0),
-               recorded(placed(coarse_detector, {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC", "VBN": "VBN",
-                                                 **power}), detectors.setdefault("coarse", []), x)],
-              first=["TRIPC", "ECB"])
-
-    # phase control and preset drivers
-    # The SEEN latch must set within the short preset pulse at ss_cold, so its nets get the lowest tracks.
-    block.row([stdcell("sg13g2_inv_2", {"A": "PHI2", "Y": "PHI2B"}),
-               stdcell("sg13g2_inv_2", {"A": "PRESET", "Y": "PRESETB"}),
-               stdcell("sg13g2_nand2_2", {"A": "PRESETB", "B": "SEENB", "Y": "SEEN"}),
-               stdcell("sg13g2_nand2_2", {"A": "PHI2", "B": "SEEN", "Y": "SEENB"}),
-               stdcell("sg13g2_and3_2", {"A": "PHI2", "B": "PRESETB", "C": "SEEN", "X": "STARTC"}),
-               stdcell("sg13g2_nor2_1", {"A": "PHI2B", "B": "DONEC", "Y": "ENC"}),
-               stdcell("sg13g2_nor2_2", {"A": "PHI2B", "B": "DONEF", "Y": "E2"}),
-               stdcell("sg13g2_inv_4", {"A": "PRESETB", "Y": "PRESETD"}),
-               stdcell("sg13g2_inv_8", {"A": "PRESETD", "Y": "PRESETDB"})], std=True,
-              first=["SEEN", "SEENB", "STARTC", "PRESETB"])
+               stacked(recorded(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC",
+                                               "ENB": "ECB", "DONE": "DONEC", **power}), coarse_latch), presets, 0.0),
+               stacked(recorded(placed(coarse_detector, {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC",
+                                                         "VBN": "VBN", **power}), detectors.setdefault("coarse", []), x),
+                       control, coarse_detector.spine_x["TRIPC"] + 4.0,
+                       ramp.top_edge - coarse_detector.top_edge - control.top + control.bottom)],
+              first=["ECB", "TRIPC", "EC", "DONEC", "STARTC", "PRESETB", "PHI2B"])
     block.build()
     wire_out(block, fine, coarse, switches, ramp)
+    wire_handoff(block, fine, fine_latch, coarse_latch, gates, latch)
+
+    # The SEEN latch must set within the short preset pulse at ss_cold, so its nets and those of the preset
+    # drivers are joined right under their cells instead of up in the channel.
+    below(block.cell, gates, {"SEEN": 1.0, "SEENB": 2.0})
+    below(block.cell, drivers, {"PRESETDB": 0.6, "PRESETD": 1.1})
     place_caps(block, detectors, coarse_detector)
     return block
+
+
+def wire_handoff(block, ramp, fine_latch, coarse_latch, gates, latch):
+    """EF and EFB from the fine latch straight across to the fine ramp, DONEC from the coarse latch down to the
+    fine one and DONEF from the fine latch up to the E2 gate, on their own short wires instead of the channels
+    and the spine."""
+    cell = block.cell
+    ends = {(t.net, t in ramp): t for t in ramp + fine_latch}
+
+    # EF and EFB on Metal2 just above the latch, 3 um apart since they always move in opposite directions
+    for net, y in (("EF", 0.8), ("EFB", 3.8)):
+        near, far = ends[net, True], ends[net, False]
+        level = far.y + y
+        box(cell, "Metal3", near.x - 0.1, near.y - 0.145, near.x + 0.1, level + 0.145)
+        box(cell, "Metal3", far.x - 0.1, far.y - 0.145, far.x + 0.1, level + 0.145)
+        box(cell, "Metal2", near.x - 0.145, level - 0.1, far.x + 0.145, level + 0.1)
+        via2(cell, near.x, level)
+        via2(cell, far.x, level)
+
+    # DONEC on Metal4, up from the fine latch's START between the EF and EFB stubs, a few um clear of OUTN, and
+    # under the coarse latch to the low end of its own DONE line
+    start, done = ends["DONEC", False], next(t for t in coarse_latch if t.net == "DONEC")
+    base = done.y - latch.top_edge
+    low, level = base + latch.spine_span["DONE"][0], base - 0.5
+    up = (ends["EF", False].x + ends["EFB", False].x) / 2
+    metal4_path(cell, [(start.x, start.y), (up, start.y), (up, level), (done.x, level), (done.x, low)])
+    via3(cell, start.x, start.y)
+    via3(cell, done.x, low)
+
+    # DONEF on Metal4 up the gaps left of the coarse latch and the fine detector, under DONEC on a short piece
+    # of Metal3, and over the coarse latch to the E2 gate
+    done, gate = ends["DONEF", False], next(t for t in gates if t.net == "DONEF")
+    gap = done.x - latch.spine_x["DONE"] + latch.cell.bbox().right / 1000 + 0.9
+    over = base + latch.top_edge + 1.7
+    metal4_path(cell, [(done.x, done.y), (gap, done.y), (gap, level - 0.9)])
+    metal4_path(cell, [(gap, level + 0.9), (gap, over), (gate.x, over), (gate.x, gate.y + 0.3)])
+    box(cell, "Metal3", gap - 0.1, level - 0.9 - 0.145, gap + 0.1, level + 0.9 + 0.145)
+    for x, y in ((done.x, done.y), (gap, level - 0.9), (gap, level + 0.9)):
+        via3(cell, x, y)
+    box(cell, "Metal3", gate.x - 0.1, gate.y - 0.145, gate.x + 0.1, gate.y + 0.6)
+    via3(cell, gate.x, gate.y + 0.3)
+
+
+def below(cell, terminals, depths):
+    """Nets joined on Metal2 under a group that ends in standard cells, each at its depth below the cells'
+    bottom rail, with the risers turned down."""
+    floor = next(t for t in terminals if t.net == "VSS").y - 0.4
+    for net, depth in depths.items():
+        pins = [t for t in terminals if t.net == net]
+        level = floor - depth
+        box(cell, "Metal2", min(t.x for t in pins) - 0.145, level - 0.1, max(t.x for t in pins) + 0.145, level + 0.1)
+        for t in pins:
+            box(cell, "Metal3", t.x - 0.1, level - 0.145, t.x + 0.1, t.y + 0.145)
+            via2(cell, t.x, level)
 
 
 def stacked(lower, upper, shift, gap=1.0):
