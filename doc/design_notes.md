@@ -299,6 +299,28 @@ With 56 uA instead of 42 uA in the fine ramp (12 and 11 units), stage_short on t
 ## Timeline of the extracted stage at ss_cold
 A stage_short run on the extraction at ss_cold (corners/extracted.toml, 11 conversions) was read conversion by conversion against the same bench on the schematic. On the schematic the coarse phase starts about 0.95 ns after PHI2 rises, TRIPC rises 1.36 to 1.91 ns after it, the coarse phase ends 71 to 89 mV past zero at X, the fine ramp moves X at 35 mV/ns and E2 falls 2.4 to 3.6 ns after PHI2 rises. On the extraction the coarse phase starts about 1.2 ns after PHI2, TRIPC rises 1.75 to 2.31 ns after it, the coarse end is 88 to 115 mV, the fine phase starts about 0.6 ns after the coarse one ends and X moves at 26 to 28 mV/ns, so the fine phase would need about 4 ns and ends after PHI2 falls (4.67 ns) in every conversion. To end 0.5 ns before PHI2 falls, the fine phase there may last about 1.5 ns, which needs a fine slope near 70 mV/ns at X with the present coarse end. That is about 2.6 times the drawn core's slope, and the fine ramp's current (dumped, not switched) and the fine detector's speed at that slope both cost power that the stage does not have: the extraction at tt already draws 1.85 mW against 1.8 mW (stage_short on the extraction, 42 uA fine current). The extracted stage at ss_cold therefore needs a different division of the transfer phase (a smaller coarse end, a gated fine detector that pays for a faster fine ramp) rather than a better drawing of this one.
 
+## Hand-off from the coarse to the fine phase on the extraction
+On the extraction at tt the fine phase started about 0.44 ns after the coarse latch's EC fell, against 0.22 ns on the schematic. The path runs from the coarse latch's DONE (DONEC) into the fine latch's START and through that latch to EF and EFB and the fine ramp's steering switches. DONEC went up the coarse row's channel, down the core's spine, back along the fine row's channel to the fine latch and up again to the ENC gate in the standard-cell row, 65 fF in all. EF and EFB ran side by side up the fine row's channel and inside the fine ramp, with 10 fF between them, which counts about twice because they move in opposite directions.
+
+These nets are now wired by hand, like X and OUT. DONEC leaves the coarse latch at the low end of its own DONE line and runs on Metal4 under that latch and straight down to the fine latch's START. EF and EFB cross from the fine latch to the fine ramp on Metal2 just above the latch, 3 um apart, and inside the fine ramp a quiet track or spine line (SN, SP, VBN) lies between them. The phase control gates stand on the coarse detector, next to the coarse latch and level with the coarse ramp's top, with the two NORs nearest the latches. DONEC then reaches the ENC gate on a short track, and DONEF goes from the fine latch to the E2 gate on Metal4 through the gaps beside the two latches. The preset drivers stand next to the preset switches on the coarse latch. Their nets and those of the SEEN latch are joined on Metal2 right under the cells, so they have no risers up to the channel. The standard-cell row and its channel are gone, and the core is 29 um lower and 9 um narrower (49,800 um2 against 61,100 um2).
+
+| net | wiring before | wiring now |
+|---|---|---|
+| DONEC | 64.9 fF | 40.0 fF |
+| EF, EFB | 37.7, 30.6 fF (10.3 fF between them) | 31.4, 23.2 fF (3.7 fF) |
+| DONEF | 37.7 fF | 21.5 fF |
+| PRESETD, PRESETDB | 25.6, 25.4 fF | 9.5, 8.9 fF |
+| SEEN, SEENB | 8.8, 7.0 fF | 4.8, 3.9 fF |
+| STARTC, ENC, PHI2B | 33.1, 22.2, 57.8 fF | 21.6, 19.3, 51.1 fF |
+| PRESETB | 10.1 fF | 15.4 fF |
+| XP, XN | 61.1, 58.6 fF | 60.3, 57.7 fF |
+| OUTP, OUTN | 22.8, 30.6 fF | 22.4, 29.4 fF |
+| TRIPC, EC, ECB | 19.3, 24.9, 13.5 fF | 19.2, 24.7, 13.5 fF |
+
+The fine latch's own nets are unchanged (OFF 25.4 fF, ARM 20.2 fF, SETDONEB 12.9 fF), and most of DONEC's remaining load is the DONE and START lines inside the two latches. Reordering the latch's lower channel to put OFF lower moved OFF, DONE and START by 1 fF or less, one against the other, and was not kept.
+
+On stage_short with the extraction at tt the fine phase now starts 0.39 ns after EC falls (0.43 to 0.44 ns before), and 9 of 11 conversions end in time instead of 7. The two that miss (inputs near 0 and +60 mV) end 4.68 and 4.70 ns after PHI2 rises, against the 4.67 ns that PHI2 lasts, and E2 falls 4.39 to 4.60 ns after PHI2 in the others. The coarse loop on the core_loop bench is about 1 ps slower at every corner (0.261 ns at tt), although TRIPC, EC and the detector's mirror node carry no more wiring. STARTC used to run beside VBN in the channel, and its 2.5 fF there kicked the sink bias up as the coarse phase started. With that capacitor put back into the new extraction the loop takes 0.260 ns at tt, the same as before.
+
 ## Attempts on the rows still open
 Each line is one recorded attempt, with the bench and corner of its figure (schematic, unless the line says extracted).
 
@@ -322,3 +344,4 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | function on the extracted core | first drawing, each loop in one row | stage_short: 11 of 11 faulty at tt, 11 at ss_cold, 1 at ff_hot (extracted) |
 | function on the extracted core | coarse detector, latch and fine detector redrawn for their wiring load | 0 faulty at ff_hot (INL 0.18 mV, gain 1.9948); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |
 | function on the extracted core | SEEN latch of nand2_2 on short tracks, tails drawn as 2 um fingers | 0 faulty at ff_hot (INL 0.19 mV, gain 1.9962); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |
+| function on the extracted core | hand-off nets (DONEC, DONEF, EF, EFB) wired by hand, phase control on the coarse detector | 2 of 11 faulty at tt (INL 0.50 mV, gain 1.9940), 0 at ff_hot (INL 0.20 mV, gain 1.9902), 11 at ss_cold (stage_short, extracted) |

@@ -110,8 +110,8 @@ Every block works at every crossing, and the stage finds every crossing. Three f
 
 | corner | faulty of 11 | INL (mV) | gain | note |
 |---|---|---|---|---|
-| tt | not counted | not fitted | | E2 falls 4.6 to 5.0 ns after PHI2 rises and PHI2 falls at 4.67 ns, so too few conversions end in time for the post to fit a sub-range |
-| ss_cold | 11 | not fitted | | the fine phase starts about 2.5 ns after PHI2 and cannot finish |
-| ff_hot | 0 | 0.19 | 1.9962 | latest E2 4.01 ns after PHI2 |
+| tt | 2 | 0.50 | 1.9940 | E2 falls 4.39 to 4.60 ns after PHI2 rises, and the two conversions near zero end at 4.68 and 4.70 ns, after PHI2 falls at 4.67 ns |
+| ss_cold | 11 | not fitted | | the fine phase starts 2.4 to 2.9 ns after PHI2 rises and cannot finish |
+| ff_hot | 0 | 0.20 | 1.9902 | latest E2 3.82 ns after PHI2 |
 
-ip/stage.spice still adds its estimated loads on X (8 fF a side) and OUT (45 fF a side, 25 fF of it the core's own wiring) on top of the extraction, so this run counts part of the core's wiring twice and errs on the slow side. On the core_loop bench the coarse loop takes 0.272, 0.362 and 0.229 ns at tt, ss_cold and ff_hot on the extraction, against 0.198, 0.267 and 0.180 ns on the core's schematic. The causes and the three drawings tried are in doc/design_notes.md.
+ip/stage.spice still adds its estimated loads on X (8 fF a side) and OUT (45 fF a side, 25 fF of it the core's own wiring) on top of the extraction, so this run counts part of the core's wiring twice and errs on the slow side. On the core_loop bench the coarse loop takes 0.261, 0.356 and 0.225 ns at tt, ss_cold and ff_hot on the extraction, against 0.198, 0.267 and 0.180 ns on the core's schematic. The causes and the three drawings tried are in doc/design_notes.md.
