@@ -317,9 +317,9 @@ These nets are now wired by hand, like X and OUT. DONEC leaves the coarse latch 
 | OUTP, OUTN | 22.8, 30.6 fF | 22.4, 29.4 fF |
 | TRIPC, EC, ECB | 19.3, 24.9, 13.5 fF | 19.2, 24.7, 13.5 fF |
 
-The fine latch's own nets are unchanged (OFF 25.4 fF, ARM 20.2 fF, SETDONEB 12.9 fF), and most of DONEC's remaining load is the DONE and START lines inside the two latches. Reordering the latch's lower channel to put OFF lower moved OFF, DONE and START by 1 fF or less, one against the other, and was not kept.
+The fine latch's own nets are unchanged (OFF 25.4 fF, ARM 20.2 fF, SETDONEB 12.9 fF), and 26 fF of DONEC's remaining 40 fF lies inside the two latches (DONE 10.6 fF, START 15.0 fF on the latch's own extraction). Reordering the latch's lower channel to put OFF lower moved OFF, DONE and START by 1 fF or less, one against the other, and was not kept.
 
-On stage_short with the extraction at tt the fine phase now starts 0.39 ns after EC falls (0.43 to 0.44 ns before), and 9 of 11 conversions end in time instead of 7. The two that miss (inputs near 0 and +60 mV) end 4.68 and 4.70 ns after PHI2 rises, against the 4.67 ns that PHI2 lasts, and E2 falls 4.39 to 4.60 ns after PHI2 in the others. The coarse loop on the core_loop bench is about 1 ps slower at every corner (0.261 ns at tt), although TRIPC, EC and the detector's mirror node carry no more wiring. STARTC used to run beside VBN in the channel, and its 2.5 fF there kicked the sink bias up as the coarse phase started. With that capacitor put back into the new extraction the loop takes 0.260 ns at tt, the same as before.
+On stage_short with the extraction at tt the fine phase now starts 0.39 ns after EC falls (0.43 to 0.44 ns before), and 9 of 11 conversions end in time instead of 7. The two that miss (inputs near 0 and +60 mV) end 4.68 and 4.70 ns after PHI2 rises, against the 4.67 ns that PHI2 lasts, and E2 falls 4.39 to 4.60 ns after PHI2 in the others. The coarse loop on the core_loop bench is about 1 ps slower at every corner (0.261 ns at tt), although TRIPC, EC and the detector's mirror node carry no more wiring. STARTC used to run beside VBN in the channel, and its 2.5 fF there kicked the sink bias up as the coarse phase started. With that capacitor put back into the new extraction the loop takes 0.2600 ns at tt, against 0.2596 ns before.
 
 ## Attempts on the rows still open
 Each line is one recorded attempt, with the bench and corner of its figure (schematic, unless the line says extracted).
