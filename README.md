@@ -57,7 +57,7 @@ Runs outside CI are in doc/recorded_runs.md: the stage on the drawn core's extra
 
 ## Layout
 
-The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. X, OUT and the nets that hand the transfer from the coarse to the fine phase (DONEC, DONEF, EF, EFB) are wired by hand on short runs of their own, and the phase control gates and preset drivers stand on the coarse detector and the coarse latch. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal4 line. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
+The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. X, OUT and the nets that hand the transfer from the coarse to the fine phase (DONEC, DONEF, EF, EFB) are wired by hand on short runs of their own, and the phase control gates and preset drivers stand on the coarse detector and the coarse latch. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal3 line under the units. The array stands beside the core's spine, so X reaches the detectors on short Metal4 runs. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
 
 signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
 

@@ -302,6 +302,20 @@ The residue nonlinearity at ss_cold (1.21 mV on the stage bench) comes from one 
 ## Timeline of the extracted stage at ss_cold
 A stage_short run on the extraction at ss_cold (corners/extracted.toml, 11 conversions) was read conversion by conversion against the same bench on the schematic. On the schematic the coarse phase starts about 0.95 ns after PHI2 rises, TRIPC rises 1.36 to 1.91 ns after it, the coarse phase ends 71 to 89 mV past zero at X, the fine ramp moves X at 35 mV/ns and E2 falls 2.4 to 3.6 ns after PHI2 rises. On the extraction the coarse phase starts about 1.2 ns after PHI2, TRIPC rises 1.75 to 2.31 ns after it, the coarse end is 88 to 115 mV, the fine phase starts about 0.6 ns after the coarse one ends and X moves at 26 to 28 mV/ns, so the fine phase would need about 4 ns and ends after PHI2 falls (4.67 ns) in every conversion. To end 0.5 ns before PHI2 falls, the fine phase there may last about 1.5 ns, which needs a fine slope near 70 mV/ns at X with the present coarse end. That is about 2.6 times the drawn core's slope, and the fine ramp's current (dumped, not switched) and the fine detector's speed at that slope both cost power that the stage does not have: the extraction at tt already draws 1.85 mW against 1.8 mW (stage_short on the extraction, 42 uA fine current). The extracted stage at ss_cold therefore needs a different division of the transfer phase (a smaller coarse end, a gated fine detector that pays for a faster fine ramp) rather than a better drawing of this one.
 
+## X and OUT wired by hand on the drawn core
+The fine slope at X on the extraction (35 mV/ns at tt against 48 mV/ns on the schematic) came from the wiring on X and OUT. In a differential node the coupling between the two sides counts about twice, and XP and XN had 25 fF between them, OUTP and OUTN 16 fF. The capacitor array now sits beside the core's spine with its ports facing it, XN below XP. X runs on Metal4 from the array onto the coarse detector's inputs and on from there to the fine detector, 5 um apart, and no longer uses the channels or the spine. OUT is wired by hand on Metal4 from the fine ramp to the coarse ramp and on to the preset switches, 6 to 8 um apart. Inside the array the unit pitch went from 12.5 x 10 um to 15.5 x 12 um, XP's Metal5 bar lies 3.4 um from XN's, and the bottom-plate lines run on Metal3 under the units.
+
+| net | wiring before | wiring after |
+|---|---|---|
+| XP, XN | 82.2, 84.2 fF | 61.1, 58.6 fF |
+| between XP and XN | 25.3 fF | 9.2 fF |
+| XP, XN to VSS | 37.8, 36.8 fF | 35.0, 33.8 fF |
+| OUTP, OUTN | 53.5, 62.8 fF | 22.8, 30.6 fF |
+| between OUTP and OUTN | 15.9 fF | 1.4 fF |
+| BAP, BAN | 42.9, 42.9 fF | 30.1, 31.5 fF |
+
+Most of what is left on X lies inside the blocks: about 32 fF a side in the capacitor array's plates and TopMetal1 lines, 14 fF in the fine detector and 10 fF in the coarse one. On stage_short with the extraction at tt the fine ramp then moved X at 39.5 to 40.2 mV/ns, and 7 of 11 conversions ended before PHI2 fell (none before), with 1.837 mW.
+
 ## Hand-off from the coarse to the fine phase on the extraction
 On the extraction at tt the fine phase started about 0.44 ns after the coarse latch's EC fell, against 0.22 ns on the schematic. The path runs from the coarse latch's DONE (DONEC) into the fine latch's START and through that latch to EF and EFB and the fine ramp's steering switches. DONEC went up the coarse row's channel, down the core's spine, back along the fine row's channel to the fine latch and up again to the ENC gate in the standard-cell row, 65 fF in all. EF and EFB ran side by side up the fine row's channel and inside the fine ramp, with 10 fF between them, which counts about twice because they move in opposite directions.
 
@@ -347,4 +361,5 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | function on the extracted core | first drawing, each loop in one row | stage_short: 11 of 11 faulty at tt, 11 at ss_cold, 1 at ff_hot (extracted) |
 | function on the extracted core | coarse detector, latch and fine detector redrawn for their wiring load | 0 faulty at ff_hot (INL 0.18 mV, gain 1.9948); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |
 | function on the extracted core | SEEN latch of nand2_2 on short tracks, tails drawn as 2 um fingers | 0 faulty at ff_hot (INL 0.19 mV, gain 1.9962); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |
+| function on the extracted core | X and OUT wired by hand on Metal4, capacitor array beside the spine | 4 of 11 faulty at tt, fine slope at X 40 mV/ns, 1.837 mW (stage_short, extracted) |
 | function on the extracted core | hand-off nets (DONEC, DONEF, EF, EFB) wired by hand, phase control on the coarse detector | 2 of 11 faulty at tt (INL 0.50 mV, gain 1.9940), 0 at ff_hot (INL 0.20 mV, gain 1.9902), 11 at ss_cold (stage_short, extracted) |
