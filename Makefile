@@ -96,14 +96,14 @@ stage-ss-hot:
 # the short stage bench on the drawn core's extraction, at the three corners
 # The deck takes a copy of the stage without the estimates of the core's own wiring (X 8 fF, 25 of the
 # 45 fF on OUT), which the extraction carries.
-EXTRACTED = build/short_extracted
+EXTRACTED = build/extracted_deck
 short-extracted: layout
 	mkdir -p $(EXTRACTED)
 	sed -e '/^CWX[PN] /d' -e 's/^\(CWO[PN] OUT[PN] VSS\) 45f/\1 20f/' ip/stage.spice > $(EXTRACTED)/stage.spice
 	sed -e 's#^\.include \.\./ip/stage\.spice#.include $(CURDIR)/$(EXTRACTED)/stage.spice#' \
 	    -e 's#^\.include \.\./#.include $(CURDIR)/#' -e 's#^\.include \(stage_fixture\|next_stage\)\.spice#.include $(CURDIR)/benches/\1.spice#' \
 	    benches/stage_short.sp > $(EXTRACTED)/stage_short.sp
-	-signoff sim corners/extracted.toml stage_short_extracted -j 3 --corner tt,ss_cold,ff_hot --out $(EXTRACTED)
+	-signoff sim corners/extracted.toml stage_short_extracted -j 3 --corner tt,ss_cold,ff_hot --out build/short_extracted
 
 recorded: settings-check crossed stage-ss-hv stage-ss-hot short-extracted
 
