@@ -20,7 +20,7 @@ without an opamp. A fast coarse ramp charges the output until a coarse zero-cros
 
 ## Results
 
-The stage's figures come from its schematic, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core is judged on its own by `signoff run signoff/core.toml`, on its extraction (capacitance only). The table and the plots come from the CI run of commit 813c3d4 on a clean clone, which is the design of this commit, except the last block of rows, which is the recorded run `make short-extracted` on the same layout. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons.
+The stage's figures come from its schematic, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core is judged on its own by `signoff run signoff/core.toml`, on its extraction (capacitance only). The table and the plots come from the CI run of commit 699bb82 on a clean clone, which is the design of this commit, except the last block of rows, which is the recorded run `make short-extracted` on the same layout. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -36,12 +36,17 @@ The stage's figures come from its schematic, from `signoff run signoff/boorza.to
 | sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.28 worst of 30 samples | | | trim | met |
 | sub-ADC threshold error before trim (mV) | printed | 32.0 worst of 30 samples | | | trim | printed |
 | faulty conversions over mismatch samples | 0 | 0 in 10 samples | | | stage_mismatch | met (own row) |
-| SNDR of the 10-bit pipeline model (dB) | 55 | not built | | | | open |
+| SNDR of the 10-bit pipeline model, 39.93 MHz at -1 dBFS (dB) | 55 | 53.58 | 34.20 | 51.35 | model | not met |
+| residue nonlinearity, model against transistors (mV) | 0.15 | 0.044 | 1.188 | 0.053 | stage | not met at ss_cold |
+| calibration engine: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | calibration | met |
+| calibration engine flow: violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.777, 0.121 | | | flow | met |
+| calibration engine: core area (um2) | printed | 14005 | | | flow | printed |
 | drawn core: DRC errors, LVS | 0, match | 0, match | | | signoff/core.toml | met |
-| drawn core: coarse loop delay, extracted (ns) | 0.2 | 0.272 | 0.362 | 0.229 | core_loop | not met (own row) |
-| drawn core: area (um2) | 20000 (stretch) | 70610 | | | signoff/core.toml | printed |
-| stage on the extracted core: faulty conversions of 11 | 0 | not counted | 11 | 0 | stage_short, recorded | not met at tt and ss_cold |
-| stage on the extracted core: residue nonlinearity (mV), gain | 0.6, 1.994 to 2.006 | | | 0.19, 1.9962 | stage_short, recorded | met at ff_hot only |
+| drawn core: coarse loop delay, extracted (ns) | 0.2 | 0.261 | 0.356 | 0.225 | core_loop | not met (own row) |
+| drawn core: area (um2) | 20000 (stretch) | 49843 | | | signoff/core.toml | printed |
+| stage on the extracted core: faulty conversions of 11 | 0 | 0 | 11 | 0 | stage_short, recorded | not met at ss_cold |
+| stage on the extracted core: residue nonlinearity (mV), gain | 0.6, 1.994 to 2.006 | 0.54, 1.9950 | | 0.11, 1.9897 | stage_short, recorded | met at tt, gain not met at ff_hot |
+| stage on the extracted core: power (mW) | 1.8 at tt | 1.823 | | | stage_short, recorded | not met |
 
 The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin:
 
@@ -65,7 +70,7 @@ signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck
 
 ## Running it
 
-The main job runs the whole stage on a slow differential ramp at the typical corner (about 15 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:
+The main job installs the Python packages of requirements.txt if they are missing, runs the whole stage on a slow differential ramp at the typical corner with the stage model's transfer run beside it (about 12 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:
 
     make stage
 
@@ -73,9 +78,9 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit 813c3d4 with an empty HOME and 8 cores, .ci/run took 16 minutes and about 91 CPU-minutes, most of it the trim bench's 30 mismatch samples and the stage bench at the three corners.
+CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit 699bb82 with an empty HOME and 8 cores, .ci/run took 31 minutes and about 140 CPU-minutes (user time), while a recorded run took three more cores for 13 of those minutes. Most of it is the stage bench and the model bench at the three corners, the trim bench's 30 mismatch samples and the planted faults, which run their benches again at every corner.
 
-The project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
+Besides ngspice, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in $FLOW_HOME), the project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 
 Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make short-extracted` (the eleven-conversion stage bench on the drawn core's extraction), `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the eleven-conversion stage bench at one corner.
 

@@ -6,7 +6,7 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
 on the next stage's sampling capacitors without an opamp. A coarse ramp and a fine ramp of opposite sign drive the output, two zero-crossing detectors end the two phases, and the fine detector's phase latch opens the next stage's top-plate switch (E2) at the crossing. A range detector flags residues beyond +-Vref/2, and a background calibration engine steps the comparators' 4-bit trims from those flags.
 
-Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of RUNREF (`signoff run signoff/boorza.toml` and `signoff run signoff/core.toml` on a clean clone). Rows that are not met are listed in signoff/pending with their reasons.
+Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 699bb82 (`signoff run signoff/boorza.toml` and `signoff run signoff/core.toml` on a clean clone). Rows that are not met are listed in signoff/pending with their reasons.
 
 ## Operating conditions
 
@@ -46,40 +46,54 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| latest E2 fall after PHI2 rises (ns) | E2TT | E2SS | E2FF | schematic, stage bench |
-| shortest fine phase (ns) | FMTT | FMSS | FMFF | schematic, stage bench |
-| coarse loop delay (ns), limit 0.2, 0.12 at tt | CLTT | CLSS | CLFF | schematic, coarse_loop bench |
-| coarse loop delay on the extracted core (ns), limit 0.2 | XLTT | XLSS | XLFF | extracted core, core_loop bench |
+| latest E2 fall after PHI2 rises (ns) | 3.08 | 3.88 | 2.65 | schematic, stage bench |
+| shortest fine phase (ns) | 1.69 | 1.18 | 1.50 | schematic, stage bench |
+| coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.194 | 0.232 | 0.185 | schematic, coarse_loop bench |
+| coarse loop delay on the extracted core (ns), limit 0.2 | 0.261 | 0.356 | 0.225 | extracted core, core_loop bench |
 
 ## Performance
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| faulty conversions, slow ramp of 60 | 0 | FCTT | FCSS | FCFF | schematic, stage bench |
-| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | INTT | INSS | INFF | schematic, stage bench |
-| stage gain | 1.994 to 2.006 | GNTT | GNSS | GNFF | schematic, stage bench |
-| input-referred noise at 85 C (uVrms) | 200 | NOTT | NOSS | NOFF | schematic, an estimate from .noise |
-| power (mW) | 1.8 at tt | PWTT | PWSS | PWFF | schematic, stage bench |
-| threshold error after trim, 30 mismatch samples (mV) | 40 | TETT | | | schematic, trim bench |
-| SNDR of the 10-bit pipeline, 40 MHz at -1 dBFS (dB) | 55 | SNTT | SNSS | SNFF | model bench |
-| model against transistors, residue nonlinearity (mV) | 0.15 | MATT | MASS | MAFF | model and schematic, stage bench |
-| calibration bench failures | 0 | CBTT | | | RTL in Icarus |
-| unknown outputs after reset | 0 | URTT | | | RTL in Icarus |
-| flow violations, setup and hold slack (ns) | 0, 0, 0 | FLTT | | | OpenROAD flow, slow and fast corners, 5% derate |
+| faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | schematic, stage bench |
+| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.191 | 1.212 | 0.178 | schematic, stage bench |
+| stage gain | 1.994 to 2.006 | 1.9941 | 1.9946 | 1.9902 | schematic, stage bench |
+| input-referred noise at 85 C (uVrms) | 200 | 306 | 321 | 310 | schematic, an estimate from .noise |
+| power (mW) | 1.8 at tt | 1.747 | 1.271 | 2.307 | schematic, stage bench |
+| threshold error after trim, 30 mismatch samples (mV) | 40 | 9.28 | | | schematic, trim bench |
+| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 53.6 | 34.2 | 51.3 | model, its parameters from schematic block runs (model bench) |
+| model against transistors, residue nonlinearity (mV) | 0.15 | 0.044 | 1.188 | 0.053 | model and schematic, stage bench |
+| calibration bench failures | 0 | 0 | | | RTL in Icarus |
+| unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
+| flow violations | 0 | 0 | | | OpenROAD flow of the calibration engine |
+| worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
+| worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
 
-The power row holds at tt only; the figures at the other corners are printed for reference. On the extracted core the stage does not yet convert at every corner. The recorded run `make short-extracted` (eleven conversions) is in doc/recorded_runs.md.
+The power row holds at tt only; the figures at the other corners are printed for reference. Met are function, power, the threshold error, the calibration bench, the reset test and the flow's three rows. The others are open in signoff/pending. The model's SNDR at tt is set by an error of 529 uVrms, of which quantisation gives 226 uV, noise 277 uV, the stage gain against the ideal weight of 2 gives 204 uV and the unequal offsets of the three codes 159 uV. At ss_cold the D = 0 residue offset of about -27 mV dominates.
+
+On the extracted core (capacitance only) the stage is not yet judged in CI. The recorded run `make short-extracted` of the same layout gave, on eleven conversions:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| faulty conversions | 0 | 11 | 0 |
+| residue nonlinearity (mV) | 0.54 | not fitted | 0.11 |
+| gain | 1.9950 | | 1.9897 |
+| power (mW) | 1.823 | 1.323 | 2.397 |
+| latest E2 after PHI2 rises (ns) | 4.65 | | 3.78 |
+
+At ss_cold the fine phase starts 2.4 to 2.9 ns after PHI2 rises and does not end before PHI2 falls.
 
 ## Offsets before and after trim
 
-The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is UNTRIM mV before trim and TETT mV at the trim code the calibration reaches (trim bench). A trim step is 7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot (model bench), so the trim spans about -63 to +55 mV at tt.
+The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 32.0 mV before trim and 9.28 mV at the trim code the calibration reaches (trim bench). A trim step is 7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot (model bench), so the trim spans about -63 to +55 mV at tt.
 
 The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref (schematic, stage bench):
 
 | code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
-| D = -1 | ODMTT | ODMSS | ODMFF |
-| D = 0 | OD0TT | OD0SS | OD0FF |
-| D = +1 | ODPTT | ODPSS | ODPFF |
+| D = -1 | -4.99 | -3.86 | -10.26 |
+| D = 0 | -2.99 | -27.71 | -8.32 |
+| D = +1 | -1.82 | -0.72 | -6.80 |
 
 ## Noise
 
@@ -87,19 +101,19 @@ The noise bench combines .noise runs of each part with its noise gain to the inp
 
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sampling | NSTT | NSSS | NSFF |
-| next stage's sampling | NNTT | NNSS | NNFF |
-| transfer switches | NTTT | NTSS | NTFF |
-| fine detector | NDTT | NDSS | NDFF |
-| fine ramp | NRTT | NRSS | NRFF |
-| total | NOTT | NOSS | NOFF |
+| sampling | 121 | 108 | 129 |
+| next stage's sampling | 85 | 76 | 93 |
+| transfer switches | 121 | 173 | 104 |
+| fine detector | 198 | 206 | 188 |
+| fine ramp | 135 | 114 | 157 |
+| total | 306 | 321 | 310 |
 
 ## Area
 
 | block | area | as reported by |
 |---|---|---|
-| charge-transfer core, drawn | ARCORE um2 | the bounding box of the layout (signoff/core.toml) |
-| calibration engine | AREN um2 core area | the OpenROAD flow (flow bench) |
+| charge-transfer core, drawn | 49,843 um2 | the bounding box of the layout (signoff/core.toml) |
+| calibration engine | 14,005 um2 core area | the OpenROAD flow (flow bench) |
 
 The rest of the stage (sampler, sub-ADC, range detector, ladder, bias, clock generator) is not drawn yet.
 

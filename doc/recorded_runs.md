@@ -106,12 +106,12 @@ Every E2 fell inside PHI2, as the bench counts a later one as a missed crossing.
 Every block works at every crossing, and the stage finds every crossing. Three figures miss: the stage's nonlinearity and gain at ff_hot_lv (0.71 mV and 1.981, listed as crossed_ff_hot_lv in signoff/pending) and the coarse loop at ss_bcs (0.233 ns, within the coarse_loop_delay row's open item). The fine detector's memory rose from 0.09 mV to 0.3 to 0.55 mV when its built-in offset was raised to +29 mV to centre the residue offsets over the corners, which is one cause of the remaining nonlinearity.
 
 ## Stage on the extracted core
-`make short-extracted` runs stage_short with corners/extracted.toml, which takes the drawn core's extraction (capacitance only) in place of its schematic. On the layout of this commit it gave:
+`make short-extracted` runs the eleven-conversion stage bench with corners/extracted.toml, which takes the drawn core's extraction (capacitance only) in place of its schematic. The target writes a copy of the deck and of ip/stage.spice into build/ without the estimates of the core's own wiring (8 fF on each side of X and 25 of the 45 fF on each side of OUT), because the extraction carries that wiring. On the layout of this commit it gave:
 
-| corner | faulty of 11 | INL (mV) | gain | note |
-|---|---|---|---|---|
-| tt | 2 | 0.50 | 1.9940 | E2 falls 4.39 to 4.60 ns after PHI2 rises, and the two conversions near zero end at 4.68 and 4.70 ns, after PHI2 falls at 4.67 ns |
-| ss_cold | 11 | not fitted | | the fine phase starts 2.4 to 2.9 ns after PHI2 rises and cannot finish |
-| ff_hot | 0 | 0.20 | 1.9902 | latest E2 3.82 ns after PHI2 |
+| corner | faulty of 11 | INL (mV) | gain | power (mW) | note |
+|---|---|---|---|---|---|
+| tt | 0 | 0.54 | 1.9950 | 1.823 | E2 falls up to 4.65 ns after PHI2 rises, and PHI2 falls at 4.67 ns |
+| ss_cold | 11 | not fitted | | 1.323 | the fine phase starts 2.4 to 2.9 ns after PHI2 rises and cannot finish |
+| ff_hot | 0 | 0.11 | 1.9897 | 2.397 | latest E2 3.78 ns after PHI2 |
 
-ip/stage.spice still adds its estimated loads on X (8 fF a side) and OUT (45 fF a side, 25 fF of it the core's own wiring) on top of the extraction, so this run counts part of the core's wiring twice and errs on the slow side. On the core_loop bench the coarse loop takes 0.261, 0.356 and 0.225 ns at tt, ss_cold and ff_hot on the extraction, against 0.198, 0.267 and 0.180 ns on the core's schematic. The causes and the three drawings tried are in doc/design_notes.md.
+The stage therefore converts on the extraction at tt and ff_hot, but at tt it leaves no margin before PHI2 falls and draws more than the 1.8 mW limit, and at ss_cold it finds no crossing in time. The same bench with the stage's wire estimates kept on top of the extraction (the deck of signoff/boorza.toml) gave 2 faulty conversions at tt. On the core_loop bench (signoff/core.toml) the coarse loop takes 0.261, 0.356 and 0.225 ns at tt, ss_cold and ff_hot on the extraction, against 0.198, 0.267 and 0.180 ns on the core's schematic. The causes and the drawings tried are in doc/design_notes.md.
