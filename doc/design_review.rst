@@ -35,8 +35,8 @@ Before any design work, the plan's failure cases were worked through by hand aga
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
      - serious
-     - SNDR budget line in the plan (56.7 dB). The model that checks it is not built yet.
-     - row ``sndr`` (pending, model not built).
+     - SNDR budget line in the plan (56.7 dB). The stage model's 10-bit pipeline gives 53.6 dB at tt, 34.2 dB at ss_cold and 51.3 dB at ff_hot (CI run of 699bb82), so the case still holds: at tt the stage gain and the unequal code offsets add 204 and 159 uV to the budget's terms.
+     - ``model`` bench, row ``sndr`` (pending).
    * - R6
      - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.
      - minor
@@ -46,11 +46,11 @@ Before any design work, the plan's failure cases were worked through by hand aga
      - With the residue offset uncancelled the calibration needs more trim than the 4 bits give, and a wrap from +7 to -8 would jump 120 mV.
      - minor once R1 is fixed
      - R1, and the calibration rule saturates at -8 and +7.
-     - ``tests/test_calibration.py`` (saturation at both ends, no wrap); the engine is not built yet (pending).
+     - ``tests/test_calibration.py`` (saturation at both ends, no wrap); ``calibration`` bench, whose cocotb testbench drives the engine's RTL to both rails with a forced +-100 mV offset (row ``calibration_bench``, met), and the planted fault ``trim_wrap``.
    * - R8
      - The stage bench also running the model's block benches exceeds its CPU budget.
      - minor
-     - The model runs as its own bench. The stage bench itself is the longest run of CI.
+     - The model runs as its own bench. The stage bench runs only the model's transfer deck (about 3 minutes a corner) for ``model_error_mv``, and is still the longest run of CI.
      - CI time recorded in the README.
    * - R9
      - At ss_cold OUTP peaks near 0.87 V against the 0.84 V of the compliance budget.
@@ -66,11 +66,11 @@ Before any design work, the plan's failure cases were worked through by hand aga
      - A residue offset that depends on D passes every row but costs about 3 dB of SNDR, because the model has one coarse/fine offset.
      - serious
      - The case holds in kind. The stage bench now prints the residue offset of each code (10.8, 11.6 and 10.2 mV at tt), and the model must take one offset per code from each corner.
-     - ``stage`` bench: ``offset_dm1_mv``, ``offset_d0_mv``, ``offset_dp1_mv``; model not built yet (pending).
+     - ``stage`` bench: ``offset_dm1_mv``, ``offset_d0_mv``, ``offset_dp1_mv``; the ``model`` bench takes one offset per code at each corner (its ``offset_error_uvrms`` term).
    * - S3
      - No bench measures the sampling distortion of a 40 MHz input, and the model's SNDR holds none.
      - serious
-     - Bootstrapped NMOS input switches. The ``sampler_tone`` bench drives the sampler from its 50 ohm source with a full-scale 39 MHz tone: 0.025 mV rms of input-dependent tracking error at ss_cold, the worst corner. The model that takes it is not built yet.
+     - Bootstrapped NMOS input switches. The ``sampler_tone`` bench drives the sampler from its 50 ohm source with a full-scale 39 MHz tone: 0.025 mV rms of input-dependent tracking error at ss_cold, the worst corner. The ``model`` bench takes the tracking error and memory from the same deck at each corner.
      - rows ``sampler_tracking`` and ``sampler_memory`` at every corner.
    * - V1
      - A fine detector band-limited for noise stops the fine latch arming.
@@ -91,7 +91,7 @@ Before any design work, the plan's failure cases were worked through by hand aga
      - The SNDR budget left out input tracking.
      - serious
      - Bootstrapped input switches; the tracking error is measured at every corner.
-     - ``sampler_tone`` bench, rows ``sampler_tracking`` and ``sampler_memory``; the model's ``sndr_db`` is not built yet (pending).
+     - ``sampler_tone`` bench, rows ``sampler_tracking`` and ``sampler_memory``; the ``model`` bench's ``tracking_error_uvrms`` (69 uV at tt) in row ``sndr`` (pending).
    * - V5
      - A level-shifting capacitor loads the coarse ramp.
      - minor

@@ -58,7 +58,7 @@ One conversion in each sub-range of the same run shows the sequence. PHI2 rises 
 
 The noise estimate at tt (schematic) is 121 uV from sampling, 85 uV from the next stage's sampling, 121 uV from the transfer switches, 198 uV from the fine detector and 135 uV from the fine ramp, each with its noise gain. The first cut measured 334 uVrms at tt. At tt the slow-ramp run also gives a mean reconstruction error of -1.7 mV, residue offsets of -5.0, -3.0 and -1.8 mV for D = -1, 0 and +1, a shortest fine phase of 1.69 ns and the latest E2 3.08 ns after PHI2 rises. At ss_cold the residue offset of D = 0 is -27.7 mV, against -3.9 and -0.7 mV for the other codes.
 
-Runs outside CI are in doc/recorded_runs.md: the stage on the drawn core's extraction (it converts at ff_hot but not yet at tt or ss_cold, where the fine phase ends after PHI2), the stage at ss with 1.32 V and with 85 C (0 faulty conversions of 60, gain 1.9964 and 1.9965), each block's shortest bench at four crossed corners (every crossing found; the stage misses its nonlinearity and gain at ff with 1.08 V and 85 C), and the solver settings against tighter ones (the held residues move by up to 0.91 mV, listed as open).
+Runs outside CI are in doc/recorded_runs.md: the stage on the drawn core's extraction (it converts at tt and ff_hot but not at ss_cold, where the fine phase ends after PHI2), the stage at ss with 1.32 V and with 85 C (0 faulty conversions of 60, gain 1.9964 and 1.9965), each block's shortest bench at four crossed corners (every crossing found; the stage misses its nonlinearity and gain at ff with 1.08 V and 85 C), and the solver settings against tighter ones (the held residues move by up to 0.91 mV, listed as open).
 
 ## Layout
 
