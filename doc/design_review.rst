@@ -35,7 +35,7 @@ Before any design work, the plan's failure cases were worked through by hand aga
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
      - serious
-     - SNDR budget line in the plan (56.7 dB). The stage model's 10-bit pipeline gives 53.6 dB at tt, 34.2 dB at ss_cold and 51.3 dB at ff_hot (CI run of 699bb82), so the case still holds: at tt the stage gain and the unequal code offsets add 204 and 159 uV to the budget's terms.
+     - SNDR budget line in the plan (56.7 dB). The stage model's 10-bit pipeline gives 53.6 dB at tt, 34.2 dB at ss_cold and 51.3 dB at ff_hot (CI run of 4f43b41), so the case still holds: at tt the stage gain and the unequal code offsets add 204 and 159 uV to the budget's terms.
      - ``model`` bench, row ``sndr`` (pending).
    * - R6
      - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.

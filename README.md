@@ -20,7 +20,7 @@ without an opamp. A fast coarse ramp charges the output until a coarse zero-cros
 
 ## Results
 
-The stage's figures come from its schematic, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core is judged on its own by `signoff run signoff/core.toml`, on its extraction (capacitance only). The table and the plots come from the CI run of commit 699bb82 on a clean clone, which is the design of this commit, except the last block of rows, which is the recorded run `make short-extracted` on the same layout. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
+The stage's figures come from its schematic, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core is judged on its own by `signoff run signoff/core.toml`, on its extraction (capacitance only). The table and the plots come from the CI run of commit 4f43b41 on a clean clone, which is the design of this commit, except the last block of rows, which is the recorded run `make short-extracted` on the same layout. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit 699bb82 with an empty HOME and 8 cores, .ci/run took 31 minutes and about 140 CPU-minutes (user time), while a recorded run took three more cores for 13 of those minutes. Most of it is the stage bench and the model bench at the three corners, the trim bench's 30 mismatch samples and the planted faults, which run their benches again at every corner.
+CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit 4f43b41 with an empty HOME and 8 cores, .ci/run took 25 minutes and about 119 CPU-minutes (user time). Most of it is the stage bench and the model bench at the three corners, the trim bench's 30 mismatch samples and the planted faults, which run their benches again at every corner.
 
 Besides ngspice, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in $FLOW_HOME), the project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 

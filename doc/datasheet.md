@@ -1,12 +1,12 @@
 # BOORZA stage datasheet
 
-BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP SG13G2 (sg13_lv devices, 1.2 V, 100 MS/s). It samples a 0.8 Vpp differential input bottom-plate onto C_S and C_A (0.4 pF a side in all), decides the code D in {-1, 0, +1} with two trimmed StrongARM comparators, and holds the residue
+BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP SG13G2 (sg13_lv devices, 1.2 V, 100 MS/s). It samples a 0.8 Vpp differential input bottom-plate onto C_S and C_A (0.4 pF each, on each side), decides the code D in {-1, 0, +1} with two trimmed StrongARM comparators, and holds the residue
 
     Vres = 2 Vin - D Vref,    Vref = 0.4 V differential
 
 on the next stage's sampling capacitors without an opamp. A coarse ramp and a fine ramp of opposite sign drive the output, two zero-crossing detectors end the two phases, and the fine detector's phase latch opens the next stage's top-plate switch (E2) at the crossing. A range detector flags residues beyond +-Vref/2, and a background calibration engine steps the comparators' 4-bit trims from those flags.
 
-Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 699bb82 (`signoff run signoff/boorza.toml` and `signoff run signoff/core.toml` on a clean clone). Rows that are not met are listed in signoff/pending with their reasons.
+Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 4f43b41 (`signoff run signoff/boorza.toml` and `signoff run signoff/core.toml` on a clean clone). Rows that are not met are listed in signoff/pending with their reasons.
 
 ## Operating conditions
 
