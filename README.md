@@ -150,7 +150,7 @@ The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbench
 
 ![trim codes of the calibration engine bench after each window](doc/calibration.png)
 
-`python3 -m boorza.flow` takes the engine through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc: a 10 ns clock, a 5% derate on early and late paths, and the slow and fast corners repaired together. flow/timing.tcl then times the routed design with the flow's own extraction, one corner at a time, and the script prints the routing and antenna violations, the worst setup and hold slack over both corners and the core area. Its work goes to build/flow/ and is never committed.
+`python3 -m boorza.flow` takes the engine through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc: a 10 ns clock, a 5% derate on early and late paths, and the slow and fast corners repaired together. flow/timing.tcl then times the routed design with the flow's own extraction, one corner at a time, and the script prints the routing and antenna violations, the worst setup and hold slack over both corners and the core area. One nominal extraction of the routed design serves both corners, and the derate reaches the flow's clock-tree repair and the final timing but not its later repair steps, because the SDC that the flow writes after the clock tree drops it. The KLayout density and fill rules of the kit's deck were not run on the engine. Its work goes to build/flow/ and is never committed.
 
 ## Python
 
