@@ -44,17 +44,22 @@ def plot(folder, output):
     plt.close(figure)
 
 
-def main(argv=None):
+def command(name, arguments, draw, argv=None, errors=(OSError, ValueError)):
+    """Command line of a plot module: its two arguments, and exit 1 with the reason on a bad input."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python3 -m boorza.plot DIR OUT.png", file=sys.stderr)
+        print(f"usage: python3 -m boorza.{name} {arguments}", file=sys.stderr)
         return 2
     try:
-        plot(argv[0], argv[1])
-    except (OSError, ValueError) as error:
-        print(f"plot: error: {error}", file=sys.stderr)
+        draw(argv[0], argv[1])
+    except errors as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return command("plot", "DIR OUT.png", plot, argv)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from .plot import command  # noqa: E402
+
 CASES = ("upper +50 mV", "upper -50 mV", "lower +50 mV", "lower -50 mV")
 
 
@@ -49,16 +51,7 @@ def plot(path, output):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m boorza.plot_calibration codes.csv OUT.png", file=sys.stderr)
-        return 2
-    try:
-        plot(argv[0], argv[1])
-    except (OSError, ValueError, KeyError) as error:
-        print(f"plot_calibration: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("plot_calibration", "codes.csv OUT.png", plot, argv, (OSError, ValueError, KeyError))
 
 
 if __name__ == "__main__":
