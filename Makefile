@@ -5,25 +5,38 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: deps calibration-png stage short noise trim model test layout layout-png signoff clean settings-check crossed stage-ss-hv stage-ss-hot short-extracted recorded
+.PHONY: deps calibration-png stage short noise trim model test layout layout-png signoff clean settings-check crossed duty stage-ss-hv stage-ss-hot short-extracted recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
-# Python packages and Icarus, installed once on a fresh machine
+# Python packages, Icarus and ngspice, installed once on a fresh machine
 DEPS = build/deps.stamp
+TOOLS = iverilog ngspice
 $(DEPS): requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	missing=$$(for tool in $(TOOLS); do command -v $$tool >/dev/null || printf '%s ' $$tool; done); \
+	if [ -n "$$missing" ]; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing \
+	  || { echo "make deps: apt-get could not install $${missing% }, which the tests need" >&2; exit 1; }; \
+	fi
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null \
+	  || { echo "make deps: $$tool is still not on PATH after the install" >&2; exit 1; }; done
 	touch $@
 
 deps: $(DEPS)
 
 # whole-stage slow ramp, its figures, the residue plot and the waveforms of one conversion a sub-range
+# The waveforms step runs outside the sign-off, so it is given the corner's supply and reference,
+# the values of signoff/boorza.limits.toml.
+stage: STAGE_VDD = $(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,tt=1.2 ss_cold=1.08 ff_hot=1.32))
+stage: STAGE_VREF = 0.4
 stage: $(DEPS)
+	@test -n "$(STAGE_VDD)" || { echo "make stage: unknown CORNER '$(CORNER)', use tt, ss_cold or ff_hot" >&2; exit 1; }
 	-$(SIM) stage --corner $(CORNER)
 	$(PYTHON) -m boorza.plot $(RUN) doc/residue_$(CORNER).png
-	$(PYTHON) -m boorza.waveforms $(RUN)/stage.raw doc/waveforms_$(CORNER).png 100
+	SIGNOFF_VDD=$(STAGE_VDD) SIGNOFF_VREF=$(STAGE_VREF) \
+	    $(PYTHON) -m boorza.waveforms $(RUN)/stage.raw doc/waveforms_$(CORNER).png 100
 
 # eleven conversions across the full scale, a few minutes a corner
 short:
@@ -86,6 +99,10 @@ CROSSED = ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 crossed:
 	-signoff sim corners/crossed.toml stage_short coarse_loop zcd_fine trim_steps sampler_tone -j 2 --corner $(CROSSED) --out build/crossed
 
+# the short stage bench with the CLK duty cycle at both ends of its 47 % to 53 % range
+duty:
+	-$(SIM) stage_short --corner ss_cold,ff_hot --at duty=0.47,0.53 -j 2 --out build/duty
+
 # the stage at ss with 1.32 V and at ss with 85 C
 stage-ss-hv:
 	-$(SIM) stage --corner ss_cold --at vdd=1.32 --out build/stage_ss_hv
@@ -105,7 +122,7 @@ short-extracted: layout
 	    benches/stage_short.sp > $(EXTRACTED)/stage_short.sp
 	-signoff sim corners/extracted.toml stage_short_extracted -j 3 --corner tt,ss_cold,ff_hot --out build/short_extracted
 
-recorded: settings-check crossed stage-ss-hv stage-ss-hot short-extracted
+recorded: settings-check crossed duty stage-ss-hv stage-ss-hot short-extracted
 
 clean:
 	rm -rf build

@@ -1,12 +1,13 @@
 * Next stage's sampling network at half scale, bench side
-.subckt next_stage OUTP OUTN PHI2 E2 VCM NBP NBN NTP NTN VDD VSS
+.subckt next_stage OUTP OUTN PHI2 PHI1 E2 VCM NBP NBN NTP NTN VDD VSS
 
 * A second stage of a zero-crossing pipeline tracks a ramp, not a settled level, so its input
 * switches are sized for lag rather than for kT/C. They are the stage's own bootstrapped NMOS,
 * 20 um against 400 fF a side (about 55 ohm at tt), and the stage's C_A output switch is scaled
-* from them. The boost circuit is the stage's own, with our PHI2 as its tracking phase.
+* from them. The boost circuit is the stage's own, with our PHI2 as its tracking phase and our PHI1 as
+* its hold phase, in which its capacitor bottom is emptied once the switch is off.
 XI1 PHI2B PHI2 VDD VSS sg13g2_inv_2
-XBP1 cbb_p PHI2B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XBP1 cbb_p PHI1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XBP2 VDD boot_p cbt_p cbt_p sg13_lv_pmos w=2u l=0.13u ng=1
 XBP3 cbt_p gate_p boot_p cbt_p sg13_lv_pmos w=4u l=0.13u ng=1
 XBP4 cbb_p boot_p OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -15,7 +16,7 @@ XBP6 disc_p PHI2B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XBP7 gate_p PHI2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XBP8 gate_p PHI2 cbb_p VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBP cbt_p cbb_p cap_cmim w=13u l=13u
-XBN1 cbb_n PHI2B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XBN1 cbb_n PHI1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XBN2 VDD boot_n cbt_n cbt_n sg13_lv_pmos w=2u l=0.13u ng=1
 XBN3 cbt_n gate_n boot_n cbt_n sg13_lv_pmos w=4u l=0.13u ng=1
 XBN4 cbb_n boot_n OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1

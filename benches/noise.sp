@@ -34,20 +34,22 @@ RSP sp_s sp {rsource}
 RSN sn_s sn {rsource}
 VOP1 op1 0 {vcm}
 VON1 on1 0 {vcm}
-XS1 sp sn refp refn vcmx1 t4 xp1 xn1 bsp1 bsn1 bap1 ban1 op1 on1 hi hi lo lo lo vdd 0 sampler
-XC1 xp1 xn1 bsp1 bsn1 bap1 ban1 0 caps
+XS1 sp sn refp refn vcmx1 xp1 xn1 bsp1a bsp1b bsn1a bsn1b bap1 ban1 op1 on1 hi hi lo lo lo lo vdd 0 sampler
+XC1 xp1 xn1 bsp1a bsp1b bsn1a bsn1b bap1 ban1 0 caps
 CX1P xp1 0 50f
 CX1N xn1 0 50f
 * sampled charge of each side over C_S + C_A, differential
-ES1 s1a 0 xp1 bsp1 0.5
+ES1A s1a0 0 xp1 bsp1a 0.25
+ES1 s1a s1a0 xp1 bsp1b 0.25
 ES2 s1b s1a xp1 bap1 0.5
-ES3 s1c s1b bsn1 xn1 0.5
+ES3A s1c0 s1b bsn1a xn1 0.25
+ES3 s1c s1c0 bsn1b xn1 0.25
 ES4 s1d s1c ban1 xn1 0.5
 
 * next-stage sampling network at half scale, tracking
 VOP2 op2 0 {vcm} ac 1
 VON2 on2 0 {vcm}
-XNEXT op2 on2 hi hi vcmn nbp nbn ntp ntn vdd 0 next_stage
+XNEXT op2 on2 hi lo hi vcmn nbp nbn ntp ntn vdd 0 next_stage
 VCMN vcmn 0 {vcm + 0.1}
 EN1 n2a 0 nbp ntp 1
 EN2 n2b n2a ntn nbn 1
@@ -58,8 +60,8 @@ VIP3 ip3 0 {vcm}
 VIN3 in3 0 {vcm}
 VOP3 op3 0 {vcm} ac 1
 VON3 on3 0 {vcm}
-XS3 ip3 in3 refp refn vcmx3 u4 xp3 xn3 bsp3 bsn3 bap3 ban3 op3 on3 lo lo hi lo lo vdd 0 sampler
-XC3 xp3 xn3 bsp3 bsn3 bap3 ban3 0 caps
+XS3 ip3 in3 refp refn vcmx3 xp3 xn3 bsp3a bsp3b bsn3a bsn3b bap3 ban3 op3 on3 lo lo hi lo lo hi vdd 0 sampler
+XC3 xp3 xn3 bsp3a bsp3b bsn3a bsn3b bap3 ban3 0 caps
 CX3P xp3 0 50f
 CX3N xn3 0 50f
 

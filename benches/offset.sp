@@ -1,5 +1,6 @@
 * BOORZA stage, residue offset at zero input
 .include ../ip/ladder.spice
+.include ../ip/preset_levels.spice
 .include ../ip/bias.spice
 .include ../ip/clock_gen.spice
 .include ../ip/caps.spice

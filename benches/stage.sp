@@ -4,6 +4,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../ip/ladder.spice
+.include ../ip/preset_levels.spice
 .include ../ip/bias.spice
 .include ../ip/clock_gen.spice
 .include ../ip/caps.spice
@@ -21,7 +22,7 @@
 .include next_stage.spice
 
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
-.param nconv=60 tstart=60n tend={tstart + nconv/fclk + 2n} span={0.995*vref}
+.param nconv=60 tstart=60n tend={tstart + nconv/fclk + 8n} span={0.995*vref}
 .options method=gear reltol=1e-4 trtol=20
 .tran 100p {tend} uic
 
@@ -37,6 +38,8 @@ VINN inn_s 0 pwl(0 {vcm + span/2} {tstart} {vcm + span/2} {tend} {vcm - span/2})
 .include stage_fixture.spice
 
 .save v(inp) v(inn) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)
++ v(refp) v(refn)
++ v(rh) v(rl) v(fh) v(fl)
 + v(outp) v(outn) v(xdut.xp) v(xdut.xn) i(vvdd) i(vrefp) i(vrefn) v(vdd) v(refp_s) v(refn_s)
 
 .control
@@ -48,6 +51,7 @@ let vres = (v(nbp) - v(ntp)) - (v(nbn) - v(ntn))
 let psup = -(v(vdd)*i(vvdd) + v(refp_s)*i(vrefp) + v(refn_s)*i(vrefn))
 let xp = v(xdut.xp)
 let xn = v(xdut.xn)
-write stage.raw vin phi1e phi2 e2 ec dh dl vres psup outp outn xp xn
+let vref = v(refp) - v(refn)
+write stage.raw vin phi1e phi2 e2 ec dh dl vres psup outp outn xp xn rh rl fh fl vref
 .endc
 .end

@@ -10,8 +10,9 @@ CREFN refn 0 100p
 IBIAS vdd ibias {ibias}
 RIBIAS vdd ibias 10meg
 
-* clock through 50 ohm with 50 ps edges, high at first
-VCLK clk_s 0 pulse({vdd} 0 {0.5/fclk} 50p 50p {0.5/fclk - 50p} {1/fclk})
+* clock through 50 ohm with 50 ps edges, high at first for the duty cycle's share of the period
+.param duty=0.5
+VCLK clk_s 0 pulse({vdd} 0 {duty/fclk} 50p 50p {(1 - duty)/fclk - 50p} {1/fclk})
 RCLK clk_s clk 50
 
 * source resistance of the input, whose sources inp_s and inn_s the deck sets
@@ -20,9 +21,9 @@ RINN inn_s inn {rsource}
 
 VTRIM trim 0 0
 XDUT inp inn refp refn ibias clk trim trim trim trim trim trim trim trim
-+ outp outn e2 phi2 dh dl rh rl fh fl vdd 0 stage
++ outp outn e2 phi2 phi1 dh dl rh rl fh fl vdd 0 stage
 
 * next stage at half scale, top plates opened by E2
-XNEXT outp outn phi2 e2 vcmn nbp nbn ntp ntn vdd 0 next_stage
+XNEXT outp outn phi2 phi1 e2 vcmn nbp nbn ntp ntn vdd 0 next_stage
 * the next stage's top plates sit at its own 0.7 V ladder tap, as the stage's do
 VCMN vcmn 0 {vcm + 0.1}

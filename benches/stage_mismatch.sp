@@ -4,6 +4,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../ip/ladder.spice
+.include ../ip/preset_levels.spice
 .include ../ip/bias.spice
 .include ../ip/clock_gen.spice
 .include ../ip/caps.spice
@@ -22,7 +23,7 @@
 
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
 .options method=gear reltol=1e-4 trtol=20
-.tran 100p 101n uic
+.tran 100p 107n uic
 
 * supply from zero, as in the slow-ramp bench
 VVDD vdd 0 pwl(0 0 1n {vdd})
@@ -37,6 +38,8 @@ VINN inn_s 0 pwl(0 {vcm + 0.201} 66n {vcm + 0.201} 66.1n {vcm + 0.075} 76n {vcm 
 .include stage_fixture.spice
 
 .save v(inp) v(inn) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)
++ v(refp) v(refn)
++ v(rh) v(rl) v(fh) v(fl)
 + i(vvdd) i(vrefp) i(vrefn) v(vdd) v(refp_s) v(refn_s)
 
 .control
@@ -46,6 +49,7 @@ let phi1e = v(xdut.phi1e)
 let ec = v(xdut.xcore.ec)
 let vres = (v(nbp) - v(ntp)) - (v(nbn) - v(ntn))
 let psup = -(v(vdd)*i(vvdd) + v(refp_s)*i(vrefp) + v(refn_s)*i(vrefn))
-write stage.raw vin phi1e phi2 e2 ec dh dl vres psup
+let vref = v(refp) - v(refn)
+write stage.raw vin phi1e phi2 e2 ec dh dl vres psup rh rl fh fl vref
 .endc
 .end

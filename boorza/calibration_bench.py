@@ -14,6 +14,7 @@ TOPLEVEL = "calibration_engine"
 
 ENGINE_RESULT = re.compile(r"engine bench result:(.*)$", re.MULTILINE)
 RESET_RESULT = re.compile(r"reset test result:(.*)$", re.MULTILINE)
+OUTPUT_BITS = re.compile(r"\btrim_(?:high|low)\s+([01xz]+)\b", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -56,11 +57,23 @@ def engine_failures(log_text, tests, failed_tests):
     return failures
 
 
+def shown_unknowns(log_text):
+    """X and Z bits in the output values that the log prints."""
+    return sum(len(re.findall(r"[xz]", bits, re.IGNORECASE)) for bits in OUTPUT_BITS.findall(log_text))
+
+
 def reset_unknowns(log_text):
     """Unknown output bits found by the reset test."""
     samples, unknown = result_fields(RESET_RESULT, log_text, ("samples", "unknown_bits"), "reset test")
     if samples == 0:
         raise BenchError("reset test: no output was sampled")
+
+    # The count must agree with the outputs printed above it, so a log that shows an X
+    # cannot pass on a result line that says 0.
+    shown = shown_unknowns(log_text)
+    if shown != unknown:
+        raise BenchError(f"reset test: the log shows {shown} unknown output bits "
+                         f"but its result line counts {unknown}")
     return unknown
 
 

@@ -7,9 +7,11 @@ import numpy as np
 
 from . import BoorzaError
 
-STAGE_VECTORS = ("time", "vin", "phi1e", "phi2", "e2", "ec", "dh", "dl", "vres", "psup")
+STAGE_VECTORS = ("time", "vin", "phi1e", "phi2", "e2", "ec", "dh", "dl", "vres", "psup", "vref")
+FLAGS = ("rh", "rl", "fh", "fl")
 STARTUP = 25e-9
 RESIDUE_LEAD = 50e-12
+VREF_TOLERANCE = 0.03
 
 
 class MeasurementError(BoorzaError):
@@ -26,6 +28,8 @@ class Conversions:
     crossing: np.ndarray
     fine_ns: np.ndarray
     e2_ns: np.ndarray
+    e2_margin_ns: np.ndarray
+    phi2_fall: np.ndarray
 
     def __len__(self):
         return len(self.sample_time)
@@ -35,11 +39,10 @@ def supply_levels(environ=None):
     """VDD and VREF for this run, from SIGNOFF_VDD and SIGNOFF_VREF."""
     environ = os.environ if environ is None else environ
     levels = []
-    for name, default in (("SIGNOFF_VDD", 1.2), ("SIGNOFF_VREF", 0.4)):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VREF"):
         text = environ.get(name, "").strip()
         if not text:
-            levels.append(default)
-            continue
+            raise MeasurementError(f"{name} is not set (the sign-off sets it for every run)")
         try:
             value = float(text)
         except ValueError:
@@ -129,9 +132,10 @@ def find_conversions(vectors, vdd, startup=STARTUP):
 
         e2_fall = _first_after(e2_falls, rise, fall)
         crossing = e2_fall is not None
-        fine_ns = e2_ns = np.nan
+        fine_ns = e2_ns = margin_ns = np.nan
         if crossing:
             e2_ns = (e2_fall - rise) * 1e9
+            margin_ns = (fall - e2_fall) * 1e9
             # EC is searched over the whole pulse so that an E2 falling before
             # the coarse crossing shows as a negative fine phase.
             ec_fall = _first_after(ec_falls, rise, fall)
@@ -151,9 +155,11 @@ def find_conversions(vectors, vdd, startup=STARTUP):
             crossing,
             fine_ns,
             e2_ns,
+            margin_ns,
+            fall,
         ))
 
-    columns = list(zip(*records)) if records else [()] * 8
+    columns = list(zip(*records)) if records else [()] * 10
     return Conversions(
         sample_time=np.array(columns[0], dtype=float),
         vin=np.array(columns[1], dtype=float),
@@ -163,16 +169,65 @@ def find_conversions(vectors, vdd, startup=STARTUP):
         crossing=np.array(columns[5], dtype=bool),
         fine_ns=np.array(columns[6], dtype=float),
         e2_ns=np.array(columns[7], dtype=float),
+        e2_margin_ns=np.array(columns[8], dtype=float),
+        phi2_fall=np.array(columns[9], dtype=float),
     )
+
+
+def read_flags(vectors, conversions, vdd):
+    """Range flags of each conversion, 1 when set and 0 when clear.
+
+    The detector holds its flags from its strobe until PHI2 rises again, so they are read
+    halfway from the conversion's PHI2 fall to the next PHI2 rise, clear of both edges. A
+    conversion whose next PHI2 rise lies beyond the run reads NaN.
+    """
+    time = np.asarray(vectors["time"], dtype=float)
+    rises, _ = edges(time, vectors["phi2"], vdd / 2, 0.1 * vdd)
+    moments = np.full(len(conversions), np.nan)
+    for index, fall in enumerate(conversions.phi2_fall):
+        rise = _first_after(rises, fall)
+        if rise is not None:
+            moments[index] = 0.5 * (fall + rise)
+    readings = {}
+    for name in FLAGS:
+        level = np.interp(moments, time, vectors[name])
+        readings[name] = np.where(np.isnan(level), np.nan, level > vdd / 2)
+    return readings
+
+
+def time_average(time, values, start, stop):
+    """Average of values over [start, stop], trapezoidal with interpolated ends."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
 
 
 def mean_power(time, power, start, stop):
     """Average of power over [start, stop], trapezoidal with interpolated ends."""
-    time = np.asarray(time, dtype=float)
-    power = np.asarray(power, dtype=float)
     if not stop > start:
         raise MeasurementError("no whole conversion period to average power over")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    p = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
-    return float(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(t)) / (stop - start))
+    return time_average(time, power, start, stop)
+
+
+def pin_reference(vectors, conversions, nominal):
+    """Mean of vref (REFP - REFN at the stage's pins) from the first sampling instant to the last PHI2 fall.
+
+    The residue is 2 Vin - D Vref with the reference at the pins, which the back end shares, so
+    the bench's DC drop in the reference's source impedance is no error of the stage. We take the
+    mean over the conversions rather than each conversion's own value, because the dip while C_S
+    charges is the stage's own error and must stay in the figures. A mean more than
+    VREF_TOLERANCE from the nominal fails.
+    """
+    if "vref" not in vectors:
+        raise MeasurementError("vector missing: vref (REFP - REFN at the stage's pins)")
+    if len(conversions) == 0:
+        raise MeasurementError("no conversion to average the reference over")
+    pins = time_average(vectors["time"], vectors["vref"], conversions.sample_time[0],
+                        conversions.phi2_fall[-1])
+    if not abs(pins / nominal - 1) <= VREF_TOLERANCE:
+        raise MeasurementError(f"the reference at the stage's pins is {pins * 1e3:.1f} mV, more than "
+                               f"{VREF_TOLERANCE:.0%} from the nominal {nominal * 1e3:.0f} mV")
+    return pins

@@ -7,8 +7,10 @@ decides the code D with the two trimmed comparators, and holds the residue
 
 where G is the stage gain, (G - 1) the ratio C_S / C_A that multiplies the reference, offset(D)
 the residue offset of each code and overshoot(r) the part of the fine overshoot that moves with the
-residue (its constant part is in the offsets, its linear part in the gain). Voltages are
-differential, in mV. The default parameters are those of the ideal stage.
+residue (its constant part is in the offsets, its linear part in the gain). Vref is the
+reference at the stage's pins (REFP - REFN), which the back end shares, so the offsets hold no
+drop of the reference's source. Voltages are differential, in mV. The default parameters are those
+of the ideal stage.
 """
 
 from dataclasses import dataclass, field, replace

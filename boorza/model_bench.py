@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BoorzaError, tone
-from .conversions import find_conversions, supply_levels
+from .conversions import MeasurementError, find_conversions, pin_reference, supply_levels
 from .model import StageModel, StageParameters
 from .pipeline import plot, run as run_pipeline
 from .raw import read_raw, require
@@ -24,7 +24,7 @@ BENCHES = ROOT / "benches"
 
 RESIDUE_DECK = "model_residue.sp"
 RESIDUE_RAW = "model_residue.raw"
-RESIDUE_VECTORS = ("time", "vin", "phi1e", "phi2", "e2", "ec", "dh", "dl", "vres")
+RESIDUE_VECTORS = ("time", "vin", "phi1e", "phi2", "e2", "ec", "dh", "dl", "vres", "vref")
 RESIDUE_CONVERSIONS = 12
 STARTUP = 60e-9
 OVERSHOOT_ORDER = 3
@@ -44,7 +44,8 @@ RANGE_STEPS = 7
 def fit_transfer(vin_mv, vres_mv, code, vref_mv, order=OVERSHOOT_ORDER):
     """Gain, offset of each code and overshoot polynomial (mV per V**k) of held residues.
 
-    The overshoot's constant and linear terms cannot be told from the offsets and the gain,
+    The offsets are relative to vref_mv, which must be the reference at the stage's pins. The
+    overshoot's constant and linear terms cannot be told from the offsets and the gain,
     so the fit takes orders 2 to order, in the residue line that the model evaluates it on.
     """
     vin = np.asarray(vin_mv, dtype=float)
@@ -80,7 +81,8 @@ def fit_transfer(vin_mv, vres_mv, code, vref_mv, order=OVERSHOOT_ORDER):
     return gain, offsets, overshoot, worst
 
 
-def measure_transfer(work, header, netlist, vdd, vref):
+def measure_transfer(work, header, netlist, vdd, nominal_vref):
+    """Transfer fit of the residue deck, and the reference at the stage's pins that it is relative to."""
     run(work, RESIDUE_DECK, deck_text(BENCHES / RESIDUE_DECK, header, netlist))
     path = work / RESIDUE_RAW
     vectors = require(read_raw(path, "transient"), RESIDUE_VECTORS, path)
@@ -88,6 +90,10 @@ def measure_transfer(work, header, netlist, vdd, vref):
     if len(conversions) != RESIDUE_CONVERSIONS:
         raise BenchError(f"{path}: {len(conversions)} conversions after start-up, "
                          f"{RESIDUE_CONVERSIONS} expected")
+    try:
+        vref = pin_reference(vectors, conversions, nominal_vref)
+    except MeasurementError as error:
+        raise BenchError(f"{path}: {error}") from None
     report = analyse(conversions, vref)
     if report.problems:
         raise BenchError(f"{path}: " + "; ".join(report.problems))
@@ -96,7 +102,8 @@ def measure_transfer(work, header, netlist, vdd, vref):
                    for i in np.flatnonzero(report.faulty)]
         raise BenchError(f"{path}: faulty conversions, which the model does not cover: "
                          + "; ".join(reasons))
-    return fit_transfer(conversions.vin * 1e3, conversions.vres * 1e3, conversions.code, vref * 1e3)
+    fit = fit_transfer(conversions.vin * 1e3, conversions.vres * 1e3, conversions.code, vref * 1e3)
+    return (*fit, vref)
 
 
 # comparators
@@ -190,7 +197,6 @@ def main():
         raise BenchError("missing environment: " + ", ".join(missing))
     corner = os.environ["SIGNOFF_CORNER"]
     vdd, vref = supply_levels()
-    vref_mv = vref * 1e3
 
     def lap(label):
         print(f"model bench: {label} done after {time.monotonic() - started:.0f} s", file=sys.stderr)
@@ -201,23 +207,24 @@ def main():
     lap("range thresholds")
     noise = measure_noise(work, header, netlist)
     lap("noise")
-    gain, offsets, overshoot, fit_error = measure_transfer(work, header, netlist, vdd, vref)
+    gain, offsets, overshoot, fit_error, vref_pins = measure_transfer(work, header, netlist, vdd, vref)
     lap("transfer")
     sampler = measure_tone(work, header, netlist, vdd, vref)
     lap("sampler tone")
 
+    # The model and its pipeline take the reference at the stage's pins, which the back end shares.
     parameters = StageParameters(
-        vref_mv=vref_mv, gain=gain, offset_mv=offsets, overshoot_mv=overshoot,
+        vref_mv=vref_pins * 1e3, gain=gain, offset_mv=offsets, overshoot_mv=overshoot,
         threshold_high_mv=threshold_high, threshold_low_mv=threshold_low,
         trim_step_mv=step_high, trim_step_low_mv=step_low,
         range_high_mv=ranges["fh"], range_low_mv=ranges["fl"], noise_uv=noise["input_uvrms"],
         tracking_mv=sampler["tracking_mv"], tracking_tone_mv=sampler["tracking_tone_mv"],
         tracking_tone_mhz=sampler["tracking_tone_mhz"], memory=sampler["memory"],
-        source={"corner": corner, "vdd": vdd})
+        source={"corner": corner, "vdd": vdd, "vref": vref})
     result = run_pipeline(parameters)
     lap("pipeline")
     (work / "model_parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
-    plot(result, work / "model_spectrum.png", vref_mv)
+    plot(result, work / "model_spectrum.png", parameters.vref_mv)
 
     figures = [
         ("gain", gain),
@@ -227,6 +234,7 @@ def main():
         ("overshoot_2_mv_per_v2", overshoot[2]),
         ("overshoot_3_mv_per_v3", overshoot[3]),
         ("transfer_fit_error_mv", fit_error),
+        ("vref_pins_mv", parameters.vref_mv),
         ("threshold_high_mv", threshold_high),
         ("threshold_low_mv", threshold_low),
         ("trim_step_high_mv", step_high),

@@ -103,7 +103,10 @@ def back_end(residue_mv, vref_mv, bits=BITS - 1):
 
 
 def convert(parameters, code_high, code_low, vin_mv, slope_mv_per_ns, quantise=True, seed=TONE_SEED):
-    """Reconstructed input (mV), (D Vref + back-end residue) / 2 with the ideal gain of 2."""
+    """Reconstructed input (mV), (D Vref + back-end residue) / 2 with the ideal gain of 2.
+
+    Vref is the model's, the reference at the stage's pins, which the back end shares.
+    """
     model = StageModel(parameters, seed=seed)
     codes = np.empty(len(vin_mv), dtype=int)
     residues = np.empty(len(vin_mv))

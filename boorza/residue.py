@@ -67,6 +67,7 @@ def subrange_lines(vin, vres, code):
 
 
 def reconstruction_error(vin, vres, code, vref):
+    """(D vref + vres) / 2 - vin, with vref the reference at the stage's pins."""
     return (np.asarray(code) * vref + np.asarray(vres, dtype=float)) / 2 - np.asarray(vin, dtype=float)
 
 
@@ -119,7 +120,7 @@ class ResidueReport:
 
 
 def analyse(conversions, vref):
-    """Fit the residue and mark the faulty conversions.
+    """Fit the residue and mark the faulty conversions, against the pin reference vref.
 
     The fit takes every conversion that found its crossing with a valid code in
     order, so a swapped code is counted faulty without bending the lines. The
@@ -179,7 +180,9 @@ def analyse(conversions, vref):
 def code_offsets(conversions, report, vref):
     """Mean residue error of each code's fitted conversions, vres - (2 vin - D vref), in volts.
 
-    A code with no fitted conversion has no entry.
+    vref is the reference at the stage's pins, so the bench's drop in the reference's source
+    impedance does not read as a step of the offsets from code to code. A code with no fitted
+    conversion has no entry.
     """
     offsets = {}
     for d in CODES:

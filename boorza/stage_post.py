@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import BoorzaError
-from .conversions import (STAGE_VECTORS, STARTUP, MeasurementError, find_conversions,
-                          mean_power, sampling_instants, supply_levels)
+from .conversions import (FLAGS, STAGE_VECTORS, STARTUP, MeasurementError, find_conversions,
+                          mean_power, pin_reference, read_flags, sampling_instants, supply_levels)
 from .raw import read_raw, require
 from .model import StageModel, StageParameters
 from .model_bench import measure_transfer
@@ -18,41 +18,84 @@ from .residue import analyse, code_offsets, largest, largest_magnitude, smallest
 from .trim import BenchError
 
 MIN_CONVERSIONS = 150
+FLAG_MARGIN = 10e-3
 OFFSET_FIGURES = {-1: "offset_dm1_mv", 0: "offset_d0_mv", 1: "offset_dp1_mv"}
-FIGURES = ("faulty_conversions", "inl_mv", "gain", "power_mw", "mean_error_mv",
-           "residue_peak_mv", "fine_min_ns", "e2_latest_ns", *OFFSET_FIGURES.values(), "conversions")
+FIGURES = ("faulty_conversions", "flag_errors", "inl_mv", "gain", "power_mw", "mean_error_mv",
+           "residue_peak_mv", "fine_min_ns", "e2_latest_ns", "e2_margin_ns", *OFFSET_FIGURES.values(),
+           "vref_pins_mv", "conversions")
 MODEL_FIGURES = ("model_inl_mv", "model_error_mv")
-CSV_COLUMNS = ("sample_ns", "vin", "code", "vres", "error_mv", "crossing", "fine_ns", "e2_ns",
-               "faulty", "reason")
+CSV_COLUMNS = ("sample_ns", "vin", "code", "both_high", "vres", "error_mv", "crossing", "fine_ns",
+               "e2_ns", *FLAGS, "faulty", "reason")
 
 
 def load(path):
     path = Path(path)
-    return require(read_raw(path, "transient"), STAGE_VECTORS, path)
+    return require(read_raw(path, "transient"), STAGE_VECTORS + FLAGS, path)
 
 
 def timing_figures(conversions):
-    """Shortest fine phase and latest E2 fall over the conversions that found their crossing."""
+    """Shortest fine phase, latest E2 fall and least time from E2 falling to PHI2 falling.
+
+    All three are taken over the conversions that found their crossing.
+    """
     notes = []
     found = conversions.crossing
     if not np.any(found):
-        return None, None, ["fine_min_ns, e2_latest_ns: no conversion found its crossing"]
+        return None, None, None, ["fine_min_ns, e2_latest_ns, e2_margin_ns: "
+                                  "no conversion found its crossing"]
     e2_latest = largest(conversions.e2_ns[found])
+    e2_margin = smallest(conversions.e2_margin_ns[found])
     no_coarse = found & np.isnan(conversions.fine_ns)
     if np.any(no_coarse):
         notes.append(f"fine_min_ns: {np.count_nonzero(no_coarse)} conversions with a crossing "
                      "have no coarse crossing (EC fall)")
-        return None, e2_latest, notes
-    return smallest(conversions.fine_ns[found]), e2_latest, notes
+        return None, e2_latest, e2_margin, notes
+    return smallest(conversions.fine_ns[found]), e2_latest, e2_margin, notes
 
 
-def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
-    """Figures by name (None where one cannot be measured), notes on those, and the table."""
+def flag_thresholds(vref):
+    """Threshold of each range flag on the held residue, and whether the flag is set above it.
+
+    vref is the reference at the stage's pins, which the next stage's detector shares.
+    """
+    return {"rh": (vref / 4, True), "rl": (-vref / 4, False),
+            "fh": (vref / 2, True), "fl": (-vref / 2, False)}
+
+
+def wrong_flags(vres, flags, vref):
+    """Conversions with a flag that the held residue contradicts by more than FLAG_MARGIN.
+
+    Within FLAG_MARGIN of a threshold either reading is right.
+    """
+    wrong = np.zeros(len(vres), dtype=bool)
+    for name, (threshold, above) in flag_thresholds(vref).items():
+        beyond = vres - threshold if above else threshold - vres
+        flag = flags[name] == 1
+        wrong |= (flag & (beyond < -FLAG_MARGIN)) | (~flag & (beyond > FLAG_MARGIN))
+    return wrong
+
+
+def flag_errors(conversions, flags, vref):
+    """Number of conversions with a wrong range flag, or None and a note where a flag was not read."""
+    unread = np.any([np.isnan(flags[name]) for name in FLAGS], axis=0)
+    if np.any(unread):
+        return None, [f"flag_errors: no range flag reading for {np.count_nonzero(unread)} of "
+                      f"{len(unread)} conversions, because PHI2 does not rise again before the run ends"]
+    return int(np.count_nonzero(wrong_flags(conversions.vres, flags, vref))), []
+
+
+def measure(vectors, vdd, nominal_vref, startup=STARTUP, min_conversions=None):
+    """Figures by name (None where one cannot be measured), notes on those, and the table.
+
+    Every residue figure is taken against the reference at the stage's pins, which is returned
+    too. The nominal only bounds it.
+    """
     min_conversions = MIN_CONVERSIONS if min_conversions is None else min_conversions
     conversions = find_conversions(vectors, vdd, startup)
     if len(conversions) < min_conversions:
         raise MeasurementError(f"only {len(conversions)} conversions after start-up, "
                                f"at least {min_conversions} needed")
+    vref = pin_reference(vectors, conversions, nominal_vref)
     report = analyse(conversions, vref)
 
     samples = sampling_instants(vectors, vdd)
@@ -63,11 +106,15 @@ def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
     if not power_mw > 0:
         raise MeasurementError(f"mean psup is {power_mw:.4g} mW, not positive (sign of psup?)")
 
-    fine_min, e2_latest, notes = timing_figures(conversions)
+    fine_min, e2_latest, e2_margin, notes = timing_figures(conversions)
     notes = [f"gain, inl_mv, mean_error_mv: {problem}" for problem in report.problems] + notes
+    flags = read_flags(vectors, conversions, vdd)
+    wrong, flag_notes = flag_errors(conversions, flags, vref)
+    notes += flag_notes
     fitted = np.any(report.fitted) and not report.problems
     figures = {
         "faulty_conversions": int(np.count_nonzero(report.faulty)),
+        "flag_errors": wrong,
         "inl_mv": report.inl_mv,
         "gain": report.gain,
         "power_mw": power_mw,
@@ -75,6 +122,8 @@ def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
         "residue_peak_mv": largest_magnitude(conversions.vres) * 1e3,
         "fine_min_ns": fine_min,
         "e2_latest_ns": e2_latest,
+        "e2_margin_ns": e2_margin,
+        "vref_pins_mv": vref * 1e3,
         "conversions": len(conversions),
     }
     offsets = code_offsets(conversions, report, vref)
@@ -82,18 +131,20 @@ def measure(vectors, vdd, vref, startup=STARTUP, min_conversions=None):
         figures[name] = offsets[d] * 1e3 if d in offsets else None
         if d not in offsets:
             notes.append(f"{name}: no fitted conversion with code {d:+d}")
-    return figures, notes, conversions, report
+    return figures, notes, conversions, report, flags, vref
 
 
 def model_error(conversions, report, vref, parameters):
     """Residue nonlinearity of the stage model on the same inputs and codes, and its difference.
 
     The model's held residues replace the transistors' in the same conversions, so both fits see
-    the same inputs, codes and sub-ranges.
+    the same inputs, codes and sub-ranges. The model runs at this run's pin reference vref,
+    because its offsets and gain were measured against the pin reference of its own bench.
     """
     if report.inl_mv is None:
         raise MeasurementError("model_error_mv: the transistors' residue nonlinearity was not measured")
-    held = StageModel(parameters).residue(conversions.vin * 1e3, conversions.code) / 1e3
+    model = StageModel(replace(parameters, vref_mv=vref * 1e3))
+    held = model.residue(conversions.vin * 1e3, conversions.code) / 1e3
     modelled = analyse(replace(conversions, vres=held), vref)
     if modelled.inl_mv is None or modelled.problems:
         raise MeasurementError("model_error_mv: the model's residues could not be fitted: "
@@ -101,20 +152,24 @@ def model_error(conversions, report, vref, parameters):
     return modelled.inl_mv, abs(modelled.inl_mv - report.inl_mv)
 
 
-def model_parameters(folder, vdd, vref):
-    """The model's transfer from its own block bench, run now at this corner in a subfolder."""
+def model_parameters(folder, vdd, nominal_vref):
+    """The model's transfer from its own block bench, run now at this corner in a subfolder.
+
+    The parameters hold the reference at that bench's pins, which its offsets are relative to.
+    """
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError("model_error_mv: missing environment " + ", ".join(missing))
     work = Path(folder) / "model"
     work.mkdir(exist_ok=True)
-    gain, offsets, overshoot, _ = measure_transfer(work, Path(os.environ["SIGNOFF_HEADER"]),
-                                                   Path(os.environ["SIGNOFF_NETLIST"]), vdd, vref)
+    gain, offsets, overshoot, _, vref = measure_transfer(work, Path(os.environ["SIGNOFF_HEADER"]),
+                                                         Path(os.environ["SIGNOFF_NETLIST"]), vdd,
+                                                         nominal_vref)
     return StageParameters(vref_mv=vref * 1e3, gain=gain, offset_mv=offsets, overshoot_mv=overshoot)
 
 
-def write_table(path, conversions, report):
+def write_table(path, conversions, report, flags):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(CSV_COLUMNS)
@@ -123,11 +178,13 @@ def write_table(path, conversions, report):
                 f"{conversions.sample_time[i] * 1e9:.4f}",
                 f"{conversions.vin[i]:.7g}",
                 int(conversions.code[i]),
+                int(conversions.both_high[i]),
                 f"{conversions.vres[i]:.7g}",
                 f"{report.error[i] * 1e3:.5g}",
                 int(conversions.crossing[i]),
                 f"{conversions.fine_ns[i]:.5g}",
                 f"{conversions.e2_ns[i]:.5g}",
+                *(f"{flags[name][i]:g}" for name in FLAGS),
                 int(report.faulty[i]),
                 report.reasons[i],
             ])
@@ -176,18 +233,18 @@ def main(argv=None):
         return _fail("no run folder, set SIGNOFF_DIR or give the folder as the argument")
     raw_path = Path(folder) / "stage.raw"
     try:
-        vdd, vref = supply_levels()
+        vdd, nominal_vref = supply_levels()
         vectors = load(raw_path)
         try:
-            figures, notes, conversions, report = measure(vectors, vdd, vref, startup,
-                                                         min_conversions)
+            figures, notes, conversions, report, flags, vref = measure(vectors, vdd, nominal_vref,
+                                                                      startup, min_conversions)
         except MeasurementError as error:
             raise MeasurementError(f"{raw_path}: {error}") from None
-        write_table(raw_path.with_name("conversions.csv"), conversions, report)
+        write_table(raw_path.with_name("conversions.csv"), conversions, report, flags)
         if with_model:
             # a model that cannot be built leaves its figure out, and the other figures stand
             try:
-                parameters = model_parameters(folder, vdd, vref)
+                parameters = model_parameters(folder, vdd, nominal_vref)
                 figures["model_inl_mv"], figures["model_error_mv"] = model_error(
                     conversions, report, vref, parameters)
             except (BoorzaError, BenchError) as error:

@@ -154,12 +154,13 @@ vsn sn 0 {{vcm - vin/2}}
 rsp sp inp {{rsource}}
 rsn sn inn {{rsource}}
 vphi1 phi1 0 pulse({{vdd}} 0 0.25n 50p 50p 5n 10n)
-vstrobe strobe1 0 pulse(0 {{vdd}} 0.4n 50p 50p 5n 10n)
-vpreset preset 0 pulse(0 {{vdd}} 0.7n 50p 50p 0.35n 10n)
+vstrobe strobe1 0 pulse(0 {{vdd}} 0.3n 50p 50p 5n 10n)
+vphi2 phi2 0 pulse(0 {{vdd}} 0.4n 50p 50p 5n 10n)
+vpreset preset 0 pulse(0 {{vdd}} 0.55n 50p 50p 0.4n 10n)
 """
     for name in BITS_HIGH + BITS_LOW:
         body += f"v{name} {name} 0 {{{name}*vdd}}\n"
-    body += ("xsub inp inn t3 t5 strobe1 phi1 preset th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl vdd 0 sub_adc\n"
+    body += ("xsub inp inn t3 t5 strobe1 phi1 phi2 preset th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl dz vdd 0 sub_adc\n"
              ".control\nsave v(dh) v(dl)\n")
     body += "\n".join(searches) + "\nquit 0\n.endc\n.end\n"
     return body
@@ -348,6 +349,12 @@ def trim_steps(work, header, netlist):
     return figures
 
 
+def threshold_error(high_mv, low_mv, offset_mv):
+    """Larger distance (mV) of the two thresholds from +-Vref/4 as the residue sees them."""
+    return max(abs(calibration.effective(side_mv, offset_mv) - calibration.ideal_threshold(side))
+               for side, side_mv in (("high", high_mv), ("low", low_mv)))
+
+
 def calibrated(work, header, netlist, deck):
 
     # only FH and FL steer the calibration, and 3 mV steps are plenty for it
@@ -385,13 +392,9 @@ def calibrated(work, header, netlist, deck):
     high0, low0 = thresholds[("high", 0)], thresholds[("low", 0)]
     high, low = thresholds[("high", code_high)], thresholds[("low", code_low)]
 
-    def error(upper, lower):
-        return max(abs(calibration.effective(upper, offset) - 100.0),
-                   abs(calibration.effective(lower, offset) + 100.0))
-
     figures = [
-        ("threshold_error_mv", error(high, low)),
-        ("untrimmed_error_mv", error(high0, low0)),
+        ("threshold_error_mv", threshold_error(high, low, offset)),
+        ("untrimmed_error_mv", threshold_error(high0, low0, offset)),
         ("threshold_high_mv", high0),
         ("threshold_low_mv", low0),
         ("threshold_high_trimmed_mv", high),
@@ -417,8 +420,7 @@ def main(argv=None):
         work, header, netlist, _ = environment(with_offset=False)
         figures = trim_steps(work, header, netlist) if options.steps else range_sweep(work, header, netlist)
     else:
-        offset_deck = options.offset_deck or os.environ.get("BOORZA_TRIM_OFFSET_DECK_FOR_TESTS")
-        figures = calibrated(*environment(offset_deck))
+        figures = calibrated(*environment(options.offset_deck))
 
     for name, value in figures:
         print(f"{name} = {value:.4g}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan's failure cases were worked through by hand against the specification, and a second reading of the plan later added the cases S1 to S3. The cases V1 to V7 come from the review of the plan's revision after the first cut. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and "pending" means the row is listed in signoff/pending with its reason.
+Before any design work, the plan's failure cases were worked through by hand against the specification, and a second reading of the plan later added the cases S1 to S3. The cases V1 to V7 come from the review of the plan's revision after the first cut, and W1 to W7 from the review of its second revision, which finds time for the fine phase. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and "pending" means the row is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,38 @@ Before any design work, the plan's failure cases were worked through by hand aga
      - minor
      - The budget is rebuilt on the measured term, which is 121 uV with the bootstrapped switches at tt and 85 C.
      - ``noise`` bench at every corner.
+   * - W1
+     - Capturing the code when PHI2 rises leaves the comparators about 0.4 ns after STROBE1, less than one needs at ss_cold, so every conversion there would take D = 0.
+     - serious
+     - The sub-ADC captures each comparator in a latch as PRESET falls, which the clock generator places 0.76 ns after STROBE1 at ss_cold, and gives DH, DL and DZ one-hot from then until PHI2 falls. An undecided comparator leaves D = 0 exactly, and each reference switch closes once. The C_S plates float during the preset, so X stays negative whichever code follows.
+     - ``sub_adc`` bench at every corner (an input 0.1 mV from the threshold), ``clock`` bench (``preset_after_strobe_ns``), ``stage_short`` at ss_cold (``faulty_conversions``).
+   * - W2
+     - The PHI2 budget does not close at ss_cold: the coarse start, the opposing fine current and the largest coarse end need about 7.3 ns against 6.2 ns.
+     - serious
+     - Both ramps start once PRESET has been seen, so OUT ramps from the instant the clock generator's RC ends the preset (0.42 ns after PHI2 rises at ss_cold). OUT is preset to PL and PH just outside the residue range, the coarse current is halved to move X at about 0.3 V/ns, and the fine source runs from the start against the coarse one, so there is no hand-off. PHI2 lasts 5.7 ns at ss_cold.
+     - ``stage`` and ``stage_short`` at every corner: ``e2_margin_ns`` (row ``e2_margin``, at least 0.5 ns); ``clock`` bench, row ``transfer_phase``. The extraction is not simulated yet (pending ``core_layout``).
+   * - W3
+     - A split with PHI2 of 6.2 ns leaves the next stage too little time, and a 45 % or 55 % CLK moves both phases by 0.5 ns.
+     - serious
+     - PHI2 is CLK low plus an RC delay (5.73 ns at ss_cold with a 50 % CLK) and PHI1 tracks for 3.41 ns there. The datasheet states a CLK duty cycle of 47 % to 53 %.
+     - ``clock`` bench at 47, 50 and 53 % (rows ``transfer_phase`` and ``tracking_phase`` at 50 %); ``make duty`` (stage_short at ss_cold and ff_hot with 47 % and 53 %, recorded); ``sampler_tone`` memory at every corner.
+   * - W4
+     - A detector with a 0.45 ns time constant lags the coarse ramp and cannot read "not crossed" during it.
+     - serious
+     - Not built in this revision: the fine detector is still the wide always-on cell. The coarse end is held at 60 to 75 mV at every corner (coarse pair 14:18) so that the fine phase lasts at least 1.5 ns, about three detector delays.
+     - pending ``noise``; ``stage_short`` at ff_hot (``fine_min_ns``, ``inl_mv``).
+   * - W5
+     - C_X of at most 120 fF cannot be met with the drawn wiring, so the noise gain of X is about 1.25.
+     - serious
+     - The stage now carries the drawn core's wire loads on X (51 and 49 fF, 9 fF between the sides). C_X from simulation and the quieter detector are the next step.
+     - ``noise`` bench (pending).
+   * - W6
+     - The D = 0 offset is mostly the coarse current's drop across the mid-rail short.
+     - minor
+     - D = 0 now puts two of each side's four C_S units on REFP and two on REFN through half-width switches, so every code drives C_S through the same switches.
+     - ``stage_short`` and ``stage`` at every corner: ``offset_dm1_mv``, ``offset_d0_mv``, ``offset_dp1_mv``.
+   * - W7
+     - With 2.3 ns of tracking the memory of the previous conversion is about 0.66 mV.
+     - minor
+     - PHI1 tracks for at least 3.3 ns at ss_cold (3.41 ns on the ``clock`` bench).
+     - ``sampler_tone`` bench at every corner, row ``sampler_memory``; ``clock`` bench, row ``tracking_phase``.

@@ -1,10 +1,12 @@
 * Sampling and feedback capacitors, 4x4 common centroid in a dummy ring
-.subckt caps XP XN BSP BSN BAP BAN VSS
+.subckt caps XP XN BSPA BSPB BSNA BSNB BAP BAN VSS
 
 * Planned placement, row 1 at the top, column 1 at the left.
-* SP is C_S of side P (XP to BSP), AP is C_A of side P (XP to BAP),
+* SP is C_S of side P (XP to BSPA or BSPB), AP is C_A of side P (XP to BAP),
 * SN and AN the same for side N. Every row and column holds one unit of each,
-* so all four capacitors share the array centre as centroid.
+* so all four capacitors share the array centre as centroid. Each C_S has two
+* bottom plates of two units, the diagonal pairs, so each half keeps the centroid
+* too. D = 0 connects one half to REFP and the other to REFN.
 * The ring of 20 dummies takes row 0, row 5, column 0 and column 5.
 *
 *        c1  c2  c3  c4
@@ -14,10 +16,10 @@
 *   r4   SN  AN  AP  SP
 
 * C_S side P
-XSP_R1C1 XP BSP cap_cmim w=8.165u l=8.165u $ 100 fF unit
-XSP_R2C3 XP BSP cap_cmim w=8.165u l=8.165u $ 100 fF unit
-XSP_R3C2 XP BSP cap_cmim w=8.165u l=8.165u $ 100 fF unit
-XSP_R4C4 XP BSP cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSP_R1C1 XP BSPA cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSP_R2C3 XP BSPB cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSP_R3C2 XP BSPB cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSP_R4C4 XP BSPA cap_cmim w=8.165u l=8.165u $ 100 fF unit
 
 * C_A side P
 XAP_R1C2 XP BAP cap_cmim w=8.165u l=8.165u $ 100 fF unit
@@ -26,10 +28,10 @@ XAP_R3C1 XP BAP cap_cmim w=8.165u l=8.165u $ 100 fF unit
 XAP_R4C3 XP BAP cap_cmim w=8.165u l=8.165u $ 100 fF unit
 
 * C_S side N
-XSN_R1C4 XN BSN cap_cmim w=8.165u l=8.165u $ 100 fF unit
-XSN_R2C2 XN BSN cap_cmim w=8.165u l=8.165u $ 100 fF unit
-XSN_R3C3 XN BSN cap_cmim w=8.165u l=8.165u $ 100 fF unit
-XSN_R4C1 XN BSN cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSN_R1C4 XN BSNA cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSN_R2C2 XN BSNB cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSN_R3C3 XN BSNB cap_cmim w=8.165u l=8.165u $ 100 fF unit
+XSN_R4C1 XN BSNA cap_cmim w=8.165u l=8.165u $ 100 fF unit
 
 * C_A side N
 XAN_R1C3 XN BAN cap_cmim w=8.165u l=8.165u $ 100 fF unit

@@ -1,46 +1,56 @@
-* Non-overlapping clock phases from CLK
-.subckt clock_gen CLK PHI1 PHI1E PHI2 PRESET STROBE1 STROBE2 VDD VSS
+* Non-overlapping clock phases, strobe and preset pulse from CLK
+.subckt clock_gen CLK PHI1 PHI1E PHI2 PRESET STROBE1 VDD VSS
 
 * clock taps
-XK1 clk1_b CLK VDD VSS sg13g2_inv_2 $ drives the RC, two taps and the PHI1E gate
-XK2 clk2 clk1_b VDD VSS sg13g2_inv_1 $ light load, matches XD1
-XK3 clk3_b clk2 VDD VSS sg13g2_inv_1 $ light load, matches XD2
+XK1 clk_b CLK VDD VSS sg13g2_inv_4 $ drives two RCs, a tap and the PHI1E gate
+XK2 clk_buf clk_b VDD VSS sg13g2_inv_2 $ light load
+XK3 late_b clk_buf VDD VSS sg13g2_inv_1 $ holds PHI1 two stages behind PHI1E
 
-* delayed clock
-* The non-overlap gaps come from this RC rather than from gate delays. The kit gates are 2.3x
-* slower at ss_cold than at ff_hot, so gaps made of gates that are wide enough at ff_hot would
-* take about 0.5 ns from each phase at ss_cold. The RC moves only 1.4x over the corners.
-XRD clk1_b slow_b VSS rppd w=0.5u l=22.5u b=0 $ about 11.7 kohm, high so the XK1 drive adds little
-XCD slow_b VSS cap_cmim w=3u l=3u $ 13.5 fF plus the XD1 gate, about 0.2 ns to the switching point
-* XD1 is a NOR with one input low, so it switches below mid-supply. This shortens the PHI1-to-PHI2
-* gap and lengthens the PHI2-to-PHI1 gap, which the one-stage-longer PHI2 path skews the other way.
-XD1 late slow_b VSS VDD VSS sg13g2_nor2_2 $ strong enough to sense the slow edge quickly at ss_cold
-XD2 late_b late VDD VSS sg13g2_inv_2 $ drives the PHI2 and PHI1E gates
+* PHI2 start and end
+* PHI2 rises on the short RC after CLK falls and falls on the long RC after CLK rises, so it lasts
+* CLK low plus the difference. The delays are RCs because the kit gates are 2.3x slower at ss_cold
+* than at ff_hot, while rppd and cap_cmim move about 1.4x. Note that the NOR sensing the slow RC
+* edges still adds a gate-like part, about 0.2 ns at ss_cold.
+XRS clk_b start VSS rppd w=0.5u l=9u b=0 $ about 4.8 kohm, with XCS and the XRP ladder sets the PHI1-to-PHI2 gap
+XCS start VSS cap_cmim w=3.5u l=3.5u $ 18 fF
+XRL clk_b stop VSS rppd w=0.5u l=23.5u b=0 $ about 12.2 kohm
+XCL stop VSS cap_cmim w=5u l=5u $ 37.5 fF, PHI2 outlasts CLK low by about 0.7 ns at ss_cold
+XN2 act2_b start stop VDD VSS sg13g2_nor2_2 $ strongest NOR, senses the slow edges
 
-* PHI1, CLK and delayed clock high
-XP1 act1_b clk2 late VDD VSS sg13g2_nand2_1 $ minimum, light fanout
-XP1A act1 act1_b VDD VSS sg13g2_inv_2 $ taper x4 toward the driver
-XP1B drive1_b act1 VDD VSS sg13g2_inv_4 $ taper x4 toward the driver
-XP1C PHI1 drive1_b VDD VSS sg13g2_inv_16 $ 200 fF in under 100 ps at tt
+* PHI2
+XP2A act2 act2_b VDD VSS sg13g2_inv_4 $ light load on the NOR
+XP2B drive2_b act2 VDD VSS sg13g2_inv_8 $ taper x4 toward the driver
+XP2C PHI2 drive2_b VDD VSS sg13g2_inv_16 $ with XP2D, 340 fF in under 100 ps at tt
+XP2D PHI2 drive2_b VDD VSS sg13g2_inv_16 $ with XP2C
+
+* PHI1 enable
+* The enable follows act2_b through an RC, so PHI1 and PHI1E rise only after PHI2 has fallen,
+* whatever the CLK duty cycle.
+XRG act2_b enable VSS rppd w=0.5u l=12u b=0 $ about 6.3 kohm, at least 80 ps of gap at ff_hot
+XCG enable VSS cap_cmim w=3u l=3u $ 13.5 fF
+XG enable_b enable VDD VSS sg13g2_inv_2 $ drives the PHI1 and PHI1E gates
+
+* PHI1, CLK high and enabled
+XP1 act1 late_b enable_b VDD VSS sg13g2_nor2_2 $ strongest NOR, its rise sets PHI1 tracking
+XP1A drive1_b act1 VDD VSS sg13g2_inv_8 $ taper x2.5 toward the driver
+XP1B PHI1 drive1_b VDD VSS sg13g2_inv_16 $ with XP1C, 200 fF in under 100 ps at tt
+XP1C PHI1 drive1_b VDD VSS sg13g2_inv_4 $ with XP1B
 XS1 STROBE1 PHI1 VDD VSS sg13g2_inv_4 $ 30 fF, sharp strobe edge
 
 * PHI1E, the sampling edge
-* clk1_b ends PHI1E two stages ahead of PHI1, and late_b starts it about with PHI1
-XE sample clk1_b late_b VDD VSS sg13g2_nor2_2 $ short path from CLK to the sampling edge
-XEA sample_b sample VDD VSS sg13g2_inv_2 $ taper x4 toward the driver
+XE sample clk_b enable_b VDD VSS sg13g2_nor2_2 $ short path from CLK to the sampling edge
+XEA sample_b sample VDD VSS sg13g2_inv_4 $ taper x2 toward the driver
 XEB PHI1E sample_b VDD VSS sg13g2_inv_8 $ 100 fF in under 100 ps at tt
 
-* PHI2, CLK and delayed clock low
-XP2 act2_b clk3_b late_b VDD VSS sg13g2_nand2_1 $ minimum, light fanout
-XP2A act2 act2_b VDD VSS sg13g2_inv_2 $ also drives the preset gate
-XP2B drive2_b act2 VDD VSS sg13g2_inv_8 $ drives 24x of output stage and the preset delay
-XP2C PHI2 drive2_b VDD VSS sg13g2_inv_16 $ with XP2D, 300 fF in under 100 ps at tt
-XP2D PHI2 drive2_b VDD VSS sg13g2_inv_8 $ with XP2C
-XS2 STROBE2 PHI2 VDD VSS sg13g2_inv_8 $ 60 fF, fires after PHI2 has fallen
-
 * preset pulse
-XPD hold_b drive2_b VDD VSS sg13g2_dlygate4sd2_1 $ sets the pulse width, long enough for OUT to reach the rails from either rail at ff_hot
-XPG preset_b act2 hold_b VDD VSS sg13g2_nand2_2 $ drives the 12x output stage
-XPB PRESET preset_b VDD VSS sg13g2_inv_8 $ with XPC, 150 fF
-XPC PRESET preset_b VDD VSS sg13g2_inv_4 $ with XPB
+* The pulse ends when a second RC stage behind the PHI2 start node trips a NOR of the same kind as
+* XN2. Both NORs then see edges of similar slope, so their slow-edge delays mostly cancel and the
+* width follows the passives. CLK high blocks the NOR, so no second pulse comes when PHI2 ends.
+XRP start hold VSS rppd w=0.5u l=34u b=0 $ about 17.6 kohm, pulse about 0.35 ns at ss_cold and 0.29 ns at ff_hot
+XCP hold VSS cap_cmim w=3u l=3u $ 13.5 fF
+XH hold_b hold CLK VDD VSS sg13g2_nor2_2 $ same cell and input as XN2
+XHA hold_a hold_b VDD VSS sg13g2_inv_2 $ sharp edge for the pulse gate
+XPG pulse act2_b hold_a VDD VSS sg13g2_nor2_2 $ starts from act2_b, level with the PHI2 chain
+XPA pulse_b pulse VDD VSS sg13g2_inv_4 $ taper x4 toward the driver
+XPB PRESET pulse_b VDD VSS sg13g2_inv_16 $ 150 fF in under 100 ps at tt
 .ends clock_gen

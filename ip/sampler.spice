@@ -1,5 +1,6 @@
 * Bottom-plate sampling switches, reference switches and C_A transfer switches
-.subckt sampler INP INN REFP REFN VCMX VMID XP XN BSP BSN BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL VDD VSS
+.subckt sampler INP INN REFP REFN VCMX XP XN BSPA BSPB BSNA BSNB BAP BAN OUTP OUTN PHI1 PHI1E PHI2 DH DL DZ
++ VDD VSS
 
 * complementary phases
 XI1 phi1_b PHI1 VDD VSS sg13g2_inv_4 $ drives the discharge gates and 60 fF of balance capacitors
@@ -11,7 +12,7 @@ XI3 phi2_b PHI2 VDD VSS sg13g2_inv_2 $ drives only the boost discharge gates of 
 * A TG reaches several kohm at mid-supply at ss_cold, and its resistance peaks at mid-scale.
 * The boost capacitor top (cbt_p, cbt_n) rises to VIN + 0.8 VDD in PHI1, so the PMOS on it sit in
 * an n-well tied to that node, and a cascode keeps the discharge NMOS within VDD.
-XBP1 cbb_p phi1_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ empties the boost capacitor bottom in PHI2
+XBP1 cbb_p PHI2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ empties the boost capacitor bottom in PHI2, once XBP4 is off
 XBP2 VDD boot_p cbt_p cbt_p sg13_lv_pmos w=2u l=0.13u ng=1 $ refills 250 fF to VDD within PHI2
 XBP3 cbt_p gate_p boot_p cbt_p sg13_lv_pmos w=4u l=0.13u ng=1 $ lifts about 60 fF of switch gates in tens of ps
 XBP4 cbb_p boot_p INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ puts the capacitor bottom on the input
@@ -20,7 +21,7 @@ XBP6 disc_p phi1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ opens the switches w
 XBP7 gate_p PHI1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ holds XBP3 off outside PHI1
 XBP8 gate_p PHI1 cbb_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ turns XBP3 on at the PHI1 edge
 XCBP cbt_p cbb_p cap_cmim w=13u l=13u $ 250 fF, four times the gate load, so VGS is about 0.8 VDD
-XBN1 cbb_n phi1_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of side P
+XBN1 cbb_n PHI2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of side P
 XBN2 VDD boot_n cbt_n cbt_n sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror of side P
 XBN3 cbt_n gate_n boot_n cbt_n sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror of side P
 XBN4 cbb_n boot_n INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of side P
@@ -29,19 +30,22 @@ XBN6 disc_n phi1_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ mirror of side P
 XBN7 gate_n PHI1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror of side P
 XBN8 gate_n PHI1 cbb_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ mirror of side P
 XCBN cbt_n cbb_n cap_cmim w=13u l=13u $ mirror of side P
-XNSP INP boot_p BSP VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 110 ohm at tt and 176 at ss_cold, within 10 % over the swing
-XNAP INP boot_p BAP VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ same as the C_S switch
-XNSN INN boot_n BSN VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror of side P
+XNSPA INP boot_p BSPA VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ half of C_S, 220 ohm at tt and 350 at ss_cold, within 10 % over the swing
+XNSPB INP boot_p BSPB VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ as XNSPA
+XNAP INP boot_p BAP VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ twice the C_S half switch for twice the capacitance
+XNSNA INN boot_n BSNA VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ mirror of side P
+XNSNB INN boot_n BSNB VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ mirror of side P
 XNAN INN boot_n BAN VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror of side P
 
 * turn-off charge balance
-* The switches dump their channel charge onto the bottom plates as PHI1 falls, while X floats. For
-* D = 0 the shorted C_S plates keep that charge through the transfer, which lowered the common mode
-* of X at the crossing, where the NMOS detector pairs are slower. These capacitors put most of it
-* back on the edge of phi1_b. The C_A plates get the same so that both branches stay alike.
-XKSP phi1_b BSP cap_cmim w=3.16u l=3.16u $ 15 fF, lifts X about 75 mV at tt
-XKAP phi1_b BAP cap_cmim w=3.16u l=3.16u $ same as XKSP
-XKSN phi1_b BSN cap_cmim w=3.16u l=3.16u $ mirror of side P
+* The switches dump their channel charge onto the bottom plates as PHI1 falls, while X floats, and
+* the C_S plates float on through the preset. These capacitors put most of it back on the edge of
+* phi1_b, so X does not sink in common mode, where the NMOS detector pairs are slower.
+XKSPA phi1_b BSPA cap_cmim w=2.235u l=2.235u $ 7.5 fF, half of the C_A plate's
+XKSPB phi1_b BSPB cap_cmim w=2.235u l=2.235u $ as XKSPA
+XKAP phi1_b BAP cap_cmim w=3.16u l=3.16u $ 15 fF, lifts X about 75 mV at tt
+XKSNA phi1_b BSNA cap_cmim w=2.235u l=2.235u $ mirror of side P
+XKSNB phi1_b BSNB cap_cmim w=2.235u l=2.235u $ mirror of side P
 XKAN phi1_b BAN cap_cmim w=3.16u l=3.16u $ mirror of side P
 
 * top plates to VCMX
@@ -52,33 +56,35 @@ XNXN VCMX PHI1E XN VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ mirror of side P
 XPXN VCMX phi1e_b XN VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ mirror of side P
 
 * code decode
-* Each code drives 24 um of NMOS and 48 um of PMOS gates, so the PMOS gates get an inverter of their own
-XDP pos_n PHI2 DH VDD VSS sg13g2_nand2_2 $ D = +1
-XDPI pos pos_n VDD VSS sg13g2_inv_4 $ D = +1, NMOS gates
-XDPB pos_b pos VDD VSS sg13g2_inv_8 $ D = +1, PMOS gates
-XDN neg_n PHI2 DL VDD VSS sg13g2_nand2_2 $ D = -1
-XDNI neg neg_n VDD VSS sg13g2_inv_4 $ D = -1, NMOS gates
-XDNB neg_b neg VDD VSS sg13g2_inv_8 $ D = -1, PMOS gates
-XDZ no_code DH DL VDD VSS sg13g2_nor2_1 $ minimum
-XDZB zero_n PHI2 no_code VDD VSS sg13g2_nand2_2 $ D = 0
-XDZI zero zero_n VDD VSS sg13g2_inv_4 $ D = 0, NMOS gate
-XDZC zero_b zero VDD VSS sg13g2_inv_8 $ D = 0, PMOS gate
+* DH, DL and DZ come one-hot from the sub-ADC, all low until the preset ends, so each switch closes
+* once and opens as PHI2 ends. Each C_S half has one REFP PMOS and one REFN NMOS. D = +1 puts both
+* halves of side P on REFP, D = 0 puts half A on REFP and half B on REFN, so every code drives C_S
+* through the same switches and the ramps' drop across them is the same for all three codes.
+XGA up_a_n DH DZ VDD VSS sg13g2_nor2_1 $ P half A on REFP, N half B on REFN
+XGAI up_a up_a_n VDD VSS sg13g2_inv_4 $ NMOS gate of N half B, and XGAB
+XGAB up_a_b up_a VDD VSS sg13g2_inv_8 $ PMOS gate of P half A
+XGB dn_a_n DL DZ VDD VSS sg13g2_nor2_1 $ N half A on REFP, P half B on REFN
+XGBI dn_a dn_a_n VDD VSS sg13g2_inv_4 $ NMOS gate of P half B, and XGBB
+XGBB dn_a_b dn_a VDD VSS sg13g2_inv_8 $ PMOS gate of N half A
+XGH pos_n DH VDD VSS sg13g2_inv_2 $ D = +1 alone
+XGHI pos pos_n VDD VSS sg13g2_inv_4 $ NMOS gate of N half A, and XGHB
+XGHB pos_b pos VDD VSS sg13g2_inv_8 $ PMOS gate of P half B
+XGL neg_n DL VDD VSS sg13g2_inv_2 $ D = -1 alone
+XGLI neg neg_n VDD VSS sg13g2_inv_4 $ NMOS gate of P half A, and XGLB
+XGLB neg_b neg VDD VSS sg13g2_inv_8 $ PMOS gate of N half B
 
 * reference switches
-* REFP at 0.8 V is passed by PMOS and REFN at 0.4 V by NMOS. The C_S current of the coarse ramp
-* flows through them, and their drop rides on X until the ramp stops, so they are sized for the
-* size of that step rather than for settling: about 100 ohm at tt.
-XRPP REFP pos_b BSP VDD sg13_lv_pmos w=48u l=0.13u ng=12 $ three times the settling width
-XRPN REFN pos BSN VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ NMOS stronger at 0.4 V
-XRNP REFN neg BSP VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ mirror of XRPN
-XRNN REFP neg_b BSN VDD sg13_lv_pmos w=48u l=0.13u ng=12 $ mirror of XRPP
-XRZN BSP zero BSN VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ D = 0 short, bottom plates near 0.6 V
-XRZP BSP zero_b BSN VDD sg13_lv_pmos w=48u l=0.13u ng=12 $ with XRZN
-* The short alone leaves the plates' common mode to whatever charge the input switches left,
-* which moved the common mode of X at the crossing and with it the D = 0 residue by up to
-* 2 mV from one conversion to the next at ss_cold. Two small switches tie it to VMID (0.6 V).
-XRMP BSP zero VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ carries only common-mode charge, the short carries the current
-XRMN BSN zero VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ as XRMP
+* REFP at 0.8 V is passed by PMOS and REFN at 0.4 V by NMOS. The C_S current of the ramps flows
+* through them, and their drop rides on X until the ramp stops, so they are sized for the size of
+* that step rather than for settling: about 200 ohm a half at tt, 100 ohm for a whole C_S.
+XRPPA REFP up_a_b BSPA VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ half of the former 48 um whole-plate switch
+XRPPB REFP pos_b BSPB VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ as XRPPA
+XRNPA REFN neg BSPA VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ NMOS stronger at 0.4 V, half the PMOS width
+XRNPB REFN dn_a BSPB VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ as XRNPA
+XRPNA REFP dn_a_b BSNA VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ mirror of XRPPA
+XRPNB REFP neg_b BSNB VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ mirror of XRPPB
+XRNNA REFN pos BSNA VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ mirror of XRNPA
+XRNNB REFN up_a BSNB VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ mirror of XRNPB
 
 * C_A to the output
 * X crosses when the C_A bottom plate, not OUT, reaches its value, while the next stage holds what its
@@ -86,7 +92,9 @@ XRMN BSN zero VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ as XRMP
 * next stage's 400 fF, so a switch of half its width gives both branches one time constant, and their
 * lags and relaxations after the coarse ramp cancel over the output range. The boost circuit is the
 * input's with the phases swapped, its capacitor bottom on OUT, so the gate follows OUT through the preset.
-XCP1 cab_p phi2_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ empties the boost capacitor bottom in PHI1
+* The capacitor bottom is emptied in PHI1, not from phi2_b. While the gate falls XCP4 still conducts,
+* and grounding the bottom then pulled OUT down by 0.35 V and shrank the residue on it by a fifth.
+XCP1 cab_p PHI1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ empties the boost capacitor bottom in PHI1, once XCP4 is off
 XCP2 VDD aboot_p cat_p cat_p sg13_lv_pmos w=2u l=0.13u ng=1 $ refills 250 fF to VDD within PHI1
 XCP3 cat_p agate_p aboot_p cat_p sg13_lv_pmos w=4u l=0.13u ng=1 $ lifts the switch gates in tens of ps
 XCP4 cab_p aboot_p OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ puts the capacitor bottom on OUT
@@ -95,7 +103,7 @@ XCP6 adisc_p phi2_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ opens the switch as
 XCP7 agate_p PHI2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ holds XCP3 off outside PHI2
 XCP8 agate_p PHI2 cab_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ turns XCP3 on at the PHI2 edge
 XCCP cat_p cab_p cap_cmim w=13u l=13u $ 250 fF against about 30 fF of gates
-XCN1 cab_n phi2_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of side P
+XCN1 cab_n PHI1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of side P
 XCN2 VDD aboot_n cat_n cat_n sg13_lv_pmos w=2u l=0.13u ng=1 $ mirror of side P
 XCN3 cat_n agate_n aboot_n cat_n sg13_lv_pmos w=4u l=0.13u ng=1 $ mirror of side P
 XCN4 cab_n aboot_n OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ mirror of side P

@@ -25,14 +25,14 @@ XM13 M ON2 T3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ small, M is the slowest node
 XM14 G OP2 T3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ matches XM13
 XM15 G G VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ mirror diode, small to keep M light
 XM16 M G VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ matches XM15
-XM18 T3 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=24 $ 24 units, 120 uA, 60 uA a branch
+XM18 T3 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=20 $ 20 units, 100 uA, 50 uA a branch, which keeps the stage within the power limit
 
 * slicer
 * XM19 copies the mirror diode and XM21 the current of one branch, so N switches where M equals G
 * at every corner. An inverter on M tripped where M met its own threshold, which moved with the supply.
 XM19 N M VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ same size as XM15
 XM20 N VBNC S4 VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ cascode at 10 uA/um, little drain on N
-XM21 S4 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=12 $ 12 units, 60 uA as in one mirror branch
+XM21 S4 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=10 $ 10 units, 50 uA as in one mirror branch
 
 * output
 * TRIPF is high once X is below the trip point

@@ -34,6 +34,15 @@ def cases():
     return CASES
 
 
+# A test that simulates fails, and never skips, on a machine without ngspice.
+@pytest.fixture
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH; make deps installs it")
+    return path
+
+
 @pytest.fixture
 def stage_expected():
     return json.loads((CASES / "stage_small.json").read_text())

@@ -1,7 +1,8 @@
 import pytest
 
 from boorza import calibration_bench
-from boorza.calibration_bench import BenchError, engine_failures, reset_unknowns
+from boorza.calibration_bench import BenchError, engine_failures, reset_unknowns, shown_unknowns
+from conftest import SOURCES
 
 ENGINE_LOG = """\
      0.00ns INFO     cocotb.regression                  running engine_tb.closed_loop (1/1)
@@ -11,10 +12,14 @@ ENGINE_LOG = """\
 """
 
 RESET_LOG = """\
-unknown output bits at 4000 (reset, no clock yet): trim_high xxxx, trim_low 0000
-reset test result: samples=538 unknown_bits={unknown}
+{shown}reset test result: samples=538 unknown_bits={unknown}
 tests/calibration/reset_tb.sv:98: $finish called at 2702000 (1ps)
 """
+UNKNOWN_LINE = "unknown output bits at 4000 (reset, no clock yet): trim_high xxxx, trim_low 0000\n"
+
+
+def reset_log(unknown, shown=""):
+    return RESET_LOG.format(unknown=unknown, shown=shown)
 
 
 def engine_log(failures):
@@ -32,8 +37,16 @@ def test_failing_engine_log_gives_its_count():
 
 
 def test_reset_log_gives_its_count():
-    assert reset_unknowns(RESET_LOG.format(unknown=0)) == 0
-    assert reset_unknowns(RESET_LOG.format(unknown=4)) == 4
+    assert reset_unknowns(reset_log(0)) == 0
+    assert reset_unknowns(reset_log(4, UNKNOWN_LINE)) == 4
+    later = "unknown output bits at 10000 (reset, clock rising): trim_high 0000, trim_low 000z\n"
+    assert reset_unknowns(reset_log(5, UNKNOWN_LINE + later)) == 5
+
+
+def test_output_bits_shown_in_the_log_are_counted():
+    assert shown_unknowns(UNKNOWN_LINE) == 4
+    assert shown_unknowns("trim_high 1X0Z, trim_low z001\n") == 3
+    assert shown_unknowns("trim_high 0110, trim_low 1001\n") == 0
 
 
 # missing or garbled results
@@ -72,14 +85,26 @@ def test_cocotb_verdict_must_match_the_count(failures, tests, failed_tests):
 
 @pytest.mark.parametrize("text", [
     "",
-    RESET_LOG.format(unknown=0).splitlines()[0],
-    RESET_LOG.format(unknown="x"),
-    RESET_LOG.format(unknown=0).replace("samples=538", "samples=0"),
-    RESET_LOG.format(unknown=0) * 2,
+    UNKNOWN_LINE,
+    reset_log("x"),
+    reset_log(0).replace("samples=538", "samples=0"),
+    reset_log(0) * 2,
 ])
 def test_unreadable_reset_log_fails(text):
     with pytest.raises(BenchError):
         reset_unknowns(text)
+
+
+def test_log_showing_unknown_outputs_with_a_zero_count_fails():
+    text = (SOURCES / "reset_x_counted_zero.log").read_text()
+    with pytest.raises(BenchError, match="shows 5 unknown output bits but its result line counts 0"):
+        reset_unknowns(text)
+
+
+@pytest.mark.parametrize("unknown, shown", [(3, UNKNOWN_LINE), (4, "")])
+def test_count_that_disagrees_with_the_log_fails(unknown, shown):
+    with pytest.raises(BenchError, match="shows"):
+        reset_unknowns(reset_log(unknown, shown))
 
 
 # runs that cannot be judged

@@ -1,3 +1,4 @@
+import csv
 import subprocess
 import sys
 
@@ -84,8 +85,10 @@ def test_e2_timed_from_its_fall(vectors):
 
 
 def test_figures_known_answer(vectors, stage_expected):
-    figures, notes, _, report = stage_post.measure(vectors, 1.2, 0.4, min_conversions=10)
+    figures, notes, _, report, flags, vref = stage_post.measure(vectors, 1.2, 0.4, min_conversions=10)
     assert notes == []
+    assert vref * 1e3 == pytest.approx(stage_expected["vref_pins_mv"], abs=1e-9)
+    assert figures["vref_pins_mv"] == pytest.approx(stage_expected["vref_pins_mv"], abs=1e-9)
     assert figures["conversions"] == stage_expected["conversions"]
     assert figures["faulty_conversions"] == stage_expected["faulty_conversions"]
     np.testing.assert_array_equal(np.flatnonzero(report.faulty), stage_expected["faulty_index"])
@@ -98,6 +101,11 @@ def test_figures_known_answer(vectors, stage_expected):
     assert figures["residue_peak_mv"] == pytest.approx(stage_expected["residue_peak_mv"], rel=1e-9)
     assert figures["fine_min_ns"] == pytest.approx(stage_expected["fine_min_ns"], abs=1e-9)
     assert figures["e2_latest_ns"] == pytest.approx(stage_expected["e2_latest_ns"], abs=1e-9)
+    assert figures["e2_margin_ns"] == pytest.approx(stage_expected["e2_margin_ns"], abs=1e-9)
+    assert figures["e2_margin_ns"] == pytest.approx(0.70, abs=1e-9)
+    assert figures["flag_errors"] == stage_expected["flag_errors"] == 1
+    for name, expected in stage_expected["flags"].items():
+        np.testing.assert_array_equal(flags[name], expected)
 
 
 def periods(coarse_ns, fine_end_ns):
@@ -131,6 +139,15 @@ def test_e2_still_high_at_phi2_fall_is_missed():
     found = find_conversions(periods([6.6, 6.6], [9.66, 9.71]), 1.2, startup=0.0)
     assert found.crossing.tolist() == [True, False]
     assert found.e2_ns[0] == pytest.approx(4.66, abs=1e-9)
+    assert found.e2_margin_ns[0] == pytest.approx(0.04, abs=1e-9)
+    assert np.isnan(found.e2_margin_ns[1])
+
+
+def test_e2_margin_runs_from_e2_falling_to_phi2_falling():
+    # PHI2 crosses half supply at 5.025 and 9.725 ns, E2 falls through it 25 ps after its edge starts
+    found = find_conversions(periods([6.6, 6.6], [8.4, 9.0]), 1.2, startup=0.0)
+    np.testing.assert_allclose(found.e2_margin_ns, [1.3, 0.7], atol=1e-9)
+    np.testing.assert_allclose(found.phi2_fall * 1e9, [9.725, 19.725], atol=1e-9)
 
 
 def test_too_few_conversions(vectors):
@@ -152,33 +169,52 @@ def test_mean_power_partial_samples():
 
 # Worst-of timing figures
 
-def _timing(fine, e2, crossing):
+def _timing(fine, e2, crossing, margin=None):
     count = len(fine)
+    margin = np.full(count, 1.0) if margin is None else np.array(margin, dtype=float)
     return Conversions(np.arange(count) * 1e-8, np.zeros(count), np.zeros(count, dtype=int),
                        np.zeros(count, dtype=bool), np.zeros(count), np.array(crossing),
-                       np.array(fine, dtype=float), np.array(e2, dtype=float))
+                       np.array(fine, dtype=float), np.array(e2, dtype=float), margin,
+                       np.arange(count) * 1e-8 + 9.7e-9)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_timing_worst_in_both_orders(order):
     fine = np.array([1.9, 1.3, 1.7, np.nan])[order]
     e2 = np.array([3.5, 4.1, 3.2, np.nan])[order]
+    margin = np.array([1.2, 0.6, 1.5, np.nan])[order]
     crossing = np.array([True, True, True, False])[order]
-    fine_min, e2_latest, notes = stage_post.timing_figures(_timing(fine, e2, crossing))
-    assert (fine_min, e2_latest, notes) == (1.3, 4.1, [])
+    figures = stage_post.timing_figures(_timing(fine, e2, crossing, margin))
+    assert figures == (1.3, 4.1, 0.6, [])
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_e2_margin_takes_the_smallest_apart_from_e2_latest(order):
+    # the smallest margin is not at the latest E2 fall when PHI2 is shorter there
+    e2 = np.array([4.1, 3.9, 3.0])[order]
+    margin = np.array([0.8, 0.45, 1.9])[order]
+    _, e2_latest, e2_margin, _ = stage_post.timing_figures(
+        _timing([1.5, 1.5, 1.5], e2, [True, True, True], margin))
+    assert (e2_latest, e2_margin) == (4.1, 0.45)
 
 
 def test_missing_coarse_crossing_withholds_fine_min():
-    fine_min, e2_latest, notes = stage_post.timing_figures(
-        _timing([1.5, np.nan], [3.0, 3.3], [True, True]))
-    assert fine_min is None and e2_latest == 3.3
+    fine_min, e2_latest, e2_margin, notes = stage_post.timing_figures(
+        _timing([1.5, np.nan], [3.0, 3.3], [True, True], [1.4, 0.9]))
+    assert fine_min is None and e2_latest == 3.3 and e2_margin == 0.9
     assert "no coarse crossing" in notes[0]
+
+
+def test_no_crossing_withholds_every_timing_figure():
+    figures = stage_post.timing_figures(_timing([np.nan], [np.nan], [False], [np.nan]))
+    assert figures[:3] == (None, None, None)
+    assert "e2_margin_ns" in figures[3][0]
 
 
 # Post script and plot
 
 def _run_post(folder, env_folder=True, args=(), extra_env=None):
-    env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)}
+    env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.4"}
     if env_folder:
         env["SIGNOFF_DIR"] = str(folder)
     env.update(extra_env or {})
@@ -197,8 +233,13 @@ def test_post_prints_figures_and_table(tmp_path, stage_expected):
     printed = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     assert printed["faulty_conversions"] == 2
     assert printed["gain"] == pytest.approx(1.995, abs=1e-6)
+    assert printed["flag_errors"] == 1
+    assert printed["e2_margin_ns"] == pytest.approx(0.70, abs=1e-6)
     table = (tmp_path / "conversions.csv").read_text().splitlines()
     assert len(table) == 1 + stage_expected["conversions"]
+    rows = list(csv.DictReader(table))
+    for name, expected in stage_expected["flags"].items():
+        assert [int(row[name]) for row in rows] == expected
 
     from boorza.plot import main as plot_main
     assert plot_main([str(tmp_path), str(tmp_path / "residue.png")]) == 0
@@ -250,7 +291,7 @@ def test_post_least_count_from_argument(tmp_path):
 def test_post_counts_a_stage_that_never_crosses(vectors):
     stuck = dict(vectors)
     stuck["e2"] = np.full_like(vectors["e2"], 1.2)
-    figures, notes, conversions, _ = stage_post.measure(stuck, 1.2, 0.4, min_conversions=10)
+    figures, notes, conversions, *_ = stage_post.measure(stuck, 1.2, 0.4, min_conversions=10)
     assert figures["faulty_conversions"] == len(conversions) == 13
     assert figures["gain"] is None and figures["inl_mv"] is None and figures["mean_error_mv"] is None
     assert any("no conversion with a crossing" in note for note in notes)
@@ -271,10 +312,23 @@ def test_post_fails_without_figures(tmp_path, raw, message):
     assert " = " not in run.stderr
 
 
+@pytest.mark.parametrize("name", ["v(rh)", "v(rl)", "FH", "fl"])
+def test_post_fails_without_a_flag_vector(tmp_path, name):
+    # the known-answer run with one flag renamed, which keeps the binary data readable
+    data = (CASES / "stage_small.raw").read_bytes()
+    renamed = name[:-1] + ("x)" if name.endswith(")") else "x")
+    data = data.replace(f"\t{name}\tvoltage".encode(), f"\t{renamed}\tvoltage".encode())
+    (tmp_path / "stage.raw").write_bytes(data)
+    run = _run_post(tmp_path)
+    assert run.returncode != 0 and run.stdout == ""
+    assert f"vector missing: {name.lower().strip('v()')}" in run.stderr
+
+
 def test_post_too_few_conversions(tmp_path):
     (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
     run = subprocess.run([sys.executable, "-m", "boorza.stage_post"], cwd=ROOT,
-                         env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)},
+                         env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path),
+                              "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "0.4"},
                          capture_output=True, text=True)
     assert run.returncode != 0 and run.stdout == ""
     assert "at least 150 needed" in run.stderr
@@ -288,10 +342,30 @@ def test_post_bad_supply_variable(tmp_path):
 
 
 def test_supply_levels():
-    assert supply_levels({}) == (1.2, 0.4)
-    assert supply_levels({"SIGNOFF_VDD": "1.08", "SIGNOFF_VREF": "0.4"}) == (1.08, 0.4)
+    assert supply_levels({"SIGNOFF_VDD": "1.08", "SIGNOFF_VREF": "0.44"}) == (1.08, 0.44)
     with pytest.raises(MeasurementError):
-        supply_levels({"SIGNOFF_VREF": "-0.4"})
+        supply_levels({"SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "-0.4"})
+
+
+# A missing level must stop the measurement rather than fall back to 1.2 V and 0.4 V.
+@pytest.mark.parametrize("environ, missing", [
+    ({}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_VREF": "0.4"}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_VDD": "1.2"}, "SIGNOFF_VREF"),
+    ({"SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "  "}, "SIGNOFF_VREF"),
+])
+def test_missing_supply_level_fails(environ, missing):
+    with pytest.raises(MeasurementError, match=f"{missing} is not set"):
+        supply_levels(environ)
+
+
+def test_post_without_supply_levels_fails(tmp_path):
+    (tmp_path / "stage.raw").write_bytes((CASES / "stage_small.raw").read_bytes())
+    run = subprocess.run([sys.executable, "-m", "boorza.stage_post", str(tmp_path)], cwd=ROOT,
+                         env={"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "1.2"},
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and run.stdout == ""
+    assert "SIGNOFF_VREF is not set" in run.stderr
 
 
 def test_lower_supply_moves_the_threshold(vectors):

@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 from types import SimpleNamespace
 
 import numpy as np
@@ -85,8 +84,7 @@ def test_project_decks_convert(corner):
         assert "\n.lib" not in text and "vdd=1.2" not in text
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-def test_garbled_ngspice_output_fails(tmp_path, corner):
+def test_garbled_ngspice_output_fails(tmp_path, corner, ngspice):
     header, netlist = corner
     header.write_text(".param vdd=1.2\n")
     deck = write_deck(tmp_path, "r1 a 0 1k\nv1 a 0 1\n.control\nop\necho sampling_uvrms = 12x\n.endc\n.end\n")

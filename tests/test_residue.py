@@ -25,6 +25,8 @@ def as_conversions(vin, code, vres, crossing=None, both_high=None):
         crossing=np.ones(count, dtype=bool) if crossing is None else np.asarray(crossing),
         fine_ns=np.full(count, 1.5),
         e2_ns=np.full(count, 3.5),
+        e2_margin_ns=np.full(count, 1.2),
+        phi2_fall=np.arange(count) * 1e-8 + 9.7e-9,
     )
 
 

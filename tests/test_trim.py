@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -76,15 +75,13 @@ def test_offset_deck_takes_header_and_netlist(bench):
     assert "ip/ladder.spice" not in text
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-def test_offset_deck_runs(bench):
+def test_offset_deck_runs(bench, ngspice):
     work, header, netlist, deck = bench
     work.mkdir()
     assert trim.measure_offset(work, deck, header, netlist) == pytest.approx(4.5)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-def test_offset_deck_without_figure_fails(bench):
+def test_offset_deck_without_figure_fails(bench, ngspice):
     work, header, netlist, deck = bench
     work.mkdir()
     deck.write_text(deck.read_text().replace('echo "residue_offset_mv = $&off"', "echo nothing"))
@@ -92,8 +89,7 @@ def test_offset_deck_without_figure_fails(bench):
         trim.measure_offset(work, deck, header, netlist)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-def test_failing_simulation_fails(bench):
+def test_failing_simulation_fails(bench, ngspice):
     work, header, netlist, deck = bench
     work.mkdir()
     deck.write_text("* broken\nxa a b nokit_cell\n.end\n")
@@ -132,13 +128,16 @@ def test_search_direction_follows_flag_polarity():
 
 # sub-ADC deck
 
-def test_sub_adc_deck_drives_strobe_phi1_and_preset():
+def test_sub_adc_deck_drives_strobe_phi1_phi2_and_preset():
     text = trim.sub_adc_deck(Path("header.spice"), Path("netlist.spice"), [])
-    assert "xsub inp inn t3 t5 strobe1 phi1 preset " in text
-    assert "phi2" not in text
-    # PHI1 falls before STROBE1 rises, and PRESET falls before the flag is read at 0.95 of 1.3 ns
+    assert "xsub inp inn t3 t5 strobe1 phi1 phi2 preset " in text
+    assert " dh dl dz vdd 0 sub_adc" in text
+    # PHI1 falls before STROBE1 rises, PRESET lies inside PHI2 and ends 0.7 ns after STROBE1, and
+    # the code captured as PRESET falls is read at 0.95 of 1.3 ns
     assert "pulse({vdd} 0 0.25n" in text
-    assert "vpreset preset 0 pulse(0 {vdd} 0.7n 50p 50p 0.35n" in text
+    assert "vstrobe strobe1 0 pulse(0 {vdd} 0.3n" in text
+    assert "vphi2 phi2 0 pulse(0 {vdd} 0.4n 50p 50p 5n" in text
+    assert "vpreset preset 0 pulse(0 {vdd} 0.55n 50p 50p 0.4n" in text
 
 
 # code steps
@@ -273,3 +272,66 @@ def test_range_threshold_without_release_step_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(trim, "run", lambda work, name, text: "\n".join(lines) + "\n")
     with pytest.raises(trim.BenchError):
         trim.measure_range(tmp_path, Path("h"), Path("n"))
+
+
+# threshold error
+
+@pytest.mark.parametrize("high, low", [(104.0, -98.5), (101.5, -96.0)])
+def test_threshold_error_takes_the_worse_side(high, low):
+    assert trim.threshold_error(high, low, 0.0) == pytest.approx(4.0)
+
+
+# A residue offset of +6 mV acts like thresholds 3 mV higher, so thresholds 3 mV low are right.
+@pytest.mark.parametrize("high, low, offset, error", [
+    (97.0, -103.0, 6.0, 0.0),
+    (103.0, -97.0, 6.0, 6.0),
+    (103.0, -97.0, -6.0, 0.0),
+    (100.0, -100.0, 6.0, 3.0),
+])
+def test_threshold_error_offset_sign(high, low, offset, error):
+    assert trim.threshold_error(high, low, offset) == pytest.approx(error)
+
+
+def fake_calibration(monkeypatch, offset_mv, high_error_mv, low_error_mv):
+    """Stand-ins for the three measurements, with the untrimmed thresholds off by the errors given."""
+    used = {}
+
+    def offset(work, deck, header, netlist):
+        used["deck"] = deck
+        return offset_mv
+
+    def thresholds(work, header, netlist, wanted, name, span_mv, steps):
+        high = 100.0 - offset_mv / 2 + high_error_mv
+        low = -100.0 - offset_mv / 2 + low_error_mv
+        return {(side, code): high + 8.0 * code if side == "high" else low - 8.0 * code
+                for side, code, _ in wanted}
+
+    monkeypatch.setattr(trim, "measure_offset", offset)
+    monkeypatch.setattr(trim, "measure_range", lambda *args, **kwargs: {"fh": 200.0, "fl": -200.0})
+    monkeypatch.setattr(trim, "measure_sub_adc", thresholds)
+    return used
+
+
+# The walk ends at the code whose threshold, seen through the offset, is nearest +-100 mV.
+@pytest.mark.parametrize("high_error, low_error, code_high, code_low", [
+    (2.0, -5.0, 0, -1),
+    (5.0, -2.0, -1, 0),
+])
+def test_trim_bench_known_answer(bench, monkeypatch, capsys, high_error, low_error, code_high, code_low):
+    work, header, netlist, deck = bench
+    used = fake_calibration(monkeypatch, 6.0, high_error, low_error)
+    assert trim.main([str(deck)]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert used["deck"] == deck
+    assert printed["threshold_error_mv"] == pytest.approx(3.0)
+    assert printed["untrimmed_error_mv"] == pytest.approx(5.0)
+    assert (printed["code_high"], printed["code_low"]) == (code_high, code_low)
+    assert printed["residue_offset_mv"] == pytest.approx(6.0)
+
+
+def test_trim_bench_without_its_deck_argument_takes_the_project_deck(bench, monkeypatch):
+    used = fake_calibration(monkeypatch, 0.0, 0.0, 0.0)
+    assert trim.main([]) == 0
+    assert used["deck"] == trim.ROOT / "benches" / "offset.sp"
+
