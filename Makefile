@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM = signoff sim $(CONFIG)
 
-.PHONY: deps calibration-png stage short noise trim model test layout layout-png signoff clean settings-check crossed duty stage-ss-hv stage-ss-hot short-extracted recorded
+.PHONY: deps calibration-png stage short noise trim model test layout layout-png signoff clean settings-check crossed duty breakdown stage-ss-hv stage-ss-hot short-extracted recorded
 
 RUN = build/signoff/boorza.sim.stage/spec/stage/$(CORNER)
 
@@ -102,6 +102,12 @@ crossed:
 # the short stage bench with the CLK duty cycle at both ends of its 47 % to 53 % range
 duty:
 	-$(SIM) stage_short --corner ss_cold,ff_hot --at duty=0.47,0.53 -j 2 --out build/duty
+
+# the residue error of the short stage bench split by its sources, at tt and ff_hot
+breakdown:
+	-$(SIM) stage_short --corner tt,ff_hot -j 2 --out build/breakdown
+	SIGNOFF_VDD=1.2 SIGNOFF_VREF=0.4 $(PYTHON) -m boorza.breakdown build/breakdown/spec/stage_short/tt
+	SIGNOFF_VDD=1.32 SIGNOFF_VREF=0.4 $(PYTHON) -m boorza.breakdown build/breakdown/spec/stage_short/ff_hot
 
 # the stage at ss with 1.32 V and at ss with 85 C
 stage-ss-hv:

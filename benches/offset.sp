@@ -20,7 +20,7 @@
 .param vdd=1.2 vcm=0.6 vref=0.4 fclk=100e6 rsource=50 ibias=20e-6
 * trtol 10, tighter than the stage benches: at 20 one mismatch sample stopped on a time step at the first clock edge
 .options method=gear reltol=1e-4 trtol=10
-.tran 100p {2/fclk + 1n}
+.tran 100p {2/fclk + 2.5n}
 
 * the trim bench runs at tt only, where the operating point of the clocked stage converges
 VVDD vdd 0 {vdd}

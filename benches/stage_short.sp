@@ -48,7 +48,7 @@ VINN inn_s 0 pwl(0 {vcm + 0.201} 66n {vcm + 0.201} 66.1n {vcm + 0.175} 76n {vcm 
 + v(refp) v(refn)
 + v(rh) v(rl) v(fh) v(fl)
 + v(outp) v(outn) v(xdut.xp) v(xdut.xn) i(vvdd) i(vrefp) i(vrefn) v(vdd) v(refp_s) v(refn_s)
-+ v(xdut.xcore.ef) v(xdut.xcore.tripc) v(xdut.xcore.tripf)
++ v(xdut.xcore.ef) v(xdut.xcore.tripc) v(xdut.xcore.tripf) v(xdut.bap) v(xdut.ban)
 
 .control
 run
@@ -62,7 +62,9 @@ let vres = (v(nbp) - v(ntp)) - (v(nbn) - v(ntn))
 let psup = -(v(vdd)*i(vvdd) + v(refp_s)*i(vrefp) + v(refn_s)*i(vrefn))
 let xp = v(xdut.xp)
 let xn = v(xdut.xn)
+let bap = v(xdut.bap)
+let ban = v(xdut.ban)
 let vref = v(refp) - v(refn)
-write stage.raw vin phi1e phi2 e2 ec ef tripc tripf dh dl vres psup outp outn xp xn rh rl fh fl vref
+write stage.raw vin phi1e phi2 e2 ec ef tripc tripf dh dl vres psup outp outn xp xn bap ban rh rl fh fl vref
 .endc
 .end

@@ -188,7 +188,19 @@ def measure_tone(work, header, netlist, vdd, vref):
     return tone_parameters(tone.load(work / tone.RAW_NAME), vdd, vref)
 
 
-def main():
+def transfer_only(work, header, netlist, vdd, vref):
+    """The model's transfer parameters alone, from the transfer deck: a short run with model figures."""
+    gain, offsets, overshoot, fit_error, vref_pins = measure_transfer(work, header, netlist, vdd, vref)
+    return [("gain", gain), ("offset_dm1_mv", offsets[0]), ("offset_d0_mv", offsets[1]),
+            ("offset_dp1_mv", offsets[2]), ("overshoot_2_mv_per_v2", overshoot[2]),
+            ("overshoot_3_mv_per_v3", overshoot[3]), ("transfer_fit_error_mv", fit_error),
+            ("vref_pins_mv", vref_pins * 1e3)]
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv not in ([], ["--transfer"]):
+        raise BenchError("usage: python3 -m boorza.model_bench [--transfer]")
     started = time.monotonic()
     os.environ["OMP_NUM_THREADS"] = "1"
     work, header, netlist, _ = environment(with_offset=False)
@@ -197,6 +209,10 @@ def main():
         raise BenchError("missing environment: " + ", ".join(missing))
     corner = os.environ["SIGNOFF_CORNER"]
     vdd, vref = supply_levels()
+    if argv:
+        for name, value in transfer_only(work, header, netlist, vdd, vref):
+            print(f"{name} = {value:.6g}")
+        return 0
 
     def lap(label):
         print(f"model bench: {label} done after {time.monotonic() - started:.0f} s", file=sys.stderr)

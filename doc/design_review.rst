@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan's failure cases were worked through by hand against the specification, and a second reading of the plan later added the cases S1 to S3. The cases V1 to V7 come from the review of the plan's revision after the first cut, and W1 to W7 from the review of its second revision, which finds time for the fine phase. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and "pending" means the row is listed in signoff/pending with its reason.
+Before any design work, the plan's failure cases were worked through step by step against the specification, and a second reading of the plan later added the cases S1 to S3. The cases V1 to V7 come from the review of the plan's revision after the first cut, and W1 to W7 from the review of its second revision, which finds time for the fine phase. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and "pending" means the row is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1

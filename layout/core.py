@@ -5,7 +5,7 @@
 # Metal2 track for every net the row uses, Metal3 risers join each terminal to its track, and Metal3
 # lines on the block's right-hand side (the spine) join the channels and carry the ports up to the
 # block's top edge. The core places the blocks in rows of its own and wires their ports the same way,
-# except X, OUT and the hand-off from the coarse to the fine phase, which are wired by hand to keep them
+# except X, OUT and the hand-off from the coarse to the fine phase, which are wired individually to keep them
 # short and apart.
 
 import math
@@ -873,7 +873,7 @@ def core():
     latch = phase_latch()
 
     # each loop in one row (ramp, latch, detector), so the trip and the switch drive stay short
-    # X, OUT, the fine switch drive and DONEC into the fine latch are wired by hand below, so they take no
+    # X, OUT, the fine switch drive and DONEC into the fine latch are wired individually below, so they take no
     # track in the channels.
     fine, fine_latch, coarse_latch, coarse, switches, drivers, gates, detectors = [], [], [], [], [], [], [], {}
     out, x, drive = ["OUTP", "OUTN"], ["XP", "XN"], ["EF", "EFB"]

@@ -222,4 +222,39 @@ def test_missing_corner_levels_fail(tmp_path, corner, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_VREF"):
-        model_bench.main()
+        model_bench.main([])
+
+
+def test_unknown_option_fails():
+    with pytest.raises(BenchError, match="usage"):
+        model_bench.main(["--transfers"])
+
+
+def test_transfer_only_runs_the_transfer_alone(tmp_path, corner, monkeypatch, capsys):
+    header, netlist = corner
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.4")
+    calls = []
+
+    def transfer(work, header, netlist, vdd, vref):
+        calls.append((vdd, vref))
+        return 1.9871, [-1.0, 0.5, 2.0], [0.0, 0.0, 0.25, -0.125], 0.03, 0.398
+
+    def refused(*arguments, **keywords):
+        raise AssertionError("only the transfer may run")
+
+    monkeypatch.setattr(model_bench, "measure_transfer", transfer)
+    monkeypatch.setattr(model_bench, "measure_comparators", refused)
+    monkeypatch.setattr(model_bench, "measure_tone", refused)
+    assert model_bench.main(["--transfer"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert calls == [(1.2, 0.4)]
+    assert float(printed["gain"]) == pytest.approx(1.9871)
+    assert float(printed["offset_dm1_mv"]) == pytest.approx(-1.0)
+    assert float(printed["offset_dp1_mv"]) == pytest.approx(2.0)
+    assert float(printed["overshoot_2_mv_per_v2"]) == pytest.approx(0.25)
+    assert float(printed["vref_pins_mv"]) == pytest.approx(398.0)

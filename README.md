@@ -4,18 +4,18 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
     Vres = 2 Vin - D Vref,    Vref = 0.4 V differential
 
-without an opamp. A fast coarse ramp charges the output until a coarse zero-crossing detector, whose built-in offset anticipates its own loop delay, sees the top plates pass zero. A slower fine ramp of opposite sign then walks back, and the fine detector, whose built-in offset cancels the fine overshoot, opens the next stage's sampling switch (E2) at the crossing. The input and the C_A output switches are bootstrapped NMOS, and the C_A output switch is the next stage's input switch at half the width, so the two branches that load the output lag it alike at every level. A range detector on the residue and a background calibration engine in SystemVerilog keep the comparator thresholds trimmed.
+without an opamp. The output is preset to levels just outside the residue range, and a coarse ramp then charges it until a coarse zero-crossing detector sees the top plates pass zero. A smaller fine ramp of opposite sign runs from the same start, so the moment the coarse ramp stops it walks the top plates back, and the fine detector, whose built-in offset cancels the fine overshoot, opens the next stage's sampling switch (E2) at the crossing. The input and the C_A output switches are bootstrapped NMOS, and the C_A output switch is the next stage's input switch at half the width, so the two branches that load the output lag it alike at every level. A range detector on the residue and a background calibration engine in SystemVerilog keep the comparator thresholds trimmed.
 
 ```
-            PHI1/PHI1E             DH, DL                         E2 to next stage
+            PHI1/PHI1E            DH, DL, DZ                      E2 to next stage
  INP,INN --[boot bottom-plate]+--------------------+              |
      |                        | C_S, C_A (4x4 CC)  |  X  +--[coarse ZCD, offset]--[coarse latch]--+
-     +--[sub-ADC: 2 StrongARM, 4-bit trim]--> D    +-----+--[fine ZCD: R-load stages, mirror, slicer]--[fine latch]--E2
-                                                   | OUT <--[coarse ramp I_C] <--[fine ramp I_F, opposite sign]
- REFP,REFN --[rppd ladder]--> taps, VCMX           |
+     +--[sub-ADC: 2 StrongARM, 4-bit trim,         +-----+--[fine ZCD: R-load stages, mirror, slicer]--[fine latch]--E2
+     |   latched as PRESET ends] --> DH, DL, DZ    | OUT <--[coarse ramp I_C] <--[fine ramp I_F, opposite sign, same start]
+ REFP,REFN --[rppd ladder]--> taps, VCMX           |   <--[preset switches to PL, PH]
                                                   OUTP,OUTN --> next-stage sampling capacitors (bench load)
-                                                        +--> [range detector: 4 StrongARM] --> RH, RL, FH, FL
- CLK --[clock generator: PHI1, PHI1E, PHI2, PRESET, STROBE1, STROBE2]       IBIAS --[bias]--> ramps, detectors
+                                                        +--> [range detector: 4 StrongARM, strobed by PHI1] --> RH, RL, FH, FL
+ CLK --[clock generator: PHI1, PHI1E, PHI2, PRESET, STROBE1]   [rppd divider: PL, PH]   IBIAS --[bias]--> ramps, detectors
 ```
 
 ## Results
@@ -62,7 +62,7 @@ Runs outside CI are in doc/recorded_runs.md: the stage on the drawn core's extra
 
 ## Layout
 
-The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. X, OUT and the nets that hand the transfer from the coarse to the fine phase (DONEC, DONEF, EF, EFB) are wired by hand on short runs of their own, and the phase control gates and preset drivers stand on the coarse detector and the coarse latch. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal3 line under the units. The array stands beside the core's spine, so X reaches the detectors on short Metal4 runs. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
+The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. X, OUT and the nets that hand the transfer from the coarse to the fine phase (DONEC, DONEF, EF, EFB) have short dedicated runs of their own, and the phase control gates and preset drivers stand on the coarse detector and the coarse latch. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal3 line under the units. The array stands beside the core's spine, so X reaches the detectors on short Metal4 runs. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
 
 signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
 
@@ -84,7 +84,7 @@ Besides ngspice, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in $F
 
 Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make short-extracted` (the eleven-conversion stage bench on the drawn core's extraction), `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the eleven-conversion stage bench at one corner.
 
-Every analog bench is a plain ngspice deck in benches/, and the command benches (stage, trim, model) run those decks on the corner's models and netlist. The sign-off tool supplies the models and corner parameters. To run a deck by hand, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
+Every analog bench is a plain ngspice deck in benches/, and the command benches (stage, trim, model) run those decks on the corner's models and netlist. The sign-off tool supplies the models and corner parameters. To run a deck outside the sign-off, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
 
     cd benches
     cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .

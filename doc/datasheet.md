@@ -15,9 +15,9 @@ Every figure below names where it comes from: the schematic (transistors with es
 | supply VDD | 1.08 to 1.32 V, 1.2 V typical |
 | temperature | -20 to 85 C |
 | input | 0.8 Vpp differential at 0.6 V common mode, from a 50 ohm source |
-| reference REFP - REFN | 0.4 V differential (0.8 V and 0.4 V) |
+| reference REFP - REFN | 0.4 V differential (0.8 V and 0.4 V); the ladder draws about 97 uA from REFP to REFN |
 | bias IBIAS | 20 uA into the stage |
-| clock CLK | 100 MHz, 50% duty |
+| clock CLK | 100 MHz, 47 % to 53 % duty (50 % in the sign-off) |
 | load on OUTP, OUTN | the next stage's sampling network (benches/next_stage.spice) |
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, fast resistors and capacitors).
@@ -34,15 +34,16 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow resistors and
 | OUTP, OUTN | out | residue, to the next stage's sampling network |
 | E2 | out | falls at the fine crossing and opens the next stage's top-plate switch |
 | PHI2 | out | transfer phase, for the next stage's timing |
+| PHI1 | out | tracking phase, the next stage's hold phase |
 | DH, DL | out | stage code, D = +1 and D = -1, valid during PHI2 |
-| RH, RL, FH, FL | out | residue above +Vref/4, below -Vref/4, above +Vref/2, below -Vref/2, after PHI2 falls |
+| RH, RL, FH, FL | out | residue above +Vref/4, below -Vref/4, above +Vref/2, below -Vref/2, strobed as PHI1 rises and valid until it falls (see the range detector below) |
 | VDD, VSS | supply | |
 
 The calibration engine (rtl/calibration_engine.sv) is a separate logic block with the ports clk, rst_n, dh, dl, fh, fl, trim_high[3:0] and trim_low[3:0]; the README describes its rule.
 
 ## Timing
 
-One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the falling edge of PHI1E is the sampling instant. The comparators decide right after it, and PHI2 rises about 0.5 ns later. The preset then drives OUTP to VSS and OUTN to VDD, the coarse ramp carries the top plates past zero, and the fine ramp returns them until E2 falls. PHI2 lasts 4.67 ns at tt.
+One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the falling edge of PHI1E, on the CLK falling edge, is the sampling instant. The comparators decide right after it. PHI2 rises an RC delay later and lasts until an RC delay after CLK rises, so it is longer than CLK low, and PHI1 starts again an RC delay after PHI2 has fallen. PRESET pulses at the start of PHI2 and ends on an RC. It drives OUTP to PL (about 0.15 VDD) and OUTN to PH (about 0.9 VDD), just outside the residue range, while the sub-ADC's code is captured and applied as it ends. The coarse ramp, which has been running into the preset switches, then carries the top plates past zero, and the fine ramp, which runs against it from the start, returns them until E2 falls.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|

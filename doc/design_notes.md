@@ -302,8 +302,8 @@ The residue nonlinearity at ss_cold (1.21 mV on the stage bench) comes from one 
 ## Timeline of the extracted stage at ss_cold
 A stage_short run on the extraction at ss_cold (corners/extracted.toml, 11 conversions) was read conversion by conversion against the same bench on the schematic. On the schematic the coarse phase starts about 0.95 ns after PHI2 rises, TRIPC rises 1.36 to 1.91 ns after it, the coarse phase ends 71 to 89 mV past zero at X, the fine ramp moves X at 35 mV/ns and E2 falls 2.4 to 3.6 ns after PHI2 rises. On the extraction the coarse phase starts about 1.2 ns after PHI2, TRIPC rises 1.75 to 2.31 ns after it, the coarse end is 88 to 115 mV, the fine phase starts about 0.6 ns after the coarse one ends and X moves at 26 to 28 mV/ns, so the fine phase would need about 4 ns and ends after PHI2 falls (4.67 ns) in every conversion. To end 0.5 ns before PHI2 falls, the fine phase there may last about 1.5 ns, which needs a fine slope near 70 mV/ns at X with the present coarse end. That is about 2.6 times the drawn core's slope, and the fine ramp's current (dumped, not switched) and the fine detector's speed at that slope both cost power that the stage does not have: the extraction at tt already draws 1.85 mW against 1.8 mW (stage_short on the extraction, 42 uA fine current). The extracted stage at ss_cold therefore needs a different division of the transfer phase (a smaller coarse end, a gated fine detector that pays for a faster fine ramp) rather than a better drawing of this one.
 
-## X and OUT wired by hand on the drawn core
-The fine slope at X on the extraction (35 mV/ns at tt against 48 mV/ns on the schematic) came from the wiring on X and OUT. In a differential node the coupling between the two sides counts about twice, and XP and XN had 25 fF between them, OUTP and OUTN 16 fF. The capacitor array now sits beside the core's spine with its ports facing it, XN below XP. X runs on Metal4 from the array onto the coarse detector's inputs and on from there to the fine detector, 5 um apart, and no longer uses the channels or the spine. OUT is wired by hand on Metal4 from the fine ramp to the coarse ramp and on to the preset switches, 6 to 8 um apart. Inside the array the unit pitch went from 12.5 x 10 um to 15.5 x 12 um, XP's Metal5 bar lies 3.4 um from XN's, and the bottom-plate lines run on Metal3 under the units.
+## X and OUT wired on dedicated runs in the drawn core
+The fine slope at X on the extraction (35 mV/ns at tt against 48 mV/ns on the schematic) came from the wiring on X and OUT. In a differential node the coupling between the two sides counts about twice, and XP and XN had 25 fF between them, OUTP and OUTN 16 fF. The capacitor array now sits beside the core's spine with its ports facing it, XN below XP. X runs on Metal4 from the array onto the coarse detector's inputs and on from there to the fine detector, 5 um apart, and no longer uses the channels or the spine. OUT has its own Metal4 run from the fine ramp to the coarse ramp and on to the preset switches, 6 to 8 um apart. Inside the array the unit pitch went from 12.5 x 10 um to 15.5 x 12 um, XP's Metal5 bar lies 3.4 um from XN's, and the bottom-plate lines run on Metal3 under the units.
 
 | net | wiring before | wiring after |
 |---|---|---|
@@ -319,7 +319,7 @@ Most of what is left on X lies inside the blocks: about 32 fF a side in the capa
 ## Hand-off from the coarse to the fine phase on the extraction
 On the extraction at tt the fine phase started about 0.44 ns after the coarse latch's EC fell, against 0.22 ns on the schematic. The path runs from the coarse latch's DONE (DONEC) into the fine latch's START and through that latch to EF and EFB and the fine ramp's steering switches. DONEC went up the coarse row's channel, down the core's spine, back along the fine row's channel to the fine latch and up again to the ENC gate in the standard-cell row, 65 fF in all. EF and EFB ran side by side up the fine row's channel and inside the fine ramp, with 10 fF between them, which counts about twice because they move in opposite directions.
 
-These nets are now wired by hand, like X and OUT. DONEC leaves the coarse latch at the low end of its own DONE line and runs on Metal4 under that latch and straight down to the fine latch's START. EF and EFB cross from the fine latch to the fine ramp on Metal2 just above the latch, 3 um apart, and inside the fine ramp a quiet track or spine line (SN, SP, VBN) lies between them. The phase control gates stand on the coarse detector, next to the coarse latch and level with the coarse ramp's top, with the two NORs nearest the latches. DONEC then reaches the ENC gate on a short track, and DONEF goes from the fine latch to the E2 gate on Metal4 through the gaps beside the two latches. The preset drivers stand next to the preset switches on the coarse latch. Their nets and those of the SEEN latch are joined on Metal2 right under the cells, so they have no risers up to the channel. The standard-cell row and its channel are gone, and the core is 29 um lower and 9 um narrower (49,800 um2 against 61,100 um2).
+These nets now have dedicated runs, like X and OUT. DONEC leaves the coarse latch at the low end of its own DONE line and runs on Metal4 under that latch and straight down to the fine latch's START. EF and EFB cross from the fine latch to the fine ramp on Metal2 just above the latch, 3 um apart, and inside the fine ramp a quiet track or spine line (SN, SP, VBN) lies between them. The phase control gates stand on the coarse detector, next to the coarse latch and level with the coarse ramp's top, with the two NORs nearest the latches. DONEC then reaches the ENC gate on a short track, and DONEF goes from the fine latch to the E2 gate on Metal4 through the gaps beside the two latches. The preset drivers stand next to the preset switches on the coarse latch. Their nets and those of the SEEN latch are joined on Metal2 right under the cells, so they have no risers up to the channel. The standard-cell row and its channel are gone, and the core is 29 um lower and 9 um narrower (49,800 um2 against 61,100 um2).
 
 | net | wiring before | wiring now |
 |---|---|---|
@@ -337,6 +337,41 @@ These nets are now wired by hand, like X and OUT. DONEC leaves the coarse latch 
 The fine latch's own nets are unchanged (OFF 25.4 fF, ARM 20.2 fF, SETDONEB 12.9 fF), and 26 fF of DONEC's remaining 40 fF lies inside the two latches (DONE 10.6 fF, START 15.0 fF on the latch's own extraction). Reordering the latch's lower channel to put OFF lower moved OFF, DONE and START by 1 fF or less, one against the other, and was not kept.
 
 On stage_short with the extraction at tt the fine phase now starts 0.39 ns after EC falls (0.43 to 0.44 ns before), and 9 of 11 conversions end in time instead of 7. The two that miss (inputs near 0 and +60 mV) end 4.68 and 4.70 ns after PHI2 rises, against the 4.67 ns that PHI2 lasts, and E2 falls 4.39 to 4.60 ns after PHI2 in the others. The coarse loop on the core_loop bench is about 1 ps slower at every corner (0.261 ns at tt), although TRIPC, EC and the detector's mirror node carry no more wiring. STARTC used to run beside VBN in the channel, and its 2.5 fF there kicked the sink bias up as the coarse phase started. With that capacitor put back into the new extraction the loop takes 0.2600 ns at tt, against 0.2596 ns before.
+
+## Second revision on the schematic
+The transfer now follows the plan's second revision, on the schematic with the drawn core's wire loads: X carries 51 and 49 fF to VSS and 9 fF between the sides, OUT 45 and 50 fF, BAP and BAN 30 fF, and the core's own nets what the extraction measured on them (STARTF 40 fF, EF 31 fF, EFB 23 fF, PHI2B 51 fF and the rest). The leaf cells' internal nets, inside the detectors and latches, still carry no wire load, which stays with the extraction. What changed:
+
+- The coarse latch starts with PHI2 and its ramp runs into the preset switches, which hold OUT within 10 mV, so OUT starts ramping the instant the clock generator's RC ends the preset. The coarse detector is enabled, and the fine latch started, only once PRESET has been seen.
+- The fine source runs against the coarse one from the same start, and the fine latch only stops it. DONEC only ends the coarse detector's enable.
+- OUT is preset to PL and PH (0.15 VDD and 0.9 VDD unloaded, from a 27 uA rppd divider with 4 pF on each level) instead of the rails.
+- The coarse current is 0.25 mA instead of 0.5 mA, so X moves at about 0.3 V/ns, and the coarse detector's tail is 300 uA instead of 550 uA.
+- D = 0 puts half of each C_S on REFP and half on REFN through half-width switches. The mid-rail short and VMID are gone.
+- The sub-ADC captures its decisions when PRESET falls and gives DH, DL and DZ one-hot, so each reference switch closes once.
+- PHI2 is CLK low plus an RC delay, PHI1 follows PHI2's fall through an RC, and PRESET ends on an RC.
+- The range detector is strobed on PHI1, and PHI1 leaves the stage for the next stage's boost circuit.
+
+The plan's second revision no longer uses the level-shifting capacitor that the earlier revision asked for in front of the fine source (the open item fine_level_shift). The fine source now starts with the coarse phase, so its start-up is hidden, and the slope it gives the held residue is set as much by OUT's junction capacitance, which such a capacitor would not change, as by its own output resistance. The item is dropped.
+
+## Fine source kept flowing after its stop
+The hold switches XMNH and XMPH connected the idle cascodes' sources back to SN and SP, so about a fifth of I_F went on flowing into OUT after EF fell. They are gone. The idle cascode's source now floats up until that cascode cuts off, which draws a few fC from OUT and then nothing. The surge as that node is pulled back down at the next start falls in the coarse phase, where it does no harm.
+
+## Range detector strobed at E2 kicked the held residue
+With the range detector strobed as E2 fell, stage_short at tt (schematic) gave a gain of 1.9775, against 1.993 with the strobe after PHI2. When the four StrongARMs fire, their input pairs turn on and take gate charge from OUT, which moved OUT by about a tenth of the residue. The next stage's top plates had opened at E2, but its bottom plates still followed OUT, and about 11 % of that step reached its held sample through the top plates' parasitics. The range detector is therefore strobed on PHI1, after both the C_A switch and the next stage's switch have opened.
+
+## OUT fell when PHI2 ended
+Read after PHI2 fell, OUT stood 0.3 V lower in common mode and its difference a quarter smaller than the held residue, so the range flags near a threshold were wrong. The bootstrapped switches on OUT (the C_A output switch, and the next stage's input switch, which copies it) grounded their boost capacitor's bottom plate on the falling PHI2 while the device that ties that plate to OUT was still on. The capacitors are now emptied in the other phase, on PHI1 for the C_A switch and the next stage's switch and on PHI2 for the input switches. That did not remove the step. Most of it is the channel and overlap charge of the two switches' gates, which swing by about 1.9 V onto OUT's 0.12 pF once the next stage's 0.4 pF has gone. OUT after PHI2 therefore does not hold the residue, and the range flags stay wrong (see the attempts below).
+
+## Coarse sink stronger than the coarse source
+A DC sweep of the coarse ramp (EC held high, OUT from 0.2 to 1 V) gave 310 uA from the NMOS sink and 263 uA from the PMOS source at tt. OUT's common mode therefore fell through the coarse ramp, by more for a longer ramp, and X's common mode at the crossing moved by 19 mV over the residue range. The fine detector's trip followed it, which cost about 0.4 % of gain. The sink now has as many units as the source, which matches the two within 6 % over the corners. The fine sink had the same fault (53 against 45 uA at tt) and now has as many units as its source too.
+
+## Coarse end too small at ff_hot
+At 0.3 V/ns the coarse detector's built-in offset of about -25 mV left the coarse phase only about 47 mV past zero at ff_hot. The fine phase then lasted under 1 ns, about two of the fine detector's delays, and its trip depended on how far X had gone: one conversion in eleven ended beyond the range and the gain read 2.0195 on stage_short. One finger on the coarse pair moves the static trip by about 8.5 mV (coarse_loop bench at ff_hot), and the pair is now 14:17.
+
+## Power of the revised stage
+The revised stage first drew 1.86 mW at tt on stage_short, against the 1.8 mW limit. Separate supplies for each block in a copy of the deck gave, at tt: core 1.12 mW, bias 0.24 mW, clock generator 0.15 mW, sampler 0.09 mW, preset levels 0.08 mW, sub-ADC and range detector 0.03 mW each. Three ways to save power were tried and not kept. Halving the bias lines' feed currents and diodes together kept every mirror's current but slowed the start-up, and the first conversion at 65 ns stood 0.5 to 2 mV off its line. Gating the fine detector's later stages during PHI1 saved 0.14 mW, but their turn-on kicked their bias line, the detector's trip then moved with the time of the crossing, and the gain fell to 1.992. Enabling the coarse detector only from the preset saved about 20 uW and is kept. The stage now saves 0.1 mW by a 300 uA coarse detector tail, a 27 uA preset divider, the fine detector's mirror stage and slicer at 100 and 50 uA instead of 120 and 60, and a 7-unit fine ramp (about 40 uA). The slower fine slope also lowers the part of the held residue that moves with it, which brought the gain within its limit at ss_cold.
+
+## Gain and code offsets by their sources
+A short script outside CI split each conversion's residue error on stage_short into four parts: the fine detector's dynamic trip (X when TRIPF rises, divided by dX/dBA), the overshoot from TRIPF to E2, the lag of the next stage's sample behind the C_A bottom plate, and what is left, the charge the capacitors define when X is back at its trip. Each part was fitted with one slope and one offset per code. Before the fixes above, at tt (schematic, stage_short) the gain of 1.9775 split into -1.55 % from the lag (the range detector's kick), -0.46 % from the trip, -0.16 % from the charge and +0.08 % from the overshoot. With the kick gone and the ramps balanced, what is left is mostly the trip: the fine slope at X changes by 2 to 3 % over the residue range (the fine sink's output resistance and the NMOS junctions on OUTP), and the detector's delay turns that into about 0.4 mV at X. The charge part adds about -0.15 % at every corner. The code offsets, measured against the nominal 0.4 V, stepped by about 2 mV a code. That step is the bench's 10 ohm reference source carrying the ladder's 97 uA, which leaves 398 mV at the stage's pins, so the stage's figures are now taken against the reference at its pins.
 
 ## Attempts on the rows still open
 Each line is one recorded attempt, with the bench and corner of its figure (schematic, unless the line says extracted).
@@ -361,5 +396,17 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | function on the extracted core | first drawing, each loop in one row | stage_short: 11 of 11 faulty at tt, 11 at ss_cold, 1 at ff_hot (extracted) |
 | function on the extracted core | coarse detector, latch and fine detector redrawn for their wiring load | 0 faulty at ff_hot (INL 0.18 mV, gain 1.9948); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |
 | function on the extracted core | SEEN latch of nand2_2 on short tracks, tails drawn as 2 um fingers | 0 faulty at ff_hot (INL 0.19 mV, gain 1.9962); tt and ss_cold still end after PHI2 falls (stage_short, extracted) |
-| function on the extracted core | X and OUT wired by hand on Metal4, capacitor array beside the spine | 4 of 11 faulty at tt, fine slope at X 40 mV/ns, 1.837 mW (stage_short, extracted) |
-| function on the extracted core | hand-off nets (DONEC, DONEF, EF, EFB) wired by hand, phase control on the coarse detector | 2 of 11 faulty at tt (INL 0.50 mV, gain 1.9940), 0 at ff_hot (INL 0.20 mV, gain 1.9902), 11 at ss_cold (stage_short, extracted) |
+| function on the extracted core | X and OUT on dedicated Metal4 runs, capacitor array beside the spine | 4 of 11 faulty at tt, fine slope at X 40 mV/ns, 1.837 mW (stage_short, extracted) |
+| function on the extracted core | hand-off nets (DONEC, DONEF, EF, EFB) on dedicated runs, phase control on the coarse detector | 2 of 11 faulty at tt (INL 0.50 mV, gain 1.9940), 0 at ff_hot (INL 0.20 mV, gain 1.9902), 11 at ss_cold (stage_short, extracted) |
+| gain | second revision, range detector strobed at E2 | 1.9775 at tt (stage_short) |
+| gain | range detector on PHI1, coarse and fine sinks balanced, coarse pair 14:18 | 1.9954 at tt, 1.9956 at ff_hot (stage_short) |
+| gain | full second revision with the power cuts and a 7-unit fine ramp | see the CI run in the README (stage) |
+| power | second revision with the drawn wire loads | 1.856 mW at tt (stage_short) |
+| power | bias lines halved; fine detector's later stages gated in PHI1 | 1.742 and 1.701 mW at tt, not kept (start-up and gain, see "Power of the revised stage") |
+| power | coarse detector tail 300 uA, preset divider 27 uA, fine detector mirror and slicer at five sixths, 7-unit fine ramp | 1.763 mW at tt (stage_short) |
+| flag_errors | range detector strobed as E2 falls | RH clear at +125 mV and FH clear at +306 mV at tt (stage_short): the input pairs' kick and the gate charge leave the signal pair below the reference pair |
+| flag_errors | strobed after PHI2 falls | OUT 25 % below the held residue and 0.3 V lower in common mode, every flag near a threshold wrong (stage_short, tt) |
+| flag_errors | boost capacitors emptied in the other phase, strobed on PHI1 | OUT still 22 % below the held residue after PHI2 falls (stage_short, tt, ss_cold, ff_hot) |
+| e2_margin | second revision with an 8-unit fine ramp | 0.79 ns at ss_cold (stage_short), with the gain at 1.9931 there |
+| e2_margin | 7-unit fine ramp | 0.41 ns at ss_cold (stage_short) |
+| e2_margin | coarse pair 14:17 | 0.46 ns at ss_cold (stage_short); the first conversion after a code change ends its coarse phase about 100 mV past zero instead of about 67 mV, which is not understood yet |

@@ -1,6 +1,8 @@
 # Recorded runs
 
-These runs are too long for CI or sit outside its corners, so they are make targets whose results are written down here, failures included. Every figure comes from the schematic (no layout is drawn yet).
+These runs are too long for CI or sit outside its corners, so they are make targets whose results are written down here, failures included. Every figure comes from the schematic unless its section says it comes from the drawn core's extraction.
+
+Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage in this round; the runs that were are the duty-cycle run and the breakdown, which come first.
 
 ## Sub-ADC trim steps
 
@@ -57,7 +59,7 @@ The operating point of the whole stage does not converge at ss_cold, as the stag
 
 ## Solver settings
 
-`make settings-check` runs the stage_short bench at tt twice, with the project's settings (trtol = 20, 100 ps maximum step) and with trtol = 1 and a 10 ps maximum step, and prints the largest change of a held residue. Three settings in between were run by hand in the same way. All runs are of the schematic at commit 99ef0bd, whose transfer is the present one except for the fine detector and the range detector.
+`make settings-check` runs the stage_short bench at tt twice, with the project's settings (trtol = 20, 100 ps maximum step) and with trtol = 1 and a 10 ps maximum step, and prints the largest change of a held residue. Three settings in between were run the same way from the command line. All runs are of the schematic at commit 99ef0bd, whose transfer is the present one except for the fine detector and the range detector.
 
 | trtol | maximum step | largest change of a held residue | run time against the project's settings |
 |---|---|---|---|
