@@ -16,12 +16,12 @@ Before any design work, the plan's failure cases were worked through step by ste
      - A 0.5 ns fine detector leaves the fine overshoot (about -67 mV at tt) on the held residue, so every conversion misses the 25 mV reconstruction limit and residues near -Vref clip in the next stage.
      - serious
      - The fine detector has a built-in offset (unequal rppd loads on its preamp) sized to the fine overshoot of the whole fine loop, detector, latch and E2 driver.
-     - ``stage`` bench at tt: ``mean_error_mv``, ``residue_peak_mv``, row ``function_typical``; row ``function`` at every corner (pending).
+     - ``stage`` bench at tt: ``mean_error_mv``, ``residue_peak_mv``, row ``function_typical``; row ``function`` at every corner. Figures in the README's results, from the CI run it names.
    * - R2
      - The fine detector still reads crossed from the preset when the fine phase starts, so a latch reset by its level ends the fine phase at once, at the top of the coarse overshoot.
      - serious
      - ``phase_latch`` arms only after its detector has read not crossed inside the phase, and E2 is taken from the latch's DONE, which cannot set before it is armed.
-     - ``stage`` bench: ``fine_min_ns`` (1.30 ns at tt), ``faulty_conversions`` (0 of 159 at tt).
+     - ``stage`` bench at every corner: ``fine_min_ns``, ``faulty_conversions`` (rows ``function`` and ``function_typical``).
    * - R3
      - The noise budget left out the noise gain of X, the capacitor corner and two terms, so a bench measuring only the sampling network and the detector would read 156 to 175 uV while the total is near 210 uV.
      - serious
@@ -40,8 +40,8 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - R6
      - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.
      - minor
-     - None in the stage yet. A capacitively coupled detector held every threshold within 6 mV over the common-mode range but cost 0.09 mW, over the power limit, and is not used (design notes).
-     - ``range`` bench (``make range_corners``, recorded); pending item ``range_common_mode``.
+     - OUT is now preset to PL and PH, which hold its common mode near 0.6 V at every corner. The flags are still wrong for another reason (OUT after PHI2 does not hold the residue), see row ``flag_errors``. A capacitively coupled detector held every threshold within 6 mV over the common-mode range but cost 0.09 mW and is not used (design notes).
+     - ``stage_short`` at every corner, row ``flag_errors`` (pending); ``range`` bench (``make range_corners``, not rerun, pending item ``range_corners``).
    * - R7
      - With the residue offset uncancelled the calibration needs more trim than the 4 bits give, and a wrap from +7 to -8 would jump 120 mV.
      - minor once R1 is fixed
@@ -55,17 +55,17 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - R9
      - At ss_cold OUTP peaks near 0.87 V against the 0.84 V of the compliance budget.
      - minor
-     - None yet in this cut. The coarse source loses a few per cent of its current above 0.8 V, which moves only the coarse end.
-     - row ``function`` at ss_cold (pending).
+     - OUTP now starts from PL and the coarse current is 0.25 mA, so the PMOS source has more headroom at the top of the range. Its current falls only above 0.8 V, which moves only the coarse end.
+     - row ``function`` at ss_cold.
    * - S1
      - A coarse end only 20 mV past zero does not let the fine latch arm when the fine detector's built-in offset is +32 mV at X, and X falls further while TRIPF recovers.
      - serious
-     - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. In this cut the coarse loop is slow, and the coarse end is about 0.2 V past zero at X at tt, far above the fine trip point. At ss_cold the same slow loop leaves the fine phase too short instead.
+     - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. The coarse pair's finger ratio (14:17) holds the coarse end at 60 to 75 mV at X at every corner, and the fine detector's static trip is a few mV.
      - ``stage_short`` at every corner and ``stage_mismatch`` over 10 samples at tt (row ``function_mismatch``): every conversion arms and finds its crossing.
    * - S2
      - A residue offset that depends on D passes every row but costs about 3 dB of SNDR, because the model has one coarse/fine offset.
      - serious
-     - The case holds in kind. The stage bench now prints the residue offset of each code (10.8, 11.6 and 10.2 mV at tt), and the model must take one offset per code from each corner.
+     - The stage bench prints the residue offset of each code, against the reference at the stage's pins, and the model takes one offset per code from each corner. D = 0 now drives C_S through the same switches as the other codes (W6).
      - ``stage`` bench: ``offset_dm1_mv``, ``offset_d0_mv``, ``offset_dp1_mv``; the ``model`` bench takes one offset per code at each corner (its ``offset_error_uvrms`` term).
    * - S3
      - No bench measures the sampling distortion of a 40 MHz input, and the model's SNDR holds none.
@@ -75,7 +75,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - V1
      - A fine detector band-limited for noise stops the fine latch arming.
      - serious
-     - The detector is always on and bought its noise with a 48 um pair at 300 uA. Its first stage lags X by about 0.13 ns and its trip point moves by 8 mV over the corners (``zcd_fine`` bench). The noise is still 179 uV at X, against 75 uV.
+     - The detector is always on and bought its noise with a 48 um pair at 300 uA. Its trip point on the fine slope moved by 8 mV over the corners on the ``zcd_fine`` bench (schematic, recorded in the design notes before this revision), and its noise is the largest term of row ``noise``.
      - ``zcd_fine`` bench (arming within 0.39 ns at every corner); ``stage_short`` at every corner; ``stage_mismatch``; row ``noise`` (pending).
    * - V2
      - The ss_cold timeline misses its margin with a 0.25 ns coarse loop.
@@ -115,17 +115,17 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - W2
      - The PHI2 budget does not close at ss_cold: the coarse start, the opposing fine current and the largest coarse end need about 7.3 ns against 6.2 ns.
      - serious
-     - Both ramps start once PRESET has been seen, so OUT ramps from the instant the clock generator's RC ends the preset (0.42 ns after PHI2 rises at ss_cold). OUT is preset to PL and PH just outside the residue range, the coarse current is halved to move X at about 0.3 V/ns, and the fine source runs from the start against the coarse one, so there is no hand-off. PHI2 lasts 5.7 ns at ss_cold.
-     - ``stage`` and ``stage_short`` at every corner: ``e2_margin_ns`` (row ``e2_margin``, at least 0.5 ns); ``clock`` bench, row ``transfer_phase``. The extraction is not simulated yet (pending ``core_layout``).
+     - The preset ends on an RC in the clock generator (0.42 ns after PHI2 rises at ss_cold), and the transfer starts as soon as the captured code is on the plates, about 0.95 ns after PHI2 rises there, not the 0.7 ns budgeted (see the design notes: a start under the preset moved X before a late code arrived). OUT is preset to PL and PH just outside the residue range, the coarse current is halved to move X at about 0.3 V/ns, and the fine source runs from the start against the coarse one, so there is no hand-off. PHI2 lasts 5.73 ns at ss_cold.
+     - ``stage`` at every corner: ``e2_margin_ns`` (row ``e2_margin``, at least 0.5 ns, pending); ``clock`` bench, row ``transfer_phase``. The extraction is not simulated yet (pending ``core_layout``).
    * - W3
      - A split with PHI2 of 6.2 ns leaves the next stage too little time, and a 45 % or 55 % CLK moves both phases by 0.5 ns.
      - serious
-     - PHI2 is CLK low plus an RC delay (5.73 ns at ss_cold with a 50 % CLK) and PHI1 tracks for 3.41 ns there. The datasheet states a CLK duty cycle of 47 % to 53 %.
+     - PHI2 is CLK low plus an RC delay (5.73 ns at ss_cold with a 50 % CLK on the ``clock`` bench) and PHI1 tracks for 3.41 ns there. The clock generator keeps its gaps at 47 % and 53 %, but at ss_cold a 53 % CLK leaves the transfer too little time: two conversions of twelve miss their crossing (``make duty``, recorded), so the datasheet states 50 % and the range is still open with row ``e2_margin``.
      - ``clock`` bench at 47, 50 and 53 % (rows ``transfer_phase`` and ``tracking_phase`` at 50 %); ``make duty`` (stage_short at ss_cold and ff_hot with 47 % and 53 %, recorded); ``sampler_tone`` memory at every corner.
    * - W4
      - A detector with a 0.45 ns time constant lags the coarse ramp and cannot read "not crossed" during it.
      - serious
-     - Not built in this revision: the fine detector is still the wide always-on cell. The coarse end is held at 60 to 75 mV at every corner (coarse pair 14:18) so that the fine phase lasts at least 1.5 ns, about three detector delays.
+     - Not built in this revision: the fine detector is still the wide always-on cell. The coarse end is held at 60 to 75 mV at every corner (coarse pair 14:17) so that the fine phase lasts at least 1.7 ns, about three detector delays.
      - pending ``noise``; ``stage_short`` at ff_hot (``fine_min_ns``, ``inl_mv``).
    * - W5
      - C_X of at most 120 fF cannot be met with the drawn wiring, so the noise gain of X is about 1.25.

@@ -20,51 +20,53 @@ without an opamp. The output is preset to levels just outside the residue range,
 
 ## Results
 
-The stage's figures come from its schematic, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core is judged on its own by `signoff run signoff/core.toml`, on its extraction (capacitance only). The table and the plots come from the CI run of commit 4f43b41 on a clean clone, which is the design of this commit, except the last block of rows, which is the recorded run `make short-extracted` on the same layout. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
+The stage's figures come from its schematic, with the wire loads that the drawn core's extraction measured on X, OUT, the C_A bottom plates and the core's own nets, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core predates this revision of the transfer, so signoff/core.toml does not match it to the schematic now (listed in signoff/pending). The table comes from the CI run of commit 3b2cb2d on a clean clone, which is the design of this commit. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | stage | met |
-| faulty conversions, 11 from -402 to +402 mV | 0 | 0 | 0 | 0 | stage_short | met (own row) |
-| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.1908 | 1.212 | 0.1781 | stage | not met at ss_cold, schematic only |
-| stage gain | 1.994 to 2.006 | 1.9941 | 1.9946 | 1.9902 | stage | not met at ff_hot |
-| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 306.3 | 321.0 | 310.2 | noise | not met |
-| power (mW) | 1.8 at tt | 1.747 | | | stage | met |
-| input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.012 | 0.026 | 0.015 | sampler_tone | met (own row) |
-| memory of the previous conversion (mV) | 0.1 | 0.044 | 0.020 | 0.072 | sampler_tone | met (own row) |
-| coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.1944 | 0.2321 | 0.1852 | coarse_loop | not met (own rows) |
-| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.28 worst of 30 samples | | | trim | met |
-| sub-ADC threshold error before trim (mV) | printed | 32.0 worst of 30 samples | | | trim | printed |
-| faulty conversions over mismatch samples | 0 | 0 in 10 samples | | | stage_mismatch | met (own row) |
-| SNDR of the 10-bit pipeline model, 39.93 MHz at -1 dBFS (dB) | 55 | 53.58 | 34.20 | 51.35 | model | not met |
-| residue nonlinearity, model against transistors (mV) | 0.15 | 0.044 | 1.188 | 0.053 | stage | not met at ss_cold |
+| faulty conversions, 12 from -402 to +402 mV and one at a threshold | 0 | 0 | 0 | 0 | stage_short | met (own row) |
+| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.098 | 0.276 | 0.111 | stage | met on the schematic; the extracted core is not simulated |
+| residue nonlinearity, stretch (mV) | 0.3 | 0.098 | 0.276 | 0.111 | stage | met on the schematic |
+| stage gain | 1.994 to 2.006 | 1.9969 | 1.9969 | 1.9967 | stage | met |
+| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 299.3 | 300.1 | 300.6 | noise | not met |
+| power (mW) | 1.8 at tt | 1.783 | | | stage | met |
+| last E2 before PHI2 falls (ns) | at least 0.5 | 1.232 | 0.241 | 1.730 | stage | not met at ss_cold (own row) |
+| conversions whose range flags disagree with the held residue | 0 | 7 | 7 | 8 | stage_short | not met (own row) |
+| PHI2 at ss_cold, PHI1 tracking at ss_cold (ns) | at least 5.6 and 3.3 | | 5.728, 3.412 | | clock | met (own rows) |
+| input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.0059 | 0.0235 | 0.0063 | sampler_tone | met (own row) |
+| memory of the previous conversion (mV) | 0.1 | 0.0023 | 0.0002 | 0.0048 | sampler_tone | met (own row) |
+| coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.248 | 0.269 | 0.215 | coarse_loop | not met (own rows) |
+| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 12.22 worst of 30 samples | | | trim | met |
+| sub-ADC threshold error before trim (mV) | printed | 30.78 worst of 30 samples | | | trim | printed |
+| faulty conversions over mismatch samples | 0 | 1 in 10 samples | | | stage_mismatch | not met (own row) |
+| SNDR of the 10-bit pipeline model, 39.93 MHz at -1 dBFS (dB) | 55 | 57.04 | 56.79 | 56.32 | model | met |
+| residue nonlinearity, model against transistors (mV) | 0.15 | 0.045 | 0.064 | 0.040 | stage | met |
+| stage gain as the model takes it | 1.994 to 2.006 at tt | 1.9973 | | | model_transfer | met (own row) |
 | calibration engine: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | calibration | met |
 | calibration engine flow: violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.777, 0.121 | | | flow | met |
 | calibration engine: core area (um2) | printed | 14005 | | | flow | printed |
-| drawn core: DRC errors, LVS | 0, match | 0, match | | | signoff/core.toml | met |
-| drawn core: coarse loop delay, extracted (ns) | 0.2 | 0.261 | 0.356 | 0.225 | core_loop | not met (own row) |
-| drawn core: area (um2) | 20000 (stretch) | 49843 | | | signoff/core.toml | printed |
-| stage on the extracted core: faulty conversions of 11 | 0 | 0 | 11 | 0 | stage_short, recorded | not met at ss_cold |
-| stage on the extracted core: residue nonlinearity (mV), gain | 0.6, 1.994 to 2.006 | 0.54, 1.9950 | | 0.11, 1.9897 | stage_short, recorded | met at tt, gain not met at ff_hot |
-| stage on the extracted core: power (mW) | 1.8 at tt | 1.823 | | | stage_short, recorded | not met |
+| drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the drawing predates this revision |
 
-The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin:
+The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 4.39, 3.98 and 3.55 mV at tt, -1.30, -2.02 and -2.41 mV at ss_cold and 7.85, 7.55 and 7.28 mV at ff_hot, so the three codes lie within 0.9 mV of each other at every corner.
+
+The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin. This plot and the next come from `make stage` on commit 3b2cb2d, not from CI, which draws no plots:
 
 ![held residue and reconstruction error at tt](doc/residue_tt.png)
 
-One conversion in each sub-range of the same run shows the sequence. PHI2 rises about 0.5 ns after the sampling instant and the preset drives OUTP to VSS and OUTN to VDD, which takes the top-plate difference well below zero. The coarse ramp (EC high) then carries it through zero, and the coarse detector, which trips before zero to make up for its own loop delay, ends the phase about 80 mV past zero at X. The fine ramp brings it back, and E2 falls as the top plates cross zero, about 3.1 ns after PHI2 rose.
+One conversion in each sub-range of the same run shows the sequence. PHI2 rises about 0.3 ns after the sampling instant and the preset drives OUTP to PL and OUTN to PH, which takes the top-plate difference well below zero. The sub-ADC's code reaches the plates as the preset ends, and the transfer starts: the coarse ramp (EC high) carries the top plates through zero, the coarse detector ends its phase about 70 mV past zero at X, and the fine ramp, which has run against the coarse one from the start, brings them back until E2 falls, about 4 ns after PHI2 rose.
 
 ![top plates, output and phases of one conversion a sub-range at tt](doc/waveforms_tt.png)
 
-The noise estimate at tt (schematic) is 121 uV from sampling, 85 uV from the next stage's sampling, 121 uV from the transfer switches, 198 uV from the fine detector and 135 uV from the fine ramp, each with its noise gain. The first cut measured 334 uVrms at tt. At tt the slow-ramp run also gives a mean reconstruction error of -1.7 mV, residue offsets of -5.0, -3.0 and -1.8 mV for D = -1, 0 and +1, a shortest fine phase of 1.69 ns and the latest E2 3.08 ns after PHI2 rises. At ss_cold the residue offset of D = 0 is -27.7 mV, against -3.9 and -0.7 mV for the other codes.
+The noise estimate at tt and 85 C (schematic, same CI run) is 121 uV from sampling, 85 uV from the next stage's sampling, 126 uV from the transfer switches, 196 uV from the fine detector and 116 uV from the fine ramp, each with its noise gain, 299 uVrms in all. The fine detector is still the wide always-on cell, so this row is the next piece of work.
 
-Runs outside CI are in doc/recorded_runs.md: the stage on the drawn core's extraction (it converts at tt and ff_hot but not at ss_cold, where the fine phase ends after PHI2), the stage at ss with 1.32 V and with 85 C (0 faulty conversions of 60, gain 1.9964 and 1.9965), each block's shortest bench at four crossed corners (every crossing found; the stage misses its nonlinearity and gain at ff with 1.08 V and 85 C), and the solver settings against tighter ones (the held residues move by up to 0.91 mV, listed as open).
+Runs outside CI are in doc/recorded_runs.md: the stage_short bench with a 47 % and a 53 % CLK (at ss_cold a 53 % CLK leaves two conversions of twelve without a crossing), the breakdown of the residue error by its sources, and earlier runs on the stage before this revision (the drawn core's extraction, crossed corners, solver settings), each with the commit it ran on.
 
 ## Layout
 
 The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. X, OUT and the nets that hand the transfer from the coarse to the fine phase (DONEC, DONEF, EF, EFB) have short dedicated runs of their own, and the phase control gates and preset drivers stand on the coarse detector and the coarse latch. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal3 line under the units. The array stands beside the core's spine, so X reaches the detectors on short Metal4 runs. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
 
-signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
+The drawing predates the second revision of the transfer (ramps from the same start, preset to PL and PH, split C_S plates, the start on the captured code), so it no longer matches the schematic, and its redraw is the next piece of layout work. signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
 
 ![the drawn core](doc/core_layout.png)
 
@@ -78,7 +80,7 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit 4f43b41 with an empty HOME and 8 cores, .ci/run took 25 minutes and about 119 CPU-minutes (user time). Most of it is the stage bench and the model bench at the three corners, the trim bench's 30 mismatch samples and the planted faults, which run their benches again at every corner.
+CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core). On a clean clone of commit 3b2cb2d with an empty HOME and 8 cores, `/usr/bin/time -v bash .ci/run` took 47 minutes (wall) and 244 CPU-minutes (user time), with other simulations sharing the machine for part of the run. That is over the aim of 30 minutes and 150 CPU-minutes, and a 2-core machine would need about two hours, so bringing it down is open (signoff/pending, ci_time). By bench, one run each: the stage bench about 23 minutes a corner, the model bench about 15, the trim bench's 30 mismatch samples about 3 minutes each, the mismatch run's 10 samples about 3 minutes each, and stage_short and sampler_tone about 6 minutes a corner; the planted faults took 8 minutes. The sub_adc, zcd_fine, trim_steps and range benches have no row and are not run in CI.
 
 Besides ngspice, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in $FLOW_HOME), the project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 

@@ -6,7 +6,7 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
 on the next stage's sampling capacitors without an opamp. A coarse ramp and a fine ramp of opposite sign drive the output, two zero-crossing detectors end the two phases, and the fine detector's phase latch opens the next stage's top-plate switch (E2) at the crossing. A range detector flags residues beyond +-Vref/2, and a background calibration engine steps the comparators' 4-bit trims from those flags.
 
-Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 4f43b41 (`signoff run signoff/boorza.toml` and `signoff run signoff/core.toml` on a clean clone). Rows that are not met are listed in signoff/pending with their reasons.
+Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 3b2cb2d (`signoff run signoff/boorza.toml` on a clean clone), on the schematic with the drawn core's measured wire loads. Rows that are not met are listed in signoff/pending with their reasons.
 
 ## Operating conditions
 
@@ -17,7 +17,7 @@ Every figure below names where it comes from: the schematic (transistors with es
 | input | 0.8 Vpp differential at 0.6 V common mode, from a 50 ohm source |
 | reference REFP - REFN | 0.4 V differential (0.8 V and 0.4 V); the ladder draws about 97 uA from REFP to REFN |
 | bias IBIAS | 20 uA into the stage |
-| clock CLK | 100 MHz, 47 % to 53 % duty (50 % in the sign-off) |
+| clock CLK | 100 MHz, 50 % duty; 47 % to 53 % is the aim, and at ss_cold a 53 % CLK does not leave the transfer enough time yet (doc/recorded_runs.md, "CLK duty cycle") |
 | load on OUTP, OUTN | the next stage's sampling network (benches/next_stage.spice) |
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, fast resistors and capacitors).
@@ -47,54 +47,52 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| latest E2 fall after PHI2 rises (ns) | 3.08 | 3.88 | 2.65 | schematic, stage bench |
-| shortest fine phase (ns) | 1.69 | 1.18 | 1.50 | schematic, stage bench |
-| coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.194 | 0.232 | 0.185 | schematic, coarse_loop bench |
-| coarse loop delay on the extracted core (ns), limit 0.2 | 0.261 | 0.356 | 0.225 | extracted core, core_loop bench |
+| PHI2 width with a 50 % CLK (ns), at least 5.6 at ss_cold | | 5.728 | | schematic, clock bench |
+| PHI1 tracking, PHI1 rising to PHI1E falling (ns), at least 3.3 at ss_cold | | 3.412 | | schematic, clock bench |
+| latest E2 fall after PHI2 rises (ns) | 4.27 | 5.48 | 3.65 | schematic, stage bench |
+| least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.232 | 0.241 | 1.730 | schematic, stage bench |
+| shortest fine phase (ns) | 2.07 | 2.58 | 1.83 | schematic, stage bench |
+| coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.248 | 0.269 | 0.215 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
+
+At ss_cold the preset ends 0.42 ns after PHI2 rises and the transfer starts with the captured code, about 0.95 ns after it. The stage is meant for a CLK duty cycle of 47 % to 53 %, but at ss_cold a 53 % CLK shortens PHI2 so much that two conversions of twelve miss their crossing (doc/recorded_runs.md), so only 50 % is stated here.
 
 ## Performance
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | schematic, stage bench |
-| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.191 | 1.212 | 0.178 | schematic, stage bench |
-| stage gain | 1.994 to 2.006 | 1.9941 | 1.9946 | 1.9902 | schematic, stage bench |
-| input-referred noise at 85 C (uVrms) | 200 | 306 | 321 | 310 | schematic, an estimate from .noise |
-| power (mW) | 1.8 at tt | 1.747 | 1.271 | 2.307 | schematic, stage bench |
-| threshold error after trim, 30 mismatch samples (mV) | 40 | 9.28 | | | schematic, trim bench |
-| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 53.6 | 34.2 | 51.3 | model, its parameters from schematic block runs (model bench) |
-| model against transistors, residue nonlinearity (mV) | 0.15 | 0.044 | 1.188 | 0.053 | model and schematic, stage bench |
+| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.098 | 0.276 | 0.111 | schematic, stage bench |
+| stage gain | 1.994 to 2.006 | 1.9969 | 1.9969 | 1.9967 | schematic, stage bench |
+| input-referred noise at 85 C (uVrms) | 200 | 299 | 300 | 301 | schematic, an estimate from .noise |
+| power (mW) | 1.8 at tt | 1.783 | 1.298 | 2.373 | schematic, stage bench |
+| threshold error after trim, 30 mismatch samples (mV) | 40 | 12.22 | | | schematic, trim bench |
+| faulty conversions over 10 mismatch samples | 0 | 1 sample | | | schematic, stage_mismatch bench |
+| conversions with a wrong range flag, of 12 | 0 | 7 | 7 | 8 | schematic, stage_short bench |
+| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 57.04 | 56.79 | 56.32 | model, its parameters from schematic block runs (model bench) |
+| model against transistors, residue nonlinearity (mV) | 0.15 | 0.045 | 0.064 | 0.040 | model and schematic, stage bench |
 | calibration bench failures | 0 | 0 | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | flow violations | 0 | 0 | | | OpenROAD flow of the calibration engine |
 | worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
 | worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
 
-The power row holds at tt only; the figures at the other corners are printed for reference. Met are function, power, the threshold error, the calibration bench, the reset test and the flow's three rows. The others are open in signoff/pending. The model's SNDR at tt is set by an error of 529 uVrms, of which quantisation gives 226 uV, noise 277 uV, the stage gain against the ideal weight of 2 gives 204 uV and the unequal offsets of the three codes 159 uV. At ss_cold the D = 0 residue offset of about -27 mV dominates.
+The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags, the E2 margin at ss_cold, one mismatch sample whose residue offset reaches the range limit, and the coarse loop. The model's SNDR at tt is 57.04 dB, with 146 uVrms from the stage gain against the ideal weight of 2.
 
-On the extracted core (capacitance only) the stage is not yet judged in CI. The recorded run `make short-extracted` of the same layout gave, on eleven conversions:
+The range flags are wrong because the range detector, strobed on PHI1, reads OUT after the switches on it have released, when OUT no longer holds the held residue (design notes). RH, RL, FH and FL should therefore not be used yet.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| faulty conversions | 0 | 11 | 0 |
-| residue nonlinearity (mV) | 0.54 | not fitted | 0.11 |
-| gain | 1.9950 | | 1.9897 |
-| power (mW) | 1.823 | 1.323 | 2.397 |
-| latest E2 after PHI2 rises (ns) | 4.65 | | 3.78 |
-
-At ss_cold the fine phase starts 2.4 to 2.9 ns after PHI2 rises and does not end before PHI2 falls.
+The drawn core predates this revision, so the stage is not judged on its extraction now. The last extracted runs, on the stage before this revision, are in doc/recorded_runs.md.
 
 ## Offsets before and after trim
 
-The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 32.0 mV before trim and 9.28 mV at the trim code the calibration reaches (trim bench). A trim step is 7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot (model bench), so the trim spans about -63 to +55 mV at tt.
+The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 30.78 mV before trim and 12.22 mV at the trim code the calibration reaches (trim bench). The trim steps were measured on the stage before this revision (7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot, recorded runs); the comparators and their trim are unchanged.
 
-The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref (schematic, stage bench):
+The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref, with Vref the reference at the stage's pins (398 mV; the ladder draws 97 uA through the bench's 10 ohm reference source), schematic, stage bench:
 
 | code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
-| D = -1 | -4.99 | -3.86 | -10.26 |
-| D = 0 | -2.99 | -27.71 | -8.32 |
-| D = +1 | -1.82 | -0.72 | -6.80 |
+| D = -1 | 4.39 | -1.30 | 7.85 |
+| D = 0 | 3.98 | -2.02 | 7.55 |
+| D = +1 | 3.55 | -2.41 | 7.28 |
 
 ## Noise
 
@@ -102,36 +100,36 @@ The noise bench combines .noise runs of each part with its noise gain to the inp
 
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sampling | 121 | 108 | 129 |
+| sampling | 121 | 107 | 129 |
 | next stage's sampling | 85 | 76 | 93 |
-| transfer switches | 121 | 173 | 104 |
-| fine detector | 198 | 206 | 188 |
-| fine ramp | 135 | 114 | 157 |
-| total | 306 | 321 | 310 |
+| transfer switches | 126 | 147 | 110 |
+| fine detector | 196 | 203 | 186 |
+| fine ramp | 116 | 100 | 135 |
+| total | 299 | 300 | 301 |
 
 ## Area
 
 | block | area | as reported by |
 |---|---|---|
-| charge-transfer core, drawn | 49,843 um2 | the bounding box of the layout (signoff/core.toml) |
+| charge-transfer core, drawn before this revision | 49,843 um2 | the bounding box of the layout (signoff/core.toml) |
 | calibration engine | 14,005 um2 core area | the OpenROAD flow (flow bench) |
 
 The rest of the stage (sampler, sub-ADC, range detector, ladder, bias, clock generator) is not drawn yet.
 
 ## Curves
 
-Held residue and reconstruction error against the input, slow ramp at tt (schematic, stage bench):
+The curves come from make targets on commit 3b2cb2d, not from CI, which draws no plots. Held residue and reconstruction error against the input, slow ramp at tt (schematic, `make stage`):
 
 ![held residue and reconstruction error at tt](residue_tt.png)
 
-Spectrum of the 10-bit pipeline built from the stage model at tt (model bench):
+Spectrum of the 10-bit pipeline built from the stage model at tt (`make model`, model bench):
 
 ![model spectrum at tt](model_spectrum_tt.png)
 
-Trim codes of the calibration engine after each window, from a forced +-50 mV comparator offset (calibration bench, RTL in Icarus):
+Trim codes of the calibration engine after each window, from a forced +-50 mV comparator offset (`make calibration-png` on an earlier commit, RTL in Icarus; the engine is unchanged):
 
 ![calibration converging](calibration.png)
 
-The drawn charge-transfer core:
+The drawn charge-transfer core, before this revision (`make layout-png`):
 
 ![the drawn core](core_layout.png)

@@ -4,6 +4,23 @@ These runs are too long for CI or sit outside its corners, so they are make targ
 
 Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage in this round; the runs that were are the duty-cycle run and the breakdown, which come first.
 
+## CLK duty cycle
+
+`make duty` runs the stage_short bench (twelve conversions) at ss_cold and ff_hot with the CLK high for 47 % and for 53 % of the period, on the design of commit 3b2cb2d (schematic with the drawn core's wire loads). PHI2 is CLK low plus an RC delay, so a 53 % CLK shortens it by 0.3 ns.
+
+| figure | ss_cold, 47 % | ss_cold, 53 % | ff_hot, 47 % | ff_hot, 53 % |
+|---|---|---|---|---|
+| faulty conversions of 12 | 0 | 2 | 0 | 0 |
+| residue nonlinearity on these 12 (mV) | 1.58 | 0.29 | 0.077 | 0.069 |
+| gain | 2.0025 | 2.0053 | 1.9960 | 1.9961 |
+| least E2 margin before PHI2 falls (ns) | 0.41 | 0.02 | 1.98 | 1.39 |
+
+At ss_cold with a 53 % CLK two conversions (-150 and +350 mV) miss their crossing, because the transfer, which starts about 0.95 ns after PHI2 rises there, no longer fits in the shorter PHI2. The stage therefore does not yet work over the 47 % to 53 % range that the datasheet is meant to state; this belongs with the E2 margin (pending row e2_margin). At 47 % the nonlinearity of 1.58 mV on this bench comes from its twelfth input, at the lower threshold, whose late decision leaves 2.3 mV of error against about 1 mV for its neighbours (pending item threshold_input). The range flags read clear in every conversion, as in every run of this design (row flag_errors).
+
+## Residue error by its sources
+
+`make breakdown` runs stage_short at tt and ff_hot and splits each conversion's residue error into the fine detector's dynamic trip, the overshoot from the trip to E2, the lag of the next stage's sample behind the C_A bottom plate, and the charge the capacitors define with X back at its trip (boorza/breakdown.py). Each part is fitted with one slope against the ideal residue and one offset per code, against the reference at the stage's pins. The design note "Gain and code offsets by their sources" gives the figures of this design.
+
 ## Sub-ADC trim steps
 
 `make trim_steps_corners` runs the `trim_steps` bench, which finds both sub-ADC thresholds at five trim codes with no mismatch. The upper threshold should sit at 100 mV + code x step, and the lower one mirrors it.
