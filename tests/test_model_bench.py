@@ -213,14 +213,19 @@ def test_tracking_sign_of_either_sign(sign):
 
 # environment
 
-def test_missing_corner_levels_fail(tmp_path, corner, monkeypatch):
+def bench_environment(tmp_path, corner, monkeypatch):
     header, netlist = corner
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    monkeypatch.setenv("SIGNOFF_VREF", "0.4")
+
+
+def test_missing_corner_levels_fail(tmp_path, corner, monkeypatch):
+    bench_environment(tmp_path, corner, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_VREF")
     with pytest.raises(BenchError, match="SIGNOFF_VREF"):
         model_bench.main([])
 
@@ -231,13 +236,7 @@ def test_unknown_option_fails():
 
 
 def test_transfer_only_runs_the_transfer_alone(tmp_path, corner, monkeypatch, capsys):
-    header, netlist = corner
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_VREF", "0.4")
+    bench_environment(tmp_path, corner, monkeypatch)
     calls = []
 
     def transfer(work, header, netlist, vdd, vref):

@@ -418,7 +418,7 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | function on the extracted core | hand-off nets (DONEC, DONEF, EF, EFB) on dedicated runs, phase control on the coarse detector | 2 of 11 faulty at tt (INL 0.50 mV, gain 1.9940), 0 at ff_hot (INL 0.20 mV, gain 1.9902), 11 at ss_cold (stage_short, extracted) |
 | gain | second revision, range detector strobed at E2 | 1.9775 at tt (stage_short) |
 | gain | range detector on PHI1, coarse and fine sinks balanced, coarse pair 14:18 | 1.9954 at tt, 1.9956 at ff_hot (stage_short) |
-| gain | full second revision with the power cuts and a 7-unit fine ramp | see the CI run in the README (stage) |
+| gain | full second revision with the power cuts, a 7-unit fine ramp and the start on the captured code | 1.9969 tt, 1.9969 ss_cold, 1.9967 ff_hot, met (stage, CI run of 3b2cb2d) |
 | power | second revision with the drawn wire loads | 1.856 mW at tt (stage_short) |
 | power | bias lines halved; fine detector's later stages gated in PHI1 | 1.742 and 1.701 mW at tt, not kept (start-up and gain, see "Power of the revised stage") |
 | power | coarse detector tail 300 uA, preset divider 27 uA, fine detector mirror and slicer at five sixths, 7-unit fine ramp | 1.763 mW at tt (stage_short) |
@@ -427,4 +427,15 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | flag_errors | boost capacitors emptied in the other phase, strobed on PHI1 | OUT still 22 % below the held residue after PHI2 falls (stage_short, tt, ss_cold, ff_hot) |
 | e2_margin | second revision with an 8-unit fine ramp | 0.79 ns at ss_cold (stage_short), with the gain at 1.9931 there |
 | e2_margin | 7-unit fine ramp | 0.41 ns at ss_cold (stage_short) |
-| e2_margin | coarse pair 14:17 | 0.46 ns at ss_cold (stage_short); the first conversion after a code change ends its coarse phase about 100 mV past zero instead of about 67 mV, which is not understood yet |
+| e2_margin | coarse pair 14:17 | 0.46 ns at ss_cold (stage_short); the first conversion after a code change ends its coarse phase about 100 mV past zero instead of about 67 mV |
+| e2_margin | transfer started on the captured code, fine detector offset centred | 0.241 ns at ss_cold, 1.232 ns at tt, 1.730 ns at ff_hot (stage, CI run of 3b2cb2d) |
+| function_mismatch | fine detector's load XR4 shortened to centre the residue offset | 1 of 10 samples beyond the range at tt (stage_mismatch, CI run of 3b2cb2d); the offset's spread over the samples is 10.5 mV sigma |
+
+## Clock generator nodes named like its ports
+ngspice folds case, so an internal node named clk was the port CLK and one inverter drove its output onto the clock input without any error, and an internal preset was the port PRESET. Internal nodes now have names no port uses (clk_buf, pulse).
+
+## Preset pulse made from a gate delay and an RC
+A kit gate reading a slow RC edge adds 0.2 to 0.6 ns at ss_cold, about three times its delay at ff_hot, so an RC read by a gate moves about 1.9 times over the corners rather than 1.4 times. A preset pulse made of one RC and one gate could not end by 0.45 ns at ss_cold and still last 0.25 ns at ff_hot. The pulse now ends on a second RC behind PHI2's start node, read by the same NOR type as PHI2's start, so the two reading delays cancel. One version also gave a runt PRESET of 0.46 V at ss_cold, because its NOR read the RC node while its own weak pull-up was still rising; the pulse gate now gets a sharp input.
+
+## Sub-ADC capture latch
+A clocked StrongARM as the capture latch took 145 to 180 ps at tt and up to 320 ps at ss_cold, because its inputs are logic levels and its internal nodes collapse together, so it was replaced by a cross-coupled latch written during the preset. With one write tail shared by set and reset, a QH rising after the preset still reached the latch node through the floating tail, and at ss_cold DZ came up and DH replaced it 1.7 to 2 ns later. The set switch now sits next to the latch node and the reset has its own tail. Plain readout gates let the wrong output start to rise while the latch settled, so each latch node is read by an inverter whose NMOS source is the other node, which pulls low only once the two nodes are a threshold apart. The reset side is the stronger, so an undecided comparator leaves D = 0.
