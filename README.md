@@ -72,7 +72,7 @@ The drawing predates the second revision of the transfer (ramps from the same st
 
 ## Running it
 
-The main job installs the Python packages of requirements.txt if they are missing, runs the whole stage on a slow differential ramp at the typical corner with the stage model's transfer run beside it (about 12 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:
+The main job installs the Python packages of requirements.txt if they are missing, runs the whole stage on a slow differential ramp at the typical corner with the stage model's transfer run beside it (about 23 minutes on one core), prints its figures and writes the residue plot and the waveform plot to doc/residue_tt.png and doc/waveforms_tt.png:
 
     make stage
 
@@ -84,7 +84,7 @@ CI (.ci/run) installs what it uses, runs the tests, draws the core with `make la
 
 Besides ngspice, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in $FLOW_HOME), the project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 
-Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make short-extracted` (the eleven-conversion stage bench on the drawn core's extraction), `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the eleven-conversion stage bench at one corner.
+Runs too long for CI are make targets, and their results are written into doc/recorded_runs.md: `make duty` (the short stage bench at ss_cold and ff_hot with a 47 % and a 53 % CLK), `make breakdown` (the residue error split by its sources at tt and ff_hot), `make short-extracted` (the short stage bench on the drawn core's extraction, which waits for the core's redraw), `make settings-check` (the solver settings against tighter ones), `make crossed` (each block's shortest bench at the crossed corners of corners/crossed.toml), `make stage-ss-hv` and `make stage-ss-hot` (the stage at ss with 1.32 V and with 85 C), `make trim_ss_cold`, `make trim_ff_hot`, `make trim_steps_corners` and `make range_corners`. `make short` runs the twelve-conversion stage bench at one corner.
 
 Every analog bench is a plain ngspice deck in benches/, and the command benches (stage, trim, model) run those decks on the corner's models and netlist. The sign-off tool supplies the models and corner parameters. To run a deck outside the sign-off, copy the kit's ngspice start-up file next to it and run it from that folder at the typical corner:
 
