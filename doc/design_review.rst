@@ -30,7 +30,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - R4
      - Each picosecond of coarse loop delay costs several in the fine phase, so a slow coarse loop pushes E2 past the fall of PHI2 at ss.
      - serious
-     - I_C of 0.5 mA, I_F of 42 uA. The coarse loop is 0.19 ns at tt and 0.23 ns at ss_cold (``coarse_loop`` bench), above its 0.12 and 0.2 ns budgets. The preset pulse, the start logic and E2 were shortened instead, and E2 falls at most 3.2 ns (tt) and 4.0 ns (ss_cold) after PHI2 rises on the ``stage_short`` bench.
+     - The second revision halves I_C to 0.25 mA, so the loop's delay costs less coarse end, runs I_F (about 40 uA) from the start of the coarse phase and lengthens PHI2. The coarse loop reads 0.248 ns at tt and 0.269 ns at ss_cold on the ``coarse_loop`` bench, which still drives X at 0.6 V/ns, and E2 falls at most 4.27 ns (tt) and 5.48 ns (ss_cold) after PHI2 rises on the ``stage`` bench.
      - ``stage`` and ``stage_short`` benches: ``e2_latest_ns``; rows ``coarse_loop_delay`` and ``coarse_loop_delay_typical`` (pending); recorded runs ``make stage-ss-hv`` and ``make stage-ss-hot``.
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
@@ -80,7 +80,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - V2
      - The ss_cold timeline misses its margin with a 0.25 ns coarse loop.
      - serious
-     - Coarse loop 0.23 ns at ss_cold, preset pulse from a dlygate4sd2, E2 straight from the fine latch's NOR. E2 falls at most 4.0 ns after PHI2 rises at ss_cold on the ``stage_short`` bench.
+     - Superseded by the second revision (W2): the preset ends on an RC, PHI2 lasts 5.73 ns at ss_cold, and the E2 margin there is 0.241 ns (row ``e2_margin``, pending).
      - ``stage_short`` and ``stage`` at ss_cold: ``e2_latest_ns``; ``make stage-ss-hv`` and ``make stage-ss-hot`` (recorded).
    * - V3
      - The load network's lag changes with the output level.
@@ -100,7 +100,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - V6
      - OUTP passes the compliance budget at ss_cold.
      - minor
-     - The coarse end is 75 to 90 mV at X at ss_cold instead of about 0.2 V, so OUT ends nearer the residue.
+     - The coarse end is 60 to 75 mV at X at every corner, and OUTP starts from PL, so OUT ends nearer the residue.
      - ``stage_short`` and ``stage`` at ss_cold.
    * - V7
      - The sampling noise term does not hold at 125 uV.
