@@ -23,6 +23,8 @@ At ss_cold with a 53 % CLK two conversions (-150 and +350 mV) miss their crossin
 
 ## Sub-ADC trim steps
 
+Written into this page in commit 07b79e1, from runs on the stage before the second revision; not rerun since.
+
 `make trim_steps_corners` runs the `trim_steps` bench, which finds both sub-ADC thresholds at five trim codes with no mismatch. The upper threshold should sit at 100 mV + code x step, and the lower one mirrors it.
 
 | code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
@@ -37,6 +39,8 @@ At ss_cold with a 53 % CLK two conversions (-150 and +350 mV) miss their crossin
 The lower comparator gives the same figures with the sign changed to within 1.3 mV. Code 0 is centred within 1 mV at every corner, because both latch nodes carry the same trim units and the reference taps of the sub-ADC are decoupled (see the design notes). The step follows the corner, so the trim spans -63 to +55 mV at tt but only -38 to +34 mV at ss_cold.
 
 ## Range thresholds
+
+Written into this page in commit 5523b81, from runs on the stage before the second revision; not rerun since.
 
 The table below was made with a capacitively coupled range detector that is not in the stage: it cost about 0.09 mW at tt and put the stage over its power limit (see the design notes). The stage keeps four plain StrongARMs on OUT, whose thresholds still follow the residue common mode. With them `make range_corners` failed at tt and at ss_cold: the bench's searches read the flags at the timing of the capacitive detector, and the first search at VDD/2 - 30 mV stopped on a flag that was never set. At ff_hot it ran, and RH sat 15 mV (VDD/2 - 30 mV) to 23 mV (VDD/2) below its 100 mV, while FH and FL stayed within 3 mV. `make range_corners` runs the `range` bench at tt, ss_cold and ff_hot. It drives OUT through a switch like the C_A output switch during PHI2, releases it, and finds each threshold by bisection on the residue at three residue common modes. Each threshold is given as OUTP - OUTN just before the comparators fire, so it does not include the few percent by which the bench switch moves OUT as it opens. The limit is +-10 mV of +-100 mV and +-200 mV.
 
@@ -61,9 +65,13 @@ Every threshold meets the limit at every corner and common mode. Over the 60 mV 
 
 ## Trim bench at tt
 
+Written into this page in commit 772f3d2, from runs on the stage before the second revision; not rerun since.
+
 `make trim` runs the row's 30 mismatch samples. In the first round with the new trim only three samples ran, with the capacitively coupled range detector, which is no longer in the stage. The row's figure at tt now comes from the full sign-off run, which is in the README.
 
 ## Trim bench at ss_cold and ff_hot
+
+Written into this page in commit 421b619, from runs on the stage before the second revision; not rerun since.
 
 `make trim_ss_cold` and `make trim_ff_hot` run the same bench at the other corners. The bench starts with benches/offset.sp, a whole-stage run for the residue offset, whose operating point is taken with the clock running. Until this commit the offset deck's own `.param vdd=1.2` line came after the corner's parameters and overrode them, so the earlier runs at these corners were made at 1.2 V. The bench now drops a deck's corner parameters, and both corners were run again on two samples each (`signoff sim signoff/boorza.toml trim --corner ss_cold --samples 2`, and the same at ff_hot), on the schematic.
 
@@ -89,6 +97,8 @@ None of them reaches the 0.05 mV that the stage's figures need, and the tightest
 
 ## Stage at ss with 1.32 V and with 85 C
 
+Written into this page in commit 5523b81, from runs on the stage before the second revision; not rerun since.
+
 `make stage-ss-hv` and `make stage-ss-hot` run the slow-ramp stage bench (60 conversions) at ss with the supply at 1.32 V (at -20 C) and at ss with 85 C (at 1.08 V). Both ran on the schematic of the present stage.
 
 | figure | ss, 1.32 V, -20 C | ss, 1.08 V, 85 C |
@@ -104,6 +114,8 @@ None of them reaches the 0.05 mV that the stage's figures need, and the tightest
 Every E2 fell inside PHI2, as the bench counts a later one as a missed crossing. The margin to the end of PHI2 was not measured in these runs.
 
 ## Crossed corners
+
+Written into this page in commit 5523b81, from runs on the stage before the second revision; not rerun since.
 
 `make crossed` runs each block's shortest bench at four corners that cross the ranges of the specification (corners/crossed.toml): ss at 1.32 V and -20 C (ss_cold_hv), ff at 1.08 V and 85 C (ff_hot_lv), ss transistors with fast passives at 1.08 V and -20 C (ss_bcs), and ff transistors with slow passives at 1.32 V and 85 C (ff_wcs). All figures are from the schematic of the present stage, except that the D = 0 plates were not yet tied to VMID in the stage_short runs.
 
@@ -125,7 +137,9 @@ Every E2 fell inside PHI2, as the bench counts a later one as a missed crossing.
 Every block works at every crossing, and the stage finds every crossing. Three figures miss: the stage's nonlinearity and gain at ff_hot_lv (0.71 mV and 1.981, listed as crossed_ff_hot_lv in signoff/pending) and the coarse loop at ss_bcs (0.233 ns, within the coarse_loop_delay row's open item). The fine detector's memory rose from 0.09 mV to 0.3 to 0.55 mV when its built-in offset was raised to +29 mV to centre the residue offsets over the corners, which is one cause of the remaining nonlinearity.
 
 ## Stage on the extracted core
-`make short-extracted` runs the eleven-conversion stage bench with corners/extracted.toml, which takes the drawn core's extraction (capacitance only) in place of its schematic. The target writes a copy of the deck and of ip/stage.spice into build/ without the estimates of the core's own wiring (8 fF on each side of X and 25 of the 45 fF on each side of OUT), because the extraction carries that wiring. On the layout of this commit it gave:
+Written into this page in commit 6463561, on the layout and stage before the second revision; the layout no longer matches the revised schematic, so the target waits for the core's redraw.
+
+`make short-extracted` runs the eleven-conversion stage bench with corners/extracted.toml, which takes the drawn core's extraction (capacitance only) in place of its schematic. The target writes a copy of the deck and of ip/stage.spice into build/ without the estimates of the core's own wiring (8 fF on each side of X and 25 of the 45 fF on each side of OUT), because the extraction carries that wiring. On the layout of commit 6463561 it gave:
 
 | corner | faulty of 11 | INL (mV) | gain | power (mW) | note |
 |---|---|---|---|---|---|
