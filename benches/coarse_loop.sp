@@ -36,9 +36,10 @@ VSTOP stop 0 pwl(0 {vdd} {tstop} {vdd} {tstop + 50p} 0)
 VSTART start 0 pwl(0 0 {tstart} 0 {tstart + 50p} {vdd})
 
 * loop under test, wired as in the core
-* the detector has its own supply, so its current can be read
+* The detector has its own supply, so its current can be read. It is enabled as STOP falls, a little
+* before the core enables it at the end of the preset.
 XZC xp xn enc tripc vbn vddz 0 zcd_coarse
-XLC start tripc stop ec ecb donec vdd 0 phase_latch
+XLC start tripc stop ec ecb donec armc vdd 0 phase_latch
 XENC enc stop donec vdd 0 sg13g2_nor2_1
 XRC outp outn ec ecb vbp vbpc vbn vbnc vdd 0 ramp_coarse
 CWXP xp 0 8f

@@ -73,7 +73,7 @@ XZF xp4 xn4 tripf vbnd vbnc vdd 0 zcd_fine
 * fine ramp sources into held outputs, their currents read by noiseless transresistances of 1 kohm
 VOP5 op5 0 {vcm} ac 1
 VON5 on5 0 {vcm}
-XRF op5 on5 hi lo vbpf vbpc vbnf vbnc vdd 0 ramp_fine
+XRF op5 on5 hi lo hi vbpf vbpc vbnf vbnc vdd 0 ramp_fine
 H5P m5p 0 VOP5 1k
 H5N m5n 0 VON5 1k
 

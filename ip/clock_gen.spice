@@ -2,9 +2,10 @@
 .subckt clock_gen CLK PHI1 PHI1E PHI2 PRESET STROBE1 VDD VSS
 
 * clock taps
-XK1 clk_b CLK VDD VSS sg13g2_inv_4 $ drives two RCs, a tap and the PHI1E gate
+XK1 clk_b CLK VDD VSS sg13g2_inv_4 $ drives two RCs, two taps and the PHI1E gate
 XK2 clk_buf clk_b VDD VSS sg13g2_inv_2 $ light load
 XK3 late_b clk_buf VDD VSS sg13g2_inv_1 $ holds PHI1 two stages behind PHI1E
+XK4 clk_pre clk_b VDD VSS sg13g2_inv_1 $ a tap of its own for the preset gate, so PHI1 and STROBE1 keep their timing
 
 * PHI2 start and end
 * PHI2 rises on the short RC after CLK falls and falls on the long RC after CLK rises, so it lasts
@@ -13,8 +14,8 @@ XK3 late_b clk_buf VDD VSS sg13g2_inv_1 $ holds PHI1 two stages behind PHI1E
 * edges still adds a gate-like part, about 0.2 ns at ss_cold.
 XRS clk_b start VSS rppd w=0.5u l=9u b=0 $ about 4.8 kohm, with XCS and the XRP ladder sets the PHI1-to-PHI2 gap
 XCS start VSS cap_cmim w=3.5u l=3.5u $ 18 fF
-XRL clk_b stop VSS rppd w=0.5u l=23.5u b=0 $ about 12.2 kohm
-XCL stop VSS cap_cmim w=5u l=5u $ 37.5 fF, PHI2 outlasts CLK low by about 0.7 ns at ss_cold
+XRL clk_b stop VSS rppd w=0.5u l=26u b=0 $ about 13.5 kohm, PHI2 at least 5.7 ns and tracking at least 3.35 ns at ss_cold
+XCL stop VSS cap_cmim w=5u l=5u $ 37.5 fF, PHI2 outlasts CLK low by about 0.8 ns at ss_cold
 XN2 act2_b start stop VDD VSS sg13g2_nor2_2 $ strongest NOR, senses the slow edges
 
 * PHI2
@@ -43,14 +44,18 @@ XEA sample_b sample VDD VSS sg13g2_inv_4 $ taper x2 toward the driver
 XEB PHI1E sample_b VDD VSS sg13g2_inv_8 $ 100 fF in under 100 ps at tt
 
 * preset pulse
-* The pulse ends when a second RC stage behind the PHI2 start node trips a NOR of the same kind as
-* XN2. Both NORs then see edges of similar slope, so their slow-edge delays mostly cancel and the
-* width follows the passives. CLK high blocks the NOR, so no second pulse comes when PHI2 ends.
-XRP start hold VSS rppd w=0.5u l=34u b=0 $ about 17.6 kohm, pulse about 0.35 ns at ss_cold and 0.29 ns at ff_hot
+* The pulse starts at the sampling edge, so OUT is on its levels before PHI2 closes the C_A and
+* next-stage switches onto it, and the preset has the whole of that gap and the comparators' decision
+* time to settle OUT, the C_A bottom plates and the next stage's capacitors. It ends when a second RC
+* stage behind the PHI2 start node trips a NOR of the same kind as XN2, which is when the sub-ADC
+* captures its code. Both NORs then see edges of similar slope, so their slow-edge delays mostly
+* cancel and the end follows the passives. CLK high blocks the NOR, so no second pulse comes when
+* PHI2 ends.
+XRP start hold VSS rppd w=0.5u l=31u b=0 $ about 16.1 kohm, ends the pulse 0.7 ns after STROBE1 at ss_cold, when the comparators have decided
 XCP hold VSS cap_cmim w=3u l=3u $ 13.5 fF
 XH hold_b hold CLK VDD VSS sg13g2_nor2_2 $ same cell and input as XN2
 XHA hold_a hold_b VDD VSS sg13g2_inv_2 $ sharp edge for the pulse gate
-XPG pulse act2_b hold_a VDD VSS sg13g2_nor2_2 $ starts from act2_b, level with the PHI2 chain
+XPG pulse clk_pre hold_a VDD VSS sg13g2_nor2_2 $ starts on CLK falling, two gates behind it
 XPA pulse_b pulse VDD VSS sg13g2_inv_4 $ taper x4 toward the driver
 XPB PRESET pulse_b VDD VSS sg13g2_inv_16 $ 150 fF in under 100 ps at tt
 .ends clock_gen

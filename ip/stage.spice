@@ -15,7 +15,7 @@ XSUB INP INN TAP3 TAP5 STROBE1 PHI1 PHI2 PRESET TRIMH3 TRIMH2 TRIMH1 TRIMH0 TRIM
 
 * charge transfer
 * CODEB falls once the code is on the plates, which starts the transfer
-XCV CODEB DH DL DZ VDD VSS sg13g2_nor3_1 $ its falling edge is the NMOS side, one gate
+XCV CODEB DH DL DZ VDD VSS sg13g2_nor3_2 $ its falling edge is the NMOS side, one gate, into the inverter that starts both latches
 XCORE XP XN BSPA BSPB BSNA BSNB BAP BAN OUTP OUTN PHI2 PRESET CODEB E2 PL PH VBN VBNC VBP VBPC VBNF VBPF
 + VBND VDD VSS core
 

@@ -2,12 +2,14 @@
 .subckt zcd_coarse XP XN ENC TRIPC VBN VDD VSS
 
 * input pair
-* The small mirror makes the detector trip early (about -50 mV at tt with equal pairs), and the 14:17
-* finger ratio pulls it back to a few mV before zero. At the coarse ramp's 0.3 V/ns the phase then still
-* ends 60 to 70 mV past zero, which the fine detector needs to settle before its trip. L = 0.3 um because the short
-* NMOS has a much higher threshold, and the tail needs the headroom at ss_cold.
+* The small mirror makes the detector trip early, at -23 mV at tt, -26 mV at ss_cold and -20 mV at
+* ff_hot with equal pairs. X moves at about 0.2 V/ns at ss_cold and 0.35 V/ns at ff_hot, and the coarse
+* phase ends 50 to 70 mV past zero, enough for the fine detector to settle before its trip and as little
+* as the fine phase at ss_cold can afford: each millivolt of coarse end costs about 40 ps of fine phase
+* there. L = 0.3 um because the short NMOS has a much higher threshold, and the tail needs the headroom
+* at ss_cold.
 XM1 A XP T VSS sg13_lv_nmos w=14u l=0.3u ng=14 $ 14 fingers of 1 um, moderate inversion at 150 uA
-XM2 B XN T VSS sg13_lv_nmos w=17u l=0.3u ng=17 $ 17 fingers of 1 um on the XN side, one finger moves the trip by about 8 mV
+XM2 B XN T VSS sg13_lv_nmos w=14u l=0.3u ng=14 $ as XM1, one finger more on either side moves the static trip by about 5 mV
 
 * mirror load
 * The mirror is kept small because its drain and the inverter gates are all that A has to slew

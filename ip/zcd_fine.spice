@@ -9,7 +9,7 @@
 XM1 OP XP T1 VSS sg13_lv_nmos w=48u l=0.2u ng=24 $ 2 um fingers in moderate inversion, gm for the noise
 XM2 ON XN T1 VSS sg13_lv_nmos w=48u l=0.2u ng=24 $ matches XM1
 XR3 VDD OP VSS rppd w=1u l=8.5u b=0 $ about 2.2 kohm, gain near 4.8 so the second stage adds little noise
-XR4 VDD ON VSS rppd w=1u l=13.3u b=0 $ longer by the built-in offset, which puts the held residue's offset near 0 mV at tt
+XR4 VDD ON VSS rppd w=1u l=13.7u b=0 $ longer by the built-in offset, which centres the held residue's offsets over the corners (about +1 mV at tt)
 XM5 T1 VBNC S1 VSS sg13_lv_nmos w=30u l=0.13u ng=15 $ cascode at 10 uA/um, keeps the tail node off the bias line
 XM6 S1 VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=60 $ 60 units of 5 uA, 300 uA
 

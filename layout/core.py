@@ -6,7 +6,7 @@
 # lines on the block's right-hand side (the spine) join the channels and carry the ports up to the
 # block's top edge. The core places the blocks in rows of its own and wires their ports the same way,
 # except X, OUT and the hand-off from the coarse to the fine phase, which are wired individually to keep them
-# short and apart.
+# short and apart. The phase latch is drawn more tightly, with two rows facing one channel (phase_latch()).
 
 import math
 import os
@@ -489,43 +489,237 @@ def latch_group(items, nwell=False, std=False):
     return Item(left, width + margin, bottom, top, draw)
 
 
+# phase latch
+LATCH_PITCH = 0.7     # its tracks; 0.6 gave 0.2 to 0.4 fF more on EN, START and ARM, 0.8 no less
+RAIL_WIDTH = 0.4      # its supply rails on Metal2
+RISER_SPACE = 0.41    # Metal3 risers closer than this must not overlap
+PORT_SPACE = 0.45     # between port lines, which the core carries on up on risers of its own
+PORT_ZONE = 12.0      # ports stand this close to the right edge, clear of the preset switches on the coarse latch
+
+
+def welled(item):
+    """A PMOS item without its own side margins, for a group whose one well encloses it."""
+    return Item(item.left + 0.31, item.right - 0.31, item.bottom, item.top, item.draw)
+
+
+def pad(cell, terminal):
+    """Metal3 over a terminal's Via2 that takes no riser, of the minimum area."""
+    box(cell, "Metal3", terminal.x - 0.1, terminal.y - 0.145, terminal.x + 0.1, terminal.y + 0.605)
+
+
+def supplied_row(cell, items, right, supply, joined=()):
+    """Items side by side, ending at right, over a Metal2 rail that their supply terminals are strapped down
+    to. Neighbouring bars of a joined net at one height are tied on Metal2 and keep one terminal. Returns the
+    top of the highest signal landing, which the channel's tracks must clear, the terminals left for the
+    channel and all terminals."""
+    # items 0.36 um above the rail, where their lowest landings clear it
+    width = sum(item.right - item.left for item in items) + ITEM_GAP * (len(items) - 1)
+    x, y = right - width, RAIL_WIDTH + 0.36
+    terminals = []
+    for item in items:
+        x -= item.left
+        terminals += item.draw(cell, x, y)
+        x += item.right + ITEM_GAP
+    box(cell, "Metal2", right - width, 0, right, RAIL_WIDTH)
+    for t in terminals:
+        if t.net == supply:
+            box(cell, "Metal3", t.x - 0.1, RAIL_WIDTH / 2 - 0.145, t.x + 0.1, t.y + 0.145)
+            via2(cell, t.x, RAIL_WIDTH / 2)
+
+    # The tie runs along the bar height, so nothing may stand between the two terminals near that height. A
+    # gate landing above a bar of the same finger width is 0.9 um up and clears it.
+    kept = []
+    for net in sorted({t.net for t in terminals} - {supply}):
+        run = sorted((t for t in terminals if t.net == net), key=lambda t: t.x)
+        kept.append(run[0])
+        for before, t in zip(run, run[1:]):
+            if net in joined and abs(t.y - before.y) < 1e-6 and not any(
+                    before.x < other.x < t.x and abs(other.y - t.y) < 0.86 for other in terminals):
+                box(cell, "Metal2", before.x - 0.1, t.y - 0.1, t.x + 0.1, t.y + 0.1)
+                pad(cell, t)
+            else:
+                kept.append(t)
+    return max(t.y for t in terminals if not is_power(t.net)) + 0.2, kept, terminals
+
+
+def track_levels(lower, upper, ports):
+    """Levels of the channel's tracks, counted from the bottom, packed left edge first. A riser from the row
+    below must end under any riser from the row above, or port line, that it would meet."""
+    spans = {}
+    for t in lower + upper:
+        spans.setdefault(t.net, []).append(t.x)
+    for net, x in ports.items():
+        spans[net].append(x)
+    ends = {net: (min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)) for net, xs in spans.items()}
+    under = {net: set() for net in spans}
+    for low in lower:
+        for high in upper + [Terminal(x, 0, net) for net, x in ports.items()]:
+            if low.net != high.net and abs(low.x - high.x) < RISER_SPACE:
+                under[high.net].add(low.net)
+    levels, level = {}, 0
+    while len(levels) < len(spans):
+        reach = None
+        for net in sorted(spans, key=lambda n: ends[n][0]):
+            if net in levels or not under[net] <= {n for n in levels if levels[n] < level}:
+                continue
+            if reach is None or ends[net][0] >= reach + 0.21:
+                levels[net] = level
+                reach = ends[net][1]
+        if reach is None:
+            raise ValueError(f"phase_latch: the risers of {sorted(set(spans) - set(levels))} block each other")
+        level += 1
+
+    # Then each track moves to the free level that shortens its risers and port line most: a net with more
+    # terminals below than above wants a low level.
+    pull = {net: sum(t.net == net for t in lower) - sum(t.net == net for t in upper) - (net in ports)
+            for net in spans}
+    moved = True
+    while moved:
+        moved = False
+        for net in sorted(spans):
+            for target in sorted(range(level), key=lambda k: k * pull[net]):
+                if target * pull[net] >= levels[net] * pull[net]:
+                    break
+                fits = all(levels[other] != target or ends[other][0] >= ends[net][1] + 0.21
+                           or ends[net][0] >= ends[other][1] + 0.21 for other in spans if other != net)
+                ordered = (all(levels[low] < target for low in under[net])
+                           and all(levels[high] > target for high in spans if net in under[high]))
+                if fits and ordered:
+                    levels[net] = target
+                    moved = True
+                    break
+    return levels, ends
+
+
+def port_columns(nets, terminals, upper, right):
+    """A column for each port line, up through the upper row where no riser or strap of it stands, as close
+    to its net's terminals as the port zone allows. nets are in the order they choose."""
+    low = right - PORT_ZONE
+    free = [x / 200 for x in range(math.ceil(low * 200), math.floor((right - 0.1) * 200) + 1, 10)
+            if all(abs(x / 200 - t.x) >= RISER_SPACE for t in upper)]
+    columns = {}
+    for net in nets:
+        xs = [t.x for t in terminals if t.net == net]
+        choices = [x for x in free if all(abs(x - other) >= PORT_SPACE for other in columns.values())]
+        if not choices:
+            raise ValueError(f"phase_latch: no column left for the port {net}")
+        columns[net] = min(choices, key=lambda x: max(0, min(xs) - x) + max(0, x - max(xs)))
+    return columns
+
+
 def phase_latch():
-    block = Block("phase_latch", ["START", "TRIP", "STOP", "EN", "ENB", "DONE", "VDD", "VSS"])
+    ports = ["START", "TRIP", "STOP", "EN", "ENB", "DONE", "ARM", "VDD", "VSS"]
+    block = Block("phase_latch", ports)
+    cell = block.cell
+    upper_cell = layout.create_cell("phase_latch_upper")
 
-    # Internal nets are named in lower case. The channel orders its tracks by name after VDD and VSS, so this
-    # puts EN, ENB and TRIP on the lowest tracks with the shortest risers.
+    # Two rows face one channel: NMOS and kit cells below, PMOS and kit cells above, drawn upside down so that
+    # their terminals point down into it. Each row's own supply is a rail along the cell's outer edge. The
+    # kit cells of both rows end at one x, where the VSS line and the VDD strap pass through their rail ties.
+    # Internal nets are named in lower case.
 
-    # one row each: PMOS in their own well, NMOS, then kit cells whose rails carry the substrate ties
-    def gate_row(pull_ups, pull_downs, cells):
-        block.row([latch_group([tap("ntap1", "VDD")] + pull_ups, nwell=True), latch_group(pull_downs),
-                   latch_group([stdcell(name, pins) for name, pins in cells], std=True)])
+    # We picked the order and each device's drain side for the least wiring on EN, TRIP, se, sp, off, START
+    # and ARM on the extraction. Drain and source are swapped where that joins a net to its neighbour's bar
+    # (sf1, sf2, se, sp, EN) or shortens a riser, and the kit cells on TRIP, EN, ARM and START stand right of
+    # the enable devices, in the port zone.
+    lower = [latch_group([nmos(6, 0.13, 4, "sf2", "doneb", "VSS"),
+                          nmos(6, 0.13, 4, "sf2", "stopb", "sf1"),
+                          nmos(6, 0.13, 4, "off", "START", "sf1"),
+                          nmos(2, 0.13, 1, "VSS", "off", "EN"),
+                          nmos(6, 0.13, 2, "VSS", "ARM", "se"),
+                          nmos(6, 0.13, 2, "EN", "TRIP", "se")]),
+             latch_group([stdcell("sg13g2_inv_1", {"A": "STOP", "Y": "stopb"}),
+                          stdcell("sg13g2_inv_1", {"A": "TRIP", "Y": "tripb"}),
+                          stdcell("sg13g2_inv_4", {"A": "EN", "Y": "ENB"}),
+                          stdcell("sg13g2_nand2_1", {"A": "START", "B": "tripb", "Y": "setarmb"}),
+                          stdcell("sg13g2_nand2_2", {"A": "setdoneb", "B": "doneb", "Y": "DONE"})], std=True)]
+    upper = [latch_group([tap("ntap1", "VDD"),
+                          welled(pmos(1, 0.13, 1, "VDD", "doneb", "off")),
+                          welled(pmos(1, 0.13, 1, "off", "stopb", "VDD")),
+                          welled(pmos(1, 0.13, 1, "VDD", "START", "off")),
+                          welled(pmos(12, 0.13, 6, "VDD", "off", "sp")),
+                          welled(pmos(4, 0.13, 2, "EN", "ARM", "sp")),
+                          welled(pmos(4, 0.13, 2, "EN", "TRIP", "sp"))], nwell=True),
+             latch_group([stdcell("sg13g2_nand2_2", {"A": "ARM", "B": "TRIP", "Y": "setdoneb"}),
+                          stdcell("sg13g2_nand2_1", {"A": "setarmb", "B": "armb", "Y": "ARM"}),
+                          stdcell("sg13g2_nand2_1", {"A": "START", "B": "ARM", "Y": "armb"}),
+                          stdcell("sg13g2_nand2_1", {"A": "START", "B": "DONE", "Y": "doneb"})], std=True)]
+    right = max(sum(item.right - item.left for item in row) + ITEM_GAP * (len(row) - 1) for row in (lower, upper))
+    joined = ("se", "sp", "sf1", "sf2", "EN", "off")
+    lower_top, lower_terminals, _ = supplied_row(cell, lower, right, "VSS", joined)
+    upper_top, upper_terminals, upper_all = supplied_row(upper_cell, upper, right, "VDD", joined)
+    ties = {t.net: t for t in lower_terminals + upper_terminals if is_power(t.net)}
+    lower_terminals = [t for t in lower_terminals if not is_power(t.net)]
+    upper_terminals = [t for t in upper_terminals if not is_power(t.net)]
 
-    # OFF gate and the two latches
-    gate_row([pmos(1, 0.13, 1, "off", "doneb", "VDD"),
-              pmos(1, 0.13, 1, "off", "stopb", "VDD"),
-              pmos(1, 0.13, 1, "off", "START", "VDD")],
-             [nmos(3, 0.13, 2, "off", "START", "sf1"),
-              nmos(3, 0.13, 2, "sf1", "stopb", "sf2"),
-              nmos(3, 0.13, 2, "sf2", "doneb", "VSS")],
-             [("sg13g2_inv_1", {"A": "STOP", "Y": "stopb"}),
-              ("sg13g2_nand2_1", {"A": "START", "B": "DONE", "Y": "doneb"}),
-              ("sg13g2_nand2_2", {"A": "setdoneb", "B": "doneb", "Y": "DONE"}),
-              ("sg13g2_nand2_1", {"A": "START", "B": "arm", "Y": "armb"}),
-              ("sg13g2_nand2_1", {"A": "setarmb", "B": "armb", "Y": "arm"}),
-              ("sg13g2_nand2_1", {"A": "START", "B": "tripb", "Y": "setarmb"})])
+    # nets joined wholly at the devices keep out of the channel
+    signal = ["START", "TRIP", "STOP", "EN", "ENB", "DONE", "ARM"]
+    count = {}
+    for t in lower_terminals + upper_terminals:
+        count[t.net] = count.get(t.net, 0) + 1
+    for t in lower_terminals:
+        if count[t.net] == 1 and t.net not in signal:
+            pad(cell, t)
+    for t in upper_terminals:
+        if count[t.net] == 1 and t.net not in signal:
+            pad(upper_cell, t)
+    lower_terminals = [t for t in lower_terminals if count[t.net] > 1 or t.net in signal]
+    upper_terminals = [t for t in upper_terminals if count[t.net] > 1 or t.net in signal]
 
-    # enable gate, TRIP's two gates and XI3 in the top row, so TRIP, EN and ENB each stay on one short track
-    # and reach the top edge without a run down the spine
-    gate_row([pmos(8, 0.13, 4, "sp", "off", "VDD"),
-              pmos(4, 0.13, 2, "EN", "arm", "sp"),
-              pmos(4, 0.13, 2, "EN", "TRIP", "sp")],
-             [nmos(6, 0.13, 2, "EN", "TRIP", "se"),
-              nmos(6, 0.13, 2, "se", "arm", "VSS"),
-              nmos(2, 0.13, 1, "EN", "off", "VSS")],
-             [("sg13g2_inv_1", {"A": "TRIP", "Y": "tripb"}),
-              ("sg13g2_nand2_2", {"A": "arm", "B": "TRIP", "Y": "setdoneb"}),
-              ("sg13g2_inv_4", {"A": "EN", "Y": "ENB"})])
-    return block.build()
+    # port lines
+    # They rise through the upper row within the port zone, the critical nets choosing first. The core takes
+    # DONEC and DONEF along the top edge on Metal4 from START and DONE to the middle of EN and ENB and away
+    # from it, so START must lie left of that middle and DONE right of it, both clear of its Metal4.
+    blocked = upper_all + [Terminal(ties[net].x, 0, net) for net in ("VSS", "VDD")]
+    spine_x = port_columns(["EN", "TRIP", "START", "ARM", "ENB", "DONE", "STOP"],
+                           lower_terminals + upper_terminals, blocked, right)
+    middle = (spine_x["EN"] + spine_x["ENB"]) / 2
+    if not spine_x["START"] + 0.5 <= middle <= spine_x["DONE"] - 0.5:
+        raise ValueError(f"phase_latch: ports in an order the core cannot take: {spine_x}")
+
+    # channel
+    levels, ends = track_levels(lower_terminals, upper_terminals, spine_x)
+    first = lower_top + 0.31
+    track_y = {net: first + LATCH_PITCH * level for net, level in levels.items()}
+    flip = first + LATCH_PITCH * max(levels.values()) + 0.31 + upper_top
+    cell.insert(pya.CellInstArray(upper_cell.cell_index(), pya.Trans(pya.Trans.M0, 0, nm(flip))))
+    upper_terminals = [Terminal(t.x, flip - t.y, t.net) for t in upper_terminals]
+    for net, (x1, x2) in ends.items():
+        box(cell, "Metal2", x1, track_y[net] - 0.1, x2, track_y[net] + 0.1)
+    for t in lower_terminals + upper_terminals:
+        y = track_y[t.net]
+        box(cell, "Metal3", t.x - 0.1, min(t.y, y) - 0.145, t.x + 0.1, max(t.y, y) + 0.145)
+
+    # Risers and port lines of one net can meet the track side by side. They share one Via2 there, under a
+    # Metal3 bridge that fills the notch between them.
+    for net, y in track_y.items():
+        xs = sorted([t.x for t in lower_terminals + upper_terminals if t.net == net]
+                    + ([spine_x[net]] if net in spine_x else []))
+        groups = [[xs[0]]]
+        for x in xs[1:]:
+            if x - groups[-1][-1] < RISER_SPACE:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for group in groups:
+            box(cell, "Metal3", group[0] - 0.1, y - 0.145, group[-1] + 0.1, y + 0.145)
+            via2(cell, group[0], y)
+
+    # ports up to the top edge, the upper rail's outer side
+    top_edge = flip
+    spine_x.update({"VSS": ties["VSS"].x, "VDD": ties["VDD"].x})
+    starts = {net: track_y[net] for net in signal}
+    starts.update({"VSS": RAIL_WIDTH / 2, "VDD": ties["VDD"].y})
+    for net in ports:
+        x = spine_x[net]
+        box(cell, "Metal3", x - 0.1, starts[net] - 0.145, x + 0.1, top_edge + 0.145)
+        box(cell, "Metal3.pin", x - 0.1, top_edge - 0.5, x + 0.1, top_edge + 0.145)
+        cell.shapes(layer["Metal3.pin"]).insert(pya.Text(net, pya.Trans(nm(x), nm(top_edge - 0.2))))
+
+    block.spine_x = spine_x
+    block.spine_span = {net: (starts[net], top_edge) for net in ports}
+    block.top_edge = top_edge
+    return block
 
 
 def zcd_fine():
@@ -865,6 +1059,18 @@ def placed(block, pins, mirror=False):
     return Item(left - 0.5, right + 0.5, block.cell.bbox().bottom / 1000, block.top_edge, draw)
 
 
+LATCH_ROOM = (44.435, 39.835)   # width and height of the phase latch's first drawing
+
+
+def roomed(item):
+    """A latch standing in the top right corner of the room its first drawing took. The core's wiring around the
+    latches (OUT, the hand-off, the preset switches) was laid out for that room and stays as it was."""
+    dx = LATCH_ROOM[0] - (item.right - item.left - 1.0)
+    dy = LATCH_ROOM[1] - item.top
+    return Item(item.left, item.right + dx, item.bottom, item.top + dy,
+                lambda cell, x, y: item.draw(cell, x + dx, y + dy))
+
+
 def core():
     # the long wires between blocks run at three times the pitch, to keep their coupling low
     block = Block("core", ["XP", "XN", "BSP", "BSN", "BAP", "BAN", "OUTP", "OUTN", "PHI2", "PRESET", "E2",
@@ -879,8 +1085,9 @@ def core():
     out, x, drive = ["OUTP", "OUTN"], ["XP", "XN"], ["EF", "EFB"]
     block.row([recorded(placed(ramp_fine(), {"OUTP": "OUTP", "OUTN": "OUTN", "EF": "EF", "EFB": "EFB", "VBP": "VBPF",
                                              "VBPC": "VBPC", "VBN": "VBNF", "VBNC": "VBNC", **power}), fine, out + drive),
-               recorded(placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF", "ENB": "EFB",
-                                       "DONE": "DONEF", **power}), fine_latch, ["DONEC", "DONEF"] + drive),
+               recorded(roomed(placed(latch, {"START": "DONEC", "TRIP": "TRIPF", "STOP": "PHI2B", "EN": "EF",
+                                              "ENB": "EFB", "DONE": "DONEF", **power})),
+                        fine_latch, ["DONEC", "DONEF"] + drive),
                recorded(placed(zcd_fine(), {"XP": "XP", "XN": "XN", "TRIPF": "TRIPF", "VBN": "VBND", "VBNC": "VBNC",
                                             **power}), detectors.setdefault("fine", []), x)])
 
@@ -910,8 +1117,9 @@ def core():
     ramp, coarse_detector = ramp_coarse(), zcd_coarse()
     block.row([recorded(placed(ramp, {"OUTP": "OUTP", "OUTN": "OUTN", "EC": "EC", "ECB": "ECB", "VBP": "VBP",
                                       "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC", **power}), coarse, out),
-               stacked(recorded(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC",
-                                               "ENB": "ECB", "DONE": "DONEC", **power}), coarse_latch), presets, 0.0),
+               stacked(recorded(roomed(placed(latch, {"START": "STARTC", "TRIP": "TRIPC", "STOP": "PHI2B", "EN": "EC",
+                                                      "ENB": "ECB", "DONE": "DONEC", **power})), coarse_latch),
+                       presets, 0.0),
                stacked(recorded(placed(coarse_detector, {"XP": "XP", "XN": "XN", "ENC": "ENC", "TRIPC": "TRIPC",
                                                          "VBN": "VBN", **power}), detectors.setdefault("coarse", []), x),
                        control, coarse_detector.spine_x["TRIPC"] + 4.0,
