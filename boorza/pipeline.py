@@ -41,7 +41,9 @@ class PipelineError(BoorzaError):
 # The engine dithers between two codes once its comparator sits near balance, because a
 # window with a single event steps the code. The walk counts as settled when neither code has
 # left a pair of neighbours for HOLD_WINDOWS windows, and the code held most often there is
-# taken (the lower one on a tie).
+# taken (the lower one on a tie). Where both of a comparator's events are about as frequent at
+# balance, a large trim step lets it dither over three codes, so a walk that has kept within
+# three neighbours for twice as long counts as settled too.
 def window_votes(code, fh, fl):
     """Votes of one conversion for the upper and the lower comparator, as the engine counts them."""
     high = -1 if (code == 0 and fh) else (1 if (code == 1 and fl) else 0)
@@ -80,6 +82,10 @@ def settle(model, window=WINDOW, hold=HOLD_WINDOWS, limit=MAX_WINDOWS, seed=CALI
         if count >= hold:
             recent = np.array(history[-hold:])
             if np.all(np.ptp(recent, axis=0) <= 1):
+                return held_code(recent[:, 0]), held_code(recent[:, 1]), count
+        if count >= 2 * hold:
+            recent = np.array(history[-2 * hold:])
+            if np.all(np.ptp(recent, axis=0) <= 2):
                 return held_code(recent[:, 0]), held_code(recent[:, 1]), count
     raise PipelineError(f"trim codes still moving after {limit} windows of {window} conversions")
 

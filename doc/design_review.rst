@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan's failure cases were worked through step by step against the specification, and a second reading of the plan later added the cases S1 to S3. The cases V1 to V7 come from the review of the plan's revision after the first cut, and W1 to W7 from the review of its second revision, which finds time for the fine phase. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and its figures come from the CI run of commit 3b2cb2d unless the row names another, and "pending" means the row is listed in signoff/pending with its reason.
+Before any design work, the plan's failure cases were worked through step by step against the specification, and a second reading of the plan later added the cases S1 to S3. The cases V1 to V7 come from the review of the plan's revision after the first cut, and W1 to W7 from the review of its second revision, which finds time for the fine phase. Each row gives the failing case, how serious it is, what the design does about it and which test or run in this project shows it. A run named here is a bench of signoff/boorza.toml at the corner given, and its figures come from the CI run of commit 9935880 unless the row names another, and "pending" means the row is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -30,12 +30,12 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - R4
      - Each picosecond of coarse loop delay costs several in the fine phase, so a slow coarse loop pushes E2 past the fall of PHI2 at ss.
      - serious
-     - The second revision halves I_C to 0.25 mA, so the loop's delay costs less coarse end, runs I_F (about 40 uA) from the start of the coarse phase and lengthens PHI2. The coarse loop reads 0.248 ns at tt and 0.269 ns at ss_cold on the ``coarse_loop`` bench, which still drives X at 0.6 V/ns, and E2 falls at most 4.27 ns (tt) and 5.48 ns (ss_cold) after PHI2 rises on the ``stage`` bench.
+     - The second revision lowers I_C to 0.3 mA, so the loop's delay costs less coarse end, runs I_F (about 46 uA) from the start of the coarse phase and lengthens PHI2. The coarse loop reads 0.257 ns at tt and 0.276 ns at ss_cold on the ``coarse_loop`` bench, which still drives X at 0.6 V/ns, and E2 falls at most 3.73 ns (tt) and 4.90 ns (ss_cold) after PHI2 rises on the ``stage`` bench.
      - ``stage`` and ``stage_short`` benches: ``e2_latest_ns``; rows ``coarse_loop_delay`` and ``coarse_loop_delay_typical`` (pending); recorded runs ``make stage-ss-hv`` and ``make stage-ss-hot``.
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
      - serious
-     - SNDR budget line in the plan (56.7 dB, 57.3 dB in its second revision). With the gain within 0.2 % and the three codes alike, the stage model's 10-bit pipeline gives 57.04 dB at tt, 56.79 dB at ss_cold and 56.32 dB at ff_hot (CI run of 3b2cb2d).
+     - SNDR budget line in the plan (56.7 dB, 57.3 dB in its second revision). With the gain within 0.2 % and the three codes alike, the stage model's 10-bit pipeline gives 56.89 dB at tt, 57.27 dB at ss_cold and 56.31 dB at ff_hot (model bench outside CI on the design of commit 9935880).
      - ``model`` bench, row ``sndr`` (met).
    * - R6
      - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.
@@ -55,12 +55,12 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - R9
      - At ss_cold OUTP peaks near 0.87 V against the 0.84 V of the compliance budget.
      - minor
-     - OUTP now starts from PL and the coarse current is 0.25 mA, so the PMOS source has more headroom at the top of the range. Its current falls only above 0.8 V, which moves only the coarse end.
+     - OUTP now starts from PL and the coarse current is 0.3 mA, so the PMOS source has more headroom at the top of the range. Its current falls only above 0.8 V, which moves only the coarse end.
      - row ``function`` at ss_cold.
    * - S1
      - A coarse end only 20 mV past zero does not let the fine latch arm when the fine detector's built-in offset is +32 mV at X, and X falls further while TRIPF recovers.
      - serious
-     - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. The coarse pair's finger ratio (14:17) holds the coarse end at 60 to 75 mV at X at every corner, and the fine detector's static trip is a few mV.
+     - The coarse end must exceed the fine trip point plus the fall of X during TRIPF's recovery at every corner and sample. The coarse pair (14:14) holds the coarse end at 50 to 70 mV at X at every corner, and the fine detector's static trip is a few mV.
      - ``stage_short`` at every corner and ``stage_mismatch`` over 10 samples at tt (row ``function_mismatch``): every conversion arms and finds its crossing.
    * - S2
      - A residue offset that depends on D passes every row but costs about 3 dB of SNDR, because the model has one coarse/fine offset.
@@ -70,7 +70,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - S3
      - No bench measures the sampling distortion of a 40 MHz input, and the model's SNDR holds none.
      - serious
-     - Bootstrapped NMOS input switches. The ``sampler_tone`` bench drives the sampler from its 50 ohm source with a full-scale 39 MHz tone: 0.025 mV rms of input-dependent tracking error at ss_cold, the worst corner. The ``model`` bench takes the tracking error and memory from the same deck at each corner.
+     - Bootstrapped NMOS input switches. The ``sampler_tone`` bench drives the sampler from its 50 ohm source with a full-scale 39 MHz tone: 0.024 mV rms of input-dependent tracking error at ss_cold, the worst corner. The ``model`` bench takes the tracking error and memory from the same deck at each corner.
      - rows ``sampler_tracking`` and ``sampler_memory`` at every corner.
    * - V1
      - A fine detector band-limited for noise stops the fine latch arming.
@@ -80,7 +80,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - V2
      - The ss_cold timeline misses its margin with a 0.25 ns coarse loop.
      - serious
-     - Superseded by the second revision (W2): the preset ends on an RC, PHI2 lasts 5.73 ns at ss_cold, and the E2 margin there is 0.241 ns (row ``e2_margin``, pending).
+     - Superseded by the second revision (W2): the preset ends on an RC, PHI2 lasts 5.78 ns at ss_cold, and the E2 margin there is 0.877 ns (row ``e2_margin``, met).
      - ``stage_short`` and ``stage`` at ss_cold: ``e2_latest_ns``; ``make stage-ss-hv`` and ``make stage-ss-hot`` (recorded).
    * - V3
      - The load network's lag changes with the output level.
@@ -91,7 +91,7 @@ Before any design work, the plan's failure cases were worked through step by ste
      - The SNDR budget left out input tracking.
      - serious
      - Bootstrapped input switches; the tracking error is measured at every corner.
-     - ``sampler_tone`` bench, rows ``sampler_tracking`` and ``sampler_memory``; the ``model`` bench's ``tracking_error_uvrms`` (69 uV at tt) in row ``sndr`` (pending).
+     - ``sampler_tone`` bench, rows ``sampler_tracking`` and ``sampler_memory``; the ``model`` bench's ``tracking_error_uvrms`` (31 uV at tt) in row ``sndr``.
    * - V5
      - A level-shifting capacitor loads the coarse ramp.
      - minor
@@ -100,7 +100,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - V6
      - OUTP passes the compliance budget at ss_cold.
      - minor
-     - The coarse end is 60 to 75 mV at X at every corner, and OUTP starts from PL, so OUT ends nearer the residue.
+     - The coarse end is 50 to 70 mV at X at every corner, and OUTP starts from PL, so OUT ends nearer the residue.
      - ``stage_short`` and ``stage`` at ss_cold.
    * - V7
      - The sampling noise term does not hold at 125 uV.
@@ -110,22 +110,22 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - W1
      - Capturing the code when PHI2 rises leaves the comparators about 0.4 ns after STROBE1, less than one needs at ss_cold, so every conversion there would take D = 0.
      - serious
-     - The sub-ADC captures each comparator in a latch as PRESET falls, which the clock generator places 0.76 ns after STROBE1 at ss_cold, and gives DH, DL and DZ one-hot from then until PHI2 falls. An undecided comparator leaves D = 0 exactly, and each reference switch closes once. The C_S plates float during the preset, so X stays negative whichever code follows.
+     - The sub-ADC captures each comparator in a latch as PRESET falls, which the clock generator places 0.71 ns after STROBE1 at ss_cold, and gives DH, DL and DZ one-hot from then until PHI2 falls. An undecided comparator leaves D = 0 exactly, and each reference switch closes once. The C_S plates float during the preset, so X stays negative whichever code follows.
      - ``sub_adc`` bench at every corner (an input 0.1 mV from the threshold), ``clock`` bench (``preset_after_strobe_ns``), ``stage_short`` at ss_cold (``faulty_conversions``).
    * - W2
      - The PHI2 budget does not close at ss_cold: the coarse start, the opposing fine current and the largest coarse end need about 7.3 ns against 6.2 ns.
      - serious
-     - The preset ends on an RC in the clock generator (0.42 ns after PHI2 rises at ss_cold), and the transfer starts as soon as the captured code is on the plates, about 0.95 ns after PHI2 rises there, not the 0.7 ns budgeted (see the design notes: a start under the preset moved X before a late code arrived). OUT is preset to PL and PH just outside the residue range, the coarse current is halved to move X at about 0.3 V/ns, and the fine source runs from the start against the coarse one, so there is no hand-off. PHI2 lasts 5.73 ns at ss_cold.
-     - ``stage`` at every corner: ``e2_margin_ns`` (row ``e2_margin``, at least 0.5 ns, pending); ``clock`` bench, row ``transfer_phase``. The extraction is not simulated yet (pending ``core_layout``).
+     - The preset starts at the sampling edge, its pulse ends on an RC in the clock generator (0.42 ns after PHI2 rises at ss_cold), and its switches hold OUT until the captured code is on the plates. The transfer starts about 1.1 ns after PHI2 rises there, 0.3 ns after the code, not the 0.7 ns budgeted (see the design notes: a start under the preset moved X before a late code arrived). OUT is preset to PL and PH just outside the residue range, the coarse ramp moves X at about 0.2 V/ns at ss_cold, and the fine source runs from the start against the coarse one, so there is no hand-off. PHI2 lasts 5.78 ns at ss_cold.
+     - ``stage`` at every corner: ``e2_margin_ns`` (row ``e2_margin``); ``stage_threshold`` at ss_cold (row ``function_threshold``); ``clock`` bench, row ``transfer_phase``. The phase latch is simulated from its drawing, the rest of the core is not yet (pending ``core_layout``).
    * - W3
      - A split with PHI2 of 6.2 ns leaves the next stage too little time, and a 45 % or 55 % CLK moves both phases by 0.5 ns.
      - serious
-     - PHI2 is CLK low plus an RC delay (5.73 ns at ss_cold with a 50 % CLK on the ``clock`` bench) and PHI1 tracks for 3.41 ns there. The clock generator keeps its gaps at 47 % and 53 %, but at ss_cold a 53 % CLK leaves the transfer too little time: two conversions of twelve miss their crossing (``make duty``, recorded), so the datasheet states 50 % and the range is still open with row ``e2_margin``.
+     - PHI2 is CLK low plus an RC delay (5.78 ns at ss_cold with a 50 % CLK on the ``clock`` bench) and PHI1 tracks for 3.39 ns there. The clock generator keeps its gaps at 47 % and 53 %, and the short stage bench finds every crossing at both at ss_cold and ff_hot (``make duty``, recorded, at least 0.54 ns of E2 margin). A 47 % CLK leaves PHI1 3.09 ns of tracking at ss_cold, under the budget, so the datasheet states 50 % to 53 %.
      - ``clock`` bench at 47, 50 and 53 % (rows ``transfer_phase`` and ``tracking_phase`` at 50 %); ``make duty`` (stage_short at ss_cold and ff_hot with 47 % and 53 %, recorded); ``sampler_tone`` memory at every corner.
    * - W4
      - A detector with a 0.45 ns time constant lags the coarse ramp and cannot read "not crossed" during it.
      - serious
-     - Not built in this revision: the fine detector is still the wide always-on cell. The coarse end is held at 60 to 75 mV at every corner (coarse pair 14:17) so that the fine phase lasts at least 1.7 ns, about three detector delays.
+     - Not built in this revision: the fine detector is still the wide always-on cell. The coarse end is held at 50 to 70 mV at every corner (coarse pair 14:14) so that the fine phase lasts at least 1.5 ns at ff_hot, about three detector delays.
      - pending ``noise``; ``stage_short`` at ff_hot (``fine_min_ns``, ``inl_mv``).
    * - W5
      - C_X of at most 120 fF cannot be met with the drawn wiring, so the noise gain of X is about 1.25.
@@ -140,5 +140,10 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - W7
      - With 2.3 ns of tracking the memory of the previous conversion is about 0.66 mV.
      - minor
-     - PHI1 tracks for at least 3.3 ns at ss_cold (3.41 ns on the ``clock`` bench).
+     - PHI1 tracks for at least 3.3 ns at ss_cold (3.39 ns on the ``clock`` bench).
      - ``sampler_tone`` bench at every corner, row ``sampler_memory``; ``clock`` bench, row ``tracking_phase``.
+   * - T1
+     - At ss_cold the transfer started 1.1 ns into PHI2 and the drawn latch added 0.5 ns, so conversions beside a threshold missed PHI2.
+     - serious
+     - Three-gate start, preset held until the code, latch redrawn.
+     - ``stage_threshold`` at ss_cold, row ``function_threshold``.

@@ -41,6 +41,26 @@ def test_settling_brings_forced_thresholds_back(force_high, force_low):
     assert windows >= pipeline.HOLD_WINDOWS
 
 
+# Parameters the model bench measured at ff_hot on commit 9935880. Each comparator's two events are about
+# as frequent at balance there, and with an 11 mV trim step the engine dithers over three codes.
+BALANCED = dict(vref_mv=397.8, gain=1.99885, offset_mv=(5.01, 4.72, 4.43), overshoot_mv=(0.0, 0.0, 1.157, -7.14),
+                threshold_high_mv=99.69, threshold_low_mv=-99.69, trim_step_mv=11.17, range_high_mv=180.81,
+                range_low_mv=-180.81, noise_uv=307.4)
+
+
+def test_a_dither_over_three_codes_settles():
+    stage = StageModel(StageParameters(**BALANCED), seed=pipeline.CALIBRATION_SEED)
+    code_high, code_low, windows = pipeline.settle(stage)
+    assert -1 <= code_high <= 1 and -1 <= code_low <= 1
+    assert windows >= 2 * pipeline.HOLD_WINDOWS
+
+
+def test_a_walk_still_moving_at_the_limit_fails():
+    stage = StageModel(force_high_mv=40.0, force_low_mv=-30.0, seed=4)
+    with pytest.raises(pipeline.PipelineError, match="still moving"):
+        pipeline.settle(stage, limit=pipeline.HOLD_WINDOWS - 1)
+
+
 def test_held_code_takes_the_lower_on_a_tie():
     assert pipeline.held_code([2, 3, 3, 2]) == 2
     assert pipeline.held_code([2, 3, 3]) == 3

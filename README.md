@@ -20,45 +20,47 @@ without an opamp. The output is preset to levels just outside the residue range,
 
 ## Results
 
-The stage's figures come from its schematic, with the wire loads that the drawn core's extraction measured on X, OUT, the C_A bottom plates and the core's own nets, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The drawn core predates this revision of the transfer, so signoff/core.toml does not match it to the schematic now (listed in signoff/pending). The table comes from the CI run of commit 3b2cb2d on a clean clone, which is the design of this commit. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
+The stage's figures come from its schematic, with the phase latch as extracted from its drawing and, for the rest of the core, the wire loads that the drawn core's extraction measured on X, OUT, the C_A bottom plates and the core's own nets, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The rest of the drawn core predates this revision of the transfer, so signoff/core.toml does not match it to the schematic now (listed in signoff/pending). The table comes from the CI run of commit 9935880 on a clean clone, whose design is that of this commit, except the SNDR row: its model bench stopped at ff_hot in that run on a settling check of the calibration walk, since widened (design notes), and the SNDR figures come from the model bench on this commit outside CI. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | stage | met |
 | faulty conversions, 12 from -402 to +402 mV and one at a threshold | 0 | 0 | 0 | 0 | stage_short | met (own row) |
-| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.098 | 0.276 | 0.111 | stage | met on the schematic; the extracted core is not simulated |
-| residue nonlinearity, stretch (mV) | 0.3 | 0.098 | 0.276 | 0.111 | stage | met on the schematic |
-| stage gain | 1.994 to 2.006 | 1.9969 | 1.9969 | 1.9967 | stage | met |
-| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 299.3 | 300.1 | 300.6 | noise | not met |
-| power (mW) | 1.8 at tt | 1.783 | | | stage | met |
-| last E2 before PHI2 falls (ns) | at least 0.5 | 1.232 | 0.241 | 1.730 | stage | not met at ss_cold (own row) |
-| conversions whose range flags disagree with the held residue | 0 | 7 | 7 | 8 | stage_short | not met (own row) |
-| PHI2 at ss_cold, PHI1 tracking at ss_cold (ns) | at least 5.6 and 3.3 | | 5.728, 3.412 | | clock | met (own rows) |
-| input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.0059 | 0.0235 | 0.0063 | sampler_tone | met (own row) |
-| memory of the previous conversion (mV) | 0.1 | 0.0023 | 0.0002 | 0.0048 | sampler_tone | met (own row) |
-| coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.248 | 0.269 | 0.215 | coarse_loop | not met (own rows) |
-| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 12.22 worst of 30 samples | | | trim | met |
-| sub-ADC threshold error before trim (mV) | printed | 30.78 worst of 30 samples | | | trim | printed |
-| faulty conversions over mismatch samples | 0 | 1 in 10 samples | | | stage_mismatch | not met (own row) |
-| SNDR of the 10-bit pipeline model, 39.93 MHz at -1 dBFS (dB) | 55 | 57.04 | 56.79 | 56.32 | model | met |
-| residue nonlinearity, model against transistors (mV) | 0.15 | 0.045 | 0.064 | 0.040 | stage | met |
-| stage gain as the model takes it | 1.994 to 2.006 at tt | 1.9973 | | | model_transfer | met (own row) |
+| faulty conversions beside both thresholds, each after a residue near zero | 0 | | 0 | | stage_threshold | met (own row) |
+| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.129 | 0.198 | 0.179 | stage | met on the schematic; the extracted core is not simulated |
+| residue nonlinearity, stretch (mV) | 0.3 | 0.129 | 0.198 | 0.179 | stage | met on the schematic |
+| stage gain | 1.994 to 2.006 | 1.9968 | 1.9970 | 1.9972 | stage | met |
+| input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 304.6 | 304.5 | 307.4 | noise | not met |
+| power (mW) | 1.8 at tt | 1.762 | | | stage | met |
+| last E2 before PHI2 falls (ns) | at least 0.5 | 1.801 | 0.877 | 2.380 | stage | met (own row) |
+| conversions whose range flags disagree with the held residue | 0 | 7 | 7 | 7 | stage_short | not met (own row) |
+| PHI2 at ss_cold, PHI1 tracking at ss_cold (ns) | at least 5.6 and 3.3 | | 5.777, 3.392 | | clock | met (own rows) |
+| input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.0054 | 0.0238 | 0.0057 | sampler_tone | met (own row) |
+| memory of the previous conversion (mV) | 0.1 | 0.0020 | 0.00003 | 0.0043 | sampler_tone | met (own row) |
+| coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.257 | 0.276 | 0.221 | coarse_loop | not met (own rows) |
+| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.98 worst of 30 samples | | | trim | met |
+| sub-ADC threshold error before trim (mV) | printed | 28.32 worst of 30 samples | | | trim | printed |
+| faulty conversions over mismatch samples | 0 | 0 in 10 samples | | | stage_mismatch | met (own row) |
+| SNDR of the 10-bit pipeline model, 39.93 MHz at -1 dBFS (dB) | 55 | 56.89 | 57.27 | 56.31 | model | met |
+| residue nonlinearity, model against transistors (mV) | 0.15 | 0.048 | 0.034 | 0.064 | stage | met |
+| stage gain as the model takes it | 1.994 to 2.006 at tt | 1.9978 | | | model_transfer | met (own row) |
 | calibration engine: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | calibration | met |
 | calibration engine flow: violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.777, 0.121 | | | flow | met |
 | calibration engine: core area (um2) | printed | 14005 | | | flow | printed |
-| drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the drawing predates this revision |
+| drawn phase latch: DRC errors, LVS, TRIP to EN falling (ns) | 0, match, 0.15 | 0, match, 0.073 | 0.123 | 0.050 | signoff/phase_latch.toml | met (own row on the extraction) |
+| drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the rest of the drawing predates this revision |
 
-The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 4.39, 3.98 and 3.55 mV at tt, -1.30, -2.02 and -2.41 mV at ss_cold and 7.85, 7.55 and 7.28 mV at ff_hot, so the three codes lie within 0.9 mV of each other at every corner.
+The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 0.97, 0.61 and 0.19 mV at tt, -4.73, -5.16 and -5.63 mV at ss_cold and 4.51, 4.33 and 4.20 mV at ff_hot, so the three codes lie within 0.9 mV of each other at every corner.
 
-The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin. This plot and the next come from `make stage` on commit 3b2cb2d, not from CI, which draws no plots:
+The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin. This plot and the next come from `make stage` on the design of commit 9935880, not from CI, which draws no plots:
 
 ![held residue and reconstruction error at tt](doc/residue_tt.png)
 
-One conversion in each sub-range of the same run shows the sequence. PHI2 rises about 0.3 ns after the sampling instant and the preset drives OUTP to PL and OUTN to PH, which takes the top-plate difference well below zero. The sub-ADC's code reaches the plates as the preset ends, and the transfer starts: the coarse ramp (EC high) carries the top plates through zero, the coarse detector ends its phase about 70 mV past zero at X, and the fine ramp, which has run against the coarse one from the start, brings them back until E2 falls, about 4 ns after PHI2 rose.
+One conversion in each sub-range of the same run shows the sequence. The preset starts at the sampling instant and drives OUTP to PL and OUTN to PH, and PHI2 rises about 0.3 ns later and connects the C_A plates and the next stage, which takes the top-plate difference well below zero. The preset switches hold OUT until the sub-ADC's code is on the plates, and the transfer starts: the coarse ramp (EC high) carries the top plates through zero, the coarse detector ends its phase 65 to 73 mV past zero at X, and the fine ramp, which has run against the coarse one from the start, brings them back until E2 falls, 3.2 to 3.7 ns after PHI2 rose.
 
 ![top plates, output and phases of one conversion a sub-range at tt](doc/waveforms_tt.png)
 
-The noise estimate at tt and 85 C (schematic, same CI run) is 121 uV from sampling, 85 uV from the next stage's sampling, 126 uV from the transfer switches, 196 uV from the fine detector and 116 uV from the fine ramp, each with its noise gain, 299 uVrms in all. The fine detector is still the wide always-on cell, so this row is the next piece of work.
+The noise estimate at tt and 85 C (schematic, same CI run) is 121 uV from sampling, 85 uV from the next stage's sampling, 126 uV from the transfer switches, 197 uV from the fine detector and 127 uV from the fine ramp, each with its noise gain, 305 uVrms in all. The fine detector is still the wide always-on cell, so this row is the next piece of work.
 
 Runs outside CI are in doc/recorded_runs.md: the stage_short bench with a 47 % and a 53 % CLK (at ss_cold a 53 % CLK leaves two conversions of twelve without a crossing), the breakdown of the residue error by its sources, and earlier runs on the stage before this revision (the drawn core's extraction, crossed corners, solver settings), each with the commit it ran on.
 
@@ -66,7 +68,7 @@ Runs outside CI are in doc/recorded_runs.md: the stage_short bench with a 47 % a
 
 The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. X, OUT and the nets that hand the transfer from the coarse to the fine phase (DONEC, DONEF, EF, EFB) have short dedicated runs of their own, and the phase control gates and preset drivers stand on the coarse detector and the coarse latch. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal3 line under the units. The array stands beside the core's spine, so X reaches the detectors on short Metal4 runs. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
 
-The drawing predates the second revision of the transfer (ramps from the same start, preset to PL and PH, split C_S plates, the start on the captured code), so it no longer matches the schematic, and its redraw is the next piece of layout work. signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
+The drawing predates the second revision of the transfer (ramps from the same start, preset to PL and PH, split C_S plates, the start on the captured code), so it no longer matches the schematic, and its redraw is the next piece of layout work. The phase latch alone is redrawn for this revision, in two rows facing one channel (406 um2 instead of 1770 um2, with about half the wiring), and every stage bench simulates it from its extraction. signoff/phase_latch.toml judges it alone: zero DRC errors, an LVS match, its stop delay (TRIP to EN) on benches/phase_latch.sp with the coarse ramp's switches as its load, and a planted layout fault that LVS must catch. signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
 
 ![the drawn core](doc/core_layout.png)
 
@@ -100,11 +102,11 @@ Every analog bench is a plain ngspice deck in benches/, and the command benches 
 | core | ip/core.spice | capacitors, both ramps, both detectors, both phase latches, preset switches, E2 |
 | caps | ip/caps.spice | C_S and C_A, four 100 fF cap_cmim units each, 4x4 common centroid |
 | sampler | ip/sampler.spice | bootstrapped input switches, top-plate switches, turn-off balance capacitors, reference switches, bootstrapped C_A output switches |
-| ramp_coarse | ip/ramp_coarse.spice | cascoded sources, I_C = 0.5 mA a side |
-| ramp_fine | ip/ramp_fine.spice | cascoded sources, I_F = 42 uA a side, steered under the cascodes |
+| ramp_coarse | ip/ramp_coarse.spice | cascoded sources, I_C = 0.3 mA, switched in series |
+| ramp_fine | ip/ramp_fine.spice | cascoded sources, I_F = 46 uA, steered under the cascodes, the dump cut off while E2 is low |
 | zcd_coarse | ip/zcd_coarse.spice | pair into a mirror and a skewed inverter, built-in offset before zero |
 | zcd_fine | ip/zcd_fine.spice | two resistor-loaded stages, a mirror stage and a replica slicer, built-in offset, always on |
-| phase_latch | ip/phase_latch.spice | phase latch armed once its detector has read not crossed, one AOI gate from trip to switch |
+| phase_latch | ip/phase_latch.spice | phase latch armed once its detector has read not crossed, one AOI gate from trip to switch; drawn in layout/core.py and simulated from its extraction |
 | strongarm, sub_adc, range_detector | ip/ | comparators with 4-bit capacitive trim of equal units |
 | ladder, bias, clock_gen | ip/ | reference taps and VCMX, bias lines of their own for each ramp and detector, phase generator |
 | core layout | layout/core.py | the KLayout script that draws the core; `make layout` |
@@ -114,13 +116,15 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 | bench | what it runs | figures |
 |---|---|---|
 | stage | the stage on a slow ramp over the full scale, 60 conversions (a command, boorza/stage_bench.py, that runs benches/stage.sp and then the stage model's transfer deck at the same corner) | faulty_conversions, inl_mv, gain, power_mw, offsets per code, timing, model_inl_mv, model_error_mv |
-| stage_short | eleven conversions from -402 to +402 mV | the same |
+| stage_short | eleven conversions from -402 to +402 mV and one at the lower threshold | the same |
+| stage_threshold | -99 to -95 mV each after -200 mV, +93 and +94 mV each after +200 mV, at ss_cold | the same |
 | stage_mismatch | four conversions at the ends of the range, for the mismatch samples | faulty_conversions |
 | noise | .noise of every term with its noise gain, at 85 C | input_uvrms, an estimate from .noise |
 | trim | the sub-ADC, range and offset figures of one mismatch sample, then the calibration rule | threshold_error_mv, untrimmed_error_mv |
 | sampler_tone | the sampler with its 50 ohm source and a full-scale 39 MHz tone | tracking_rms_mv, tracking_worst_mv, memory_mv |
 | coarse_loop | coarse detector, latch and ramp on a ramp of X | coarse_loop_ns, coarse_end_mv, coarse_trip_mv |
 | core_loop | the drawn core alone (signoff/core.toml), its extraction on a ramp of X | coarse_loop_ns, coarse_end_mv, coarse_trip_mv |
+| phase_latch | the drawn phase latch alone (signoff/phase_latch.toml), its extraction with the coarse ramp's switches as load | latch_start_ns, latch_arm_ns, latch_stop_ns, latch_stop_b_ns, latch_done_ns |
 | zcd_fine | fine detector on the fine phase's waveform | static and dynamic trip, delay, memory, arming |
 | trim_steps, range | sub-ADC thresholds at five codes; range thresholds at three common modes | recorded in doc/recorded_runs.md |
 | model | the stage model's parameters from block runs at the corner (benches/model_residue.sp, the sub-ADC and range thresholds, benches/noise.sp, benches/sampler_tone.sp), then a 10-bit pipeline of the model with an ideal back end on a 39.93 MHz tone at -1 dBFS | sndr_db and its error terms, the parameters |

@@ -6,7 +6,7 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
 on the next stage's sampling capacitors without an opamp. A coarse ramp and a fine ramp of opposite sign drive the output, two zero-crossing detectors end the two phases, and the fine detector's phase latch opens the next stage's top-plate switch (E2) at the crossing. A range detector flags residues beyond +-Vref/2, and a background calibration engine steps the comparators' 4-bit trims from those flags.
 
-Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout of the charge-transfer core (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 3b2cb2d (`signoff run signoff/boorza.toml` on a clean clone), on the schematic with the drawn core's measured wire loads. Rows that are not met are listed in signoff/pending with their reasons.
+Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 9935880 (`signoff run signoff/boorza.toml` on a clean clone), on the schematic with the phase latch as extracted from its drawing and the drawn core's measured wire loads for the rest of the core. Rows that are not met are listed in signoff/pending with their reasons.
 
 ## Operating conditions
 
@@ -17,7 +17,7 @@ Every figure below names where it comes from: the schematic (transistors with es
 | input | 0.8 Vpp differential at 0.6 V common mode, from a 50 ohm source |
 | reference REFP - REFN | 0.4 V differential (0.8 V and 0.4 V); the ladder draws about 97 uA from REFP to REFN |
 | bias IBIAS | 20 uA into the stage |
-| clock CLK | 100 MHz, 50 % duty; 47 % to 53 % is the aim, and at ss_cold a 53 % CLK does not leave the transfer enough time yet (doc/recorded_runs.md, "CLK duty cycle") |
+| clock CLK | 100 MHz, 50 % to 53 % duty; 47 % is the aim, and at ss_cold it leaves PHI1 too little tracking (see Timing) |
 | load on OUTP, OUTN | the next stage's sampling network (benches/next_stage.spice) |
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, fast resistors and capacitors).
@@ -43,44 +43,47 @@ The calibration engine (rtl/calibration_engine.sv) is a separate logic block wit
 
 ## Timing
 
-One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the falling edge of PHI1E, on the CLK falling edge, is the sampling instant. The comparators decide right after it. PHI2 rises an RC delay later and lasts until an RC delay after CLK rises, so it is longer than CLK low, and PHI1 starts again an RC delay after PHI2 has fallen. PRESET pulses at the start of PHI2 and ends on an RC. It drives OUTP to PL (about 0.15 VDD) and OUTN to PH (about 0.9 VDD), just outside the residue range, while the sub-ADC's code is captured and applied as it ends. The coarse ramp, which has been running into the preset switches, then carries the top plates past zero, and the fine ramp, which runs against it from the start, returns them until E2 falls.
+One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the falling edge of PHI1E, on the CLK falling edge, is the sampling instant. The comparators decide right after it. PHI2 rises an RC delay later and lasts until an RC delay after CLK rises, so it is longer than CLK low, and PHI1 starts again an RC delay after PHI2 has fallen. PRESET rises at the sampling instant and drives OUTP to PL (about 0.15 VDD) and OUTN to PH (about 0.9 VDD), just outside the residue range. Its pulse ends on an RC, when the sub-ADC's code is captured, and the preset switches hold OUT until the code is on the plates, so the C_A plates and the next stage's capacitors are on the levels too. Then both ramps start: the coarse ramp carries the top plates past zero, and the fine ramp, which runs against it from the start, returns them until E2 falls.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| PHI2 width with a 50 % CLK (ns), at least 5.6 at ss_cold | | 5.728 | | schematic, clock bench |
-| PHI1 tracking, PHI1 rising to PHI1E falling (ns), at least 3.3 at ss_cold | | 3.412 | | schematic, clock bench |
-| latest E2 fall after PHI2 rises (ns) | 4.27 | 5.48 | 3.65 | schematic, stage bench |
-| least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.232 | 0.241 | 1.730 | schematic, stage bench |
-| shortest fine phase (ns) | 2.07 | 2.58 | 1.83 | schematic, stage bench |
-| coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.248 | 0.269 | 0.215 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
+| PHI2 width with a 50 % CLK (ns), at least 5.6 at ss_cold | | 5.777 | | schematic, clock bench |
+| PHI1 tracking, PHI1 rising to PHI1E falling (ns), at least 3.3 at ss_cold | | 3.392 | | schematic, clock bench |
+| latest E2 fall after PHI2 rises (ns) | 3.73 | 4.90 | 3.04 | schematic, stage bench |
+| least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.801 | 0.877 | 2.380 | schematic, stage bench |
+| least time from E2 to the fall of PHI2, inputs beside both thresholds (ns) | | 0.539 | | schematic, stage_threshold bench |
+| shortest fine phase (ns) | 1.78 | 2.27 | 1.50 | schematic, stage bench |
+| coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.257 | 0.276 | 0.221 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
+| phase latch, TRIP rising to EN falling (ns), at most 0.15 | 0.073 | 0.123 | 0.050 | extracted phase latch, phase_latch bench |
 
-At ss_cold the preset ends 0.42 ns after PHI2 rises and the transfer starts with the captured code, about 0.95 ns after it. The stage is meant for a CLK duty cycle of 47 % to 53 %, but at ss_cold a 53 % CLK shortens PHI2 so much that two conversions of twelve miss their crossing (doc/recorded_runs.md), so only 50 % is stated here.
+At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.8 ns after PHI2 rises and the ramps start 0.3 ns after the code. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
 
 ## Performance
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | schematic, stage bench |
-| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.098 | 0.276 | 0.111 | schematic, stage bench |
-| stage gain | 1.994 to 2.006 | 1.9969 | 1.9969 | 1.9967 | schematic, stage bench |
-| input-referred noise at 85 C (uVrms) | 200 | 299 | 300 | 301 | schematic, an estimate from .noise |
-| power (mW) | 1.8 at tt | 1.783 | 1.298 | 2.373 | schematic, stage bench |
-| threshold error after trim, 30 mismatch samples (mV) | 40 | 12.22 | | | schematic, trim bench |
-| faulty conversions over 10 mismatch samples | 0 | 1 sample | | | schematic, stage_mismatch bench |
-| conversions with a wrong range flag, of 12 | 0 | 7 | 7 | 8 | schematic, stage_short bench |
-| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 57.04 | 56.79 | 56.32 | model, its parameters from schematic block runs (model bench) |
-| model against transistors, residue nonlinearity (mV) | 0.15 | 0.045 | 0.064 | 0.040 | model and schematic, stage bench |
+| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.129 | 0.198 | 0.179 | schematic, stage bench |
+| stage gain | 1.994 to 2.006 | 1.9968 | 1.9970 | 1.9972 | schematic, stage bench |
+| input-referred noise at 85 C (uVrms) | 200 | 305 | 305 | 307 | schematic, an estimate from .noise |
+| power (mW) | 1.8 at tt | 1.762 | 1.300 | 2.326 | schematic, stage bench |
+| threshold error after trim, 30 mismatch samples (mV) | 40 | 9.98 | | | schematic, trim bench |
+| faulty conversions over 10 mismatch samples | 0 | 0 | | | schematic, stage_mismatch bench |
+| faulty conversions beside both thresholds, each after a residue near zero | 0 | | 0 | | schematic, stage_threshold bench |
+| conversions with a wrong range flag, of 12 | 0 | 7 | 7 | 7 | schematic, stage_short bench |
+| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 56.89 | 57.27 | 56.31 | model, its parameters from schematic block runs (model bench, outside CI on this commit) |
+| model against transistors, residue nonlinearity (mV) | 0.15 | 0.048 | 0.034 | 0.064 | model and schematic, stage bench |
 | calibration bench failures | 0 | 0 | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | flow violations | 0 | 0 | | | OpenROAD flow of the calibration engine |
 | worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
 | worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
 
-The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags, the E2 margin at ss_cold, one mismatch sample whose residue offset reaches the range limit, and the coarse loop. The model's SNDR at tt is 57.04 dB, with 146 uVrms from the stage gain against the ideal weight of 2.
+The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.89 dB, with 118 uVrms from the stage gain against the ideal weight of 2.
 
 The range flags are wrong because the range detector, strobed on PHI1, reads OUT after the switches on it have released, when OUT no longer holds the held residue (design notes). RH, RL, FH and FL should therefore not be used yet.
 
-The drawn core predates this revision, so the stage is not judged on its extraction now. The last extracted runs, on the stage before this revision, are in doc/recorded_runs.md.
+The phase latch is simulated from its extraction in every bench. The rest of the drawn core predates this revision, so the stage is not judged on its extraction now. The last extracted runs of the whole core, on the stage before this revision, are in doc/recorded_runs.md.
 
 ## Offsets before and after trim
 
@@ -103,26 +106,27 @@ The noise bench combines .noise runs of each part with its noise gain to the inp
 | sampling | 121 | 107 | 129 |
 | next stage's sampling | 85 | 76 | 93 |
 | transfer switches | 126 | 147 | 110 |
-| fine detector | 196 | 203 | 186 |
-| fine ramp | 116 | 100 | 135 |
-| total | 299 | 300 | 301 |
+| fine detector | 197 | 205 | 187 |
+| fine ramp | 127 | 109 | 148 |
+| total | 305 | 305 | 307 |
 
 ## Area
 
 | block | area | as reported by |
 |---|---|---|
 | charge-transfer core, drawn before this revision | 49,843 um2 | the bounding box of the layout (signoff/core.toml) |
+| phase latch, drawn for this revision | 406 um2 | the bounding box of the layout (signoff/phase_latch.toml) |
 | calibration engine | 14,005 um2 core area | the OpenROAD flow (flow bench) |
 
 The rest of the stage (sampler, sub-ADC, range detector, ladder, bias, clock generator) is not drawn yet.
 
 ## Curves
 
-The curves come from make targets on commit 3b2cb2d, not from CI, which draws no plots. Held residue and reconstruction error against the input, slow ramp at tt (schematic, `make stage`):
+The curves come from make targets on the design of commit 9935880, not from CI, which draws no plots. Held residue and reconstruction error against the input, slow ramp at tt (schematic, `make stage`):
 
 ![held residue and reconstruction error at tt](residue_tt.png)
 
-Spectrum of the 10-bit pipeline built from the stage model at tt (`make model`, model bench):
+Spectrum of the 10-bit pipeline built from the stage model at tt (model bench and `python3 -m boorza.pipeline` on its parameters, as `make model` does):
 
 ![model spectrum at tt](model_spectrum_tt.png)
 
@@ -130,6 +134,6 @@ Trim codes of the calibration engine after each window, from a forced +-50 mV co
 
 ![calibration converging](calibration.png)
 
-The drawn charge-transfer core, before this revision (`make layout-png`):
+The drawn charge-transfer core, before this revision except its phase latches (`make layout-png`):
 
 ![the drawn core](core_layout.png)

@@ -429,7 +429,14 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | e2_margin | 7-unit fine ramp | 0.41 ns at ss_cold (stage_short) |
 | e2_margin | coarse pair 14:17 | 0.46 ns at ss_cold (stage_short); the first conversion after a code change ends its coarse phase about 100 mV past zero instead of about 67 mV |
 | e2_margin | transfer started on the captured code, fine detector offset centred | 0.241 ns at ss_cold, 1.232 ns at tt, 1.730 ns at ff_hot (stage, CI run of 3b2cb2d) |
+| function_threshold | design of commit 2d9e730, phase latch as drawn | 7 of 14 faulty at ss_cold (stage_threshold, run with +96 and +98 mV as the upper inputs) |
+| function_threshold | start path of three gates, preset from the sampling edge, coarse pair 14:15, E2 gate on ARMF and EFB, latch redrawn | 0 of 14 faulty, 0.59 ns to spare at ss_cold (stage_threshold); the -402 mV conversions of an alternating +-402 mV sequence ended 0.04 ns after PHI2 |
+| function_threshold | preset held until the code, coarse ramp 0.3 mA, pair 14:14, fine ramp 8 units, XR4 13.7 um | 0 of 14 faulty, 0.54 ns to spare at ss_cold (stage_threshold, commit 9935880, outside CI); the alternating sequence keeps 0.62 ns |
+| power | phase latch simulated from its old drawing | 1.850 mW at tt (stage_short) |
+| power | latch redrawn, dump branches on only while E2 is high, detector enabled by one NOR3, SEEN latch gone | 1.769 mW at tt (stage_short, commit 9935880, outside CI) |
 | function_mismatch | fine detector's load XR4 shortened to centre the residue offset | 1 of 10 samples beyond the range at tt (stage_mismatch, CI run of 3b2cb2d); the offset's spread over the samples is 10.5 mV sigma |
+| function_mismatch | transfer of commit 9935880, XR4 13.7 um, offsets -5.6 to +4.5 mV over the corners | 0 of 10 samples, met (stage_mismatch, CI run of 9935880) |
+| e2_margin | transfer of commit 9935880 | 1.801 ns at tt, 0.877 ns at ss_cold, 2.380 ns at ff_hot, met (stage, CI run of 9935880) |
 
 ## Clock generator nodes named like its ports
 ngspice folds case, so an internal node named clk was the port CLK and one inverter drove its output onto the clock input without any error, and an internal preset was the port PRESET. Internal nodes now have names no port uses (clk_buf, pulse).
@@ -439,3 +446,37 @@ A kit gate reading a slow RC edge adds 0.2 to 0.6 ns at ss_cold, about three tim
 
 ## Sub-ADC capture latch
 A clocked StrongARM as the capture latch took 145 to 180 ps at tt and up to 320 ps at ss_cold, because its inputs are logic levels and its internal nodes collapse together, so it was replaced by a cross-coupled latch written during the preset. With one write tail shared by set and reset, a QH rising after the preset still reached the latch node through the floating tail, and at ss_cold DZ came up and DH replaced it 1.7 to 2 ns later. The set switch now sits next to the latch node and the reset has its own tail. Plain readout gates let the wrong output start to rise while the latch settled, so each latch node is read by an inverter whose NMOS source is the other node, which pulls low only once the two nodes are a threshold apart. The reset side is the stronger, so an undecided comparator leaves D = 0.
+
+## Transfer past the end of PHI2 at ss_cold
+With the phase latch simulated from its drawing, stage_short at ss_cold left conversions without a fine crossing, and so did the schematic for an input just beyond the lower threshold after one near -200 mV. The stage_threshold bench (inputs from -99 to -95 mV each after -200 mV, and two just below the upper threshold each after +200 mV) left 7 of 14 conversions without a crossing on the design of commit 2d9e730. Reading one conversion at a time on the stage_short deck at ss_cold (schematic, runs outside CI) showed where the 5.7 ns of PHI2 went:
+
+| step, after PHI2 rises | commit 2d9e730 | commit 9935880 |
+|---|---|---|
+| preset switches closed (PRESETD and PRESETDB) | 0.28 to 0.74 ns | from the sampling edge to 0.97 ns, one gate after the code |
+| OUT difference as the switches open, against about -0.7 V of PL - PH | +0.12 to -0.44 V, following the residue before | -0.43 to -0.65 V, following the levels' droop |
+| code from the sub-ADC | 0.60 to 0.65 ns | 0.60 to 0.65 ns |
+| CODEB falling to EC rising | 0.72 ns (0.36 ns in the NOR that made STARTC, 0.36 ns in the latch) | 0.31 ns |
+| X as TRIPC rises, and as the coarse ramp stops | 54 to 62 mV, 64 to 72 mV | 48 to 56 mV, 59 to 69 mV |
+| fine slope at X | 27 mV/ns | 27.5 mV/ns, with an X swing of 0.2 V/ns in the coarse phase instead of 0.17 |
+| TRIPF rising to E2 falling | 0.37 ns, three gates through DONE | 0.36 ns, two gates and the E2 gate |
+| latest E2 fall, and PHI2 | 5.58 ns of 5.73 ns | 4.78 ns of 5.78 ns (4.93 ns with the drawn latch) |
+
+The start path ran through a NOR2 of PHI2B and CODEB, with its two PMOS in series, into both latches' START and 40 fF of wiring, and then through a stack of three 3 um NMOS on OFF. The preset reached the PMOS switch three gates after PRESET, so the switches conducted for about 0.35 ns, mostly after PHI2 had connected the C_A plates and the next stage's 400 fF, and OUT was left between the residue before and its levels. The coarse detector, whose 14:17 pair had been set when the ff_hot coarse end was the limit, trips about 80 mV past its static point at the 0.17 V/ns that X moved at ss_cold, and each millivolt of coarse end costs about 37 ps of fine phase there. The drawn latch added its own wiring (25 fF on OFF, 20 fF on ARM, 10 to 15 fF on START, EN, DONE and TRIP), which delayed the start by 0.15 ns, the coarse stop by 17 ps (5 mV more coarse end) and E2 by 0.13 ns.
+
+A first repair (start path, preset from the sampling edge, coarse pair 14:15, the E2 gate, the redrawn latch) passed stage_threshold with 0.59 ns to spare, but a sequence that alternates between -402 and +402 mV then left the -402 mV conversions at ss_cold without time (-0.04 ns), and a full-scale step up gained time. The next stage's top plates float until E2 rises, about 0.4 ns into PHI2 at ss_cold, so the preset's step on its bottom plates drove them 0.5 V off their bias (NTN reached 1.2 V), and they settled back through their switch after the preset switches had opened, pulling OUT and the start of the coarse ramp with them, by as much as 0.1 V at X. A faster E2 (PHI2B from an inv_8, larger E2 pull-ups) brought E2 up at 0.17 ns but cost 20 uW and did not remove the settling. The repair kept is to hold the preset until the code arrives, so the top plates settle under it. That makes every start the full swing from the levels, which the conversions at the top of the range pay for, so the coarse ramp went to 0.3 mA with the pair at 14:14, and the fine ramp to 8 units. Enabling the coarse detector only when the code arrives saved 15 uW, but the detector then woke too late for a conversion at the bottom of the range after one at the top, whose start lies close to the trip point, and the coarse end grew so much that the margin fell by up to 0.8 ns, so the detector still comes on at the end of the PRESET pulse.
+
+What was built:
+- CODEB is high whenever PHI2 is low, because the sub-ADC's outputs are closed then, so an inv_8 makes STARTC from CODEB (nor3_2), and the latch's OFF stack is 6 um a device with a 12 um pull-up on EN.
+- PRESET starts at the sampling edge, from a clock tap of its own, and still ends on the RC behind PHI2's start node, 0.71 ns after STROBE1 at ss_cold (XRP 31 um). The preset switches stay closed during PHI2 until one gate after CODEB falls, so OUT, the C_A plates and the next stage's capacitors are on the levels when the ramps start, three gates after CODEB. What is left of the history is the levels' own droop, up to 0.2 V at OUT from a run of residues at one end of the range, because each preset moves about 0.3 pC into 4 pF.
+- The coarse ramp carries 0.3 mA (60 units), the coarse pair is 14:14 (static trip -23 mV at tt, -26 mV at ss_cold, -20 mV at ff_hot) and the fine ramp has 8 units. The fine detector's XR4 is 13.7 um, which moves the residue offsets by about +5 mV and centres them over the corners.
+- E2 is one AOI gate on the armed fine latch's ARM, now a port of the latch, and the fine ramp's EFB, so the DONE path and its wiring are off the way to E2.
+- PHI2 ends later (XRL 26 um): 5.78 ns, with 3.39 ns of tracking at ss_cold.
+- The phase latch is redrawn in two rows facing one channel, 406 um2 instead of 1770 um2, with about half the wiring (OFF 7.3 fF, ARM 8.4 fF, START 11.1 fF, EN 9.0 fF, TRIP 6.8 fF). On its own bench the extraction is about 10 % slower than the schematic.
+
+The drawn latch's wiring costs power, about 58 uW at tt with the old drawing and about 20 uW with the new one, and the complete preset costs about 25 uW. The fine ramp's dump branches therefore carry current only while E2 is high, from PHI2 rising to the fine stop, and the coarse detector is enabled by one NOR3 from the end of the PRESET pulse instead of through the SEEN latch, which is gone. stage_short at tt read 1.769 mW (run outside CI of commit 9935880, drawn latch).
+
+On the same design with the drawn latch (runs outside CI): stage_threshold at ss_cold has no faulty conversion and 0.54 ns from the last E2 to the fall of PHI2, the alternating sequence at ss_cold leaves at least 0.62 ns, and the sequence +0.05, +0.4, +0.05, -0.4, +0.05, +0.3, -0.35, +0.1, -0.25, +0.35, -0.4, +0.4 V at tt with VDD at 1.08 V leaves at least 1.35 ns. With the kit's standard cells also extracted from their layouts (a configuration outside the project, on the design before the preset hold), stage_threshold and stage_short at ss_cold ended 0.66 and 0.84 ns before PHI2 fell.
+
+## Calibration walk of the model over three codes
+In the CI run of commit 9935880 the model bench stopped at ff_hot: the trim codes were still moving after 400 windows. With the residue offsets centred (+4.2 to +4.5 mV at ff_hot), each comparator's two events are about as frequent at balance, and with the 11 mV trim step of ff_hot a window's random surplus of either kind stepped the code, so the walk went on over three neighbouring codes, while the settling check asked for two. The check now also takes a walk that has kept within three neighbours for twice the hold, 64 windows, with the code held most often. The model then settles at codes 0 and 0 at ff_hot after 64 windows (SNDR 56.31 dB), and tests/test_pipeline.py holds those parameters as a case.
+

@@ -2,20 +2,20 @@
 
 These runs are too long for CI or sit outside its corners, so they are make targets whose results are written down here, failures included. Every figure comes from the schematic unless its section says it comes from the drawn core's extraction.
 
-Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage in this round; the runs that were are the duty-cycle run and the breakdown, which come first.
+Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage; the runs that were are the duty-cycle run, on the design of commit 9935880, and the breakdown, on that of commit 3b2cb2d, which come first.
 
 ## CLK duty cycle
 
-`make duty` runs the stage_short bench (twelve conversions) at ss_cold and ff_hot with the CLK high for 47 % and for 53 % of the period, on the design of commit 3b2cb2d (schematic with the drawn core's wire loads). PHI2 is CLK low plus an RC delay, so a 53 % CLK shortens it by 0.3 ns.
+`make duty` runs the stage_short bench (twelve conversions) at ss_cold and ff_hot with the CLK high for 47 % and for 53 % of the period, on the design of commit 9935880 (schematic with the phase latch as extracted from its drawing and the drawn core's wire loads). PHI2 is CLK low plus an RC delay, so a 53 % CLK shortens it by 0.3 ns.
 
 | figure | ss_cold, 47 % | ss_cold, 53 % | ff_hot, 47 % | ff_hot, 53 % |
 |---|---|---|---|---|
-| faulty conversions of 12 | 0 | 2 | 0 | 0 |
-| residue nonlinearity on these 12 (mV) | 1.58 | 0.29 | 0.077 | 0.069 |
-| gain | 2.0025 | 2.0053 | 1.9960 | 1.9961 |
-| least E2 margin before PHI2 falls (ns) | 0.41 | 0.02 | 1.98 | 1.39 |
+| faulty conversions of 12 | 0 | 0 | 0 | 0 |
+| residue nonlinearity on these 12 (mV) | 1.77 | 0.50 | 0.108 | 0.128 |
+| gain | 2.0062 | 1.9972 | 1.9962 | 1.9966 |
+| least E2 margin before PHI2 falls (ns) | 1.16 | 0.54 | 2.65 | 2.06 |
 
-At ss_cold with a 53 % CLK two conversions (-150 and +350 mV) miss their crossing, because the transfer, which starts about 0.95 ns after PHI2 rises there, no longer fits in the shorter PHI2. The stage therefore does not yet work over the 47 % to 53 % range that the datasheet is meant to state; this belongs with the E2 margin (pending row e2_margin). At 47 % the nonlinearity of 1.58 mV on this bench comes from its twelfth input, at the lower threshold, whose late decision leaves 2.3 mV of error against about 1 mV for its neighbours (pending item threshold_input). The range flags read clear in every conversion, as in every run of this design (row flag_errors).
+Every conversion finds its crossing at both duty cycles. At 47 % the nonlinearity and the gain on this bench come from its twelfth input, at the lower threshold after +402 mV, which lies about 2 mV off the line of its code at ss_cold (pending item threshold_input); this bench has no row on them. A 47 % CLK also leaves PHI1 3.09 ns of tracking at ss_cold (clock bench), under the 3.3 ns of the tracking budget, and the sampler's memory was not measured there, so the datasheet states 50 % to 53 %. The range flags read clear in every conversion, as in every run of this design (row flag_errors).
 
 ## Residue error by its sources
 
