@@ -68,11 +68,15 @@ set num_threads=1
 
 * upper threshold
 * Conversions 4 and 5 both take the trial input, and conversion 5 is read at mid-PHI2. The search
-* closes on the input where DH first appears, so near it the comparator decides late, and at
-* ss_cold close to the capture itself. Only the sources change, so the circuit is not reloaded.
+* closes on the input where DH first appears, to 1 nV, so its last trials decide just as the preset
+* ends and leave the capture latch nearly balanced. threshold_capture_ns is the latest code of
+* conversion 5 after its preset ends over all the trials. Only the sources change, so the circuit
+* is not reloaded.
 let near_low = 0.09
 let near_high = 0.11
 let probes = vector(2)
+let arrivals = vector(2)
+let trial_latest_ns = 0
 let side = 0
 foreach trial 0.09 0.11
   alter vneara dc = $trial
@@ -93,7 +97,7 @@ if probes[0] > 0.5 or probes[1] < 0.5
   echo "error: the upper threshold is not between 90 and 110 mV"
   quit 1
 end
-while near_high - near_low > 10e-6
+while near_high - near_low > 1e-9
   let near_trial = (near_low + near_high) / 2
   alter vneara dc = $&near_trial
   alter vnearb dc = $&near_trial
@@ -101,10 +105,32 @@ while near_high - near_low > 10e-6
   let probe = -99
   meas tran probe find v(dh) at=57n
   let const.probes[0] = probe
+  * the code of conversion 5 after its preset ends: the outputs are one-hot, so their sum rises
+  * through VDD/2 when the first of them does; no code by the end of the run fails the measure
+  let half = v(vdd)[0] / 2
+  let outputs = v(dh) + v(dl) + v(dz)
+  let t_pre = -1
+  let t_code = -1
+  meas tran t_pre when v(preset)=$&half fall=1 td=50n
+  if t_pre > 0
+    meas tran t_code when outputs=$&half rise=1 td=$&t_pre
+  end
+  let arrival_ns = (t_code - t_pre) * 1e9
+  if t_pre < 0 or t_code < 0
+    let arrival_ns = -99
+  end
+  let const.arrivals[0] = arrival_ns
   setplot const
   if probes[0] < -9
     echo "error: the threshold search could not read DH"
     quit 1
+  end
+  if arrivals[0] < -9
+    echo "error: the threshold search could not read the end of the preset or the code after it"
+    quit 1
+  end
+  if arrivals[0] > trial_latest_ns
+    let trial_latest_ns = arrivals[0]
   end
   if probes[0] > 0.5
     let near_high = near_trial
@@ -309,7 +335,8 @@ if decisions[2] > clear_decision_ns
   let clear_decision_ns = decisions[2]
 end
 print capture_ns code_errors overlap early released_ns late_release sub_adc_ua
-print threshold_mv bracket_uv near_below_code near_above_code near_capture_ns
+let threshold_capture_ns = trial_latest_ns
+print threshold_mv bracket_uv near_below_code near_above_code near_capture_ns threshold_capture_ns
 print near_below_decision_ns near_above_decision_ns clear_decision_ns window_ns
 .endc
 .end

@@ -30,6 +30,9 @@ class Conversions:
     e2_ns: np.ndarray
     e2_margin_ns: np.ndarray
     phi2_fall: np.ndarray
+    # CODEB falling after PHI2 rises, where the run saved CODEB (None otherwise), NaN where it did
+    # not fall within the pulse
+    code_ns: np.ndarray = None
 
     def __len__(self):
         return len(self.sample_time)
@@ -114,6 +117,7 @@ def find_conversions(vectors, vdd, startup=STARTUP):
     phi2_rises, phi2_falls = edges(time, vectors["phi2"], level, hysteresis)
     _, e2_falls = edges(time, vectors["e2"], level, hysteresis)
     _, ec_falls = edges(time, vectors["ec"], level, hysteresis)
+    codeb_falls = edges(time, vectors["codeb"], level, hysteresis)[1] if "codeb" in vectors else None
 
     records = []
     for index, sample in enumerate(samples):
@@ -142,6 +146,12 @@ def find_conversions(vectors, vdd, startup=STARTUP):
             if ec_fall is not None:
                 fine_ns = (e2_fall - ec_fall) * 1e9
 
+        code_ns = np.nan
+        if codeb_falls is not None:
+            code_fall = _first_after(codeb_falls, rise, fall)
+            if code_fall is not None:
+                code_ns = (code_fall - rise) * 1e9
+
         middle = 0.5 * (rise + fall)
         high = np.interp(middle, time, vectors["dh"]) > level
         low = np.interp(middle, time, vectors["dl"]) > level
@@ -157,9 +167,10 @@ def find_conversions(vectors, vdd, startup=STARTUP):
             e2_ns,
             margin_ns,
             fall,
+            code_ns,
         ))
 
-    columns = list(zip(*records)) if records else [()] * 10
+    columns = list(zip(*records)) if records else [()] * 11
     return Conversions(
         sample_time=np.array(columns[0], dtype=float),
         vin=np.array(columns[1], dtype=float),
@@ -171,6 +182,7 @@ def find_conversions(vectors, vdd, startup=STARTUP):
         e2_ns=np.array(columns[7], dtype=float),
         e2_margin_ns=np.array(columns[8], dtype=float),
         phi2_fall=np.array(columns[9], dtype=float),
+        code_ns=np.array(columns[10], dtype=float) if codeb_falls is not None else None,
     )
 
 

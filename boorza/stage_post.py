@@ -21,16 +21,21 @@ MIN_CONVERSIONS = 150
 FLAG_MARGIN = 10e-3
 OFFSET_FIGURES = {-1: "offset_dm1_mv", 0: "offset_d0_mv", 1: "offset_dp1_mv"}
 FIGURES = ("faulty_conversions", "flag_errors", "inl_mv", "gain", "power_mw", "mean_error_mv",
-           "residue_peak_mv", "fine_min_ns", "e2_latest_ns", "e2_margin_ns", *OFFSET_FIGURES.values(),
+           "residue_peak_mv", "fine_min_ns", "code_latest_ns", "e2_latest_ns", "e2_margin_ns", *OFFSET_FIGURES.values(),
            "vref_pins_mv", "conversions")
 MODEL_FIGURES = ("model_inl_mv", "model_error_mv")
 CSV_COLUMNS = ("sample_ns", "vin", "code", "both_high", "vres", "error_mv", "crossing", "fine_ns",
-               "e2_ns", *FLAGS, "faulty", "reason")
+               "code_ns", "e2_ns", *FLAGS, "faulty", "reason")
 
 
 def load(path):
+    """The stage vectors and flags, and CODEB where the run saved it."""
     path = Path(path)
-    return require(read_raw(path, "transient"), STAGE_VECTORS + FLAGS, path)
+    vectors = read_raw(path, "transient")
+    picked = require(vectors, STAGE_VECTORS + FLAGS, path)
+    if "codeb" in vectors or "v(codeb)" in vectors:
+        picked.update(require(vectors, ("codeb",), path))
+    return picked
 
 
 def timing_figures(conversions):
@@ -51,6 +56,21 @@ def timing_figures(conversions):
                      "have no coarse crossing (EC fall)")
         return None, e2_latest, e2_margin, notes
     return smallest(conversions.fine_ns[found]), e2_latest, e2_margin, notes
+
+
+def code_latest(conversions):
+    """Latest arrival of the code (CODEB falling) after PHI2 rises, and notes.
+
+    A run that did not save CODEB, or a conversion whose CODEB did not fall within PHI2, leaves
+    the figure out.
+    """
+    if conversions.code_ns is None:
+        return None, ["code_latest_ns: the run saved no codeb vector"]
+    missing = np.isnan(conversions.code_ns)
+    if np.any(missing):
+        return None, [f"code_latest_ns: CODEB did not fall within PHI2 in "
+                      f"{np.count_nonzero(missing)} of {len(missing)} conversions"]
+    return largest(conversions.code_ns), []
 
 
 def flag_thresholds(vref):
@@ -107,10 +127,11 @@ def measure(vectors, vdd, nominal_vref, startup=STARTUP, min_conversions=None):
         raise MeasurementError(f"mean psup is {power_mw:.4g} mW, not positive (sign of psup?)")
 
     fine_min, e2_latest, e2_margin, notes = timing_figures(conversions)
+    code_last, code_notes = code_latest(conversions)
     notes = [f"gain, inl_mv, mean_error_mv: {problem}" for problem in report.problems] + notes
     flags = read_flags(vectors, conversions, vdd)
     wrong, flag_notes = flag_errors(conversions, flags, vref)
-    notes += flag_notes
+    notes += flag_notes + code_notes
     fitted = np.any(report.fitted) and not report.problems
     figures = {
         "faulty_conversions": int(np.count_nonzero(report.faulty)),
@@ -121,6 +142,7 @@ def measure(vectors, vdd, nominal_vref, startup=STARTUP, min_conversions=None):
         "mean_error_mv": float(np.mean(report.error[report.fitted])) * 1e3 if fitted else None,
         "residue_peak_mv": largest_magnitude(conversions.vres) * 1e3,
         "fine_min_ns": fine_min,
+        "code_latest_ns": code_last,
         "e2_latest_ns": e2_latest,
         "e2_margin_ns": e2_margin,
         "vref_pins_mv": vref * 1e3,
@@ -183,6 +205,7 @@ def write_table(path, conversions, report, flags):
                 f"{report.error[i] * 1e3:.5g}",
                 int(conversions.crossing[i]),
                 f"{conversions.fine_ns[i]:.5g}",
+                f"{conversions.code_ns[i]:.5g}" if conversions.code_ns is not None else "",
                 f"{conversions.e2_ns[i]:.5g}",
                 *(f"{flags[name][i]:g}" for name in FLAGS),
                 int(report.faulty[i]),

@@ -22,6 +22,12 @@ XCT5 TAP5 VSS cap_cmim w=25.8u l=25.8u $ as XCT3
 * has not decided, with Q and QB both low or equally part-way up, leaves "not above". The set
 * switch sits next to the latch node, because a QH that rises after the preset would otherwise
 * share the charge of the floating set node with it.
+* A second, stronger pair, off while the preset writes (head on PRESET, tail on preset_b),
+* regenerates what the writes left once they open. A comparator that decides just before the preset
+* ends leaves both nodes low and nearly equal, because the set pulls one down at once while the other
+* rises only through the weak pair, and the weak pair alone took up to 1.1 ns at ss_cold to settle
+* from there, so that the code reached the stage too late for its transfer. With the stronger pair
+* such a capture still settles slowly, by up to about 0.45 ns at ss_cold (design notes).
 XHQ high_qb QH VDD VSS sg13g2_inv_1 $ light load on QH
 XHWS above_n PRESET high_set VSS sg13_lv_nmos w=3u l=0.13u $ closes as PRESET falls
 XHS high_set QH VSS VSS sg13_lv_nmos w=3u l=0.13u $ as wide as XHWS, so high_set stays near VSS and XHWS closes like a tail
@@ -32,6 +38,12 @@ XHPA above above_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ weak, so the writes win
 XHNA above above_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XHPA
 XHPN above_n above VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XHPA
 XHNN above_n above VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XHPA
+XHKP above above_n high_head VDD sg13_lv_pmos w=1u l=0.13u $ lifts both nodes off VSS and splits them, 2x the weak pair
+XHKQ above_n above high_head VDD sg13_lv_pmos w=1u l=0.13u $ as XHKP
+XHKH high_head PRESET VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the pair; off while the preset writes, so the writes fight only the weak pair
+XHKN above above_n high_tail VSS sg13_lv_nmos w=2u l=0.13u $ completes the split once the nodes are up, 4x the weak pair
+XHKM above_n above high_tail VSS sg13_lv_nmos w=2u l=0.13u $ as XHKN
+XHKT high_tail preset_b VSS VSS sg13_lv_nmos w=4u l=0.13u $ twice the pair, on one gate after the head
 
 * lower decision latch
 XLQ low_qb QL VDD VSS sg13g2_inv_1 $ as XHQ
@@ -44,6 +56,12 @@ XLPA below below_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XHPA
 XLNA below below_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XHNA
 XLPN below_n below VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XHPN
 XLNN below_n below VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XHNN
+XLKP below below_n low_head VDD sg13_lv_pmos w=1u l=0.13u $ as XHKP
+XLKQ below_n below low_head VDD sg13_lv_pmos w=1u l=0.13u $ as XHKP
+XLKH low_head PRESET VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XHKH
+XLKN below below_n low_tail VSS sg13_lv_nmos w=2u l=0.13u $ as XHKN
+XLKM below_n below low_tail VSS sg13_lv_nmos w=2u l=0.13u $ as XHKN
+XLKT low_tail preset_b VSS VSS sg13_lv_nmos w=4u l=0.13u $ as XHKT
 
 * latch readout
 * Each node is read by an inverter whose NMOS source is the other node of the same latch, so a

@@ -58,6 +58,39 @@ def test_conversions_known_answer(vectors, stage_expected):
     assert found.e2_ns[0] == pytest.approx(6.60 + 1.90 - 5.0, abs=1e-9)
 
 
+def test_code_timed_from_codeb_falling(vectors, stage_expected):
+    found = find_conversions(vectors, 1.2)
+    np.testing.assert_allclose(found.code_ns, stage_expected["code_ns"], atol=1e-9)
+
+
+def test_code_rise_instead_of_fall_changes_the_answer(vectors):
+    # CODEB rises as PHI2 falls, 4.7 ns after PHI2 rises, so a swapped edge reads no code
+    inverted = dict(vectors, codeb=1.2 - vectors["codeb"])
+    found = find_conversions(inverted, 1.2)
+    assert np.all(np.isnan(found.code_ns) | (found.code_ns > 4.0))
+
+
+def test_without_codeb_the_code_figure_is_left_out(vectors):
+    bare = {name: value for name, value in vectors.items() if name != "codeb"}
+    figures, notes, *_ = stage_post.measure(bare, 1.2, 0.4, min_conversions=10)
+    assert figures["code_latest_ns"] is None
+    assert notes == ["code_latest_ns: the run saved no codeb vector"]
+
+
+def test_codeb_that_never_falls_leaves_the_figure_out(vectors):
+    stuck = dict(vectors, codeb=np.full_like(vectors["codeb"], 1.2))
+    figures, notes, *_ = stage_post.measure(stuck, 1.2, 0.4, min_conversions=10)
+    assert figures["code_latest_ns"] is None
+    assert notes == ["code_latest_ns: CODEB did not fall within PHI2 in 13 of 13 conversions"]
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_code_latest_in_both_orders(order):
+    found = _timing([1.5, 1.5, 1.5], [4.0, 4.0, 4.0], [True, True, True])
+    found.code_ns = np.array([0.65, 1.37, 0.77])[order]
+    assert stage_post.code_latest(found) == (1.37, [])
+
+
 def test_startup_conversions_skipped(vectors):
     assert len(find_conversions(vectors, 1.2)) == 13
     everything = find_conversions(vectors, 1.2, startup=0.0)
@@ -100,6 +133,8 @@ def test_figures_known_answer(vectors, stage_expected):
     assert figures["mean_error_mv"] == pytest.approx(stage_expected["mean_error_mv"], rel=1e-6)
     assert figures["residue_peak_mv"] == pytest.approx(stage_expected["residue_peak_mv"], rel=1e-9)
     assert figures["fine_min_ns"] == pytest.approx(stage_expected["fine_min_ns"], abs=1e-9)
+    assert figures["code_latest_ns"] == pytest.approx(stage_expected["code_latest_ns"], abs=1e-9)
+    assert figures["code_latest_ns"] == pytest.approx(0.31, abs=1e-9)
     assert figures["e2_latest_ns"] == pytest.approx(stage_expected["e2_latest_ns"], abs=1e-9)
     assert figures["e2_margin_ns"] == pytest.approx(stage_expected["e2_margin_ns"], abs=1e-9)
     assert figures["e2_margin_ns"] == pytest.approx(0.70, abs=1e-9)

@@ -55,7 +55,8 @@ def test_code_offsets_equal_only_against_the_pin_reference(pins):
     vectors, expected = pins
     figures, notes, conversions, report, _, vref = stage_post.measure(
         vectors, VDD, NOMINAL, startup=expected["startup_ns"] * 1e-9, min_conversions=10)
-    assert notes == []
+    # this case saves no CODEB, so only the code's time is left out
+    assert notes == ["code_latest_ns: the run saved no codeb vector"]
     assert figures["conversions"] == 12 and figures["faulty_conversions"] == 0
     assert figures["vref_pins_mv"] == pytest.approx(expected["vref_pins_mv"], abs=1e-9)
     for name in stage_post.OFFSET_FIGURES.values():

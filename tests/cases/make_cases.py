@@ -82,6 +82,9 @@ HALF_WIDTH = {-1: 0.12, 0: 0.06, 1: 0.12}
 COARSE_NS = [6.60, 6.70, 6.80, 6.55, 6.65, 6.75, 6.62, 6.58, 6.70, 6.90, 6.60, 6.66, 6.64]
 FINE_NS = [1.90, 1.75, None, 1.60, 2.05, 1.40, 1.85, 1.95, 1.70, 2.10, 1.80, 1.65, 1.90]
 LATE_E2_NS = 9.80
+# CODEB falls this long after PHI2 rises (both edges 50 ps), latest at conversion 6
+CODE_NS = [0.20, 0.22, 0.25, 0.21, 0.20, 0.23, 0.31, 0.20, 0.22, 0.24, 0.20, 0.21, 0.22]
+STARTUP_CODE_NS = 0.20
 # RH of conversion 7 is clear 21 mV above its threshold, an error. FL of
 # conversion 1 is clear 1.4 mV beyond its threshold, which is allowed.
 WRONG_FLAG = (7, "rh")
@@ -103,14 +106,17 @@ def pin_mean(pin, first_period, last_period):
     return pin - dips * DIP_DEPTH * (DIP[2] - DIP[0]) / 2 / window
 
 
-def stage_vectors(periods, vin, pin, start=10):
+def stage_vectors(periods, vin, pin, start=10, code_ns=None):
     """Vectors of 10 ns periods from start ns, each (code, held residue, EC fall, E2 fall, flags).
 
     vin gives the input against time. PHI2 rises once more after the last period, so the last
-    conversion's flags can be read.
+    conversion's flags can be read. code_ns, where given, is the time of CODEB falling after
+    PHI2 rises in each period, and CODEB rises again as PHI2 falls.
     """
     signals = {name: [] for name in ("phi1e", "phi2", "e2", "ec", "dh", "dl", "vres", "psup",
                                      "rh", "rl", "fh", "fl", "vref")}
+    if code_ns is not None:
+        signals["codeb"] = []
     for k, (code, held, coarse, fine_end, set_flags) in enumerate(periods):
         base = start + 10 * k
 
@@ -121,6 +127,8 @@ def stage_vectors(periods, vin, pin, start=10):
         put("phi2", [(5.00, 0), (5.05, VDD), (9.70, VDD), (9.75, 0)])
         put("e2", [(5.00, 0), (5.05, VDD), (fine_end, VDD), (fine_end + 0.05, 0)])
         put("ec", [(5.30, 0), (5.35, VDD), (coarse, VDD), (coarse + 0.05, 0)])
+        if code_ns is not None:
+            put("codeb", [(5.00 + code_ns[k], VDD), (5.05 + code_ns[k], 0), (9.70, 0), (9.75, VDD)])
         put("dh", [(5.00, signals["dh"][-1][1] if signals["dh"] else 0),
                    (5.05, VDD if code == 1 else 0)])
         put("dl", [(5.00, signals["dl"][-1][1] if signals["dl"] else VDD),
@@ -173,7 +181,7 @@ def stage_run():
     for j in range(len(CODES)):
         fine_end = LATE_E2_NS if FINE_NS[j] is None else COARSE_NS[j] + FINE_NS[j]
         periods.append((shown[j], residue[j], COARSE_NS[j], fine_end, flags[j]))
-    columns = stage_vectors(periods, ramp, PIN_VREF)
+    columns = stage_vectors(periods, ramp, PIN_VREF, code_ns=[STARTUP_CODE_NS] * 2 + CODE_NS)
     columns["i(vdd)"] = -columns["psup"] / VDD
     columns["v(rh)"], columns["v(rl)"] = columns["rh"], columns["rl"]
 
@@ -181,7 +189,8 @@ def stage_run():
     order = [("time", "time"), ("VRES", "voltage"), ("phi2", "voltage"), ("Vin", "voltage"),
              ("E2", "voltage"), ("i(vdd)", "current"), ("dl", "voltage"), ("DH", "voltage"),
              ("phi1e", "voltage"), ("EC", "voltage"), ("psup", "voltage"), ("v(rh)", "voltage"),
-             ("v(rl)", "voltage"), ("FH", "voltage"), ("fl", "voltage"), ("vref", "voltage")]
+             ("v(rl)", "voltage"), ("FH", "voltage"), ("fl", "voltage"), ("vref", "voltage"),
+             ("CODEB", "voltage")]
     table = np.column_stack([columns[name.lower()] for name, _ in order])
 
     fitted = [j for j in range(len(CODES)) if j not in (LATE, SWAPPED)]
@@ -201,6 +210,8 @@ def stage_run():
         "mean_error_mv": float(np.mean(error)) * 1e3,
         "residue_peak_mv": max(abs(r) for r in residue) * 1e3,
         "fine_min_ns": min(FINE_NS[j] for j in found),
+        "code_ns": CODE_NS,
+        "code_latest_ns": max(CODE_NS),
         "e2_latest_ns": max(COARSE_NS[j] + FINE_NS[j] - 5.0 for j in found),
         "e2_margin_ns": min(9.70 - COARSE_NS[j] - FINE_NS[j] for j in found),
         "flag_errors": 1,
