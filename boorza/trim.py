@@ -160,7 +160,11 @@ vpreset preset 0 pulse(0 {{vdd}} 0.55n 50p 50p 0.4n 10n)
 """
     for name in BITS_HIGH + BITS_LOW:
         body += f"v{name} {name} 0 {{{name}*vdd}}\n"
-    body += ("xsub inp inn t3 t5 strobe1 phi1 phi2 preset th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl dz vdd 0 sub_adc\n"
+    # PRESET starts low, so both capture latches hold their state at the operating point, and
+    # each has two cross-coupled pairs on then. The operating point is steered to "not above"
+    # and "not below", because from the balanced state the solver met a singular matrix.
+    body += (".nodeset v(xsub.above)=0 v(xsub.above_n)={vdd} v(xsub.below)=0 v(xsub.below_n)={vdd}\n"
+             "xsub inp inn t3 t5 strobe1 phi1 phi2 preset th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl dz vdd 0 sub_adc\n"
              ".control\nsave v(dh) v(dl)\n")
     body += "\n".join(searches) + "\nquit 0\n.endc\n.end\n"
     return body

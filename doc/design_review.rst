@@ -147,3 +147,8 @@ Before any design work, the plan's failure cases were worked through step by ste
      - serious
      - Three-gate start, preset held until the code, latch redrawn.
      - ``stage_threshold`` at ss_cold, row ``function_threshold``.
+   * - T2
+     - At ss_cold a nearly balanced capture latch settled 1.1 ns late, missing PHI2.
+     - serious
+     - Gated regenerating pair: codes at most 0.44 ns late, 0.219 ns left against 0.5 (pending).
+     - ``stage_threshold`` in 0.1 mV steps, row ``e2_margin_threshold``.

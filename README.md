@@ -50,6 +50,8 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | drawn phase latch: DRC errors, LVS, TRIP to EN falling (ns) | 0, match, 0.15 | 0, match, 0.073 | 0.123 | 0.050 | signoff/phase_latch.toml | met (own row on the extraction) |
 | drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the rest of the drawing predates this revision |
 
+At ss_cold an input within a few tenths of a millivolt of a threshold makes its comparator decide just as the preset ends and leaves the sub-ADC's capture latch near balance. Its code then comes late: up to 0.44 ns on the stage_threshold bench, which leaves 0.219 ns from E2 to the fall of PHI2 against the 0.5 ns margin, and an input still closer to the latch's balance point can end its transfer after PHI2 falls, with a wrong residue (pending e2_margin_threshold).
+
 The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 0.97, 0.61 and 0.19 mV at tt, -4.73, -5.16 and -5.63 mV at ss_cold and 4.51, 4.33 and 4.20 mV at ff_hot, so the three codes lie within 0.9 mV of each other at every corner.
 
 The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin. This plot and the next come from `make stage` on the design of commit 9935880, not from CI, which draws no plots:
@@ -117,7 +119,7 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 |---|---|---|
 | stage | the stage on a slow ramp over the full scale, 60 conversions (a command, boorza/stage_bench.py, that runs benches/stage.sp and then the stage model's transfer deck at the same corner) | faulty_conversions, inl_mv, gain, power_mw, offsets per code, timing, model_inl_mv, model_error_mv |
 | stage_short | eleven conversions from -402 to +402 mV and one at the lower threshold | the same |
-| stage_threshold | -99 to -95 mV each after -200 mV, +93 and +94 mV each after +200 mV, at ss_cold | the same |
+| stage_threshold | -96.9 to -95.5 mV in 0.1 mV steps each after -200 mV, +95.75 to +96.5 mV in 0.25 mV steps each after +200 mV, at ss_cold | the same, and code_latest_ns, the latest fall of CODEB after PHI2 rises |
 | stage_mismatch | four conversions at the ends of the range, for the mismatch samples | faulty_conversions |
 | noise | .noise of every term with its noise gain, at 85 C | input_uvrms, an estimate from .noise |
 | trim | the sub-ADC, range and offset figures of one mismatch sample, then the calibration rule | threshold_error_mv, untrimmed_error_mv |

@@ -51,12 +51,13 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 | PHI1 tracking, PHI1 rising to PHI1E falling (ns), at least 3.3 at ss_cold | | 3.392 | | schematic, clock bench |
 | latest E2 fall after PHI2 rises (ns) | 3.73 | 4.90 | 3.04 | schematic, stage bench |
 | least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.801 | 0.877 | 2.380 | schematic, stage bench |
-| least time from E2 to the fall of PHI2, inputs beside both thresholds (ns) | | 0.539 | | schematic, stage_threshold bench |
+| least time from E2 to the fall of PHI2, inputs beside both thresholds (ns), at least 0.5 | | 0.219 (not met) | | schematic, stage_threshold bench |
+| latest code (CODEB falling) after PHI2 rises, inputs beside both thresholds (ns) | | 1.299 | | schematic, stage_threshold bench |
 | shortest fine phase (ns) | 1.78 | 2.27 | 1.50 | schematic, stage bench |
 | coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.257 | 0.276 | 0.221 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
 | phase latch, TRIP rising to EN falling (ns), at most 0.15 | 0.073 | 0.123 | 0.050 | extracted phase latch, phase_latch bench |
 
-At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.8 ns after PHI2 rises and the ramps start 0.3 ns after the code. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
+At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.85 ns after PHI2 rises and the ramps start 0.3 ns after the code. An input within a few tenths of a millivolt of a threshold makes its comparator decide just as the preset ends, and the sub-ADC's capture latch, left near balance, then settles late: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps) the code comes up to 0.44 ns later than usual and leaves 0.219 ns from E2 to the fall of PHI2, under the 0.5 ns margin. An input still closer to the point where the latch balances can leave it later still, so at ss_cold such an input can end its transfer after PHI2 falls and its residue is then wrong. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
 
 ## Performance
 

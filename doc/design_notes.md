@@ -437,6 +437,9 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | function_mismatch | fine detector's load XR4 shortened to centre the residue offset | 1 of 10 samples beyond the range at tt (stage_mismatch, CI run of 3b2cb2d); the offset's spread over the samples is 10.5 mV sigma |
 | function_mismatch | transfer of commit 9935880, XR4 13.7 um, offsets -5.6 to +4.5 mV over the corners | 0 of 10 samples, met (stage_mismatch, CI run of 9935880) |
 | e2_margin | transfer of commit 9935880 | 1.801 ns at tt, 0.877 ns at ss_cold, 2.380 ns at ff_hot, met (stage, CI run of 9935880) |
+| e2_margin_threshold | former capture latch, bench in 0.1 mV steps | 0.170 ns at ss_cold, latest code 0.92 ns late (stage_threshold, outside CI, on the design of 7b09290) |
+| e2_margin_threshold | gated regenerating pair in each capture latch (kept) | 0.219 ns at ss_cold, latest code 0.44 ns late (stage_threshold, outside CI, commit d735849) |
+| e2_margin_threshold | precharged capture latch, readouts held and opened through the preset | 0.494 ns at ss_cold, not kept: stage_short at tt 1.812 mW against the 1.8 mW power row; nineteen other latches in "Late code beside the thresholds at ss_cold" |
 
 ## Clock generator nodes named like its ports
 ngspice folds case, so an internal node named clk was the port CLK and one inverter drove its output onto the clock input without any error, and an internal preset was the port PRESET. Internal nodes now have names no port uses (clk_buf, pulse).
@@ -480,3 +483,35 @@ On the same design with the drawn latch (runs outside CI): stage_threshold at ss
 ## Calibration walk of the model over three codes
 In the CI run of commit 9935880 the model bench stopped at ff_hot: the trim codes were still moving after 400 windows. With the residue offsets centred (+4.2 to +4.5 mV at ff_hot), each comparator's two events are about as frequent at balance, and with the 11 mV trim step of ff_hot a window's random surplus of either kind stepped the code, so the walk went on over three neighbouring codes, while the settling check asked for two. The check now also takes a walk that has kept within three neighbours for twice the hold, 64 windows, with the code held most often. The model then settles at codes 0 and 0 at ff_hot after 64 windows (SNDR 56.31 dB), and tests/test_pipeline.py holds those parameters as a case.
 
+
+## Late code beside the thresholds at ss_cold
+At ss_cold an input within a few tenths of a millivolt of the lower threshold could end its transfer after PHI2 fell (issue filed on the design of commit 7b09290). Reading the capture latch on stage probes (stage_short's deck with its own inputs, schematic, runs outside CI) showed the cause. Near its threshold the comparator decides within the last 0.1 to 0.2 ns of the preset. The set then pulls one latch node down at once, while the other rises only through the 0.5 um weak pair, so both nodes are low and nearly equal (0.05 to 0.2 V) when the writes open, and the weak pair took up to 1.1 ns to settle from there. DL, and CODEB with it, reached the stage up to 0.9 ns later than usual, and a D = -1 residue near the top of its sub-range needs about 4.2 ns after the code. The comparator's decision time changes little over a few tenths of a millivolt there (on one probe QL had reached 0.54 to 0.61 V 0.1 ns before the capture for every input from -95.2 to -95.5 mV), so the window of slow captures is that wide, and the former 1 mV steps of stage_threshold fell on either side of it.
+
+The stage_threshold bench now steps the lower inputs by 0.1 mV from -96.9 to -95.5 mV and the upper ones by 0.25 mV from +95.75 to +96.5 mV, and it reads the time of CODEB falling beside that of E2. Its new row e2_margin_threshold holds it to the 0.5 ns of e2_margin. On the design of commit 7b09290 it reads 0.170 ns at -96.8 mV, and its latest code comes 0.92 ns later than usual at -96.7 mV (run outside CI, the bench of this commit on the former sub-ADC); function_threshold stays met there, because the conversion that had no crossing on the issue's inputs lies between two steps.
+
+Each capture latch now has a second cross-coupled pair, 2 um NMOS with a 4 um tail on preset_b and 1 um PMOS with a 2 um head on PRESET, off while the preset writes, which regenerates what the writes left. The bench then reads 0.219 ns, with a code 0.44 ns late at -96.0 mV, which is better but does not meet the row. Attempts, each on stage probes or the stage_threshold bench at ss_cold (schematic, outside CI):
+
+| latch | result |
+|---|---|
+| gated pair, 2 um NMOS and 1 um PMOS (kept) | stage_threshold 0.219 ns, latest code 1.30 ns; a probe at +95.64 mV took D = 0 at 1.26 ns with 0.37 ns left |
+| weak PMOS 1 um always on, gated 1.5 um NMOS | the 0.75 um reset no longer overturned the decision before: +93.1 mV took D = +1 and +94.1 mV D = 0 at 1.29 ns, code out of order |
+| transmission gates from QH and QL into the nodes, weak pair kept | the weak pair drove QL back to 0.4 V through the gate, and both comparators' thresholds moved by more than 3 mV |
+| gates behind two inverters, no weak pair | the path took about 0.25 ns and left both nodes low; -96.42 mV had no crossing (code 1.48 ns) |
+| inverse node behind three inverters | the path was slower still, and the capture thresholds moved out by over 1 mV |
+| PMOS pull-ups on the writes, gated by QL and QH | the extra load on Q slowed the comparators, and the thresholds moved out by about 1.5 mV |
+| the same with dummy loads on QB | the comparators stayed slow (QL 0.4 V at the capture for -96.9 mV) |
+| weak PMOS 1 um, reset 2 um | the comparators slowed and the thresholds moved out |
+| gated pair with 2 um PMOS | codes of 1.67 ns (D = 0, -95.52 mV) and 1.48 ns (D = 0, +95.54 mV, 0.16 ns left) |
+| the same with a deadline that forces an undecided latch to its reset | the RC deadline came 0.5 ns after the preset at ss_cold; -95.52 mV took 1.29 ns and left 0.22 ns |
+| writes of 1 um with that pair | the lower threshold moved to about -95.1 mV, and -94.42 mV took 1.10 ns |
+| writes of 1 um, 3 um pair | the writes no longer reset the decision before: an undecided comparator (QH 0.23 V, QBH 0.24 V) took D = +1 after +200 mV |
+| writes of 2 um, 3 um pair | the same memory of the conversion before |
+| 1 um precharge on preset_b instead of the weak pair | no memory, but at +96.79 mV DZ opened before DH as a readout released late, and there was no crossing |
+| the same with the readouts held high through the preset | stage_threshold 0.340 ns, latest code 1.19 ns |
+| the same with the readouts' NMOS opened through the preset | stage_threshold 0.494 ns, latest code 1.18 ns, usual code about 0.1 ns later; stage_short 1.812 mW at tt against 1.769 mW, since the precharge draws through a write for the whole preset; the sub_adc bench's search to 1 nV found a code 1.78 ns after the preset, against 1.03 ns for the former latch |
+| the same with a 0.5 um precharge | 1 of 38 without a crossing, 0.028 ns, code 1.92 ns |
+| write switches of 1 um, 2 um precharge | DL waited for the upper latch's weakly written "not above" and came 1.47 ns after PHI2 rose in every conversion |
+| reset switch next to the node, 3 um NMOS pair | -96.42 mV had no crossing (code 1.54 ns) |
+| cross-coupled 1 um PMOS in place of the precharge | 1.788 mW at tt, usual code 0.975 ns, and the lower capture threshold moved beyond -97 mV |
+
+The kept latch draws about 5 uW more at tt (stage_short 1.774 mW, run outside CI) and leaves the usual code and both capture thresholds where they were. The row stays in signoff/pending with 0.219 ns. What limits every version is the regeneration of a latch left near balance at 1.08 V and -20 C: both of its pairs then sit near their thresholds, and the nodes split with a time constant of 0.1 to 0.15 ns (fitted on the probes' latch nodes). A capture that decides in a bounded time needs either more time for the comparators before the preset ends, so that fewer inputs leave the latch near balance, or a faster start of the transfer, so that the latest code still fits; neither was tried in this round.

@@ -2,7 +2,21 @@
 
 These runs are too long for CI or sit outside its corners, so they are make targets whose results are written down here, failures included. Every figure comes from the schematic unless its section says it comes from the drawn core's extraction.
 
-Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage; the runs that were are the duty-cycle run, on the design of commit 9935880, and the breakdown, on that of commit 3b2cb2d, which come first.
+Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage; the runs that were are the late-code runs of commit d735849, the duty-cycle run, on the design of commit 9935880, and the breakdown, on that of commit 3b2cb2d, which come first.
+
+## Late codes beside the thresholds
+
+`signoff sim signoff/boorza.toml stage_threshold --corner ss_cold` and `signoff sim signoff/boorza.toml sub_adc --corner ss_cold`, schematic, with the bench of commit d735849. The former sub-ADC ran in a copy of the same deck with only its subcircuit replaced.
+
+| figure | former capture latch (7b09290) | gated regenerating pair (d735849) |
+|---|---|---|
+| stage_threshold: conversions without a crossing, of 38 | 0 | 0 |
+| stage_threshold: least time from E2 to the fall of PHI2 (ns) | 0.170 | 0.219 |
+| stage_threshold: latest code after PHI2 rises, and the usual code (ns) | 1.747, 0.827 | 1.299, 0.855 |
+| stage_short at tt: power (mW) | 1.769 (commit 9935880) | 1.774 |
+| sub_adc: latest code after the preset over the threshold search to 1 nV, and a clear decision's (ns) | 1.034, 0.171 | not run |
+
+The sub_adc bench drives the sub-ADC from ideal phases, and on the former latch its threshold search found codes either about 0.2 ns or about 1.0 ns after the preset, from 0.6 mV off the threshold down to the end of the search. A precharged latch that was tried and not kept reached 1.78 ns there. The stage probes behind the attempts in doc/design_notes.md ("Late code beside the thresholds at ss_cold") used stage_threshold's deck with four to eight inputs of their own, each after -200 or +200 mV.
 
 ## CLK duty cycle
 
