@@ -6,7 +6,7 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
 on the next stage's sampling capacitors without an opamp. A coarse ramp and a fine ramp of opposite sign drive the output, two zero-crossing detectors end the two phases, and the fine detector's phase latch opens the next stage's top-plate switch (E2) at the crossing. A range detector flags residues beyond +-Vref/2, and a background calibration engine steps the comparators' 4-bit trims from those flags.
 
-Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 9935880 (`signoff run signoff/boorza.toml` on a clean clone), on the schematic with the phase latch as extracted from its drawing and the drawn core's measured wire loads for the rest of the core. Rows that are not met are listed in signoff/pending with their reasons.
+Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit f8ba6d5 (`signoff run signoff/boorza.toml` on a clean clone), on the schematic with the phase latch as extracted from its drawing and the drawn core's measured wire loads for the rest of the core. Rows that are not met are listed in signoff/pending with their reasons.
 
 ## Operating conditions
 
@@ -49,11 +49,11 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 |---|---|---|---|---|
 | PHI2 width with a 50 % CLK (ns), at least 5.6 at ss_cold | | 5.777 | | schematic, clock bench |
 | PHI1 tracking, PHI1 rising to PHI1E falling (ns), at least 3.3 at ss_cold | | 3.392 | | schematic, clock bench |
-| latest E2 fall after PHI2 rises (ns) | 3.73 | 4.90 | 3.04 | schematic, stage bench |
-| least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.801 | 0.877 | 2.380 | schematic, stage bench |
+| latest E2 fall after PHI2 rises (ns) | 3.76 | 4.94 | 3.05 | schematic, stage bench |
+| least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.776 | 0.835 | 2.370 | schematic, stage bench |
 | least time from E2 to the fall of PHI2, inputs beside both thresholds (ns), at least 0.5 | | 0.219 (not met) | | schematic, stage_threshold bench |
 | latest code (CODEB falling) after PHI2 rises, inputs beside both thresholds (ns) | | 1.299 | | schematic, stage_threshold bench |
-| shortest fine phase (ns) | 1.78 | 2.27 | 1.50 | schematic, stage bench |
+| shortest fine phase (ns) | 1.77 | 2.25 | 1.50 | schematic, stage bench |
 | coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.257 | 0.276 | 0.221 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
 | phase latch, TRIP rising to EN falling (ns), at most 0.15 | 0.073 | 0.123 | 0.050 | extracted phase latch, phase_latch bench |
 
@@ -64,23 +64,23 @@ At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the com
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | schematic, stage bench |
-| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.129 | 0.198 | 0.179 | schematic, stage bench |
-| stage gain | 1.994 to 2.006 | 1.9968 | 1.9970 | 1.9972 | schematic, stage bench |
+| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.124 | 0.286 | 0.171 | schematic, stage bench |
+| stage gain | 1.994 to 2.006 | 1.9967 | 1.9970 | 1.9975 | schematic, stage bench |
 | input-referred noise at 85 C (uVrms) | 200 | 305 | 305 | 307 | schematic, an estimate from .noise |
-| power (mW) | 1.8 at tt | 1.762 | 1.300 | 2.326 | schematic, stage bench |
-| threshold error after trim, 30 mismatch samples (mV) | 40 | 9.98 | | | schematic, trim bench |
+| power (mW) | 1.8 at tt | 1.767 | 1.304 | 2.331 | schematic, stage bench |
+| threshold error after trim, 30 mismatch samples (mV) | 40 | 9.22 | | | schematic, trim bench |
 | faulty conversions over 10 mismatch samples | 0 | 0 | | | schematic, stage_mismatch bench |
 | faulty conversions beside both thresholds, each after a residue near zero | 0 | | 0 | | schematic, stage_threshold bench |
 | conversions with a wrong range flag, of 12 | 0 | 7 | 7 | 7 | schematic, stage_short bench |
-| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 56.89 | 57.27 | 56.31 | model, its parameters from schematic block runs (model bench, outside CI on this commit) |
-| model against transistors, residue nonlinearity (mV) | 0.15 | 0.048 | 0.034 | 0.064 | model and schematic, stage bench |
+| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 56.91 | 57.17 | 56.31 | model, its parameters from schematic block runs (model bench) |
+| model against transistors, residue nonlinearity (mV) | 0.15 | 0.075 | 0.014 | 0.063 | model and schematic, stage bench |
 | calibration bench failures | 0 | 0 | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | flow violations | 0 | 0 | | | OpenROAD flow of the calibration engine |
 | worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
 | worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
 
-The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.89 dB, with 118 uVrms from the stage gain against the ideal weight of 2.
+The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.91 dB, with 136 uVrms from the stage gain against the ideal weight of 2.
 
 The range flags are wrong because the range detector, strobed on PHI1, reads OUT after the switches on it have released, when OUT no longer holds the held residue (design notes). RH, RL, FH and FL should therefore not be used yet.
 
@@ -88,15 +88,15 @@ The phase latch is simulated from its extraction in every bench. The rest of the
 
 ## Offsets before and after trim
 
-The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 30.78 mV before trim and 12.22 mV at the trim code the calibration reaches (trim bench). The trim steps were measured on the stage before this revision (7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot, recorded runs); the comparators and their trim are unchanged.
+The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 35.11 mV before trim and 9.22 mV at the trim code the calibration reaches (trim bench). The trim steps were measured on the stage before this revision (7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot, recorded runs); the comparators and their trim are unchanged. The worst error before trim was 28.32 mV over the same samples with the former capture latch (CI run of commit 7b09290); the change with the present latch was not looked into.
 
 The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref, with Vref the reference at the stage's pins (398 mV; the ladder draws 97 uA through the bench's 10 ohm reference source), schematic, stage bench:
 
 | code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
-| D = -1 | 4.39 | -1.30 | 7.85 |
-| D = 0 | 3.98 | -2.02 | 7.55 |
-| D = +1 | 3.55 | -2.41 | 7.28 |
+| D = -1 | 0.97 | -4.71 | 4.51 |
+| D = 0 | 0.64 | -5.20 | 4.34 |
+| D = +1 | 0.19 | -5.62 | 4.20 |
 
 ## Noise
 
