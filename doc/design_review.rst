@@ -35,7 +35,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
      - serious
-     - SNDR budget line in the plan (56.7 dB, 57.3 dB in its second revision). With the gain within 0.2 % and the three codes alike, the stage model's 10-bit pipeline gives 56.89 dB at tt, 57.27 dB at ss_cold and 56.31 dB at ff_hot (model bench outside CI on the design of commit 9935880).
+     - SNDR budget line in the plan (56.7 dB, 57.3 dB in its second revision). With the gain within 0.2 % and the three codes alike, the stage model's 10-bit pipeline gives 56.91 dB at tt, 57.17 dB at ss_cold and 56.31 dB at ff_hot (model bench, CI run of commit f8ba6d5).
      - ``model`` bench, row ``sndr`` (met).
    * - R6
      - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.
@@ -80,7 +80,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - V2
      - The ss_cold timeline misses its margin with a 0.25 ns coarse loop.
      - serious
-     - Superseded by the second revision (W2): the preset ends on an RC, PHI2 lasts 5.78 ns at ss_cold, and the E2 margin there is 0.877 ns (row ``e2_margin``, met).
+     - Superseded by the second revision (W2): the preset ends on an RC, PHI2 lasts 5.78 ns at ss_cold, and the E2 margin there is 0.835 ns (row ``e2_margin``, met, CI run of commit f8ba6d5).
      - ``stage_short`` and ``stage`` at ss_cold: ``e2_latest_ns``; ``make stage-ss-hv`` and ``make stage-ss-hot`` (recorded).
    * - V3
      - The load network's lag changes with the output level.
@@ -150,5 +150,5 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - T2
      - At ss_cold a nearly balanced capture latch settled 1.1 ns late, missing PHI2.
      - serious
-     - Gated regenerating pair: codes at most 0.44 ns late, 0.219 ns left against 0.5 (pending).
+     - Gated regenerating pair: codes at most 0.44 ns late, 0.219 ns left against 0.5 (CI, f8ba6d5).
      - ``stage_threshold`` in 0.1 mV steps, row ``e2_margin_threshold``.

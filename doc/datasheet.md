@@ -80,7 +80,7 @@ At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the com
 | worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
 | worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
 
-The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.91 dB, with 136 uVrms from the stage gain against the ideal weight of 2.
+The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags, the coarse loop and the E2 margin beside the thresholds. The model's SNDR at tt is 56.91 dB, with 136 uVrms from the stage gain against the ideal weight of 2.
 
 The range flags are wrong because the range detector, strobed on PHI1, reads OUT after the switches on it have released, when OUT no longer holds the held residue (design notes). RH, RL, FH and FL should therefore not be used yet.
 
