@@ -37,7 +37,7 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | conversions whose range flags disagree with the held residue | 0 | 7 | 7 | 7 | stage_short | not met (own row) |
 | PHI2 at ss_cold, PHI1 tracking at ss_cold (ns) | at least 5.6 and 3.3 | | 5.777, 3.392 | | clock | met (own rows) |
 | input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.0054 | 0.0238 | 0.0057 | sampler_tone | met (own row) |
-| memory of the previous conversion (mV) | 0.1 | 0.0020 | 0.00003 | 0.0043 | sampler_tone | met (own row) |
+| memory of the previous conversion, sampler alone (mV) | 0.1 | 0.0020 | 0.00003 | 0.0043 | sampler_tone | met (own row) |
 | coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.257 | 0.276 | 0.221 | coarse_loop | not met (own rows) |
 | sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.22 worst of 30 samples | | | trim | met |
 | sub-ADC threshold error before trim (mV) | printed | 35.11 worst of 30 samples | | | trim | printed |
@@ -65,7 +65,7 @@ One conversion in each sub-range of the same run shows the sequence. The preset 
 
 The noise estimate at tt and 85 C (schematic, same CI run) is 121 uV from sampling, 85 uV from the next stage's sampling, 126 uV from the transfer switches, 197 uV from the fine detector and 127 uV from the fine ramp, each with its noise gain, 305 uVrms in all. The fine detector is still the wide always-on cell, so this row is the next piece of work.
 
-Runs outside CI are in doc/recorded_runs.md: the stage_threshold and sub_adc benches on the former and the present capture latch, the stage_short bench with a 47 % and a 53 % CLK (at ss_cold a 53 % CLK leaves two conversions of twelve without a crossing), the breakdown of the residue error by its sources, and earlier runs on the stage before this revision (the drawn core's extraction, crossed corners, solver settings), each with the commit it ran on.
+Runs outside CI are in doc/recorded_runs.md: the stage_threshold and sub_adc benches on the former and the present capture latch, the stage_short bench with a 47 % and a 53 % CLK (every conversion finds its crossing at both, at ss_cold and ff_hot, on the design of commit 9935880), the breakdown of the residue error by its sources, and earlier runs on the stage before this revision (the drawn core's extraction, crossed corners, solver settings), each with the commit it ran on.
 
 ## Layout
 

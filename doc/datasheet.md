@@ -90,7 +90,7 @@ The phase latch is simulated from its extraction in every bench. The rest of the
 
 The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 35.11 mV before trim and 9.22 mV at the trim code the calibration reaches (trim bench). The trim steps were measured on the stage before this revision (7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot, recorded runs); the comparators and their trim are unchanged. The worst error before trim was 28.32 mV over the same samples with the former capture latch (CI run of commit 7b09290); the change with the present latch was not looked into.
 
-The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref, with Vref the reference at the stage's pins (398 mV; the ladder draws 97 uA through the bench's 10 ohm reference source), schematic, stage bench:
+The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref, with Vref the reference at the stage's pins (398 mV; the ladder draws 97 uA through the bench's 10 ohm reference source), schematic, stage bench (CI run of commit f8ba6d5):
 
 | code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
