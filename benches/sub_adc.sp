@@ -1,4 +1,4 @@
-* BOORZA sub-ADC, code capture at the end of the preset, with inputs on either side of the upper threshold
+* BOORZA sub-ADC, code after the end of the preset, with inputs on either side of the upper threshold
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -68,9 +68,9 @@ set num_threads=1
 
 * upper threshold
 * Conversions 4 and 5 both take the trial input, and conversion 5 is read at mid-PHI2. The search
-* closes on the input where DH first appears, to 1 nV, so its last trials decide just as the preset
-* ends and leave the capture latch nearly balanced. threshold_capture_ns is the latest code of
-* conversion 5 after its preset ends over all the trials. Only the sources change, so the circuit
+* closes on the input where DH first appears, to 1 nV, so its last trials leave the upper comparator
+* nearly balanced and it decides latest. threshold_code_ns is the latest code of conversion 5 after
+* its preset ends over all the trials. Only the sources change, so the circuit
 * is not reloaded.
 let near_low = 0.09
 let near_high = 0.11
@@ -157,8 +157,8 @@ let expected[5] = 2
 let expected[6] = 1
 let codes = vector(7)
 let decisions = vector(7)
-let capture_ns = 0
-let near_capture_ns = 0
+let clear_code_ns = 0
+let near_code_ns = 0
 let released_ns = 0
 let code_errors = 0
 let overlap = 0
@@ -269,7 +269,7 @@ while index < 7
     let overlap = overlap + 1
   end
 
-  * capture after the preset, release after PHI2
+  * code after the preset, release after PHI2
   if code ne 9
     let t_on = -1
     let t_off = -1
@@ -294,12 +294,12 @@ while index < 7
     end
     let on_ns = (t_on - t_preset) * 1e9
     if expected[index] = 2
-      if on_ns > near_capture_ns
-        let near_capture_ns = on_ns
+      if on_ns > near_code_ns
+        let near_code_ns = on_ns
       end
     else
-      if on_ns > capture_ns
-        let capture_ns = on_ns
+      if on_ns > clear_code_ns
+        let clear_code_ns = on_ns
       end
     end
     if (t_off - t_phi2) * 1e9 > released_ns
@@ -334,9 +334,9 @@ let clear_decision_ns = decisions[1]
 if decisions[2] > clear_decision_ns
   let clear_decision_ns = decisions[2]
 end
-print capture_ns code_errors overlap early released_ns late_release sub_adc_ua
-let threshold_capture_ns = trial_latest_ns
-print threshold_mv bracket_uv near_below_code near_above_code near_capture_ns threshold_capture_ns
+print clear_code_ns code_errors overlap early released_ns late_release sub_adc_ua
+let threshold_code_ns = trial_latest_ns
+print threshold_mv bracket_uv near_below_code near_above_code near_code_ns threshold_code_ns
 print near_below_decision_ns near_above_decision_ns clear_decision_ns window_ns
 .endc
 .end

@@ -160,11 +160,7 @@ vpreset preset 0 pulse(0 {{vdd}} 0.55n 50p 50p 0.4n 10n)
 """
     for name in BITS_HIGH + BITS_LOW:
         body += f"v{name} {name} 0 {{{name}*vdd}}\n"
-    # PRESET starts low, so both capture latches hold their state at the operating point, and
-    # each has two cross-coupled pairs on then. The operating point is steered to "not above"
-    # and "not below", because from the balanced state the solver met a singular matrix.
-    body += (".nodeset v(xsub.above)=0 v(xsub.above_n)={vdd} v(xsub.below)=0 v(xsub.below_n)={vdd}\n"
-             "xsub inp inn t3 t5 strobe1 phi1 phi2 preset th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl dz vdd 0 sub_adc\n"
+    body += ("xsub inp inn t3 t5 strobe1 phi1 phi2 preset th3 th2 th1 th0 tl3 tl2 tl1 tl0 dh dl dz vdd 0 sub_adc\n"
              ".control\nsave v(dh) v(dl)\n")
     body += "\n".join(searches) + "\nquit 0\n.endc\n.end\n"
     return body
@@ -361,9 +357,11 @@ def threshold_error(high_mv, low_mv, offset_mv):
 
 def calibrated(work, header, netlist, deck):
 
-    # only FH and FL steer the calibration, and 3 mV steps are plenty for it
+    # only FH and FL steer the calibration, and 2.3 mV steps are plenty for it; the search reaches
+    # 150 mV either side, because the switch's charge moves OUT by about 50 mV, so the residue
+    # that trips a comparator sits about 50 mV beyond its nominal level before any mismatch
     offset = measure_offset(work, deck, header, netlist)
-    ranges = measure_range(work, header, netlist, keys=("fh", "fl"), span=0.096, steps=6)
+    ranges = measure_range(work, header, netlist, keys=("fh", "fl"), span=0.15, steps=7)
 
     untrimmed = measure_sub_adc(work, header, netlist,
                                 [("high", 0, 100.0), ("low", 0, -100.0)],

@@ -110,8 +110,8 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - W1
      - Capturing the code when PHI2 rises leaves the comparators about 0.4 ns after STROBE1, less than one needs at ss_cold, so every conversion there would take D = 0.
      - serious
-     - The sub-ADC captures each comparator in a latch as PRESET falls, which the clock generator places 0.71 ns after STROBE1 at ss_cold, and gives DH, DL and DZ one-hot from then until PHI2 falls. An undecided comparator leaves D = 0 exactly, and each reference switch closes once. The C_S plates float during the preset, so X stays negative whichever code follows.
-     - ``sub_adc`` bench at every corner (an input 0.1 mV from the threshold), ``clock`` bench (``preset_after_strobe_ns``), ``stage_short`` at ss_cold (``faulty_conversions``).
+     - The sub-ADC's outputs open as PRESET falls, which the clock generator places 0.71 ns after STROBE1 at ss_cold, and give DH, DL and DZ one-hot from then until PHI2 falls, read from the comparators, which hold their decisions through PHI2. A comparator still undecided then delays its code instead of giving D = 0 (the plan's capture latch balanced and settled late; design notes), and help sources on its latch nodes make it decide quickly. Each reference switch closes once. The C_S plates float during the preset, so X stays negative whichever code follows.
+     - ``sub_adc`` bench (a search to 1 nV at the upper threshold, outside CI), ``clock`` bench (``preset_after_strobe_ns``), ``stage_short`` at ss_cold (``faulty_conversions``), ``stage_threshold`` at ss_cold (row ``e2_margin_threshold``).
    * - W2
      - The PHI2 budget does not close at ss_cold: the coarse start, the opposing fine current and the largest coarse end need about 7.3 ns against 6.2 ns.
      - serious
@@ -148,7 +148,7 @@ Before any design work, the plan's failure cases were worked through step by ste
      - Three-gate start, preset held until the code, latch redrawn.
      - ``stage_threshold`` at ss_cold, row ``function_threshold``.
    * - T2
-     - At ss_cold a nearly balanced capture latch settled 1.1 ns late, missing PHI2.
+     - At ss_cold a comparator near its threshold, and its capture latch, settled over 1 ns late, missing PHI2.
      - serious
-     - Gated regenerating pair: codes at most 0.44 ns late, 0.219 ns left against 0.5 (CI, f8ba6d5).
-     - ``stage_threshold`` in 0.1 mV steps, row ``e2_margin_threshold``.
+     - Comparators read directly, helped while undecided: codes 7 ps late, 0.790 ns left (outside CI).
+     - ``stage_threshold``, row ``e2_margin_threshold``.

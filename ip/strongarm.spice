@@ -1,5 +1,5 @@
 * StrongARM comparator with a reference pair and 4-bit capacitive trim
-.subckt strongarm INP INN RP RN CLK T3 T2 T1 T0 Q QB VDD VSS
+.subckt strongarm INP INN RP RN CLK HELPB T3 T2 T1 T0 Q QB VDD VSS
 
 * tail
 XMT S CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ twice the width of one pair, so the tail drop stays small
@@ -16,6 +16,16 @@ XM5 OL OR DP VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 $ regeneration in about 20 ps 
 XM6 OR OL DN VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 $ as XM5
 XM7 OL OR VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ holds the decided state while CLK is high
 XM8 OR OL VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ as XM7
+
+* regeneration help
+* At 1.08 V and -20 C the latch nodes of an undecided comparator settle near 0.53 V, where both
+* cross-coupled pairs sit near their thresholds, and they split at only about 0.17 ns per e-fold, so
+* an input a few microvolts from the threshold decided over a nanosecond late. With HELPB low these
+* two sources feed both nodes from the full supply, the nodes settle higher, and the NMOS pair, now
+* well on, splits them at 40 to 60 ps per e-fold. The sub-ADC holds HELPB low only while the
+* comparator is undecided, so they carry no current once it has decided; HELPB at VDD removes them.
+XH1 OL HELPB VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ 24 uA at ss_cold, 33 uA at tt into VDD/2, against the 0.84 mA the tail takes at 0.1 V
+XH2 OR HELPB VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ as XH1, matched so the threshold stays put
 
 * reset
 XR1 OL CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ reset has the whole low half of the clock

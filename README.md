@@ -27,7 +27,7 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | stage | met |
 | faulty conversions, 12 from -402 to +402 mV and one at a threshold | 0 | 0 | 0 | 0 | stage_short | met (own row) |
 | faulty conversions beside both thresholds, each after a residue near zero | 0 | | 0 | | stage_threshold | met (own row) |
-| last E2 before PHI2 falls, inputs beside both thresholds (ns) | at least 0.5 | | 0.219 | | stage_threshold | not met (own row) |
+| last E2 before PHI2 falls, inputs beside both thresholds (ns) | at least 0.5 | | 0.790 | | stage_threshold | met (own row) |
 | residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.124 | 0.286 | 0.171 | stage | met on the schematic; the extracted core is not simulated |
 | residue nonlinearity, stretch (mV) | 0.3 | 0.124 | 0.286 | 0.171 | stage | met on the schematic |
 | stage gain | 1.994 to 2.006 | 1.9967 | 1.9970 | 1.9975 | stage | met |
@@ -51,7 +51,7 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | drawn phase latch: DRC errors, LVS, TRIP to EN falling (ns) | 0, match, 0.15 | 0, match, 0.073 | 0.123 | 0.050 | signoff/phase_latch.toml | met (own row on the extraction) |
 | drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the rest of the drawing predates this revision |
 
-At ss_cold an input within a few tenths of a millivolt of a threshold makes its comparator decide just as the preset ends and leaves the sub-ADC's capture latch near balance. Its code then comes late: up to 0.44 ns on the stage_threshold bench, which leaves 0.219 ns from E2 to the fall of PHI2 against the 0.5 ns margin, and an input still closer to the latch's balance point can end its transfer after PHI2 falls, with a wrong residue (pending e2_margin_threshold).
+At ss_cold the sub-ADC's comparators decide slowest near their thresholds, which lie about 93.3 mV from zero there. Each comparator gets help sources on its latch nodes while it is undecided, and the code is read from the comparators themselves once the preset has ended. On the stage_threshold bench at ss_cold, with inputs in 0.1 mV steps across both thresholds, the latest code comes 7 ps after the usual one and 0.790 ns remain from the last E2 to the fall of PHI2 (run outside CI, schematic). An input within 1 nV of a threshold gets its code about 0.41 ns later than usual (sub_adc bench at ss_cold, outside CI), which by estimate from that margin still leaves about 0.38 ns before PHI2 falls; no stage bench reaches such an input.
 
 The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 0.97, 0.64 and 0.19 mV at tt, -4.71, -5.20 and -5.62 mV at ss_cold and 4.51, 4.34 and 4.20 mV at ff_hot, so the three codes lie within 0.92 mV of each other at every corner.
 
@@ -65,13 +65,13 @@ One conversion in each sub-range of the same run shows the sequence. The preset 
 
 The noise estimate at tt and 85 C (schematic, same CI run) is 121 uV from sampling, 85 uV from the next stage's sampling, 126 uV from the transfer switches, 197 uV from the fine detector and 127 uV from the fine ramp, each with its noise gain, 305 uVrms in all. The fine detector is still the wide always-on cell, so this row is the next piece of work.
 
-Runs outside CI are in doc/recorded_runs.md: the stage_threshold and sub_adc benches on the former and the present capture latch, the stage_short bench with a 47 % and a 53 % CLK (every conversion finds its crossing at both, at ss_cold and ff_hot, on the design of commit 9935880), the breakdown of the residue error by its sources, and earlier runs on the stage before this revision (the drawn core's extraction, crossed corners, solver settings), each with the commit it ran on.
+Runs outside CI are in doc/recorded_runs.md: the stage_threshold and sub_adc benches on the two former capture latches and on the sub-ADC read from its comparators, the stage_short bench with a 47 % and a 53 % CLK (every conversion finds its crossing at both, at ss_cold and ff_hot, on the design of commit 9935880), the breakdown of the residue error by its sources, and earlier runs on the stage before this revision (the drawn core's extraction, crossed corners, solver settings), each with the commit it ran on.
 
 ## Layout
 
 The charge-transfer core (ip/core.spice with its capacitors, ramps, detectors and phase latches) is drawn by one KLayout script, layout/core.py, from the kit's device PCells and standard cells. `make layout` writes build/layout/core.gds, which is never committed, and `make layout-png` redraws the picture below. Every block is a stack of device rows. Above each row runs a channel with one Metal2 track for every net of that row, each terminal rises to its track on Metal3, and Metal3 lines on the block's right-hand side (the spine) join the channels and bring the ports to the block's top edge. The core places the blocks the same way, with each loop (ramp, phase latch, detector) in one row. X, OUT and the nets that hand the transfer from the coarse to the fine phase (DONEC, DONEF, EF, EFB) have short dedicated runs of their own, and the phase control gates and preset drivers stand on the coarse detector and the coarse latch. C_S and C_A sit in the 4x4 common-centroid array of ip/caps.spice inside a ring of dummies, with the top plates on TopMetal1 and each unit's bottom plate on its own Metal3 line under the units. The array stands beside the core's spine, so X reaches the detectors on short Metal4 runs. The detectors' input pairs are interdigitated about a common centroid with shorted dummies at the ends.
 
-The drawing predates the second revision of the transfer (ramps from the same start, preset to PL and PH, split C_S plates, the start on the captured code), so it no longer matches the schematic, and its redraw is the next piece of layout work. The phase latch alone is redrawn for this revision, in two rows facing one channel (406 um2 instead of 1770 um2, with about half the wiring), and every stage bench simulates it from its extraction. signoff/phase_latch.toml judges it alone: zero DRC errors, an LVS match, its stop delay (TRIP to EN) on benches/phase_latch.sp with the coarse ramp's switches as its load, and a planted layout fault that LVS must catch. signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
+The drawing predates the second revision of the transfer (ramps from the same start, preset to PL and PH, split C_S plates, the start on the code), so it no longer matches the schematic, and its redraw is the next piece of layout work. The phase latch alone is redrawn for this revision, in two rows facing one channel (406 um2 instead of 1770 um2, with about half the wiring), and every stage bench simulates it from its extraction. signoff/phase_latch.toml judges it alone: zero DRC errors, an LVS match, its stop delay (TRIP to EN) on benches/phase_latch.sp with the coarse ramp's switches as its load, and a planted layout fault that LVS must catch. signoff/core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match against the schematic, the extraction (capacitance only), a planted layout fault that LVS must catch, and the coarse loop of the extracted core on benches/core_loop.sp.
 
 ![the drawn core](doc/core_layout.png)
 

@@ -43,7 +43,7 @@ The calibration engine (rtl/calibration_engine.sv) is a separate logic block wit
 
 ## Timing
 
-One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the falling edge of PHI1E, on the CLK falling edge, is the sampling instant. The comparators decide right after it. PHI2 rises an RC delay later and lasts until an RC delay after CLK rises, so it is longer than CLK low, and PHI1 starts again an RC delay after PHI2 has fallen. PRESET rises at the sampling instant and drives OUTP to PL (about 0.15 VDD) and OUTN to PH (about 0.9 VDD), just outside the residue range. Its pulse ends on an RC, when the sub-ADC's code is captured, and the preset switches hold OUT until the code is on the plates, so the C_A plates and the next stage's capacitors are on the levels too. Then both ramps start: the coarse ramp carries the top plates past zero, and the fine ramp, which runs against it from the start, returns them until E2 falls.
+One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the falling edge of PHI1E, on the CLK falling edge, is the sampling instant. The comparators decide right after it. PHI2 rises an RC delay later and lasts until an RC delay after CLK rises, so it is longer than CLK low, and PHI1 starts again an RC delay after PHI2 has fallen. PRESET rises at the sampling instant and drives OUTP to PL (about 0.15 VDD) and OUTN to PH (about 0.9 VDD), just outside the residue range. Its pulse ends on an RC, when the sub-ADC's outputs open, and the preset switches hold OUT until the code is on the plates, so the C_A plates and the next stage's capacitors are on the levels too. Then both ramps start: the coarse ramp carries the top plates past zero, and the fine ramp, which runs against it from the start, returns them until E2 falls.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -51,13 +51,13 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 | PHI1 tracking, PHI1 rising to PHI1E falling (ns), at least 3.3 at ss_cold | | 3.392 | | schematic, clock bench |
 | latest E2 fall after PHI2 rises (ns) | 3.76 | 4.94 | 3.05 | schematic, stage bench |
 | least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.776 | 0.835 | 2.370 | schematic, stage bench |
-| least time from E2 to the fall of PHI2, inputs beside both thresholds (ns), at least 0.5 | | 0.219 (not met) | | schematic, stage_threshold bench |
-| latest code (CODEB falling) after PHI2 rises, inputs beside both thresholds (ns) | | 1.299 | | schematic, stage_threshold bench |
+| least time from E2 to the fall of PHI2, inputs beside both thresholds (ns), at least 0.5 | | 0.790 | | schematic, stage_threshold bench, outside CI |
+| latest code (CODEB falling) after PHI2 rises, inputs beside both thresholds (ns) | | 0.826 | | schematic, stage_threshold bench, outside CI |
 | shortest fine phase (ns) | 1.77 | 2.25 | 1.50 | schematic, stage bench |
 | coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.257 | 0.276 | 0.221 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
 | phase latch, TRIP rising to EN falling (ns), at most 0.15 | 0.073 | 0.123 | 0.050 | extracted phase latch, phase_latch bench |
 
-At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.85 ns after PHI2 rises and the ramps start 0.3 ns after the code. An input within a few tenths of a millivolt of a threshold makes its comparator decide just as the preset ends, and the sub-ADC's capture latch, left near balance, then settles late: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps) the code comes up to 0.44 ns later than usual and leaves 0.219 ns from E2 to the fall of PHI2, under the 0.5 ns margin. An input still closer to the point where the latch balances can leave it later still, so at ss_cold such an input can end its transfer after PHI2 falls and its residue is then wrong. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
+At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.82 ns after PHI2 rises and the ramps start 0.3 ns after the code. The comparators hold their decisions through PHI2 and the code is read from them as soon as the preset has ended, so a comparator that decides late delays the code instead of leaving D = 0. Each comparator has help sources on its latch nodes while it is undecided, so even near its threshold it decides quickly: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps across both thresholds, which lie about 93.3 mV from zero there) the latest code comes 7 ps after the usual one, with 0.790 ns from the last E2 to the fall of PHI2, and on the sub_adc bench an input within 1 nV of the upper threshold gets its code 0.41 ns later than a clear one (both schematic, outside CI). From the stage_threshold margin, such an input would by estimate still leave about 0.38 ns before PHI2 falls; no stage bench reaches it. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
 
 ## Performance
 
@@ -80,7 +80,7 @@ At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the com
 | worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
 | worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
 
-The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags, the coarse loop and the E2 margin beside the thresholds. The model's SNDR at tt is 56.91 dB, with 136 uVrms from the stage gain against the ideal weight of 2.
+The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.91 dB, with 136 uVrms from the stage gain against the ideal weight of 2.
 
 The range flags are wrong because the range detector, strobed on PHI1, reads OUT after the switches on it have released, when OUT no longer holds the held residue (design notes). RH, RL, FH and FL should therefore not be used yet.
 

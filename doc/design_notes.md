@@ -438,8 +438,10 @@ Each line is one recorded attempt, with the bench and corner of its figure (sche
 | function_mismatch | transfer of commit 9935880, XR4 13.7 um, offsets -5.6 to +4.5 mV over the corners | 0 of 10 samples, met (stage_mismatch, CI run of 9935880) |
 | e2_margin | transfer of commit 9935880 | 1.801 ns at tt, 0.877 ns at ss_cold, 2.380 ns at ff_hot, met (stage, CI run of 9935880) |
 | e2_margin_threshold | former capture latch, bench in 0.1 mV steps | 0.170 ns at ss_cold, latest code 0.92 ns late (stage_threshold, outside CI, on the design of 7b09290) |
-| e2_margin_threshold | gated regenerating pair in each capture latch (kept) | 0.219 ns at ss_cold, latest code 0.44 ns late (stage_threshold, outside CI, commit d735849) |
+| e2_margin_threshold | gated regenerating pair in each capture latch (kept in commit d735849) | 0.219 ns at ss_cold, latest code 0.44 ns late (stage_threshold, outside CI, commit d735849) |
 | e2_margin_threshold | precharged capture latch, readouts held and opened through the preset | 0.494 ns at ss_cold, not kept: stage_short at tt 1.812 mW against the 1.8 mW power row; nineteen other latches in "Late code beside the thresholds at ss_cold" |
+| e2_margin_threshold | no capture latch, comparators read directly | latest code 1.618 ns after the preset over the sub_adc bench's search to 1 nV, against 1.646 ns for the gated pair (sub_adc at ss_cold, outside CI); not kept alone |
+| e2_margin_threshold | comparators read directly, with help sources on each comparator's latch nodes while it is undecided (kept) | 0.790 ns at ss_cold, latest code 7 ps later than the usual one (stage_threshold, outside CI); 0.566 ns after the preset at the end of the sub_adc bench's search to 1 nV; see "Sub-ADC read from its comparators" |
 
 ## Clock generator nodes named like its ports
 ngspice folds case, so an internal node named clk was the port CLK and one inverter drove its output onto the clock input without any error, and an internal preset was the port PRESET. Internal nodes now have names no port uses (clk_buf, pulse).
@@ -515,3 +517,17 @@ Each capture latch now has a second cross-coupled pair, 2 um NMOS with a 4 um ta
 | cross-coupled 1 um PMOS in place of the precharge | 1.788 mW at tt, usual code 0.975 ns, and the lower capture threshold moved beyond -97 mV |
 
 The kept latch draws about 5 uW more at tt (stage_short 1.774 mW, run outside CI) and leaves the usual code and both capture thresholds where they were. The row stays in signoff/pending with 0.219 ns. What limits every version is the regeneration of a latch left near balance at 1.08 V and -20 C: both of its pairs then sit near their thresholds, and the nodes split with a time constant of 0.1 to 0.15 ns (fitted on the probes' latch nodes). A capture that decides in a bounded time needs either more time for the comparators before the preset ends, so that fewer inputs leave the latch near balance, or a faster start of the transfer, so that the latest code still fits; neither was tried in this round.
+
+## Sub-ADC read from its comparators
+The gated pair left the latest code on the sub_adc bench's threshold search to 1 nV at 1.646 ns after the preset at ss_cold (run outside CI on the design of commit dcde702, against 0.261 ns for a clear decision), so the 0.219 ns of stage_threshold held only on its 0.1 mV steps. Probing the upper comparator at ss_cold (its inputs stepped towards the threshold, outside CI) showed that the comparator itself is slow there, not only the capture latch behind it. After about 0.3 ns both latch nodes of an undecided StrongARM settle near 0.53 V with DP and DN at VSS. Both cross-coupled pairs then sit near their thresholds at 1.08 V and -20 C, carry a few microamps, and split the nodes at about 0.17 ns per e-fold: 2.5 mV from the threshold decided 0.57 ns after the strobe, 1 uV 2.05 ns after it. The capture latch sampled that slow decision at the end of the preset and then had a balance point of its own with the same weakness, which the twenty latches above could narrow but not remove.
+
+Two changes together repair it:
+
+- The capture latch is gone. The StrongARMs hold their decisions while STROBE1 is high, through PHI2, so each output of a comparator is read by an inverter whose NMOS source is its other output, as the latch nodes were read before. A readout pulls low only once Q and QB are a threshold apart, and Q and QB rise together while a comparator integrates, so a comparator that decides late moves one output once. The outputs still open two gates after the preset ends, so nothing reaches the plates during the preset. Alone this changed little at the threshold (1.618 ns at the end of the search), but the usual code came about 0.1 ns sooner (0.159 ns after the preset) and the sub-ADC drew 26.5 uA instead of 32.4 uA at ss_cold.
+- Each StrongARM gets two PMOS sources from VDD (0.6 um by 0.5 um) onto its latch nodes, switched by a new port HELPB. The sub-ADC holds HELPB low while both of a comparator's readouts are high, so the sources feed the nodes from the reset until the comparator has decided and carry nothing after. With about 24 uA a side at ss_cold from a fully-on gate, the undecided nodes settle higher and the NMOS pair, well on there, splits them at 40 to 57 ps per e-fold. Sources of 0.3 um gave about 70 ps; 1.2 um gave no gain for more current; 2.4 um pulled the nodes up so far that every decision came later. The range detector's StrongARMs have HELPB tied to VDD and are as before.
+
+On the sub_adc bench (schematic, outside CI) the latest code over the search to 1 nV now comes 0.566 ns after the preset at ss_cold and 0.112 ns at tt, against 0.159 and 0.103 ns for a clear decision; the sub-ADC draws 31.5 uA at ss_cold. Without the capture latch's D = 0 window for a comparator that had not decided by the end of the preset, the thresholds in the stage at ss_cold moved from about 96 mV to about 93.3 mV from zero, so stage_threshold now steps from 92.9 to 93.7 mV on both sides in 0.1 mV steps. It has no conversion without a crossing, and its latest code (0.826 ns after PHI2 rises) is 7 ps later than the usual one, with 0.790 ns from the last E2 to the fall of PHI2 (row e2_margin_threshold, met). An input within 1 nV of a threshold, which the stage benches do not reach, would get its code about 0.41 ns later than usual, as on the sub_adc bench, which from this margin leaves an estimated 0.38 ns; that is an estimate, not a run.
+
+This drops a part of the plan's second revision ("Other repairs"): there the sub-ADC captures each comparator in a cross-coupled latch when the preset ends, so that an undecided comparator gives exactly D = 0 and the reference switches move once at a fixed time. At 1.08 V and -20 C no latch sampled at a fixed time gave its code at a fixed time, because the sample itself can balance it. The design keeps what the review's W1 asked for, no output before the preset has ended and at least 0.7 ns for the comparators at ss_cold, and each reference switch still closes once; the code's time is now set by the helped comparator instead of by a capture.
+
+The trim bench's search for FH and FL covered 96 mV either side of +-200 mV, while the residue that trips them sits about 50 mV beyond that, where the switch's charge moves OUT. With the changed netlists the mismatch run draws other values for each sample (samples 11 and 15, which passed on the design before, give other FH, FL and residue offsets now), and 3 of 30 samples at tt then put FH or FL at the edge of that search, which failed. The search now covers 150 mV either side in 2.3 mV steps. The trim bench at tt then passes all 30 samples, with a worst threshold error of 16.76 mV after trim and 30.64 mV before (run outside CI). The worst sample after trim has its FH comparator 38 mV high, so FH rarely fires and the calibration leaves the upper code at 0; that is the untrimmed range comparators' spread, which the calibration cannot see past.
