@@ -35,7 +35,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - R5
      - Without an SNDR budget the plan's own limits give 54.1 dB at -1 dBFS.
      - serious
-     - SNDR budget line in the plan (56.7 dB, 57.3 dB in its second revision). With the gain within 0.2 % and the three codes alike, the stage model's 10-bit pipeline gives 56.91 dB at tt, 57.17 dB at ss_cold and 56.31 dB at ff_hot (model bench, CI run of commit f8ba6d5).
+     - SNDR budget line in the plan (56.7 dB, 57.3 dB in its second revision). With the gain within 0.2 % and the three codes alike, the stage model's 10-bit pipeline gives 56.93 dB at tt, 57.26 dB at ss_cold and 56.31 dB at ff_hot (model bench, CI run of commit 20b0626).
      - ``model`` bench, row ``sndr`` (met).
    * - R6
      - The range comparators see the residue common mode (0.54 V at 1.08 V) against taps at 0.6 V, so their thresholds move with the common mode.
@@ -80,7 +80,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - V2
      - The ss_cold timeline misses its margin with a 0.25 ns coarse loop.
      - serious
-     - Superseded by the second revision (W2): the preset ends on an RC, PHI2 lasts 5.78 ns at ss_cold, and the E2 margin there is 0.835 ns (row ``e2_margin``, met, CI run of commit f8ba6d5).
+     - Superseded by the second revision (W2): the preset ends on an RC, PHI2 lasts 5.78 ns at ss_cold, and the E2 margin there is 0.890 ns (row ``e2_margin``, met, CI run of commit 20b0626).
      - ``stage_short`` and ``stage`` at ss_cold: ``e2_latest_ns``; ``make stage-ss-hv`` and ``make stage-ss-hot`` (recorded).
    * - V3
      - The load network's lag changes with the output level.
@@ -148,7 +148,7 @@ Before any design work, the plan's failure cases were worked through step by ste
      - Three-gate start, preset held until the code, latch redrawn.
      - ``stage_threshold`` at ss_cold, row ``function_threshold``.
    * - T2
-     - At ss_cold a comparator near its threshold, and its capture latch, settled over 1 ns late, missing PHI2.
+     - At ss_cold a comparator near its threshold, and its capture latch, settled over 1 ns late.
      - serious
-     - Comparators read directly, helped while undecided: codes 7 ps late, 0.790 ns left (outside CI).
+     - Comparators read directly, helped while undecided: codes 7 ps late, 0.790 ns left (CI, 20b0626); a nanovolt window stays (pending).
      - ``stage_threshold``, row ``e2_margin_threshold``.

@@ -20,7 +20,7 @@ without an opamp. The output is preset to levels just outside the residue range,
 
 ## Results
 
-The stage's figures come from its schematic, with the phase latch as extracted from its drawing and, for the rest of the core, the wire loads that the drawn core's extraction measured on X, OUT, the C_A bottom plates and the core's own nets, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The rest of the drawn core predates this revision of the transfer, so signoff/core.toml does not match it to the schematic now (listed in signoff/pending). The table comes from the CI run of commit f8ba6d5 on a clean clone, whose design is that of this commit. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
+The stage's figures come from its schematic, with the phase latch as extracted from its drawing and, for the rest of the core, the wire loads that the drawn core's extraction measured on X, OUT, the C_A bottom plates and the core's own nets, from `signoff run signoff/boorza.toml`, which runs the benches in benches/ at the three corners of the specification. The rest of the drawn core predates this revision of the transfer, so signoff/core.toml does not match it to the schematic now (listed in signoff/pending). The table comes from the CI run of commit 20b0626 on a clean clone, whose design is that of this commit. The model rows come from the stage model with its parameters taken from schematic block runs at each corner. The power row holds at tt only. Rows that are not met stand in signoff/pending with their reasons. doc/datasheet.md gives the same figures with the timing, offsets and noise terms.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -28,32 +28,32 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | faulty conversions, 12 from -402 to +402 mV and one at a threshold | 0 | 0 | 0 | 0 | stage_short | met (own row) |
 | faulty conversions beside both thresholds, each after a residue near zero | 0 | | 0 | | stage_threshold | met (own row) |
 | last E2 before PHI2 falls, inputs beside both thresholds (ns) | at least 0.5 | | 0.790 | | stage_threshold | met (own row) |
-| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.124 | 0.286 | 0.171 | stage | met on the schematic; the extracted core is not simulated |
-| residue nonlinearity, stretch (mV) | 0.3 | 0.124 | 0.286 | 0.171 | stage | met on the schematic |
-| stage gain | 1.994 to 2.006 | 1.9967 | 1.9970 | 1.9975 | stage | met |
+| residue nonlinearity, input-referred (mV) | 0.6 (extracted core) | 0.145 | 0.190 | 0.191 | stage | met on the schematic; the extracted core is not simulated |
+| residue nonlinearity, stretch (mV) | 0.3 | 0.145 | 0.190 | 0.191 | stage | met on the schematic |
+| stage gain | 1.994 to 2.006 | 1.9969 | 1.9968 | 1.9973 | stage | met |
 | input-referred noise at 85 C, estimate from .noise (uVrms) | 200 | 304.6 | 304.5 | 307.4 | noise | not met |
-| power (mW) | 1.8 at tt | 1.767 | | | stage | met |
-| last E2 before PHI2 falls (ns) | at least 0.5 | 1.776 | 0.835 | 2.370 | stage | met (own row) |
+| power (mW) | 1.8 at tt | 1.762 | | | stage | met |
+| last E2 before PHI2 falls (ns) | at least 0.5 | 1.801 | 0.890 | 2.384 | stage | met (own row) |
 | conversions whose range flags disagree with the held residue | 0 | 7 | 7 | 7 | stage_short | not met (own row) |
 | PHI2 at ss_cold, PHI1 tracking at ss_cold (ns) | at least 5.6 and 3.3 | | 5.777, 3.392 | | clock | met (own rows) |
 | input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.0054 | 0.0238 | 0.0057 | sampler_tone | met (own row) |
 | memory of the previous conversion, sampler alone (mV) | 0.1 | 0.0020 | 0.00003 | 0.0043 | sampler_tone | met (own row) |
 | coarse loop delay (ns) | 0.2, and 0.12 at tt | 0.257 | 0.276 | 0.221 | coarse_loop | not met (own rows) |
-| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 9.22 worst of 30 samples | | | trim | met |
-| sub-ADC threshold error before trim (mV) | printed | 35.11 worst of 30 samples | | | trim | printed |
+| sub-ADC threshold error after trim, coarse/fine offset included (mV) | 40 | 16.76 worst of 30 samples | | | trim | met |
+| sub-ADC threshold error before trim (mV) | printed | 30.64 worst of 30 samples | | | trim | printed |
 | faulty conversions over mismatch samples | 0 | 0 in 10 samples | | | stage_mismatch | met (own row) |
-| SNDR of the 10-bit pipeline model, 39.93 MHz at -1 dBFS (dB) | 55 | 56.91 | 57.17 | 56.31 | model | met |
-| residue nonlinearity, model against transistors (mV) | 0.15 | 0.075 | 0.014 | 0.063 | stage | met |
-| stage gain as the model takes it | 1.994 to 2.006 at tt | 1.9975 | | | model_transfer | met (own row) |
+| SNDR of the 10-bit pipeline model, 39.93 MHz at -1 dBFS (dB) | 55 | 56.93 | 57.26 | 56.31 | model | met |
+| residue nonlinearity, model against transistors (mV) | 0.15 | 0.040 | 0.075 | 0.070 | stage | met |
+| stage gain as the model takes it | 1.994 to 2.006 at tt | 1.9985 | | | model_transfer | met (own row) |
 | calibration engine: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | calibration | met |
 | calibration engine flow: violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.777, 0.121 | | | flow | met |
 | calibration engine: core area (um2) | printed | 14005 | | | flow | printed |
 | drawn phase latch: DRC errors, LVS, TRIP to EN falling (ns) | 0, match, 0.15 | 0, match, 0.073 | 0.123 | 0.050 | signoff/phase_latch.toml | met (own row on the extraction) |
 | drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the rest of the drawing predates this revision |
 
-At ss_cold the sub-ADC's comparators decide slowest near their thresholds, which lie about 93.3 mV from zero there. Each comparator gets help sources on its latch nodes while it is undecided, and the code is read from the comparators themselves once the preset has ended. On the stage_threshold bench at ss_cold, with inputs in 0.1 mV steps across both thresholds, the latest code comes 7 ps after the usual one and 0.790 ns remain from the last E2 to the fall of PHI2 (run outside CI, schematic). An input within 1 nV of a threshold gets its code about 0.41 ns later than usual (sub_adc bench at ss_cold, outside CI), which by estimate from that margin still leaves about 0.38 ns before PHI2 falls; no stage bench reaches such an input.
+At ss_cold the sub-ADC's comparators decide slowest near their thresholds, which lie about 93.3 mV from zero there. Each comparator gets help sources on its latch nodes while it is undecided, and the code is read from the comparators themselves once the preset has ended. On the stage_threshold bench at ss_cold, with inputs in 0.1 mV steps across both thresholds, the latest code comes 7 ps after the usual one and 0.790 ns remain from the last E2 to the fall of PHI2 (CI run of commit 20b0626, schematic). Closer still, the code comes later: in a stage probe outside CI that closed on the lower threshold at ss_cold, 0.43 ns late 7.6 nV from it, and within 0.1 nV of it 0.67 ns late, so that the conversion ended its transfer after PHI2 fell, about 1.8 mV (input-referred) off its neighbours. At ss_cold an input within a few nanovolts of a threshold can therefore still end its transfer after PHI2 falls (pending threshold_metastable).
 
-The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 0.97, 0.64 and 0.19 mV at tt, -4.71, -5.20 and -5.62 mV at ss_cold and 4.51, 4.34 and 4.20 mV at ff_hot, so the three codes lie within 0.92 mV of each other at every corner.
+The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 0.98, 0.61 and 0.17 mV at tt, -4.71, -5.15 and -5.62 mV at ss_cold and 4.51, 4.34 and 4.19 mV at ff_hot, so the three codes lie within 0.91 mV of each other at every corner.
 
 The held residue of the slow-ramp run at tt, and its reconstruction error, (D Vref + Vres)/2 - Vin. This plot and the next come from `make stage` on the design of commit 9935880, not from CI, which draws no plots:
 
@@ -85,7 +85,7 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core and signoff/phase_latch.toml for the drawn phase latch). On a clean clone of commit f8ba6d5 with an empty HOME and 8 cores, `/usr/bin/time -v bash .ci/run` took 38 minutes (wall) and 247 CPU-minutes (user time), and exited 0 with boorza and core open and phase_latch passed. That is over the aim of 30 minutes and 150 CPU-minutes, and a 2-core machine would need about two hours, so bringing it down is open (signoff/pending, ci_time). By bench, one run each: the stage bench about 23 minutes a corner, the model bench about 15, the trim bench's 30 mismatch samples about 3 minutes each, the mismatch run's 10 samples about 3 minutes each, stage_short and sampler_tone about 6 minutes a corner and stage_threshold about 7 minutes at ss_cold; the planted faults took 7 minutes. The sub_adc, zcd_fine, trim_steps and range benches have no row and are not run in CI.
+CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core and signoff/phase_latch.toml for the drawn phase latch). On a clean clone of commit 20b0626 with an empty HOME and 8 cores, `/usr/bin/time -v bash .ci/run` took 22 minutes (wall) and 135 CPU-minutes (user time), and exited 0 with boorza and core open and phase_latch passed. That is within the aim of 30 minutes and 150 CPU-minutes; on a 2-core machine the same CPU time would take a little over an hour (an estimate, not a run). The boorza benches took 1001 s together and its planted faults 262 s. By bench, one run each, from the times of the run's files: the stage bench about 11 minutes a corner, the model bench about 6, the trim bench's 30 mismatch samples 1 to 2 minutes each, the mismatch run's 10 samples about 1 minute each, stage_short and sampler_tone about 2 minutes a corner and stage_threshold about 5 minutes at ss_cold. The sub_adc, zcd_fine, trim_steps and range benches have no row and are not run in CI.
 
 Besides ngspice, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in $FLOW_HOME), the project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 

@@ -6,7 +6,7 @@ BOORZA is the 1.5-bit first stage of a zero-crossing-based pipelined ADC in IHP 
 
 on the next stage's sampling capacitors without an opamp. A coarse ramp and a fine ramp of opposite sign drive the output, two zero-crossing detectors end the two phases, and the fine detector's phase latch opens the next stage's top-plate switch (E2) at the crossing. A range detector flags residues beyond +-Vref/2, and a background calibration engine steps the comparators' 4-bit trims from those flags.
 
-Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit f8ba6d5 (`signoff run signoff/boorza.toml` on a clean clone), on the schematic with the phase latch as extracted from its drawing and the drawn core's measured wire loads for the rest of the core. Rows that are not met are listed in signoff/pending with their reasons.
+Every figure below names where it comes from: the schematic (transistors with estimated wire loads), the extracted layout (capacitance only), or the stage model. Unless a line says otherwise, the figures come from the CI run of commit 20b0626 (`signoff run signoff/boorza.toml` on a clean clone), on the schematic with the phase latch as extracted from its drawing and the drawn core's measured wire loads for the rest of the core. Rows that are not met are listed in signoff/pending with their reasons.
 
 ## Operating conditions
 
@@ -49,38 +49,38 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 |---|---|---|---|---|
 | PHI2 width with a 50 % CLK (ns), at least 5.6 at ss_cold | | 5.777 | | schematic, clock bench |
 | PHI1 tracking, PHI1 rising to PHI1E falling (ns), at least 3.3 at ss_cold | | 3.392 | | schematic, clock bench |
-| latest E2 fall after PHI2 rises (ns) | 3.76 | 4.94 | 3.05 | schematic, stage bench |
-| least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.776 | 0.835 | 2.370 | schematic, stage bench |
-| least time from E2 to the fall of PHI2, inputs beside both thresholds (ns), at least 0.5 | | 0.790 | | schematic, stage_threshold bench, outside CI |
-| latest code (CODEB falling) after PHI2 rises, inputs beside both thresholds (ns) | | 0.826 | | schematic, stage_threshold bench, outside CI |
-| shortest fine phase (ns) | 1.77 | 2.25 | 1.50 | schematic, stage bench |
+| latest E2 fall after PHI2 rises (ns) | 3.73 | 4.89 | 3.03 | schematic, stage bench |
+| least time from E2 to the fall of PHI2 (ns), at least 0.5 | 1.801 | 0.890 | 2.384 | schematic, stage bench |
+| least time from E2 to the fall of PHI2, inputs beside both thresholds (ns), at least 0.5 | | 0.790 | | schematic, stage_threshold bench |
+| latest code (CODEB falling) after PHI2 rises, inputs beside both thresholds (ns) | | 0.826 | | schematic, stage_threshold bench |
+| shortest fine phase (ns) | 1.78 | 2.26 | 1.50 | schematic, stage bench |
 | coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.257 | 0.276 | 0.221 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
 | phase latch, TRIP rising to EN falling (ns), at most 0.15 | 0.073 | 0.123 | 0.050 | extracted phase latch, phase_latch bench |
 
-At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.82 ns after PHI2 rises and the ramps start 0.3 ns after the code. The comparators hold their decisions through PHI2 and the code is read from them as soon as the preset has ended, so a comparator that decides late delays the code instead of leaving D = 0. Each comparator has help sources on its latch nodes while it is undecided, so even near its threshold it decides quickly: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps across both thresholds, which lie about 93.3 mV from zero there) the latest code comes 7 ps after the usual one, with 0.790 ns from the last E2 to the fall of PHI2, and on the sub_adc bench an input within 1 nV of the upper threshold gets its code 0.41 ns later than a clear one (both schematic, outside CI). From the stage_threshold margin, such an input would by estimate still leave about 0.38 ns before PHI2 falls; no stage bench reaches it. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
+At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.82 ns after PHI2 rises and the ramps start 0.3 ns after the code. The comparators hold their decisions through PHI2 and the code is read from them as soon as the preset has ended, so a comparator that decides late delays the code instead of leaving D = 0. Each comparator has help sources on its latch nodes while it is undecided, so even near its threshold it decides quickly: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps across both thresholds, which lie about 93.3 mV from zero there) the latest code comes 7 ps after the usual one, with 0.790 ns from the last E2 to the fall of PHI2, and on the sub_adc bench (outside CI on commit 20b0626) an input within 1 nV of the upper threshold gets its code 0.41 ns later than a clear one. In the stage the code comes later the closer the input: a stage probe outside CI that closed on the lower threshold at ss_cold found it 0.43 ns late 7.6 nV from the threshold, and within 0.1 nV of it 0.67 ns late, when the conversion ended its transfer after PHI2 fell and its result lay about 1.8 mV (input-referred) off its neighbours'. At ss_cold an input within a few nanovolts of a threshold can therefore still end its transfer after PHI2 falls. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
 
 ## Performance
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | faulty conversions, slow ramp of 60 | 0 | 0 | 0 | 0 | schematic, stage bench |
-| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.124 | 0.286 | 0.171 | schematic, stage bench |
-| stage gain | 1.994 to 2.006 | 1.9967 | 1.9970 | 1.9975 | schematic, stage bench |
+| residue nonlinearity, input-referred (mV) | 0.6 on the extracted core | 0.145 | 0.190 | 0.191 | schematic, stage bench |
+| stage gain | 1.994 to 2.006 | 1.9969 | 1.9968 | 1.9973 | schematic, stage bench |
 | input-referred noise at 85 C (uVrms) | 200 | 305 | 305 | 307 | schematic, an estimate from .noise |
-| power (mW) | 1.8 at tt | 1.767 | 1.304 | 2.331 | schematic, stage bench |
-| threshold error after trim, 30 mismatch samples (mV) | 40 | 9.22 | | | schematic, trim bench |
+| power (mW) | 1.8 at tt | 1.762 | 1.298 | 2.325 | schematic, stage bench |
+| threshold error after trim, 30 mismatch samples (mV) | 40 | 16.76 | | | schematic, trim bench |
 | faulty conversions over 10 mismatch samples | 0 | 0 | | | schematic, stage_mismatch bench |
 | faulty conversions beside both thresholds, each after a residue near zero | 0 | | 0 | | schematic, stage_threshold bench |
 | conversions with a wrong range flag, of 12 | 0 | 7 | 7 | 7 | schematic, stage_short bench |
-| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 56.91 | 57.17 | 56.31 | model, its parameters from schematic block runs (model bench) |
-| model against transistors, residue nonlinearity (mV) | 0.15 | 0.075 | 0.014 | 0.063 | model and schematic, stage bench |
+| SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 56.93 | 57.26 | 56.31 | model, its parameters from schematic block runs (model bench) |
+| model against transistors, residue nonlinearity (mV) | 0.15 | 0.040 | 0.075 | 0.070 | model and schematic, stage bench |
 | calibration bench failures | 0 | 0 | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | flow violations | 0 | 0 | | | OpenROAD flow of the calibration engine |
 | worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
 | worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
 
-The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.91 dB, with 136 uVrms from the stage gain against the ideal weight of 2.
+The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.93 dB, with 82 uVrms from the stage gain against the ideal weight of 2.
 
 The range flags are wrong because the range detector, strobed on PHI1, reads OUT after the switches on it have released, when OUT no longer holds the held residue (design notes). RH, RL, FH and FL should therefore not be used yet.
 
@@ -88,15 +88,15 @@ The phase latch is simulated from its extraction in every bench. The rest of the
 
 ## Offsets before and after trim
 
-The sub-ADC thresholds sit at +-100 mV. Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 35.11 mV before trim and 9.22 mV at the trim code the calibration reaches (trim bench). The trim steps were measured on the stage before this revision (7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot, recorded runs); the comparators and their trim are unchanged. The worst error before trim was 28.32 mV over the same samples with the former capture latch (CI run of commit 7b09290); the change with the present latch was not looked into.
+The sub-ADC thresholds sit at +-100 mV at tt (the upper one at 100.37 mV on the sub_adc bench, outside CI on commit 20b0626); in the stage at ss_cold they lie about 93.3 mV from zero (stage_threshold bench). Over 30 mismatch samples at tt the worst threshold error, coarse/fine offset included, is 30.64 mV before trim and 16.76 mV at the trim code the calibration reaches (trim bench). In the worst sample after trim the FH range comparator sits 38 mV high, so FH rarely fires and the calibration leaves the upper code at 0. The trim steps were measured on the stage before this revision (7.8 mV at tt, 4.8 mV at ss_cold and 11.2 mV at ff_hot, recorded runs); the comparators' trim is unchanged.
 
-The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref, with Vref the reference at the stage's pins (398 mV; the ladder draws 97 uA through the bench's 10 ohm reference source), schematic, stage bench (CI run of commit f8ba6d5):
+The residue offset of each code, measured on the slow ramp as the mean error of the held residue against 2 Vin - D Vref, with Vref the reference at the stage's pins (398 mV; the ladder draws 97 uA through the bench's 10 ohm reference source), schematic, stage bench:
 
 | code | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
-| D = -1 | 0.97 | -4.71 | 4.51 |
-| D = 0 | 0.64 | -5.20 | 4.34 |
-| D = +1 | 0.19 | -5.62 | 4.20 |
+| D = -1 | 0.98 | -4.71 | 4.51 |
+| D = 0 | 0.61 | -5.15 | 4.34 |
+| D = +1 | 0.17 | -5.62 | 4.19 |
 
 ## Noise
 

@@ -2,21 +2,35 @@
 
 These runs are too long for CI or sit outside its corners, so they are make targets whose results are written down here, failures included. Every figure comes from the schematic unless its section says it comes from the drawn core's extraction.
 
-Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage; the runs that were are the late-code runs of commit d735849, the duty-cycle run, on the design of commit 9935880, and the breakdown, on that of commit 3b2cb2d, which come first.
+Most sections below were recorded on the stage before the second revision of the transfer (preset to the rails, a separate fine phase, the D = 0 short, PHI2 of 4.67 ns) and each says which commit it ran on. They were not rerun on the revised stage; the runs that were are the late-code runs of commits d735849 and 20b0626, the duty-cycle run, on the design of commit 9935880, and the breakdown, on that of commit 3b2cb2d, which come first.
 
 ## Late codes beside the thresholds
 
-`signoff sim signoff/boorza.toml stage_threshold --corner ss_cold` and `signoff sim signoff/boorza.toml sub_adc --corner ss_cold`, schematic, with the bench of commit d735849. The former sub-ADC ran in a copy of the same deck with only its subcircuit replaced.
+`signoff sim signoff/boorza.toml stage_threshold --corner ss_cold` and `signoff sim signoff/boorza.toml sub_adc --corner ss_cold` (and `--corner tt` for the sub_adc bench), schematic. The two capture latches ran with the bench of commit d735849 (the former one in a copy of the deck with only its subcircuit replaced); its inputs step from -96.9 to -95.5 mV and from +95.75 to +96.5 mV, around the thresholds as the capture latch placed them. The sub-ADC read from its comparators ran with the bench of commit 20b0626, whose inputs step from -93.7 to -92.9 mV and from +92.9 to +93.7 mV in 0.1 mV steps, because without the capture the thresholds at ss_cold lie about 93.3 mV from zero.
 
-| figure | former capture latch (7b09290) | gated regenerating pair (d735849) |
+| figure | former capture latch (7b09290) | gated regenerating pair (d735849) | read from the comparators, help sources (20b0626) |
+|---|---|---|---|
+| stage_threshold: conversions without a crossing | 0 of 38 | 0 of 38 | 0 of 36 |
+| stage_threshold: least time from E2 to the fall of PHI2 (ns) | 0.170 | 0.219 | 0.790 |
+| stage_threshold: latest code after PHI2 rises, and the usual code (ns) | 1.747, 0.827 | 1.299, 0.855 | 0.826, 0.819 |
+| stage_short at tt: power (mW) | 1.769 (commit 9935880) | 1.774 | 1.768 |
+| sub_adc at ss_cold: latest code after the preset over the threshold search to 1 nV, and a clear decision's (ns) | 1.034, 0.171 | 1.646, 0.261 (run on commit dcde702, the same circuit) | 0.566, 0.159 |
+| sub_adc at tt: the same (ns) | not run | not run | 0.112, 0.103 |
+| sub_adc at ss_cold: supply current (uA) | not run | 32.4 | 31.5 |
+
+The sub_adc bench drives the sub-ADC from ideal phases. On the former latch its threshold search found codes either about 0.2 ns or about 1.0 ns after the preset, from 0.6 mV off the threshold down to the end of the search. A precharged latch that was tried and not kept reached 1.78 ns there. With the comparators read directly but no help sources the search ended at 1.618 ns (clear code 0.159 ns, 26.5 uA), a step that was not kept alone. The stage probes behind the attempts in doc/design_notes.md ("Late code beside the thresholds at ss_cold") used stage_threshold's deck with four to eight inputs of their own, each after -200 or +200 mV. On the same design, a stage probe at ss_cold (outside CI, script outside the repository) ran a copy of stage_threshold's deck with two conversions after start-up, -200 mV and then the input, eight inputs at a time, each round keeping the part of the bracket where D changes, down to 0.1 nV. In that deck the lower threshold lies at -92.846 mV at the stage's source:
+
+| distance from the threshold, side | code after PHI2 rises (ns) | E2 fall after PHI2 rises (ns) |
 |---|---|---|
-| stage_threshold: conversions without a crossing, of 38 | 0 | 0 |
-| stage_threshold: least time from E2 to the fall of PHI2 (ns) | 0.170 | 0.219 |
-| stage_threshold: latest code after PHI2 rises, and the usual code (ns) | 1.747, 0.827 | 1.299, 0.855 |
-| stage_short at tt: power (mW) | 1.769 (commit 9935880) | 1.774 |
-| sub_adc: latest code after the preset over the threshold search to 1 nV, and a clear decision's (ns) | 1.034, 0.171 | not run |
+| far, D = -1 (-93.4 to -92.9 mV) | 0.821 | 4.97 |
+| 3.3 uV, D = -1 | 0.890 | 5.08 |
+| 0.26 uV, D = -1 | 1.047 | 5.29 |
+| 53 nV, D = -1 | 1.143 | 5.40 |
+| 7.6 nV, D = -1 | 1.254 | 5.53 |
+| under 0.1 nV, D = -1 | 1.494 | no crossing before PHI2 falls (5.78 ns) |
+| 0.1 to 8 nV, D = 0 | 1.22 to 1.49 | 4.80 to 5.10 |
 
-The sub_adc bench drives the sub-ADC from ideal phases, and on the former latch its threshold search found codes either about 0.2 ns or about 1.0 ns after the preset, from 0.6 mV off the threshold down to the end of the search. A precharged latch that was tried and not kept reached 1.78 ns there. The stage probes behind the attempts in doc/design_notes.md ("Late code beside the thresholds at ss_cold") used stage_threshold's deck with four to eight inputs of their own, each after -200 or +200 mV.
+The conversion without a crossing has a reconstruction error of -0.29 mV against about -2.07 mV for its neighbours (input-referred). With the kept design, stage_short at ss_cold and ff_hot has no faulty conversion (E2 margin 0.864 and 2.364 ns), and the stage bench at ss_cold reads an INL of 0.190 mV, a gain of 1.9968 and an E2 margin of 0.890 ns (runs outside CI on commit 20b0626's circuit).
 
 ## CLK duty cycle
 
