@@ -115,7 +115,7 @@ Before any design work, the plan's failure cases were worked through step by ste
    * - W2
      - The PHI2 budget does not close at ss_cold: the coarse start, the opposing fine current and the largest coarse end need about 7.3 ns against 6.2 ns.
      - serious
-     - The preset starts at the sampling edge, its pulse ends on an RC in the clock generator (0.42 ns after PHI2 rises at ss_cold), and its switches hold OUT until the captured code is on the plates. The transfer starts about 1.1 ns after PHI2 rises there, 0.3 ns after the code, not the 0.7 ns budgeted (see the design notes: a start under the preset moved X before a late code arrived). OUT is preset to PL and PH just outside the residue range, the coarse ramp moves X at about 0.2 V/ns at ss_cold, and the fine source runs from the start against the coarse one, so there is no hand-off. PHI2 lasts 5.78 ns at ss_cold.
+     - The preset starts at the sampling edge, its pulse ends on an RC in the clock generator (0.42 ns after PHI2 rises at ss_cold), and its switches hold OUT until the code is on the plates. The transfer starts about 1.1 ns after PHI2 rises there, 0.3 ns after the code, not the 0.7 ns budgeted (see the design notes: a start under the preset moved X before a late code arrived). OUT is preset to PL and PH just outside the residue range, the coarse ramp moves X at about 0.2 V/ns at ss_cold, and the fine source runs from the start against the coarse one, so there is no hand-off. PHI2 lasts 5.78 ns at ss_cold.
      - ``stage`` at every corner: ``e2_margin_ns`` (row ``e2_margin``); ``stage_threshold`` at ss_cold (row ``function_threshold``); ``clock`` bench, row ``transfer_phase``. The phase latch is simulated from its drawing, the rest of the core is not yet (pending ``core_layout``).
    * - W3
      - A split with PHI2 of 6.2 ns leaves the next stage too little time, and a 45 % or 55 % CLK moves both phases by 0.5 ns.

@@ -48,10 +48,10 @@ XEB PHI1E sample_b VDD VSS sg13g2_inv_8 $ 100 fF in under 100 ps at tt
 * next-stage switches onto it, and the preset has the whole of that gap and the comparators' decision
 * time to settle OUT, the C_A bottom plates and the next stage's capacitors. It ends when a second RC
 * stage behind the PHI2 start node trips a NOR of the same kind as XN2, which is when the sub-ADC
-* captures its code. Both NORs then see edges of similar slope, so their slow-edge delays mostly
+* opens its outputs. Both NORs then see edges of similar slope, so their slow-edge delays mostly
 * cancel and the end follows the passives. CLK high blocks the NOR, so no second pulse comes when
 * PHI2 ends.
-XRP start hold VSS rppd w=0.5u l=31u b=0 $ about 16.1 kohm, ends the pulse 0.7 ns after STROBE1 at ss_cold, when the comparators have decided
+XRP start hold VSS rppd w=0.5u l=31u b=0 $ about 16.1 kohm, ends the pulse 0.7 ns after STROBE1 at ss_cold, when the sub-ADC opens its outputs
 XCP hold VSS cap_cmim w=3u l=3u $ 13.5 fF
 XH hold_b hold CLK VDD VSS sg13g2_nor2_2 $ same cell and input as XN2
 XHA hold_a hold_b VDD VSS sg13g2_inv_2 $ sharp edge for the pulse gate

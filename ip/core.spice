@@ -28,7 +28,7 @@ XI1 PHI2B PHI2 VDD VSS sg13g2_inv_2 $ PHI2B to both latches, the E2 gate and ENC
 * CODEB is high whenever PHI2 is low, because the sub-ADC's outputs are closed then, so one inverter
 * starts both latches. A NOR with PHI2B took 0.35 ns to rise into this load at ss_cold.
 XS1 STARTC CODEB VDD VSS sg13g2_inv_8 $ drives both latches' START and 40 fF of wiring
-* The coarse detector is enabled from the end of the PRESET pulse, when the code is captured, to the
+* The coarse detector is enabled from the end of the PRESET pulse, when the sub-ADC opens its outputs, to the
 * coarse crossing. Its output rests at not crossed while it is off, and X is well below its trip
 * point when it comes on.
 XN1 ENC PHI2B PRESET DONEC VDD VSS sg13g2_nor3_1 $ minimum, ENC drives one 4 um gate
