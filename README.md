@@ -51,7 +51,7 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | drawn phase latch: DRC errors, LVS, TRIP to EN falling (ns) | 0, match, 0.15 | 0, match, 0.073 | 0.123 | 0.050 | signoff/phase_latch.toml | met (own row on the extraction) |
 | drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the rest of the drawing predates this revision |
 
-At ss_cold the sub-ADC's comparators decide slowest near their thresholds, which lie about 93.3 mV from zero there. Each comparator gets help sources on its latch nodes while it is undecided, and the code is read from the comparators themselves once the preset has ended. On the stage_threshold bench at ss_cold, with inputs in 0.1 mV steps across both thresholds, the latest code comes 7 ps after the usual one and 0.790 ns remain from the last E2 to the fall of PHI2 (CI run of commit 20b0626, schematic). Closer still, the code comes later: in a stage probe outside CI on the same commit that closed on the lower threshold at ss_cold, 0.43 ns late 7.6 nV from it, and within 0.1 nV of it 0.67 ns late, so that the conversion ended its transfer after PHI2 fell, about 1.8 mV (input-referred) off its neighbours. At ss_cold an input within a few nanovolts of a threshold can therefore still end its transfer after PHI2 falls (pending threshold_metastable).
+At ss_cold the sub-ADC's comparators decide slowest near their thresholds, which lie about 93.3 mV from zero there. Each comparator gets help sources on its latch nodes while it is undecided, and the code is read from the comparators themselves once the preset has ended. On the stage_threshold bench at ss_cold, with inputs in 0.1 mV steps across both thresholds, the latest code comes 7 ps after the usual one and 0.790 ns remain from the last E2 to the fall of PHI2 (CI run of commit 20b0626, schematic). Closer still, the code comes later: in a stage probe outside CI on the same commit that closed on the lower threshold at ss_cold, 0.43 ns late 7.6 nV from it, and within 0.1 nV of it 0.67 ns late, so that the conversion ended its transfer after PHI2 fell, about 1.8 mV (input-referred) off its neighbours. At ss_cold an input within a few nanovolts of the lower threshold can therefore still end its transfer after PHI2 falls (pending threshold_metastable); the upper threshold was not probed this close.
 
 The residue offsets of D = -1, 0 and +1 on the slow ramp, against the reference at the stage's pins (398 mV), are 0.98, 0.61 and 0.17 mV at tt, -4.71, -5.15 and -5.62 mV at ss_cold and 4.51, 4.34 and 4.19 mV at ff_hot, so the three codes lie within 0.91 mV of each other at every corner.
 

@@ -57,7 +57,7 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 | coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.257 | 0.276 | 0.221 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
 | phase latch, TRIP rising to EN falling (ns), at most 0.15 | 0.073 | 0.123 | 0.050 | extracted phase latch, phase_latch bench |
 
-At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.82 ns after PHI2 rises and the ramps start 0.3 ns after the code. The comparators hold their decisions through PHI2 and the code is read from them as soon as the preset has ended, so a comparator that decides late delays the code instead of leaving D = 0. Each comparator has help sources on its latch nodes while it is undecided, so even near its threshold it decides quickly: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps across both thresholds, which lie about 93.3 mV from zero there) the latest code comes 7 ps after the usual one, with 0.790 ns from the last E2 to the fall of PHI2, and on the sub_adc bench (outside CI on commit 20b0626) an input within 1 nV of the upper threshold gets its code 0.41 ns later than a clear one. In the stage the code comes later the closer the input: a stage probe outside CI on the same commit that closed on the lower threshold at ss_cold found it 0.43 ns late 7.6 nV from the threshold, and within 0.1 nV of it 0.67 ns late, when the conversion ended its transfer after PHI2 fell and its result lay about 1.8 mV (input-referred) off its neighbours'. At ss_cold an input within a few nanovolts of a threshold can therefore still end its transfer after PHI2 falls. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
+At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.82 ns after PHI2 rises and the ramps start 0.3 ns after the code. The comparators hold their decisions through PHI2 and the code is read from them as soon as the preset has ended, so a comparator that decides late delays the code instead of leaving D = 0. Each comparator has help sources on its latch nodes while it is undecided, so even near its threshold it decides quickly: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps across both thresholds, which lie about 93.3 mV from zero there) the latest code comes 7 ps after the usual one, with 0.790 ns from the last E2 to the fall of PHI2, and on the sub_adc bench (outside CI on commit 20b0626) an input within 1 nV of the upper threshold gets its code 0.41 ns later than a clear one. In the stage the code comes later the closer the input: a stage probe outside CI on the same commit that closed on the lower threshold at ss_cold found it 0.43 ns late 7.6 nV from the threshold, and within 0.1 nV of it 0.67 ns late, when the conversion ended its transfer after PHI2 fell and its result lay about 1.8 mV (input-referred) off its neighbours'. At ss_cold an input within a few nanovolts of the lower threshold can therefore still end its transfer after PHI2 falls; the upper threshold was not probed this close. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
 
 ## Performance
 

@@ -526,7 +526,7 @@ Two changes together repair it:
 - The capture latch is gone. The StrongARMs hold their decisions while STROBE1 is high, through PHI2, so each output of a comparator is read by an inverter whose NMOS source is its other output, as the latch nodes were read before. A readout pulls low only once Q and QB are a threshold apart, and Q and QB rise together while a comparator integrates, so a comparator that decides late moves one output once. The outputs still open two gates after the preset ends, so nothing reaches the plates during the preset. Alone this changed little at the threshold (1.618 ns at the end of the search), but the usual code came about 0.1 ns sooner (0.159 ns after the preset) and the sub-ADC drew 26.5 uA instead of 32.4 uA at ss_cold.
 - Each StrongARM gets two PMOS sources from VDD (0.6 um by 0.5 um) onto its latch nodes, switched by a new port HELPB. The sub-ADC holds HELPB low while both of a comparator's readouts are high, so the sources feed the nodes from the reset until the comparator has decided and carry nothing after. With about 24 uA a side at ss_cold from a fully-on gate, the undecided nodes settle higher and the NMOS pair, well on there, splits them at 40 to 57 ps per e-fold. Sources of 0.3 um gave about 70 ps; 1.2 um gave no gain for more current; 2.4 um pulled the nodes up so far that every decision came later. The range detector's StrongARMs have HELPB tied to VDD and are as before.
 
-On the sub_adc bench (schematic, outside CI) the latest code over the search to 1 nV now comes 0.566 ns after the preset at ss_cold and 0.112 ns at tt, against 0.159 and 0.103 ns for a clear decision; the sub-ADC draws 31.5 uA at ss_cold. Without the capture latch's D = 0 window for a comparator that had not decided by the end of the preset, the thresholds in the stage at ss_cold moved from about 96 mV to about 93.3 mV from zero, so stage_threshold now steps from 92.9 to 93.7 mV on both sides in 0.1 mV steps. It has no conversion without a crossing, and its latest code (0.826 ns after PHI2 rises) is 7 ps later than the usual one, with 0.790 ns from the last E2 to the fall of PHI2 (row e2_margin_threshold, met). The stage benches do not reach an input within microvolts of a threshold, so the stage was also probed there (outside CI, schematic, ss_cold): a copy of stage_threshold's deck with two conversions after start-up, -200 mV and then the input, run for eight inputs at a time, each round keeping the part of the bracket where D changes. In that deck the lower threshold lies at -92.846 mV at the stage's source. The code comes 0.07 ns later than usual 3.3 uV from it, 0.23 ns at 0.26 uV, 0.32 ns at 53 nV and 0.43 ns at 7.6 nV, where 0.25 ns are left from E2 to the fall of PHI2. Within 0.1 nV of the threshold, on the D = -1 side, the code came 0.67 ns late and the conversion had no fine crossing; its reconstruction error, (D Vref + Vres)/2 - Vin, is -0.29 mV against about -2.07 mV for its neighbours, so it lies about 1.8 mV off them, input-referred. Every input tried that was 0.1 nV or more on the D = 0 side converted, because a D = 0 residue there needs less time. So each decade closer to the threshold costs about 0.1 ns at the stage, and the helped comparator still leaves a window of a few nanovolts beside each threshold at ss_cold in which the transfer can end after PHI2 falls. No circuit that decides in a bounded time closes such a window entirely: a deadline that forced an undecided comparator would have a balance point of its own. Two stronger helps were probed on the comparator alone: help sources of 1.2 um with a 3 um NMOS pair, and 0.6 um sources 0.3 um long, split at about 36 and 34 ps per e-fold against 42 ps, about one decade more at the stage; they were not adopted, since they do not change the conclusion and cost help current. The window stays open in signoff/pending (threshold_metastable).
+On the sub_adc bench (schematic, outside CI) the latest code over the search to 1 nV now comes 0.566 ns after the preset at ss_cold and 0.112 ns at tt, against 0.159 and 0.103 ns for a clear decision; the sub-ADC draws 31.5 uA at ss_cold. Without the capture latch's D = 0 window for a comparator that had not decided by the end of the preset, the thresholds in the stage at ss_cold moved from about 96 mV to about 93.3 mV from zero, so stage_threshold now steps from 92.9 to 93.7 mV on both sides in 0.1 mV steps. It has no conversion without a crossing, and its latest code (0.826 ns after PHI2 rises) is 7 ps later than the usual one, with 0.790 ns from the last E2 to the fall of PHI2 (row e2_margin_threshold, met). The stage benches do not reach an input within microvolts of a threshold, so the stage was also probed there (outside CI, schematic, ss_cold): a copy of stage_threshold's deck with two conversions after start-up, -200 mV and then the input, run for eight inputs at a time, each round keeping the part of the bracket where D changes. In that deck the lower threshold lies at -92.846 mV at the stage's source. The code comes 0.07 ns later than usual 3.3 uV from it, 0.23 ns at 0.26 uV, 0.32 ns at 53 nV and 0.43 ns at 7.6 nV, where 0.25 ns are left from E2 to the fall of PHI2. Within 0.1 nV of the threshold, on the D = -1 side, the code came 0.67 ns late and the conversion had no fine crossing; its reconstruction error, (D Vref + Vres)/2 - Vin, is -0.29 mV against about -2.07 mV for its neighbours, so it lies about 1.8 mV off them, input-referred. Every input tried that was 0.1 nV or more on the D = 0 side converted, because a D = 0 residue there needs less time. So each decade closer to the threshold costs about 0.1 ns at the stage, and the helped comparator still leaves a window of a few nanovolts beside the lower threshold at ss_cold in which the transfer can end after PHI2 falls; the upper threshold was not probed at the stage. No circuit that decides in a bounded time closes such a window entirely: a deadline that forced an undecided comparator would have a balance point of its own. Two stronger helps were probed on the comparator alone: help sources of 1.2 um with a 3 um NMOS pair, and 0.6 um sources 0.3 um long, split at about 36 and 34 ps per e-fold against 42 ps for the kept sources in the same probe, about one decade more at the stage; they were not adopted, since they do not change the conclusion and cost help current. The window stays open in signoff/pending (threshold_metastable).
 
 This drops a part of the plan's second revision ("Other repairs"): there the sub-ADC captures each comparator in a cross-coupled latch when the preset ends, so that an undecided comparator gives exactly D = 0 and the reference switches move once at a fixed time. At 1.08 V and -20 C no latch sampled at a fixed time gave its code at a fixed time, because the sample itself can balance it. The design keeps what the review's W1 asked for, no output before the preset has ended and at least 0.7 ns for the comparators at ss_cold, and each reference switch still closes once; the code's time is now set by the helped comparator instead of by a capture.
 
