@@ -85,7 +85,7 @@ The tests of the measurement code:
 
     make test
 
-CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core and signoff/phase_latch.toml for the drawn phase latch). On a clean clone of commit 20b0626 with an empty HOME and 8 cores, `/usr/bin/time -v bash .ci/run` took 22 minutes (wall) and 135 CPU-minutes (user time), and exited 0 with boorza and core open and phase_latch passed; a second run, on a clean clone of commit edbe585 (the same design, documents changed), took 26 minutes and 160 CPU-minutes with the same verdicts. The wall time is within the aim of 30 minutes, and the CPU time sits at the aim of 150 CPU-minutes, over it in the second run, so it stays open (signoff/pending, ci_time); on a 2-core machine the same CPU time would take a little over an hour (an estimate, not a run). In the first run the boorza benches took 1001 s together and its planted faults 262 s. By bench, one run each, from the times of the run's files: the stage bench about 11 minutes a corner, the model bench about 6, the trim bench's 30 mismatch samples 1 to 2 minutes each, the mismatch run's 10 samples about 1 minute each, stage_short and sampler_tone about 2 minutes a corner and stage_threshold about 5 minutes at ss_cold. The sub_adc, zcd_fine, trim_steps and range benches have no row and are not run in CI.
+CI (.ci/run) installs what it uses, runs the tests, draws the core with `make layout` and then runs `signoff run` on every configuration in signoff/ (signoff/boorza.toml for the stage, signoff/core.toml for the drawn core and signoff/phase_latch.toml for the drawn phase latch). On a clean clone of commit 20b0626 with an empty HOME and 8 cores, `/usr/bin/time -v bash .ci/run` took 22 minutes (wall) and 135 CPU-minutes (user time), and exited 0 with boorza and core open and phase_latch passed; two later runs of the same design, on clean clones of commits edbe585 and 5abf8dc (documents and comments changed), took 26 minutes and 160 CPU-minutes and 26 minutes and 163 CPU-minutes with the same verdicts. The wall time is within the aim of 30 minutes, but the CPU time is over the aim of about 150 CPU-minutes in two of the three runs, so it stays open (signoff/pending, ci_time); on a 2-core machine the same CPU time would take a little over an hour (an estimate, not a run). In the first run the boorza benches took 1001 s together and its planted faults 262 s. By bench, one run each, from the times of the run's files: the stage bench about 11 minutes a corner, the model bench about 6, the trim bench's 30 mismatch samples 1 to 2 minutes each, the mismatch run's 10 samples about 1 minute each, stage_short and sampler_tone about 2 minutes a corner and stage_threshold about 5 minutes at ss_cold. The sub_adc, zcd_fine, trim_steps and range benches have no row and are not run in CI.
 
 Besides ngspice, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in $FLOW_HOME), the project needs the `signoff` command, which runs the benches at the corners of the specification and judges every figure against its limit. Only a run whose last line is SIGNOFF PASS is signed off. `make signoff` runs it whole, and signoff/pending lists every row, cell and fault that is not met or not built yet, with its reason.
 

@@ -532,4 +532,4 @@ This drops a part of the plan's second revision ("Other repairs"): there the sub
 
 The trim bench's search for FH and FL covered 96 mV either side of +-200 mV, while the residue that trips them sits about 50 mV beyond that, where the switch's charge moves OUT. With the changed netlists the mismatch run draws other values for each sample (samples 11 and 15, which passed on the design before, give other FH, FL and residue offsets now), and 3 of 30 samples at tt then put FH or FL at the edge of that search, which failed. The search now covers 150 mV either side in 2.3 mV steps. The trim bench at tt then passes all 30 samples, with a worst threshold error of 16.76 mV after trim and 30.64 mV before (run outside CI, and the same in the CI run of commit 20b0626). The worst sample after trim has its FH comparator 38 mV high, so FH rarely fires and the calibration leaves the upper code at 0; that is the untrimmed range comparators' spread, which the calibration cannot see past.
 
-In the CI run of commit 20b0626 on a clean clone, .ci/run took 22 minutes and 135 CPU-minutes, against 38 minutes and 247 CPU-minutes for commit f8ba6d5, and each stage bench ran in about half the time; the cause of the speed-up was not looked into. A second run of the same design (commit edbe585) took 26 minutes and 160 CPU-minutes, so the CPU time varies by about a sixth from run to run here.
+In the CI run of commit 20b0626 on a clean clone, .ci/run took 22 minutes and 135 CPU-minutes, against 38 minutes and 247 CPU-minutes for commit f8ba6d5, and each stage bench ran in about half the time; the cause of the speed-up was not looked into. Two later runs of the same design (commits edbe585 and 5abf8dc) took 26 minutes and 160 and 163 CPU-minutes, so the first run was the quick one and the CPU time still lies over the aim.
