@@ -1,6 +1,8 @@
-"""Calibration engine bench: the closed-loop cocotb testbench and the reset test, both in Icarus."""
+"""Calibration engine bench: the closed-loop cocotb testbenches and the reset test, all in Icarus."""
 
 import argparse
+import json
+import math
 import re
 import shutil
 import subprocess
@@ -11,8 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "calibration_engine.sv"
 TESTBENCHES = ROOT / "tests" / "calibration"
 TOPLEVEL = "calibration_engine"
+STAGE_WINDOWS = ROOT / "tests" / "cases" / "stage_windows_tt.json"
+WINDOWS_VARIABLE = "BOORZA_STAGE_WINDOWS"
 
 ENGINE_RESULT = re.compile(r"engine bench result:(.*)$", re.MULTILINE)
+TIMED_RESULT = re.compile(r"timed bench result:(.*)$", re.MULTILINE)
 RESET_RESULT = re.compile(r"reset test result:(.*)$", re.MULTILINE)
 OUTPUT_BITS = re.compile(r"\btrim_(?:high|low)\s+([01xz]+)\b", re.IGNORECASE)
 
@@ -40,21 +45,58 @@ def result_fields(pattern, text, names, what):
     return values
 
 
-def engine_failures(log_text, tests, failed_tests):
-    """Failed checks of the closed-loop bench, from its log and the cocotb verdict."""
-    checks, failures = result_fields(ENGINE_RESULT, log_text, ("checks", "failures"), "engine bench")
+def engine_failures(log_text, tests, failed_tests, pattern=ENGINE_RESULT, what="engine bench"):
+    """Failed checks of a closed-loop bench, from its log and the cocotb verdict."""
+    checks, failures = result_fields(pattern, log_text, ("checks", "failures"), what)
     if checks == 0:
-        raise BenchError("engine bench: no check was made")
+        raise BenchError(f"{what}: no check was made")
     if failures > checks:
-        raise BenchError(f"engine bench: {failures} failures in {checks} checks")
+        raise BenchError(f"{what}: {failures} failures in {checks} checks")
 
     # The test fails on purpose when a check fails, so any other failure means it broke down.
     if tests != 1:
-        raise BenchError(f"engine bench: cocotb ran {tests} tests instead of one")
+        raise BenchError(f"{what}: cocotb ran {tests} tests instead of one")
     if bool(failed_tests) != bool(failures):
-        raise BenchError(f"engine bench: cocotb reports {failed_tests} failed tests "
+        raise BenchError(f"{what}: cocotb reports {failed_tests} failed tests "
                          f"with {failures} failed checks")
     return failures
+
+
+def finite_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_windows(path):
+    """Clock period and the (from, to) windows of the stage code and the range flags, in ns.
+
+    Each window is where a conversion's outputs hold its value, counted from the CLK fall that
+    samples it. Outside its window an output is low, as the stage's comparators leave it in reset.
+    """
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"stage windows: cannot read {path} ({error})") from error
+    if not isinstance(data, dict):
+        raise BenchError(f"stage windows: {path} does not hold a table")
+
+    period = data.get("period_ns")
+    if not finite_number(period) or period <= 0:
+        raise BenchError(f"stage windows: period_ns is {period!r}, not a positive number")
+    windows = {}
+    for key in ("code_ns", "flags_ns"):
+        value = data.get(key)
+        if not (isinstance(value, list) and len(value) == 2 and all(finite_number(v) for v in value)):
+            raise BenchError(f"stage windows: {key} is {value!r}, not a pair of numbers")
+        start, stop = (float(v) for v in value)
+        if not 0 < start < stop:
+            raise BenchError(f"stage windows: {key} must start after the sampling edge and end after "
+                             f"it starts, not {start:g} to {stop:g}")
+        # a longer window would run into the next conversion's
+        if stop - start >= period:
+            raise BenchError(f"stage windows: {key} lasts {stop - start:g} ns, "
+                             f"not less than the {period:g} ns period")
+        windows[key] = (start, stop)
+    return float(period), windows
 
 
 def shown_unknowns(log_text):
@@ -89,39 +131,50 @@ def fresh(folder):
     return folder
 
 
-def run_engine_bench(build):
+def run_cocotb(build, folder, testcase, pattern, what, extra_env=None):
     try:
         from cocotb_tools.check_results import get_results
         from cocotb_tools.runner import get_runner
     except ImportError as error:
-        raise BenchError(f"engine bench: cocotb is not installed ({error})") from error
-    require_tools("engine bench")
+        raise BenchError(f"{what}: cocotb is not installed ({error})") from error
+    require_tools(what)
+    extra_env = dict(extra_env or {})
 
-    work = fresh(build / "engine")
+    work = fresh(build / folder)
     build_log, test_log, results = work / "build.log", work / "test.log", work / "results.xml"
 
     # cocotb hands this process's path to the simulator's Python
-    for folder in (ROOT, TESTBENCHES):
-        if str(folder) not in sys.path:
-            sys.path.insert(0, str(folder))
+    for path in (ROOT, TESTBENCHES):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
 
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL], hdl_toplevel=TOPLEVEL, build_dir=work, always=True,
                      timescale=("1ns", "1ps"), log_file=build_log)
     except (Exception, SystemExit) as error:
-        raise BenchError(f"engine bench: build failed ({error}), see {build_log}") from error
+        raise BenchError(f"{what}: build failed ({error}), see {build_log}") from error
     try:
-        runner.test(test_module="engine_tb", hdl_toplevel=TOPLEVEL, build_dir=work, test_dir=work,
-                    results_xml=str(results), log_file=test_log, seed=1)
+        runner.test(test_module="engine_tb", testcase=testcase, hdl_toplevel=TOPLEVEL, build_dir=work,
+                    test_dir=work, results_xml=str(results), log_file=test_log, seed=1, extra_env=extra_env)
     except (Exception, SystemExit) as error:
-        raise BenchError(f"engine bench: simulation failed ({error}), see {test_log}") from error
+        raise BenchError(f"{what}: simulation failed ({error}), see {test_log}") from error
 
     try:
         tests, failed_tests = get_results(results)
     except Exception as error:
-        raise BenchError(f"engine bench: no cocotb results ({error})") from error
-    return engine_failures(test_log.read_text(errors="replace"), tests, failed_tests)
+        raise BenchError(f"{what}: no cocotb results ({error})") from error
+    return engine_failures(test_log.read_text(errors="replace"), tests, failed_tests, pattern, what)
+
+
+def run_engine_bench(build):
+    return run_cocotb(build, "engine", "closed_loop", ENGINE_RESULT, "engine bench")
+
+
+def run_timed_bench(build, windows=STAGE_WINDOWS):
+    read_windows(windows)
+    return run_cocotb(build, "timed", "stage_timing", TIMED_RESULT, "timed bench",
+                      {WINDOWS_VARIABLE: str(Path(windows).resolve())})
 
 
 def run_reset_test(build):
@@ -147,11 +200,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "calibration",
                         help="folder for the simulators' files and logs")
+    parser.add_argument("--windows", type=Path, default=STAGE_WINDOWS,
+                        help="the stage's output windows for the timed bench (JSON)")
     args = parser.parse_args(argv)
     build = args.build.resolve()
 
     figures, errors = {}, []
-    for name, run in (("failures", run_engine_bench), ("unknown_outputs", run_reset_test)):
+    runs = (("failures", run_engine_bench),
+            ("timed_failures", lambda folder: run_timed_bench(folder, args.windows)),
+            ("unknown_outputs", run_reset_test))
+    for name, run in runs:
         try:
             figures[name] = run(build)
         except BenchError as error:

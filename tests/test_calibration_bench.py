@@ -1,7 +1,10 @@
+import json
+
 import pytest
 
 from boorza import calibration_bench
-from boorza.calibration_bench import BenchError, engine_failures, reset_unknowns, shown_unknowns
+from boorza.calibration_bench import (TIMED_RESULT, BenchError, engine_failures, read_windows,
+                                      reset_unknowns, shown_unknowns)
 from conftest import SOURCES
 
 ENGINE_LOG = """\
@@ -67,6 +70,13 @@ def test_unreadable_engine_log_fails(text):
         engine_failures(text, tests=1, failed_tests=0)
 
 
+def test_timed_log_gives_its_count_and_not_the_other_bench():
+    timed = engine_log(32).replace("engine bench result", "timed bench result")
+    assert engine_failures(timed, 1, 1, TIMED_RESULT, "timed bench") == 32
+    with pytest.raises(BenchError, match="timed bench: the log has no result line"):
+        engine_failures(engine_log(0), 1, 0, TIMED_RESULT, "timed bench")
+
+
 def test_more_failures_than_checks_fails():
     with pytest.raises(BenchError):
         engine_failures(engine_log(3).replace("checks=123557", "checks=2"), tests=1, failed_tests=1)
@@ -125,3 +135,57 @@ def test_rtl_that_does_not_compile_prints_no_figure(monkeypatch, tmp_path, capsy
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "engine bench" in captured.err and "reset test" in captured.err
+
+
+# stage windows for the timed bench
+
+WINDOWS = {"period_ns": 10.0, "code_ns": [0.942, 6.066], "flags_ns": [6.554, 10.571]}
+
+
+def windows_file(tmp_path, **changes):
+    path = tmp_path / "windows.json"
+    path.write_text(json.dumps({**WINDOWS, **changes}))
+    return path
+
+
+def test_windows_are_read_as_given():
+    period, windows = read_windows(calibration_bench.STAGE_WINDOWS)
+    assert period == 10.0
+    assert set(windows) == {"code_ns", "flags_ns"}
+    for start, stop in windows.values():
+        assert 0 < start < stop < start + period
+
+
+def test_windows_keep_code_and_flags_apart(tmp_path):
+    period, windows = read_windows(windows_file(tmp_path, code_ns=[1, 6], flags_ns=[6.5, 16]))
+    assert period == 10.0
+    assert windows == {"code_ns": (1.0, 6.0), "flags_ns": (6.5, 16.0)}
+
+
+@pytest.mark.parametrize("changes", [
+    {"period_ns": 0},
+    {"period_ns": "10"},
+    {"code_ns": [1.0]},
+    {"code_ns": [1.0, None]},
+    {"flags_ns": [6.5, float("nan")]},
+    {"flags_ns": [True, 9.0]},
+    {"code_ns": [0.0, 6.0]},
+    {"code_ns": [6.0, 1.0]},
+    {"flags_ns": [6.5, 16.5]},
+])
+def test_garbled_windows_fail(tmp_path, changes):
+    with pytest.raises(BenchError, match="stage windows"):
+        read_windows(windows_file(tmp_path, **changes))
+
+
+def test_missing_or_unreadable_windows_fail(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        read_windows(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"period_ns": 10, "code_ns": [1, 6]')
+    with pytest.raises(BenchError, match="cannot read"):
+        read_windows(broken)
+    without = tmp_path / "without.json"
+    without.write_text(json.dumps({"period_ns": 10, "code_ns": [1, 6]}))
+    with pytest.raises(BenchError, match="flags_ns"):
+        read_windows(without)

@@ -2,14 +2,16 @@
 
 import csv
 import logging
+import os
 from dataclasses import dataclass
 
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, Timer
 
 from boorza import calibration
+from boorza.calibration_bench import WINDOWS_VARIABLE, read_windows
 from boorza.model import StageModel, StageParameters
 
 STEP_MV = StageParameters().trim_step_mv
@@ -41,6 +43,10 @@ CASES = (
     Case("lower +100 mV", 0.0, 100.0, 20, 12),
     Case("lower -100 mV", 0.0, -100.0, 20, 12),
 )
+
+# the single +-50 mV cases, with the stage's own output timing
+TIMED_CASES = CASES[:4]
+TIMED_SEED = 3024
 
 
 def cancelling_code(side, force_mv):
@@ -172,6 +178,74 @@ async def run_case(dut, case, seed, checks, trace):
         tracker.finish()
     log.info("%s: trim_high %d, trim_low %d after %d windows",
              case.name, code_high, code_low, case.windows)
+
+
+async def set_later(signal, value, delay_ps):
+    await Timer(delay_ps, unit="ps")
+    signal.value = value
+
+
+def pulse(signal, window_ns):
+    start, stop = (round(edge * 1000) for edge in window_ns)
+    cocotb.start_soon(set_later(signal, 1, start))
+    cocotb.start_soon(set_later(signal, 0, stop))
+
+
+async def run_timed_case(dut, case, seed, checks, windows):
+    """One case with each output high only inside its window after the sampling edge, as the stage drives it."""
+    window_length = 2 ** int(dut.WINDOW_LOG2.value)
+    model = StageModel(force_high_mv=case.force_high_mv, force_low_mv=case.force_low_mv)
+    rng = np.random.default_rng(seed)
+    trackers = {"high": Tracker(case, "high", case.force_high_mv, checks),
+                "low": Tracker(case, "low", case.force_low_mv, checks)}
+
+    await reset(dut)
+    last = case.windows * window_length
+    for conversion in range(last + 1):
+        # each falling edge samples a conversion, with the codes the engine holds then
+        if conversion:
+            await FallingEdge(dut.clk)
+        code_high = read_code(dut.trim_high, checks, f"{case.name}, trim_high")
+        code_low = read_code(dut.trim_low, checks, f"{case.name}, trim_low")
+
+        if conversion and conversion % window_length == 0:
+            window = conversion // window_length
+            trackers["high"].after_window(window, code_high)
+            trackers["low"].after_window(window, code_low)
+
+        if conversion < last:
+            vin = rng.uniform(-FULL_SCALE_MV, FULL_SCALE_MV)
+            d, _, fh, fl = model.convert(vin, code_high, code_low)
+            for signal, high, window_ns in ((dut.dh, d == 1, windows["code_ns"]),
+                                            (dut.dl, d == -1, windows["code_ns"]),
+                                            (dut.fh, fh, windows["flags_ns"]),
+                                            (dut.fl, fl, windows["flags_ns"])):
+                if high:
+                    pulse(signal, window_ns)
+
+    for tracker in trackers.values():
+        tracker.finish()
+    log.info("%s: trim_high %d, trim_low %d after %d windows with the stage's timing",
+             case.name, code_high, code_low, case.windows)
+
+    # the last pulses end before the next case resets the engine
+    await Timer(round(max(windows["code_ns"][1], windows["flags_ns"][1]) * 1000) + 1, unit="ps")
+
+
+@cocotb.test()
+async def stage_timing(dut):
+    period_ns, windows = read_windows(os.environ[WINDOWS_VARIABLE])
+    checks = Checks()
+    dut.rst_n.value = 0
+    drive(dut, 0, False, False)
+    # high first, so each falling edge is a sampling edge and the engine takes its inputs half a period later
+    Clock(dut.clk, period_ns, unit="ns").start()
+
+    for index, case in enumerate(TIMED_CASES):
+        await run_timed_case(dut, case, TIMED_SEED + index, checks, windows)
+
+    log.info("timed bench result: checks=%d failures=%d", checks.count, checks.failures)
+    assert checks.failures == 0, f"{checks.failures} of {checks.count} checks failed"
 
 
 @cocotb.test()

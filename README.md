@@ -46,6 +46,7 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | residue nonlinearity, model against transistors (mV) | 0.15 | 0.040 | 0.075 | 0.070 | stage | met |
 | stage gain as the model takes it | 1.994 to 2.006 at tt | 1.9985 | | | model_transfer | met (own row) |
 | calibration engine: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | calibration | met |
+| calibration engine fed the stage's output timing: failed checks | 0 | 32 | | | calibration | not met (own row) |
 | calibration engine flow: violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.777, 0.121 | | | flow | met |
 | calibration engine: core area (um2) | printed | 14005 | | | flow | printed |
 | drawn phase latch: DRC errors, LVS, TRIP to EN falling (ns) | 0, match, 0.15 | 0, match, 0.073 | 0.123 | 0.050 | signoff/phase_latch.toml | met (own row on the extraction) |
@@ -131,7 +132,7 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 | zcd_fine | fine detector on the fine phase's waveform | static and dynamic trip, delay, memory, arming |
 | trim_steps, range | sub-ADC thresholds at five codes; range thresholds at three common modes | recorded in doc/recorded_runs.md |
 | model | the stage model's parameters from block runs at the corner (benches/model_residue.sp, the sub-ADC and range thresholds, benches/noise.sp, benches/sampler_tone.sp), then a 10-bit pipeline of the model with an ideal back end on a 39.93 MHz tone at -1 dBFS | sndr_db and its error terms, the parameters |
-| calibration | the calibration engine's RTL in Icarus, in closed loop with the stage model and through reset | failures, unknown_outputs |
+| calibration | the calibration engine's RTL in Icarus, in closed loop with the stage model, the same with the stage's output timing, and through reset | failures, timed_failures, unknown_outputs |
 | flow | the stock OpenROAD flow on the calibration engine, slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, area_um2 |
 
 ## Calibration engine
@@ -155,7 +156,7 @@ After each window of 256 conversions (WINDOW_LOG2 = 8) each 4-bit two's-compleme
 | fh, fl | in | 1 each | residue above +Vref/2, below -Vref/2 |
 | trim_high, trim_low | out | 4 each | TRIMH and TRIML, two's complement |
 
-The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbenches in Icarus Verilog. The first, tests/calibration/engine_tb.py under cocotb, drives the engine with the stage model's D, FH and FL for a random input every clock, with a comparator offset of +-50 mV or +-100 mV forced on either comparator. It checks each window's codes against the Python reference of the rule (boorza/calibration.py), against the code that cancels the offset and against the rails, and prints the number of failed checks. The second, tests/calibration/reset_tb.sv, resets the engine with unknown and random inputs and counts the output bits that are X or Z. `make calibration-png` draws the codes of the +-50 mV cases after each window:
+The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbenches in Icarus Verilog, the first of them twice. The first, tests/calibration/engine_tb.py under cocotb, drives the engine with the stage model's D, FH and FL for a random input every clock, with a comparator offset of +-50 mV or +-100 mV forced on either comparator. It checks each window's codes against the Python reference of the rule (boorza/calibration.py), against the code that cancels the offset and against the rails, and prints the number of failed checks. Its second test drives the four +-50 mV cases with each output high only in the window where the stage holds it, after the CLK fall that samples the conversion, as tests/cases/stage_windows_tt.json gives them from the stage_short bench at tt, and checks that the codes converge. As the stage stands, the engine on CLK does not see the flags: at the CLK rise that ends a conversion's PHI2 its flags are not yet strobed, and they are cleared again soon after CLK falls, so both codes stay at 0 in that test (row calibration_timed, in signoff/pending). The second testbench, tests/calibration/reset_tb.sv, resets the engine with unknown and random inputs and counts the output bits that are X or Z. `make calibration-png` draws the codes of the +-50 mV cases after each window:
 
 ![trim codes of the calibration engine bench after each window](doc/calibration.png)
 
