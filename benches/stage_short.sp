@@ -44,7 +44,7 @@ VINN inn_s 0 pwl(0 {vcm + 0.201} 66n {vcm + 0.201} 66.1n {vcm + 0.175} 76n {vcm 
 + 156.1n {vcm - 0.201} 166n {vcm - 0.201} 166.1n {vcm + 0.05})
 .include stage_fixture.spice
 
-.save v(inp) v(inn) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)
+.save v(inp) v(inn) v(clk) v(phi1) v(xdut.phi1e) v(phi2) v(e2) v(xdut.xcore.ec) v(dh) v(dl) v(nbp) v(nbn) v(ntp) v(ntn)
 + v(refp) v(refn)
 + v(rh) v(rl) v(fh) v(fl)
 + v(outp) v(outn) v(xdut.xp) v(xdut.xn) i(vvdd) i(vrefp) i(vrefn) v(vdd) v(refp_s) v(refn_s)
@@ -65,6 +65,6 @@ let xn = v(xdut.xn)
 let bap = v(xdut.bap)
 let ban = v(xdut.ban)
 let vref = v(refp) - v(refn)
-write stage.raw vin phi1e phi2 e2 ec ef tripc tripf dh dl vres psup outp outn xp xn bap ban rh rl fh fl vref
+write stage.raw vin clk phi1 phi1e phi2 e2 ec ef tripc tripf dh dl vres psup outp outn xp xn bap ban rh rl fh fl vref
 .endc
 .end

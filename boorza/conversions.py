@@ -189,9 +189,10 @@ def find_conversions(vectors, vdd, startup=STARTUP):
 def read_flags(vectors, conversions, vdd):
     """Range flags of each conversion, 1 when set and 0 when clear.
 
-    The detector holds its flags from its strobe until PHI2 rises again, so they are read
-    halfway from the conversion's PHI2 fall to the next PHI2 rise, clear of both edges. A
-    conversion whose next PHI2 rise lies beyond the run reads NaN.
+    The detector strobes the flags as PHI1 rises after the conversion's PHI2 and holds them until
+    PHI1 rises again, so they are read halfway from the conversion's PHI2 fall to the next PHI2
+    rise, after the decision and clear of both edges. A conversion whose next PHI2 rise lies
+    beyond the run reads NaN.
     """
     time = np.asarray(vectors["time"], dtype=float)
     rises, _ = edges(time, vectors["phi2"], vdd / 2, 0.1 * vdd)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BoorzaError
+from . import BoorzaError, output_timing
 from .conversions import (FLAGS, STAGE_VECTORS, STARTUP, MeasurementError, find_conversions,
                           mean_power, pin_reference, read_flags, sampling_instants, supply_levels)
 from .raw import read_raw, require
@@ -28,11 +28,11 @@ CSV_COLUMNS = ("sample_ns", "vin", "code", "both_high", "vres", "error_mv", "cro
                "code_ns", "e2_ns", *FLAGS, "faulty", "reason")
 
 
-def load(path):
-    """The stage vectors and flags, and CODEB where the run saved it."""
+def load(path, timing=False):
+    """The stage vectors and flags, CLK and PHI1 for the output timing, and CODEB where the run saved it."""
     path = Path(path)
     vectors = read_raw(path, "transient")
-    picked = require(vectors, STAGE_VECTORS + FLAGS, path)
+    picked = require(vectors, STAGE_VECTORS + FLAGS + (("clk", "phi1") if timing else ()), path)
     if "codeb" in vectors or "v(codeb)" in vectors:
         picked.update(require(vectors, ("codeb",), path))
     return picked
@@ -224,13 +224,13 @@ def _fail(message):
 
 
 def _arguments(argv):
-    """--startup-ns, --conversions (the least count) and --model, then the run folder if given."""
+    """--startup-ns, --conversions (the least count), --model and --output-timing, then the run folder."""
     options = {"--startup-ns": STARTUP * 1e9, "--conversions": MIN_CONVERSIONS}
     rest = []
     while argv:
         word = argv.pop(0)
-        if word == "--model":
-            options["--model"] = True
+        if word in ("--model", "--output-timing"):
+            options[word] = True
             continue
         if word not in options:
             rest.append(word)
@@ -242,13 +242,14 @@ def _arguments(argv):
     count = options["--conversions"]
     if count != int(count) or count < 1:
         raise MeasurementError("--conversions takes a whole number of at least 1")
-    return options["--startup-ns"] * 1e-9, int(count), options.get("--model", False), rest
+    return (options["--startup-ns"] * 1e-9, int(count), options.get("--model", False),
+            options.get("--output-timing", False), rest)
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     try:
-        startup, min_conversions, with_model, argv = _arguments(argv)
+        startup, min_conversions, with_model, with_timing, argv = _arguments(argv)
     except MeasurementError as error:
         return _fail(str(error))
     folder = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
@@ -257,13 +258,18 @@ def main(argv=None):
     raw_path = Path(folder) / "stage.raw"
     try:
         vdd, nominal_vref = supply_levels()
-        vectors = load(raw_path)
+        vectors = load(raw_path, with_timing)
         try:
             figures, notes, conversions, report, flags, vref = measure(vectors, vdd, nominal_vref,
                                                                       startup, min_conversions)
         except MeasurementError as error:
             raise MeasurementError(f"{raw_path}: {error}") from None
         write_table(raw_path.with_name("conversions.csv"), conversions, report, flags)
+        if with_timing:
+            try:
+                figures.update(output_timing.measure(vectors, vdd, startup))
+            except MeasurementError as error:
+                notes.append(f"{', '.join(output_timing.FIGURES)}: {error}")
         if with_model:
             # a model that cannot be built leaves its figure out, and the other figures stand
             try:
@@ -280,7 +286,7 @@ def main(argv=None):
     # A figure that cannot be measured is left out, so the sign-off fails its row as not
     # measured. The run itself still counts, so faulty_conversions of a stage that never
     # crosses is judged rather than lost with the others.
-    for name in FIGURES + MODEL_FIGURES:
+    for name in FIGURES + MODEL_FIGURES + output_timing.FIGURES:
         if figures.get(name) is not None:
             print(f"{name} = {format_figure(figures[name])}")
     for note in notes:

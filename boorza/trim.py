@@ -188,7 +188,8 @@ xpn dn phi2b outn vdd sg13_lv_pmos w=40u l=0.13u ng=8
 cop outp 0 100f
 con outn 0 100f
 vstrobe strobe2 0 pulse(0 {{vdd}} 1.2n 50p 50p 5.25n 8.3n)
-xrange outp outn t2 t3 t5 t6 strobe2 rh rl fh fl vdd 0 range_detector
+vphi1 phi1 0 pulse(0 {{vdd}} 1.15n 50p 50p 5.25n 8.3n)
+xrange outp outn t2 t3 t5 t6 strobe2 phi1 rh rl fh fl vdd 0 range_detector
 .control
 save v(rh) v(rl) v(fh) v(fl) v(outp) v(outn)
 """
@@ -205,7 +206,7 @@ RANGE_SHIFTS_MV = (-30, 0, 30)
 # most of the switch's channel charge drains to the source. The rest still moves OUT by a few
 # percent, so each search also reads OUT just before the comparators fire, and the threshold
 # is given as that OUT difference. The flag is read 2.5 ns after the second STROBE2 edge,
-# after one full reset of the detector.
+# after one full reset of the detector, while PHI1 holds the flag latches open.
 #
 # A 1 Gohm shunt on every node lets the operating point converge with the latches reset.
 def measure_range(work, header, netlist, shift_mv=0.0, name="range.sp", keys=tuple(RANGE_NOMINAL),

@@ -152,3 +152,8 @@ Before any design work, the plan's failure cases were worked through step by ste
      - serious
      - Comparators read directly, helped while undecided: codes 7 ps late, 0.790 ns left (CI, 20b0626); a nanovolt window stays (pending).
      - ``stage_threshold``, row ``e2_margin_threshold``.
+   * - T3
+     - The engine on CLK never saw a conversion's code and flags together, since the flags came after PHI2 and were dropped as PHI1 fell.
+     - serious
+     - Flags latched on PHI1 until it rises again, and the engine keeps each code one clock.
+     - ``calibration``, row ``calibration_timed``; ``stage_short``, rows ``engine_setup`` and ``engine_hold``.

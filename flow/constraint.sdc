@@ -17,10 +17,11 @@ set outputs [get_ports {trim_high[*] trim_low[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat [get_ports clk] $inputs]
 set_load 0.010 [all_outputs]
 
-# The comparator flags and the reset change 0.2 to 4 ns after the clock, and the trim codes are
-# given the same 4 ns ahead of the next edge. Both count from the registers' mean clock arrival.
+# The stage's code and latched flags change from 0.2 to 7 ns after a clock rise (its rows
+# engine_hold and engine_setup), as does the reset, and the trim codes are given 4 ns ahead of the
+# next edge. Both count from the registers' mean clock arrival.
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 4.0 $inputs
+set_input_delay {*}$outside -max 7.0 $inputs
 set_input_delay {*}$outside -min 0.2 $inputs
 set_output_delay {*}$outside -max 4.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs

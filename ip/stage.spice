@@ -25,7 +25,7 @@ XCORE XP XN BSPA BSPB BSNA BSNB BAP BAN OUTP OUTN PHI2 PRESET CODEB E2 PL PH VBN
 * next stage's bottom plates still followed it, and about a tenth of that reached its held sample.
 XS2A phi1_d PHI1 VDD VSS sg13g2_inv_1 $ light load on PHI1
 XS2 STROBE2 phi1_d VDD VSS sg13g2_inv_4 $ four 8 um comparator tails, about 40 fF
-XRANGE OUTP OUTN TAP2 TAP3 TAP5 TAP6 STROBE2 RH RL FH FL VDD VSS range_detector
+XRANGE OUTP OUTN TAP2 TAP3 TAP5 TAP6 STROBE2 PHI1 RH RL FH FL VDD VSS range_detector
 
 * wire loads
 * X, OUT and the C_A bottom plates carry what the drawn core's extraction measured on them, until that

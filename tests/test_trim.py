@@ -211,7 +211,7 @@ def test_range_sweep_takes_the_worst_error(monkeypatch, first, second):
 
 def test_range_deck_releases_out_before_the_strobe():
     text = trim.range_deck(Path("header.spice"), Path("netlist.spice"), [])
-    assert "xrange outp outn t2 t3 t5 t6 strobe2 rh rl fh fl vdd 0 range_detector" in text
+    assert "xrange outp outn t2 t3 t5 t6 strobe2 phi1 rh rl fh fl vdd 0 range_detector" in text
     # PHI2 has fallen 50 ps before STROBE2 rises, and both repeat every 8.3 ns
     assert "vphi2 phi2 0 pulse({vdd} 0 0.15n 1n 50p 5.4n 8.3n)" in text
     assert "vstrobe strobe2 0 pulse(0 {vdd} 1.2n 50p 50p 5.25n 8.3n)" in text

@@ -138,7 +138,9 @@ async def run_case(dut, case, seed, checks, trace):
     checks.expect(code_high == 0 and code_low == 0,
                   f"{case.name}, codes after reset are {code_high}, {code_low}")
 
-    codes, flags = [], []
+    # The stage gives a conversion's flags one clock after its code, so each drive pairs this
+    # conversion's code with the flags of the one before, and the engine counts that pair.
+    codes, pairs, previous = [], [], None
     last = case.windows * window_length
     for conversion in range(last + 1):
         # The DUT takes the inputs driven here at the next rising edge, so the codes read at a
@@ -151,7 +153,7 @@ async def run_case(dut, case, seed, checks, trace):
         if conversion and conversion % window_length == 0:
             window = conversion // window_length
             start_high, start_low = codes[0]
-            d, fh, fl = (np.array(column) for column in zip(*flags))
+            d, fh, fl = (np.array(column) for column in zip(*pairs))
             expected = calibration.window_step(start_high, start_low, d, fh, fl)
             checks.expect((code_high, code_low) == expected,
                           f"{case.name}, window {window}: codes {code_high}, {code_low}, "
@@ -162,7 +164,7 @@ async def run_case(dut, case, seed, checks, trace):
             trace.append((case.name, window, code_high, code_low))
             trackers["high"].after_window(window, code_high)
             trackers["low"].after_window(window, code_low)
-            codes, flags = [], []
+            codes, pairs = [], []
         elif codes:
             checks.expect((code_high, code_low) == codes[-1],
                           f"{case.name}, conversion {conversion}: codes moved inside a window")
@@ -170,9 +172,12 @@ async def run_case(dut, case, seed, checks, trace):
         if conversion < last:
             vin = rng.uniform(-FULL_SCALE_MV, FULL_SCALE_MV)
             d, _, fh, fl = model.convert(vin, code_high, code_low)
-            drive(dut, d, fh, fl)
+            before_fh, before_fl = (previous[1], previous[2]) if previous else (False, False)
+            drive(dut, d, before_fh, before_fl)
             codes.append((code_high, code_low))
-            flags.append((d, bool(fh), bool(fl)))
+            if previous:
+                pairs.append(previous)
+            previous = (d, bool(fh), bool(fl))
 
     for tracker in trackers.values():
         tracker.finish()

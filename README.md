@@ -11,10 +11,10 @@ without an opamp. The output is preset to levels just outside the residue range,
  INP,INN --[boot bottom-plate]+--------------------+              |
      |                        | C_S, C_A (4x4 CC)  |  X  +--[coarse ZCD, offset]--[coarse latch]--+
      +--[sub-ADC: 2 StrongARM, 4-bit trim,         +-----+--[fine ZCD: R-load stages, mirror, slicer]--[fine latch]--E2
-     |   latched as PRESET ends] --> DH, DL, DZ    | OUT <--[coarse ramp I_C] <--[fine ramp I_F, opposite sign, same start]
+     |   read once PRESET ends] --> DH, DL, DZ     | OUT <--[coarse ramp I_C] <--[fine ramp I_F, opposite sign, same start]
  REFP,REFN --[rppd ladder]--> taps, VCMX           |   <--[preset switches to PL, PH]
                                                   OUTP,OUTN --> next-stage sampling capacitors (bench load)
-                                                        +--> [range detector: 4 StrongARM, strobed by PHI1] --> RH, RL, FH, FL
+                                                        +--> [range detector: 4 StrongARM, strobed and latched on PHI1] --> RH, RL, FH, FL
  CLK --[clock generator: PHI1, PHI1E, PHI2, PRESET, STROBE1]   [rppd divider: PL, PH]   IBIAS --[bias]--> ramps, detectors
 ```
 
@@ -35,6 +35,7 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | power (mW) | 1.8 at tt | 1.762 | | | stage | met |
 | last E2 before PHI2 falls (ns) | at least 0.5 | 1.801 | 0.890 | 2.384 | stage | met (own row) |
 | conversions whose range flags disagree with the held residue | 0 | 7 | 7 | 7 | stage_short | not met (own row) |
+| calibration engine's inputs: least setup and hold at its CLK rise (ns) | at least 3 and 0.2 | 4.06, 1.06 | 3.64, 1.63 | 4.28, 0.79 | stage_short | met (own rows) |
 | PHI2 at ss_cold, PHI1 tracking at ss_cold (ns) | at least 5.6 and 3.3 | | 5.777, 3.392 | | clock | met (own rows) |
 | input tracking error, 39 MHz tone, rms (mV) | 0.15 | 0.0054 | 0.0238 | 0.0057 | sampler_tone | met (own row) |
 | memory of the previous conversion, sampler alone (mV) | 0.1 | 0.0020 | 0.00003 | 0.0043 | sampler_tone | met (own row) |
@@ -46,9 +47,9 @@ The stage's figures come from its schematic, with the phase latch as extracted f
 | residue nonlinearity, model against transistors (mV) | 0.15 | 0.040 | 0.075 | 0.070 | stage | met |
 | stage gain as the model takes it | 1.994 to 2.006 at tt | 1.9985 | | | model_transfer | met (own row) |
 | calibration engine: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | calibration | met |
-| calibration engine fed the stage's output timing: failed checks | 0 | 32 | | | calibration | not met (own row) |
-| calibration engine flow: violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.777, 0.121 | | | flow | met |
-| calibration engine: core area (um2) | printed | 14005 | | | flow | printed |
+| calibration engine fed the stage's output timing: failed checks | 0 | 0 | | | calibration | met (own row) |
+| calibration engine flow: violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.427, 0.119 | | | flow | met |
+| calibration engine: core area (um2) | printed | 15038 | | | flow | printed |
 | drawn phase latch: DRC errors, LVS, TRIP to EN falling (ns) | 0, match, 0.15 | 0, match, 0.073 | 0.123 | 0.050 | signoff/phase_latch.toml | met (own row on the extraction) |
 | drawn core: DRC errors, LVS | 0, match | 0, no match | | | signoff/core.toml | LVS not met: the rest of the drawing predates this revision |
 
@@ -120,8 +121,8 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 | bench | what it runs | figures |
 |---|---|---|
 | stage | the stage on a slow ramp over the full scale, 60 conversions (a command, boorza/stage_bench.py, that runs benches/stage.sp and then the stage model's transfer deck at the same corner) | faulty_conversions, inl_mv, gain, power_mw, offsets per code, timing, model_inl_mv, model_error_mv |
-| stage_short | eleven conversions from -402 to +402 mV and one at the lower threshold | the same |
-| stage_threshold | -96.9 to -95.5 mV in 0.1 mV steps each after -200 mV, +95.75 to +96.5 mV in 0.25 mV steps each after +200 mV, at ss_cold | the same, and code_latest_ns, the latest fall of CODEB after PHI2 rises |
+| stage_short | eleven conversions from -402 to +402 mV and one at the lower threshold | the same, and where the code and the flags are held against the CLK rises (code_from_ns, code_to_ns, flags_from_ns, flags_to_ns, engine_setup_ns, engine_hold_ns) |
+| stage_threshold | -93.7 to -92.9 mV each after -200 mV and +92.9 to +93.7 mV each after +200 mV, in 0.1 mV steps, at ss_cold | the same, and code_latest_ns, the latest fall of CODEB after PHI2 rises |
 | stage_mismatch | four conversions at the ends of the range, for the mismatch samples | faulty_conversions |
 | noise | .noise of every term with its noise gain, at 85 C | input_uvrms, an estimate from .noise |
 | trim | the sub-ADC, range and offset figures of one mismatch sample, then the calibration rule | threshold_error_mv, untrimmed_error_mv |
@@ -137,7 +138,7 @@ The benches are in benches/, one deck each, and signoff/boorza.toml lists them:
 
 ## Calibration engine
 
-rtl/calibration_engine.sv is the background trim calibration, clocked by CLK with one conversion a clock. It reads the stage code (DH, DL) and the range flags FH and FL, and counts the events that say a comparator's threshold sits too high or too low:
+rtl/calibration_engine.sv is the background trim calibration, clocked by CLK with one conversion a clock. It reads the stage code (DH, DL) and the range flags FH and FL, and counts the events that say a comparator's threshold sits too high or too low. A conversion's flags are strobed only after its PHI2, so at each CLK rise the stage shows the code of the conversion whose PHI2 is ending and the latched flags of the conversion before. The engine keeps each code for one clock and pairs it with the flags it takes at the next rise:
 
 | comparator | event | threshold | trim step |
 |---|---|---|---|
@@ -152,11 +153,11 @@ After each window of 256 conversions (WINDOW_LOG2 = 8) each 4-bit two's-compleme
 |---|---|---|---|
 | clk | in | 1 | CLK, one conversion a clock |
 | rst_n | in | 1 | asynchronous reset, low; both codes go to 0 |
-| dh, dl | in | 1 each | stage code, D = +1 and D = -1 |
-| fh, fl | in | 1 each | residue above +Vref/2, below -Vref/2 |
+| dh, dl | in | 1 each | stage code, D = +1 and D = -1, of the conversion whose PHI2 ends after this edge |
+| fh, fl | in | 1 each | residue above +Vref/2, below -Vref/2, of the conversion before |
 | trim_high, trim_low | out | 4 each | TRIMH and TRIML, two's complement |
 
-The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbenches in Icarus Verilog, the first of them twice. The first, tests/calibration/engine_tb.py under cocotb, drives the engine with the stage model's D, FH and FL for a random input every clock, with a comparator offset of +-50 mV or +-100 mV forced on either comparator. It checks each window's codes against the Python reference of the rule (boorza/calibration.py), against the code that cancels the offset and against the rails, and prints the number of failed checks. Its second test drives the four +-50 mV cases with each output high only in the window where the stage holds it, after the CLK fall that samples the conversion, as tests/cases/stage_windows_tt.json gives them from the stage_short bench at tt, and checks that the codes converge. As the stage stands, the engine on CLK does not see the flags: at the CLK rise that ends a conversion's PHI2 its flags are not yet strobed, and they are cleared again soon after CLK falls, so both codes stay at 0 in that test (row calibration_timed, in signoff/pending). The second testbench, tests/calibration/reset_tb.sv, resets the engine with unknown and random inputs and counts the output bits that are X or Z. `make calibration-png` draws the codes of the +-50 mV cases after each window:
+The calibration bench (`python3 -m boorza.calibration_bench`) runs two testbenches in Icarus Verilog, the first of them twice. The first, tests/calibration/engine_tb.py under cocotb, drives the engine with the stage model's D for a random input every clock, and with the FH and FL of the input before, with a comparator offset of +-50 mV or +-100 mV forced on either comparator. It checks each window's codes against the Python reference of the rule (boorza/calibration.py), against the code that cancels the offset and against the rails, and prints the number of failed checks. Its second test drives the four +-50 mV cases with each output high only in the window where the stage holds it, after the CLK fall that samples the conversion, as tests/cases/stage_windows_tt.json gives them from the stage_short bench at tt, and checks that the codes converge (row calibration_timed). The second testbench, tests/calibration/reset_tb.sv, resets the engine with unknown and random inputs and counts the output bits that are X or Z. `make calibration-png` draws the codes of the +-50 mV cases after each window:
 
 ![trim codes of the calibration engine bench after each window](doc/calibration.png)
 

@@ -35,11 +35,11 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, slow resistors and
 | E2 | out | falls at the fine crossing and opens the next stage's top-plate switch |
 | PHI2 | out | transfer phase, for the next stage's timing |
 | PHI1 | out | tracking phase, the next stage's hold phase |
-| DH, DL | out | stage code, D = +1 and D = -1, valid during PHI2 |
-| RH, RL, FH, FL | out | residue above +Vref/4, below -Vref/4, above +Vref/2, below -Vref/2, strobed as PHI1 rises and valid until it falls (see the range detector below) |
+| DH, DL | out | stage code, D = +1 and D = -1, from about 1 ns after the sampling CLK fall to about 1 ns after the next CLK rise (see Timing) |
+| RH, RL, FH, FL | out | residue above +Vref/4, below -Vref/4, above +Vref/2, below -Vref/2, strobed after PHI2 while PHI1 is high, latched as PHI1 falls and held until PHI1 rises again (see the range detector below) |
 | VDD, VSS | supply | |
 
-The calibration engine (rtl/calibration_engine.sv) is a separate logic block with the ports clk, rst_n, dh, dl, fh, fl, trim_high[3:0] and trim_low[3:0]; the README describes its rule.
+The calibration engine (rtl/calibration_engine.sv) is a separate logic block with the ports clk, rst_n, dh, dl, fh, fl, trim_high[3:0] and trim_low[3:0], clocked by CLK. At each CLK rise it takes the code of the conversion whose PHI2 is ending and the flags of the conversion before, and pairs those flags with the code it took one clock earlier. The README describes its rule.
 
 ## Timing
 
@@ -56,8 +56,13 @@ One conversion takes one CLK period of 10 ns. PHI1 tracks the input, and the fal
 | shortest fine phase (ns) | 1.78 | 2.26 | 1.50 | schematic, stage bench |
 | coarse loop delay (ns), limit 0.2, 0.12 at tt | 0.257 | 0.276 | 0.221 | schematic, coarse_loop bench, X driven at 0.6 V/ns |
 | phase latch, TRIP rising to EN falling (ns), at most 0.15 | 0.073 | 0.123 | 0.050 | extracted phase latch, phase_latch bench |
+| DH, DL held, after the sampling CLK fall (ns) | 0.94 to 6.06 | 1.36 to 6.63 | 0.72 to 5.79 | schematic, stage_short bench |
+| RH, RL, FH, FL held, after the sampling CLK fall (ns) | 10.22 to 16.23 | 10.35 to 16.84 | 10.16 to 15.92 | schematic, stage_short bench, from the edges of PHI1 |
+| calibration engine's inputs, least setup and hold at its CLK rise (ns), at least 3 and 0.2 | 4.06, 1.06 | 3.64, 1.63 | 4.28, 0.79 | schematic, stage_short bench |
 
-At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.82 ns after PHI2 rises and the ramps start 0.3 ns after the code. The comparators hold their decisions through PHI2 and the code is read from them as soon as the preset has ended, so a comparator that decides late delays the code instead of leaving D = 0. Each comparator has help sources on its latch nodes while it is undecided, so even near its threshold it decides quickly: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps across both thresholds, which lie about 93.3 mV from zero there) the latest code comes 7 ps after the usual one, with 0.790 ns from the last E2 to the fall of PHI2, and on the sub_adc bench (outside CI on commit 20b0626) an input within 1 nV of the upper threshold gets its code 0.41 ns later than a clear one. In the stage the code comes later the closer the input: a stage probe outside CI on the same commit that closed on the lower threshold at ss_cold found it 0.43 ns late 7.6 nV from the threshold, and within 0.1 nV of it 0.67 ns late, when the conversion ended its transfer after PHI2 fell and its result lay about 1.8 mV (input-referred) off its neighbours'. At ss_cold an input within a few nanovolts of the lower threshold can therefore still end its transfer after PHI2 falls; the upper threshold was not probed this close. The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
+At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the comparators are strobed, the code reaches the plates about 0.82 ns after PHI2 rises and the ramps start 0.3 ns after the code. The comparators hold their decisions through PHI2 and the code is read from them as soon as the preset has ended, so a comparator that decides late delays the code instead of leaving D = 0. Each comparator has help sources on its latch nodes while it is undecided, so even near its threshold it decides quickly: on the stage_threshold bench at ss_cold (inputs in 0.1 mV steps across both thresholds, which lie about 93.3 mV from zero there) the latest code comes 7 ps after the usual one, with 0.790 ns from the last E2 to the fall of PHI2, and on the sub_adc bench (outside CI on commit 20b0626) an input within 1 nV of the upper threshold gets its code 0.41 ns later than a clear one. In the stage the code comes later the closer the input: a stage probe outside CI on the same commit that closed on the lower threshold at ss_cold found it 0.43 ns late 7.6 nV from the threshold, and within 0.1 nV of it 0.67 ns late, when the conversion ended its transfer after PHI2 fell and its result lay about 1.8 mV (input-referred) off its neighbours'. At ss_cold an input within a few nanovolts of the lower threshold can therefore still end its transfer after PHI2 falls; the upper threshold was not probed this close. The code stays on DH and DL until the comparators reset as PHI1 rises, about 1 ns after the next CLK rise. The range detector strobes the held residue as PHI1 rises, its latches close as PHI1 falls with CLK and hold the flags until PHI1 rises again, so the calibration engine takes a conversion's code at the CLK rise that ends its PHI2 and its flags at the CLK rise after that. The flags' window in the table is counted from the edges of PHI1, because the flags themselves still read wrong (see Performance). The engine's constraints take its inputs as settled 7 ns after a CLK rise and held 0.2 ns after the next one.
+
+The stage is meant for a CLK duty cycle of 47 % to 53 %. With a 47 % and a 53 % CLK the short stage bench at ss_cold and ff_hot finds every crossing, with at least 0.54 ns from E2 to the fall of PHI2 (`make duty`, doc/recorded_runs.md), but a 47 % CLK leaves PHI1 only 3.09 ns of tracking at ss_cold, under the 3.3 ns that keeps the memory of the previous conversion under 0.1 mV, so 50 % to 53 % is stated.
 
 ## Performance
 
@@ -75,10 +80,11 @@ At ss_cold the PRESET pulse ends 0.40 ns after PHI2 rises, 0.71 ns after the com
 | SNDR of the 10-bit pipeline, 39.93 MHz at -1 dBFS (dB) | 55 | 56.93 | 57.26 | 56.31 | model, its parameters from schematic block runs (model bench) |
 | model against transistors, residue nonlinearity (mV) | 0.15 | 0.040 | 0.075 | 0.070 | model and schematic, stage bench |
 | calibration bench failures | 0 | 0 | | | RTL in Icarus |
+| calibration bench failures with the stage's output timing | 0 | 0 | | | RTL in Icarus, windows from the stage_short bench at tt |
 | unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | flow violations | 0 | 0 | | | OpenROAD flow of the calibration engine |
-| worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 2.777 | | | OpenROAD flow |
-| worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.121 | | | OpenROAD flow |
+| worst setup slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.427 | | | OpenROAD flow |
+| worst hold slack, slow and fast corners, 5% derate (ns) | 0 or more | 0.119 | | | OpenROAD flow |
 
 The power row holds at tt only; the figures at the other corners are printed for reference. Open in signoff/pending are noise, the range flags and the coarse loop. The model's SNDR at tt is 56.93 dB, with 82 uVrms from the stage gain against the ideal weight of 2.
 
@@ -117,7 +123,7 @@ The noise bench combines .noise runs of each part with its noise gain to the inp
 |---|---|---|
 | charge-transfer core, drawn before this revision | 49,843 um2 | the bounding box of the layout (signoff/core.toml) |
 | phase latch, drawn for this revision | 406 um2 | the bounding box of the layout (signoff/phase_latch.toml) |
-| calibration engine | 14,005 um2 core area | the OpenROAD flow (flow bench) |
+| calibration engine | 15,038 um2 core area | the OpenROAD flow (flow bench) |
 
 The rest of the stage (sampler, sub-ADC, range detector, ladder, bias, clock generator) is not drawn yet.
 
@@ -131,7 +137,7 @@ Spectrum of the 10-bit pipeline built from the stage model at tt (model bench an
 
 ![model spectrum at tt](model_spectrum_tt.png)
 
-Trim codes of the calibration engine after each window, from a forced +-50 mV comparator offset (`make calibration-png` on an earlier commit, RTL in Icarus; the engine is unchanged):
+Trim codes of the calibration engine after each window, from a forced +-50 mV comparator offset (`make calibration-png`, RTL in Icarus; rerun on the engine that keeps each code for one clock, it draws the same codes as before):
 
 ![calibration converging](calibration.png)
 

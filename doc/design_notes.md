@@ -533,3 +533,17 @@ This drops a part of the plan's second revision ("Other repairs"): there the sub
 The trim bench's search for FH and FL covered 96 mV either side of +-200 mV, while the residue that trips them sits about 50 mV beyond that, where the switch's charge moves OUT. With the changed netlists the mismatch run draws other values for each sample (samples 11 and 15, which passed on the design before, give other FH, FL and residue offsets now), and 3 of 30 samples at tt then put FH or FL at the edge of that search, which failed. The search now covers 150 mV either side in 2.3 mV steps. The trim bench at tt then passes all 30 samples, with a worst threshold error of 16.76 mV after trim and 30.64 mV before (run outside CI, and the same in the CI run of commit 20b0626). The worst sample after trim has its FH comparator 38 mV high, so FH rarely fires and the calibration leaves the upper code at 0; that is the untrimmed range comparators' spread, which the calibration cannot see past.
 
 In the CI run of commit 20b0626 on a clean clone, .ci/run took 22 minutes and 135 CPU-minutes, against 38 minutes and 247 CPU-minutes for commit f8ba6d5, and each stage bench ran in about half the time; the cause of the speed-up was not looked into. Two later runs of the same design (commits edbe585 and 5abf8dc) took 26 minutes and 160 and 163 CPU-minutes, so the first run was the quick one and the CPU time still lies over the aim.
+
+## Code and flags for the calibration engine
+The engine takes its inputs at each CLK rise, but PHI2 outlasts CLK low, so at every rise a conversion's code is still on DH and DL while its flags are strobed only after PHI2 has ended, as PHI1 rises. The range detector then dropped them again when its StrongARMs reset as PHI1 fell with CLK, so no CLK rise saw a conversion's code together with its flags. The calibration bench's timed test showed it: fed the windows of the stage_short waveforms at tt (design of commit 20b0626, code from 0.942 to 6.066 ns and flags from 6.554 to 10.571 ns after the sampling CLK fall), the engine left both codes at 0 from every +-50 mV case, 32 failed checks. The bench had driven the engine from the model with each conversion's code and flags at one edge, so it could not show this.
+
+Two changes repair it:
+
+- Four kit latches (sg13g2_dlhq_1) follow the range comparators and are open while PHI1 is high. They close as PHI1 falls, two gates ahead of the comparators' reset on STROBE2, and hold each flag until PHI1 rises again about 1.2 ns after the next CLK rise. So the flags of a conversion sit steady across the CLK rise after the one that ends its PHI2.
+- The engine keeps each code for one clock and pairs it with the flags it takes at the next rise. The first rise after reset has no code kept and counts no flags.
+
+Both are needed. The former engine fed the latched flags paired each conversion's flags with the next conversion's code and missed 71 checks on the timed test (run outside CI). With both, the timed test converges from every +-50 mV case, and the closed-loop test now drives each conversion's flags one clock after its code.
+
+stage_short now measures where the outputs are held against the CLK rises (stage_post --output-timing). The code's window comes from the DH and DL pulses, and the flags' window from the edges of PHI1, because the flags themselves still read wrong (flag_errors). On the schematic, outside CI, the code is held from 0.94, 1.36 and 0.72 ns after the sampling CLK fall to 6.06, 6.63 and 5.79 ns at tt, ss_cold and ff_hot. The least setup to the engine's CLK rise is 4.06, 3.64 and 4.28 ns, and the least hold 1.06, 1.63 and 0.79 ns, against the new rows engine_setup (at least 3 ns) and engine_hold (at least 0.2 ns). The engine's constraints had taken its inputs as settled 4 ns after a CLK rise, which the code, settling about 6 ns after it, never met. They now take 7 ns, and the flow's worst setup slack fell from 2.777 to 0.427 ns, with the held code adding about 1,000 um2 of core area (flow bench, outside CI). The latches add about 8 uW at tt (stage_short, 1.776 mW against 1.768 mW).
+
+The range bench (`python3 -m boorza.trim --range`) fails at tt as it did before the latches: its FH search at a residue common mode 30 mV below VDD/2 never sees FH set within 48 mV of its threshold (run outside CI on this design and on commit a38c148). It is not part of CI, and range_corners in signoff/pending covers it.
