@@ -125,12 +125,16 @@ async def reset(dut):
     dut.rst_n.value = 1
 
 
-async def run_case(dut, case, seed, checks, trace):
-    window_length = 2 ** int(dut.WINDOW_LOG2.value)
+def start_case(dut, case, seed, checks):
+    """Window length, stage model, input source and convergence trackers of one case."""
     model = StageModel(force_high_mv=case.force_high_mv, force_low_mv=case.force_low_mv)
-    rng = np.random.default_rng(seed)
     trackers = {"high": Tracker(case, "high", case.force_high_mv, checks),
                 "low": Tracker(case, "low", case.force_low_mv, checks)}
+    return 2 ** int(dut.WINDOW_LOG2.value), model, np.random.default_rng(seed), trackers
+
+
+async def run_case(dut, case, seed, checks, trace):
+    window_length, model, rng, trackers = start_case(dut, case, seed, checks)
 
     await reset(dut)
     code_high = read_code(dut.trim_high, checks, f"{case.name}, trim_high after reset")
@@ -198,11 +202,7 @@ def pulse(signal, window_ns):
 
 async def run_timed_case(dut, case, seed, checks, windows):
     """One case with each output high only inside its window after the sampling edge, as the stage drives it."""
-    window_length = 2 ** int(dut.WINDOW_LOG2.value)
-    model = StageModel(force_high_mv=case.force_high_mv, force_low_mv=case.force_low_mv)
-    rng = np.random.default_rng(seed)
-    trackers = {"high": Tracker(case, "high", case.force_high_mv, checks),
-                "low": Tracker(case, "low", case.force_low_mv, checks)}
+    window_length, model, rng, trackers = start_case(dut, case, seed, checks)
 
     await reset(dut)
     last = case.windows * window_length
